@@ -1,0 +1,36 @@
+# Sequencer lessflip_ctrl: RTL -> kit-cell netlist (Yosys) -> SPICE subcircuit.
+# Included by the top Makefile; paths are relative to the repository root.
+#   make ctrl        build/ctrl/lessflip_ctrl.spice
+#   make ctrl-sim    Icarus bench on the RTL and on the synthesised netlist
+#   make ctrl-test   unit tests of the converter
+
+PDK_ROOT   ?= /opt/pdk
+CTRL_BUILD := build/ctrl
+CTRL_KITV  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CTRL_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_IVFLAGS := -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+CTRL_CELLS := $(CTRL_KITV)/primitives.v $(CTRL_KITV)/sky130_fd_sc_hd.v
+
+.PHONY: ctrl ctrl-sim ctrl-test
+
+ctrl: $(CTRL_BUILD)/lessflip_ctrl.spice
+
+# abc needs a writable TMPDIR that it does not share with a sandbox; /tmp is safe.
+$(CTRL_BUILD)/lessflip_ctrl.json $(CTRL_BUILD)/lessflip_ctrl.v &: rtl/lessflip_ctrl.sv flow/synth.tcl $(CTRL_LIB)
+	@mkdir -p $(CTRL_BUILD)
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) yosys -q -l $(CTRL_BUILD)/synth.log -c flow/synth.tcl
+
+$(CTRL_BUILD)/lessflip_ctrl.spice: $(CTRL_BUILD)/lessflip_ctrl.json tools/ctrl2spice.py
+	PDK_ROOT=$(PDK_ROOT) python3 tools/ctrl2spice.py $< $@ --top lessflip_ctrl
+
+ctrl-sim: $(CTRL_BUILD)/lessflip_ctrl.v
+	@mkdir -p $(CTRL_BUILD)
+	iverilog $(CTRL_IVFLAGS) -o $(CTRL_BUILD)/ctrl_tb_rtl tests/ctrl_tb.sv rtl/lessflip_ctrl.sv $(CTRL_CELLS)
+	vvp -n $(CTRL_BUILD)/ctrl_tb_rtl | tee $(CTRL_BUILD)/ctrl_tb_rtl.log | grep -E 'PASS|FAIL'
+	! grep -q FAIL $(CTRL_BUILD)/ctrl_tb_rtl.log
+	iverilog $(CTRL_IVFLAGS) -o $(CTRL_BUILD)/ctrl_tb_gl tests/ctrl_tb.sv $(CTRL_BUILD)/lessflip_ctrl.v $(CTRL_CELLS)
+	vvp -n $(CTRL_BUILD)/ctrl_tb_gl | tee $(CTRL_BUILD)/ctrl_tb_gl.log | grep -E 'PASS|FAIL'
+	! grep -q FAIL $(CTRL_BUILD)/ctrl_tb_gl.log
+
+ctrl-test:
+	PDK_ROOT=$(PDK_ROOT) python3 -m unittest tests/test_ctrl2spice.py

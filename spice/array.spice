@@ -1,0 +1,41 @@
+* array: 16 columns of 16 DICE cells (every cell its own instance), one row a word.
+* Estimated wire loads: each wordline crosses 16 cells of about 5 um, 1.1 fF a cell (metal
+* and poly), 18 fF a row; each control line (PRE_N, WDE, WDE_N, SAE) runs 80 um, 20 fF.
+.subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N SAE DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+xcol0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR0 SAE Q0 VDD VSS column
+xcol1 BL1 BLB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR1 SAE Q1 VDD VSS column
+xcol2 BL2 BLB2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR2 SAE Q2 VDD VSS column
+xcol3 BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR3 SAE Q3 VDD VSS column
+xcol4 BL4 BLB4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR4 SAE Q4 VDD VSS column
+xcol5 BL5 BLB5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR5 SAE Q5 VDD VSS column
+xcol6 BL6 BLB6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR6 SAE Q6 VDD VSS column
+xcol7 BL7 BLB7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR7 SAE Q7 VDD VSS column
+xcol8 BL8 BLB8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR8 SAE Q8 VDD VSS column
+xcol9 BL9 BLB9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR9 SAE Q9 VDD VSS column
+xcol10 BL10 BLB10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR10 SAE Q10 VDD VSS column
+xcol11 BL11 BLB11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR11 SAE Q11 VDD VSS column
+xcol12 BL12 BLB12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR12 SAE Q12 VDD VSS column
+xcol13 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR13 SAE Q13 VDD VSS column
+xcol14 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR14 SAE Q14 VDD VSS column
+xcol15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR15 SAE Q15 VDD VSS column
+cwl0 WL0 VSS 18f
+cwl1 WL1 VSS 18f
+cwl2 WL2 VSS 18f
+cwl3 WL3 VSS 18f
+cwl4 WL4 VSS 18f
+cwl5 WL5 VSS 18f
+cwl6 WL6 VSS 18f
+cwl7 WL7 VSS 18f
+cwl8 WL8 VSS 18f
+cwl9 WL9 VSS 18f
+cwl10 WL10 VSS 18f
+cwl11 WL11 VSS 18f
+cwl12 WL12 VSS 18f
+cwl13 WL13 VSS 18f
+cwl14 WL14 VSS 18f
+cwl15 WL15 VSS 18f
+cpre PRE_N VSS 20f
+cwde WDE VSS 20f
+cwden WDE_N VSS 20f
+csae SAE VSS 20f
+.ends array

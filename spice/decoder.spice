@@ -1,0 +1,31 @@
+* decoder: two 2-to-4 predecoders (address bits 1:0 and 3:2), each enabled by WL_EN and by
+* precharge being off (PRE_N high), and 16 row drivers, word r = PL(r mod 4) and PH(r div 4).
+* Estimated wire loads: each predecoded line runs past 4 row drivers, 15 um, 4 fF.
+.subckt decoder AR0 AR1 AR2 AR3 AR_N0 AR_N1 AR_N2 AR_N3 WL_EN PRE_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+xpl AR1 AR_N1 AR0 AR_N0 WL_EN PRE_N PL0 PL1 PL2 PL3 VDD VSS predec2to4
+xph AR3 AR_N3 AR2 AR_N2 WL_EN PRE_N PH0 PH1 PH2 PH3 VDD VSS predec2to4
+xrow0 PL0 PH0 WL0 VDD VSS row_driver
+xrow1 PL1 PH0 WL1 VDD VSS row_driver
+xrow2 PL2 PH0 WL2 VDD VSS row_driver
+xrow3 PL3 PH0 WL3 VDD VSS row_driver
+xrow4 PL0 PH1 WL4 VDD VSS row_driver
+xrow5 PL1 PH1 WL5 VDD VSS row_driver
+xrow6 PL2 PH1 WL6 VDD VSS row_driver
+xrow7 PL3 PH1 WL7 VDD VSS row_driver
+xrow8 PL0 PH2 WL8 VDD VSS row_driver
+xrow9 PL1 PH2 WL9 VDD VSS row_driver
+xrow10 PL2 PH2 WL10 VDD VSS row_driver
+xrow11 PL3 PH2 WL11 VDD VSS row_driver
+xrow12 PL0 PH3 WL12 VDD VSS row_driver
+xrow13 PL1 PH3 WL13 VDD VSS row_driver
+xrow14 PL2 PH3 WL14 VDD VSS row_driver
+xrow15 PL3 PH3 WL15 VDD VSS row_driver
+cpl0 PL0 VSS 4f
+cph0 PH0 VSS 4f
+cpl1 PL1 VSS 4f
+cph1 PH1 VSS 4f
+cpl2 PL2 VSS 4f
+cph2 PH2 VSS 4f
+cpl3 PL3 VSS 4f
+cph3 PH3 VSS 4f
+.ends decoder

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Access sequences for the whole-macro benches of lessflip_sram.
+
+One sequence file (benches/*.seq) says what the bench does, one line an operation:
+
+    period_ns 5          clock period
+    high_pct 50          clock high time, % of the period
+    reset 2              RST_N low for 2 cycles, then one idle cycle
+    write 0 a5c3         an access: 4 cycles
+    read 0
+    write_cut 4 1234     RST_N falls 1 ns after E0, inside the wordline pulse, for 2 cycles
+    read_cut 2
+    idle 1               cycles with CS low
+
+`stim` writes the SPICE stimulus that the deck includes: a PWL source for each input with
+100 ps edges, each driven into its pin through a kit buffer (a real source impedance).
+CS is held high across back-to-back accesses, and A, D and WE change at F0 of each access to
+the next access's values, so that an access that starts at E1, E2 or E3 would be seen.
+
+`check` reads the waveforms that the deck wrote (ngspice wrdata, one time column, vector
+names on the first line) and prints, as `name = number`:
+  errors            bits read that differ from the last word written (words cut by reset
+                    are unknown until written again; reads cut by reset are not judged)
+  order_violations  intervals in which an unselected wordline is above 10 % of VDD, a
+                    wordline is above 10 % while PRE_N is low or after WDE fell in a write,
+                    or a Q crosses VDD/2 during a write or between E0 and SAE of a read
+  access_ns         worst, over reads that change Q, of the last Q crossing of VDD/2 after
+                    SAE less the CLK crossing at E0 (printed only with --access)
+Any missing, short or garbled input is an error (exit 2), never a zero.
+"""
+
+import argparse
+import os
+import sys
+
+EDGE_NS = 0.1          # input edges at the PWL sources
+FIRST_EDGE_CYCLES = 2  # CLK's first rising edge, in periods from 0
+CUT_DELAY_NS = 1.0     # RST_N falls this long after E0 in a cut access
+SAMPLE_CYCLES = 2      # Q is judged this many cycles after E0 of a read
+
+
+class BenchError(Exception):
+    pass
+
+
+class Op:
+    def __init__(self, kind, cycles, addr=None, data=None):
+        self.kind, self.cycles, self.addr, self.data = kind, cycles, addr, data
+        self.edge = None  # index of its first rising edge (E0 for an access)
+
+    @property
+    def access(self):
+        return self.kind in ("write", "read", "write_cut", "read_cut")
+
+    @property
+    def writes(self):
+        return self.kind in ("write", "write_cut")
+
+
+def parse_seq(text):
+    """(period_ns, high_pct, [Op]) of a sequence file's text."""
+    period, high, ops = None, None, []
+    for number, raw in enumerate(text.split("\n"), 1):
+        line = raw.split("#")[0].split()
+        if not line:
+            continue
+        word, args = line[0], line[1:]
+        try:
+            if word == "period_ns" and len(args) == 1:
+                period = float(args[0])
+            elif word == "high_pct" and len(args) == 1:
+                high = float(args[0])
+            elif word in ("reset", "idle") and len(args) == 1 and int(args[0]) > 0:
+                ops.append(Op(word, int(args[0]) + (1 if word == "reset" else 0)))
+            elif word in ("write", "write_cut") and len(args) == 2:
+                ops.append(Op(word, 4, int(args[0]), int(args[1], 16)))
+            elif word in ("read", "read_cut") and len(args) == 1:
+                ops.append(Op(word, 4, int(args[0])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"line {number}: cannot read {raw.strip()!r}") from None
+        if ops and ops[-1].addr is not None and not 0 <= ops[-1].addr < 16 or ops and ops[-1].data is not None and not 0 <= ops[-1].data < 1 << 16:
+            raise BenchError(f"line {number}: address or data out of range: {raw.strip()!r}")
+    if period is None or high is None or not ops:
+        raise BenchError("a sequence needs period_ns, high_pct and at least one operation")
+    if not 0 < period or not 40 <= high <= 60:
+        raise BenchError("period_ns must be positive and high_pct within 40 to 60")
+    if ops[0].kind != "reset":
+        raise BenchError("a sequence starts with reset")
+    edge = FIRST_EDGE_CYCLES
+    for op in ops:
+        op.edge, edge = edge, edge + op.cycles
+    return period, high, ops
+
+
+def end_ns(period, ops):
+    return (ops[-1].edge + ops[-1].cycles + 1) * period
+
+
+class Pwl:
+    """A piecewise-linear level that steps with EDGE_NS edges."""
+
+    def __init__(self, level):
+        self.points, self.level = [(0.0, level)], level
+
+    def set(self, t, level):
+        if level != self.level:
+            last = self.points[-1][0]
+            if t < last + EDGE_NS:
+                raise BenchError(f"two steps of one input closer than {EDGE_NS} ns at {t} ns")
+            self.points += [(t, self.level), (t + EDGE_NS, level)]
+            self.level = level
+
+    def spice(self):
+        return " ".join(f"{t:.4g}n {'{vdd}' if v else '0'}" for t, v in self.points)
+
+
+def stimulus(period, high, ops):
+    """The SPICE lines that drive the macro's inputs from a sequence."""
+    half, on = period / 2, period * high / 100
+    stop = end_ns(period, ops)
+    clk = Pwl(0)
+    edge = 1
+    while edge * period < stop:
+        clk.set(edge * period - EDGE_NS / 2, 1)
+        clk.set(edge * period + on - EDGE_NS / 2, 0)
+        edge += 1
+    rst, cs, we = Pwl(0), Pwl(0), Pwl(0)
+    addr = [Pwl(0) for _ in range(4)]
+    data = [Pwl(0) for _ in range(16)]
+
+    def present(op, t):
+        """Put op's inputs on the pins from time t."""
+        we.set(t, 1 if op.writes else 0)
+        for bit in range(4):
+            addr[bit].set(t, op.addr >> bit & 1)
+        for bit in range(16):
+            data[bit].set(t, (op.data or 0) >> bit & 1 if op.writes else data[bit].level)
+
+    accesses = [op for op in ops if op.access]
+    for index, op in enumerate(ops):
+        t0 = op.edge * period
+        if op.kind == "reset":
+            rst.set(max(t0 - half, 0.0), 0)
+            rst.set((op.edge + op.cycles - 1) * period - half, 1)
+            continue
+        if not op.access:
+            continue
+        if cs.level == 0:
+            present(op, t0 - half)
+            cs.set(t0 - half, 1)
+        following = ops[index + 1] if index + 1 < len(ops) else None
+        if following is not None and following.access:
+            present(following, t0 + half)  # changes across E1-E3, with CS still high
+        else:
+            cs.set(t0 + half, 0)
+        if op.kind.endswith("_cut"):
+            rst.set(t0 + CUT_DELAY_NS, 0)
+            rst.set(t0 + CUT_DELAY_NS + 2 * period, 1)
+    del accesses
+    lines = [f"* stimulus of {len([op for op in ops if op.access])} accesses, {stop:g} ns, made by tools/accessbench.py stim"]
+    pins = [("clk", clk), ("rst_n", rst), ("cs", cs), ("we", we)]
+    pins += [(f"a{bit}", addr[bit]) for bit in range(4)] + [(f"d{bit}", data[bit]) for bit in range(16)]
+    for name, wave in pins:
+        lines.append(f"vs_{name} s_{name} 0 pwl({wave.spice()})")
+        # Each pin is driven by a kit buffer, so that it sees a real source impedance and edge.
+        buffer = "sky130_fd_sc_hd__clkbuf_4" if name == "clk" else "sky130_fd_sc_hd__buf_2"
+        lines.append(f"xs_{name} s_{name} 0 0 vdd vdd {name} {buffer}")
+    lines.append(f".param tstop={stop:g}n")
+    return "\n".join(lines) + "\n"
+
+
+def read_waves(path):
+    """{name: [values]} of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read the waveforms: {error}") from None
+    if not header or header[0] != "time" or len(rows) < 10:
+        raise BenchError(f"{path}: no waveforms (a header starting with 'time' and samples)")
+    names = [name.lower().replace("v(", "").replace(")", "") for name in header]
+    waves = {name: [] for name in names}
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names):
+            raise BenchError(f"{path}: line {number} has {len(row)} columns, not {len(names)}")
+        try:
+            for name, value in zip(names, row):
+                waves[name].append(float(value))
+        except ValueError:
+            raise BenchError(f"{path}: line {number} is not numbers") from None
+    return waves
+
+
+def find(waves, short):
+    """The wave whose name ends with short (xdut.wl3 for wl3)."""
+    found = [name for name in waves if name == short or name.endswith("." + short)]
+    if len(found) != 1:
+        raise BenchError(f"the waveforms have {len(found)} vectors named {short}")
+    return waves[found[0]]
+
+
+def value_at(time, wave, t):
+    """Linear interpolation of wave at t."""
+    lo, hi = 0, len(time) - 1
+    if not time[0] <= t <= time[-1]:
+        raise BenchError(f"{t * 1e9:.3f} ns is outside the waveforms ({time[-1] * 1e9:.3f} ns long)")
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        lo, hi = (mid, hi) if time[mid] <= t else (lo, mid)
+    span = time[hi] - time[lo]
+    return wave[lo] if span == 0 else wave[lo] + (wave[hi] - wave[lo]) * (t - time[lo]) / span
+
+
+def crossings(time, wave, level, start, stop):
+    """Times at which wave crosses level between start and stop, with the direction (+1 up)."""
+    found = []
+    for i in range(1, len(time)):
+        if time[i] <= start or time[i - 1] >= stop:
+            continue
+        a, b = wave[i - 1] - level, wave[i] - level
+        if (a < 0) != (b < 0):
+            t = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b)
+            if start <= t <= stop:
+                found.append((t, 1 if b >= 0 else -1))
+    return found
+
+
+def intervals(time, flags):
+    """How many separate runs of true samples the flags hold."""
+    count, inside = 0, False
+    for flag in flags:
+        count += flag and not inside
+        inside = flag
+    return count
+
+
+def check(period, high, ops, waves, vdd, want_access=False):
+    """{figure: value} of a run's waveforms against its sequence."""
+    time = waves.get("time")
+    if time is None:
+        raise BenchError("the waveforms have no time")
+    ns = 1e-9
+    if time[-1] < (ops[-1].edge + ops[-1].cycles) * period * ns:
+        raise BenchError(f"the run stops at {time[-1] / ns:.2f} ns, before the sequence ends")
+    wl = [find(waves, f"wl{r}") for r in range(16)]
+    q = [find(waves, f"q{b}") for b in range(16)]
+    pre_n, wde, sae, clk = (find(waves, name) for name in ("pre_n", "wde", "sae", "clk"))
+    lo, mid = 0.1 * vdd, 0.5 * vdd
+
+    # The access that owns each sample: from its E0 to the next op's first edge.
+    owner = [None] * len(time)
+    spans = [(op.edge * period * ns, (op.edge + op.cycles) * period * ns, op) for op in ops if op.access]
+    j = 0
+    for i, t in enumerate(time):
+        while j < len(spans) and t >= spans[j][1]:
+            j += 1
+        if j < len(spans) and spans[j][0] <= t < spans[j][1]:
+            owner[i] = spans[j][2]
+
+    violations = 0
+    wde_fall = {}
+    for start, stop, op in spans:
+        if op.writes:
+            falls = [t for t, way in crossings(time, wde, mid, start, stop) if way < 0]
+            wde_fall[id(op)] = falls[0] if falls else stop
+    for r in range(16):
+        wrong = [wl[r][i] > lo and (owner[i] is None or owner[i].addr != r or owner[i].kind.endswith("_cut")
+                                    and False) for i in range(len(time))]
+        # A wordline of the addressed word is wrong while precharge is on, or after WDE fell.
+        for i, t in enumerate(time):
+            op = owner[i]
+            if wl[r][i] > lo and op is not None and op.addr == r:
+                if pre_n[i] < mid or op.writes and t > wde_fall[id(op)]:
+                    wrong[i] = True
+        # A wordline of an access cut by reset may fall late; an unselected one is still wrong.
+        violations += intervals(time, wrong)
+    for start, stop, op in spans:
+        if op.kind.endswith("_cut"):
+            continue
+        if op.writes:
+            window = (start, stop)
+        else:
+            rises = [t for t, way in crossings(time, sae, mid, start, stop) if way > 0]
+            window = (start, rises[0] if rises else stop)
+        violations += sum(len(crossings(time, wave, mid, *window)) for wave in q)
+
+    memory = [None] * 16
+    errors, reads, worst, last_q = 0, 0, None, None
+    for start, stop, op in spans:
+        if op.kind == "write":
+            memory[op.addr] = op.data
+        elif op.kind == "write_cut":
+            memory[op.addr] = None
+        elif op.kind == "read":
+            word = 0
+            for bit in range(16):
+                word |= (value_at(time, q[bit], start + SAMPLE_CYCLES * period * ns) > mid) << bit
+            if memory[op.addr] is not None:
+                reads += 1
+                errors += bin(word ^ memory[op.addr]).count("1")
+            if want_access and last_q is not None and word != last_q:
+                rises = [t for t, way in crossings(time, sae, mid, start, stop) if way > 0]
+                edges = [t for t, way in crossings(time, clk, mid, start - 0.25 * period * ns, start + 0.25 * period * ns) if way > 0]
+                if not rises or not edges:
+                    raise BenchError(f"the read at {start / ns:g} ns has no SAE rise or no CLK edge")
+                ends = [t for wave in q for t, _ in crossings(time, wave, mid, rises[0], stop)]
+                if ends:
+                    late = (max(ends) - edges[0]) / ns
+                    worst = late if worst is None else max(worst, late)
+            last_q = word
+    if reads == 0:
+        raise BenchError("the sequence reads no known word")
+    figures = {"errors": errors, "order_violations": violations, "reads": reads}
+    if want_access:
+        if worst is None:
+            raise BenchError("no read changed Q, so no access time")
+        figures["access_ns"] = worst
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    sub = parser.add_subparsers(dest="command", required=True)
+    one = sub.add_parser("stim", help="write the stimulus of a sequence")
+    one.add_argument("seq")
+    one.add_argument("out")
+    two = sub.add_parser("check", help="judge a run's waveforms against its sequence")
+    two.add_argument("seq")
+    two.add_argument("waves")
+    two.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    two.add_argument("--access", action="store_true", help="print access_ns too")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.seq) as handle:
+            period, high, ops = parse_seq(handle.read())
+        if args.command == "stim":
+            text = stimulus(period, high, ops)
+            os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
+            with open(args.out, "w") as handle:
+                handle.write(text)
+            return 0
+        vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
+        for name, value in check(period, high, ops, read_waves(args.waves), vdd, args.access).items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    except (OSError, BenchError) as error:
+        print(f"accessbench: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
