@@ -1,6 +1,10 @@
 # lessflip_sram: build rules
 #   make cells  - netlist the six leaf cells from xschem/*.sch into build/xschem/
-#   make        - cells, plus the control flow when flow/ctrl.mk is present
+#   make ctrl   - synthesise the sequencer and write it as SPICE of kit cells (flow/ctrl.mk)
+#   make benches - the whole-macro stimuli, from benches/*.seq
+#   make        - all of the above
+#   make demo   - write and read the macro at the typical corner, and print what it read
+#   make test   - build everything, run the project's tests and `signoff run` (what CI runs)
 
 PDK_ROOT ?= /opt/pdk
 XSCHEM   ?= xschem
@@ -15,7 +19,7 @@ CELL_NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set lvs_netlist 0
 
 # targets added by included fragments (flow/ctrl.mk appends ctrl)
-ALL_TARGETS := cells
+ALL_TARGETS := cells benches
 
 .PHONY: all cells clean-cells
 all: cells
@@ -39,3 +43,20 @@ $(NETDIR) $(HOME)/.xschem:
 
 clean-cells:
 	rm -f $(CELL_NETLISTS)
+
+# Whole-macro stimuli: one per access sequence (tools/accessbench.py stim).
+SEQS := $(wildcard benches/*.seq)
+STIMS := $(SEQS:benches/%.seq=build/benches/%.stim.spice)
+.PHONY: benches demo test
+benches: $(STIMS)
+build/benches/%.stim.spice: benches/%.seq tools/accessbench.py
+	@mkdir -p build/benches
+	python3 tools/accessbench.py stim $< $@
+
+DEMO_WAVES := build/signoff/lessflip.sim.func/spec/func/tt/waves.txt
+demo: all
+	signoff sim signoff/lessflip.toml func --corner tt
+	python3 tools/accessbench.py check benches/func.seq $(DEMO_WAVES) --vdd 1.8 --words
+
+test:
+	bash tests/run_all.sh

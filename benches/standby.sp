@@ -47,7 +47,7 @@ let iacc_na = (iac1_a + iac2_a)*1e9
 * the supply delivers both the cell's VDD pin and the precharged bitlines
 let istby_ua = 256*(ipu_a + iac1_a + iac2_a)*1e6
 * the data must still be held at the end, or the figure is not a standby current
-let held = (x1e > vddc/2) & (x2e < vddc/2)
+let held = (x1e gt vddc/2) and (x2e lt vddc/2)
 print istby_ua ipu_na ipd_na iacc_na held
 .endc
 .end

@@ -24,8 +24,8 @@ names on the first line) and prints, as `name = number`:
   order_violations  intervals in which an unselected wordline is above 10 % of VDD, a
                     wordline is above 10 % while PRE_N is low or after WDE fell in a write,
                     or a Q crosses VDD/2 during a write or between E0 and SAE of a read
-  access_ns         worst, over reads that change Q, of the last Q crossing of VDD/2 after
-                    SAE less the CLK crossing at E0 (printed only with --access)
+  access_ns         worst, over reads that change Q from its value at E0, of the last Q
+                    crossing of VDD/2 after SAE less the CLK crossing at E0 (with --access)
 Any missing, short or garbled input is an error (exit 2), never a zero.
 """
 
@@ -113,7 +113,7 @@ class Pwl:
             self.level = level
 
     def spice(self):
-        return " ".join(f"{t:.4g}n {'{vdd}' if v else '0'}" for t, v in self.points)
+        return " ".join(f"{t:.6f}n {'{vdd}' if v else '0'}" for t, v in self.points)
 
 
 def stimulus(period, high, ops):
@@ -237,7 +237,7 @@ def intervals(time, flags):
     return count
 
 
-def check(period, high, ops, waves, vdd, want_access=False):
+def check(period, high, ops, waves, vdd, want_access=False, show=None):
     """{figure: value} of a run's waveforms against its sequence."""
     time = waves.get("time")
     if time is None:
@@ -288,7 +288,7 @@ def check(period, high, ops, waves, vdd, want_access=False):
         violations += sum(len(crossings(time, wave, mid, *window)) for wave in q)
 
     memory = [None] * 16
-    errors, reads, worst, last_q = 0, 0, None, None
+    errors, reads, worst = 0, 0, None
     for start, stop, op in spans:
         if op.kind == "write":
             memory[op.addr] = op.data
@@ -298,10 +298,16 @@ def check(period, high, ops, waves, vdd, want_access=False):
             word = 0
             for bit in range(16):
                 word |= (value_at(time, q[bit], start + SAMPLE_CYCLES * period * ns) > mid) << bit
+            if show:
+                wrote = "unknown" if memory[op.addr] is None else f"{memory[op.addr]:04x}"
+                show(f"read word {op.addr:2d} at {start / ns:6.1f} ns: {word:04x} (last written: {wrote})")
             if memory[op.addr] is not None:
                 reads += 1
                 errors += bin(word ^ memory[op.addr]).count("1")
-            if want_access and last_q is not None and word != last_q:
+            before = 0
+            for bit in range(16):
+                before |= (value_at(time, q[bit], start) > mid) << bit
+            if want_access and word != before:
                 rises = [t for t, way in crossings(time, sae, mid, start, stop) if way > 0]
                 edges = [t for t, way in crossings(time, clk, mid, start - 0.25 * period * ns, start + 0.25 * period * ns) if way > 0]
                 if not rises or not edges:
@@ -310,7 +316,6 @@ def check(period, high, ops, waves, vdd, want_access=False):
                 if ends:
                     late = (max(ends) - edges[0]) / ns
                     worst = late if worst is None else max(worst, late)
-            last_q = word
     if reads == 0:
         raise BenchError("the sequence reads no known word")
     figures = {"errors": errors, "order_violations": violations, "reads": reads}
@@ -332,6 +337,7 @@ def main(argv=None):
     two.add_argument("waves")
     two.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     two.add_argument("--access", action="store_true", help="print access_ns too")
+    two.add_argument("--words", action="store_true", help="print each word read")
     args = parser.parse_args(argv)
     try:
         with open(args.seq) as handle:
@@ -345,7 +351,8 @@ def main(argv=None):
         vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not vdd > 0:
             raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
-        for name, value in check(period, high, ops, read_waves(args.waves), vdd, args.access).items():
+        for name, value in check(period, high, ops, read_waves(args.waves), vdd, args.access,
+                                 print if args.words else None).items():
             print(f"{name} = {value:.6g}")
         return 0
     except (OSError, BenchError) as error:

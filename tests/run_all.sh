@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Everything CI runs, in order: build from source, the project's own tests, the sequencer's
+# Icarus bench, then `signoff run` whole on each configuration in signoff/, and the pending
+# list. Each step is counted; the last line is 'N passed, N failed'.
+set -u
+cd "$(dirname "$0")/.."
+passed=0; failed=0
+step() {
+  local name=$1; shift
+  echo "=== $name"
+  if "$@"; then passed=$((passed + 1)); echo "PASS: $name"; else failed=$((failed + 1)); echo "FAIL: $name"; fi
+}
+step "build from source" make all
+step "unit tests (tools)" python3 -m unittest discover -s tests -p 'test_*.py' -v
+step "sequencer bench, RTL and netlist (Icarus)" make ctrl-sim
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml) continue ;; esac
+  # The verdict is the last line: SIGNOFF OPEN exits 0 while every miss is on the pending list.
+  step "signoff run $config" signoff run "$config"
+done
+echo "=== signoff/pending (open rows, parts not yet built)"
+cat signoff/pending
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
