@@ -31,41 +31,45 @@ cq q 0 10f
 
 .control
 set num_threads=1
-let lo = -0.15
-let hi = 0.15
-* the two ends must decide opposite ways
-alterparam dv = $&lo
+* ngspice starts a new plot with each transient, so the search keeps its state in
+* shell variables (set), not in vectors
+* the two ends of the range must decide opposite ways
+alterparam dv = -0.15
 reset
 tran 5p 6n
-let vddc = v(vdd)[0]
-meas tran dlo find v(xdut.sat) at=6n
-meas tran dlo2 find v(xdut.sac) at=6n
-let declo = dlo gt dlo2
-alterparam dv = $&hi
+meas tran a1 find v(xdut.sat) at=6n
+meas tran a2 find v(xdut.sac) at=6n
+let declo = a1 gt a2
+set declo = $&declo
+alterparam dv = 0.15
 reset
 tran 5p 6n
-meas tran dhi find v(xdut.sat) at=6n
-meas tran dhi2 find v(xdut.sac) at=6n
-let dechi = dhi gt dhi2
-let split = (declo eq 0) and (dechi eq 1)
+meas tran a1 find v(xdut.sat) at=6n
+meas tran a2 find v(xdut.sac) at=6n
+let split = (a1 gt a2) and ($declo eq 0)
 if split
-  while (hi - lo) gt 0.1m
-    let mid = (lo + hi)/2
-    alterparam dv = $&mid
+  set lo = -0.15
+  set hi = 0.15
+  * 12 halvings of 300 mV give 0.07 mV
+  repeat 12
+    let mid = ($lo + $hi)/2
+    set midv = $&mid
+    alterparam dv = $midv
     reset
     tran 5p 6n
-    meas tran dm find v(xdut.sat) at=6n
-    meas tran dm2 find v(xdut.sac) at=6n
-    if dm gt dm2
-      let hi = mid
+    let vddc = v(vdd)[0]
+    meas tran a1 find v(xdut.sat) at=6n
+    meas tran a2 find v(xdut.sac) at=6n
+    if a1 gt a2
+      set hi = $midv
     else
-      let lo = mid
+      set lo = $midv
     end
   end
-  let offset_mv = 1000*(lo + hi)/2
-  * the decision must be full swing at the read time, not a metastable tie
-  let resolved = abs(dm - dm2) gt vddc/2
-  print offset_mv resolved
+  let offset_mv = 1000*($lo + $hi)/2
+  * the last trial sits at the split: how far it had resolved at the read time
+  let last_swing_v = abs(a1 - a2)
+  print offset_mv last_swing_v
 else
   echo "sense amplifier did not split inside +-150 mV"
 end

@@ -25,8 +25,8 @@ rwl wlsrc wl {rsrc}
 
 * set-up write: the side to be pulled low in the trial starts high, so the cell holds the
 * opposite of the trial data; then that side drops to vlow and the other goes to the supply
-vbl blsrc 0 pwl(0 {wd*vdd} 3n {wd*vdd} {3n+tr} {wd*vdd + (1-wd)*vlow})
-vblb blbsrc 0 pwl(0 {(1-wd)*vdd} 3n {(1-wd)*vdd} {3n+tr} {(1-wd)*vdd + wd*vlow})
+vbl blsrc 0 pwl(0 {(1-wd)*vdd} 3n {(1-wd)*vdd} {3n+tr} {(1-wd)*vlow + wd*vdd})
+vblb blbsrc 0 pwl(0 {wd*vdd} 3n {wd*vdd} {3n+tr} {(1-wd)*vdd + wd*vlow})
 rbl blsrc bl {rsrc}
 rblb blbsrc blb {rsrc}
 
@@ -39,68 +39,65 @@ xdut bl blb wl vdd vss dice_cell
 
 .control
 set num_threads=1
-let worst = 10
-let wd = 0
-while wd lt 2
-  alterparam wd = $&wd
-  * the set-up write must hold the start state
+* ngspice starts a new plot with each transient, so the search keeps its state in
+* shell variables (set), not in vectors
+set worst = 10000
+foreach wd 0 1
+  alterparam wd = $wd
+  * the set-up write alone (trial level 0 V) must leave the start state and then flip it
   alterparam vlow = 0
   reset
   tran 5p 9n
   let vddc = v(vdd)[0]
+  set vddv = $&vddc
   meas tran s1 find v(xdut.x1) at=3.5n
   meas tran s2 find v(xdut.x2) at=3.5n
   meas tran f1 find v(xdut.x1) at=9n
   meas tran f2 find v(xdut.x2) at=9n
   meas tran f3 find v(xdut.x3) at=9n
   meas tran f4 find v(xdut.x4) at=9n
-  if wd eq 0
-    let setok = (s1 gt vddc/2) and (s2 lt vddc/2)
-    let flip0 = (f1 lt vddc/2) and (f3 lt vddc/2) and (f2 gt vddc/2) and (f4 gt vddc/2)
+  if $wd eq 0
+    let ok = (s1 gt vddc/2) and (s2 lt vddc/2) and (f1 lt vddc/2) and (f3 lt vddc/2) and (f2 gt vddc/2) and (f4 gt vddc/2)
   else
-    let setok = (s1 lt vddc/2) and (s2 gt vddc/2)
-    let flip0 = (f1 gt vddc/2) and (f3 gt vddc/2) and (f2 lt vddc/2) and (f4 lt vddc/2)
+    let ok = (s1 lt vddc/2) and (s2 gt vddc/2) and (f1 gt vddc/2) and (f3 gt vddc/2) and (f2 lt vddc/2) and (f4 lt vddc/2)
   end
-  let lo = 0
-  let hi = vddc
-  let found = 0
-  if (setok and flip0)
-    * lo flips, hi does not (a bitline at the supply writes nothing); halve to 1 mV
-    let found = 1
-    while (hi - lo) gt 1m
-      let mid = (lo + hi)/2
-      alterparam vlow = $&mid
+  set lo = 0
+  set hi = $vddv
+  if ok
+    * 0 V writes, the supply writes nothing: 11 halvings give 1 mV
+    repeat 11
+      let mid = ($lo + $hi)/2
+      set midv = $&mid
+      alterparam vlow = $midv
       reset
       tran 5p 9n
       meas tran f1 find v(xdut.x1) at=9n
       meas tran f2 find v(xdut.x2) at=9n
       meas tran f3 find v(xdut.x3) at=9n
       meas tran f4 find v(xdut.x4) at=9n
-      if wd eq 0
-        let flip = (f1 lt vddc/2) and (f3 lt vddc/2) and (f2 gt vddc/2) and (f4 gt vddc/2)
+      let h = $vddv/2
+      if $wd eq 0
+        let flip = (f1 lt h) and (f3 lt h) and (f2 gt h) and (f4 gt h)
       else
-        let flip = (f1 gt vddc/2) and (f3 gt vddc/2) and (f2 lt vddc/2) and (f4 lt vddc/2)
+        let flip = (f1 gt h) and (f3 gt h) and (f2 lt h) and (f4 lt h)
       end
       if flip
-        let lo = mid
+        set lo = $midv
       else
-        let hi = mid
+        set hi = $midv
       end
     end
   end
-  * a cell that does not even take a full write has no margin: 0 mV
-  let m = lo*1000*found
-  if wd eq 0
-    let margin0_mv = m
-  else
-    let margin1_mv = m
+  * a cell that does not take even a full write has no margin: lo stays at 0 mV
+  let m = 1000*$lo
+  set m$wd = $&m
+  if m lt $worst
+    set worst = $&m
   end
-  if m lt worst
-    let worst = m
-  end
-  let wd = wd + 1
 end
-let margin_mv = worst
+let margin0_mv = $m0
+let margin1_mv = $m1
+let margin_mv = $worst
 print margin0_mv margin1_mv margin_mv
 .endc
 .end

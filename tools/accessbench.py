@@ -166,7 +166,7 @@ def stimulus(period, high, ops):
         lines.append(f"vs_{name} s_{name} 0 pwl({wave.spice()})")
         # Each pin is driven by a kit buffer, so that it sees a real source impedance and edge.
         buffer = "sky130_fd_sc_hd__clkbuf_4" if name == "clk" else "sky130_fd_sc_hd__buf_2"
-        lines.append(f"xs_{name} s_{name} 0 0 vdd vdd {name} {buffer}")
+        lines.append(f"xs_{name} s_{name} 0 0 vdrv vdrv {name} {buffer}")
     lines.append(f".param tstop={stop:g}n")
     return "\n".join(lines) + "\n"
 

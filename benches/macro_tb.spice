@@ -1,0 +1,33 @@
+* The whole macro in its bench: supply, the macro, a 10 fF load on each Q, and the
+* waveforms that tools/accessbench.py judges (written to waves.txt in the run folder).
+* Included by the whole-macro decks after their stimulus, which sets tstop.
+vdd vdd 0 {vdd}
+* the input drivers have a supply of their own, so that i(vdd) is the macro's alone
+vdrv vdrv 0 {vdd}
+xdut clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 lessflip_sram
+* each output loaded with 10 fF
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+cq8 q8 0 10f
+cq9 q9 0 10f
+cq10 q10 0 10f
+cq11 q11 0 10f
+cq12 q12 0 10f
+cq13 q13 0 10f
+cq14 q14 0 10f
+cq15 q15 0 10f
+.control
+set num_threads=1
+save v(clk) v(xdut.pre_n) v(xdut.wde) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(xdut.pre_n) v(xdut.wde) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+.endc
