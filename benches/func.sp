@@ -5,5 +5,5 @@ func: lessflip_sram from reset, distinct words written and read back, RST_N insi
 .include "../spice/lessflip_sram.spice"
 .include "../build/benches/func.stim.spice"
 .include "macro_tb.spice"
-.tran 0.1n {tstop}
+.tran 0.5n {tstop}
 .end

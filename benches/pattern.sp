@@ -5,5 +5,5 @@ pattern: checkerboard and inverse in march order across all 16 words, 45 % clock
 .include "../spice/lessflip_sram.spice"
 .include "../build/benches/pattern.stim.spice"
 .include "macro_tb.spice"
-.tran 0.1n {tstop}
+.tran 0.5n {tstop}
 .end

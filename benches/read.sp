@@ -4,5 +4,5 @@ read: read access time of lessflip_sram, clock edge to the last Q crossing of VD
 .include "../spice/lessflip_sram.spice"
 .include "../build/benches/read.stim.spice"
 .include "macro_tb.spice"
-.tran 0.1n {tstop}
+.tran 0.5n {tstop}
 .end

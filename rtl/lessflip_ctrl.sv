@@ -8,6 +8,7 @@
 //   PRE_N  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|                            precharge off, E0..E1
 //   WDE    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|   (write)                  write drivers on, E0..E1
 //   SAE              ‾‾‾‾‾‾‾‾‾‾‾‾|   (read)                   sense amplifier, F0..E1
+//   AR, AR_N ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|                            address rails, E0..E1; both 0 otherwise
 //
 // CS is sampled on a rising edge only while idle; the accepting edge is E0. Busy
 // covers E0..E3, so CS is ignored at E1, E2 and E3 and sampled again at E4 (the
@@ -31,8 +32,8 @@ module lessflip_ctrl (
     input  wire        WE,     // 1 = write, 0 = read; sampled with CS
     input  wire [3:0]  A,      // word address
     input  wire [15:0] D,      // write data
-    output wire [3:0]  AR,     // registered address, true rail, to the predecoders
-    output wire [3:0]  AR_N,   // registered address, complement rail
+    output wire [3:0]  AR,     // registered address, true rail, E0..E1, else 0
+    output wire [3:0]  AR_N,   // registered address, complement rail, E0..E1, else 0
     output wire [15:0] DR,     // registered write data, to the write drivers
     output wire        WL_EN,  // word line enable, E0..F0
     output wire        PRE_N,  // bitline precharge, active low; high (off) E0..E1
@@ -71,31 +72,52 @@ module lessflip_ctrl (
         .GCLK(clk_reg)
     );
 
+    // The address flops load at E0 and clear at E1, so their gate also opens in the
+    // E0-E1 cycle; they stay still from E2 to the next E0.
+    wire load_adr = load | phase0;
+    wire clk_adr;
+    wire [3:0] a_t, a_f;
+
+    (* keep *)
+    sky130_fd_sc_hd__dlclkp_1 u_cg_adr (         // glitch-free gate, latch open while CLK low
+        .CLK (CLK),
+        .GATE(load_adr),
+        .GCLK(clk_adr)
+    );
+
     logic we_r;                                  // registered WE, steers SAE
     always_ff @(posedge clk_reg)
         we_r <= WE & RST_N;                      // clears to read during reset
 
-    wire [3:0]  a_q, a_qn;
     wire [15:0] d_q;
 
     genvar i;
     generate
         for (i = 0; i < 4; i = i + 1) begin : g_addr
+            // Return-to-zero address, true and complement from two flops on clk_adr:
+            // both rails are 0 except from E0 to E1, and at E0 only the rail of the
+            // new value rises. The predecoder therefore never sees the previous
+            // access's address, whatever the skew between AR and WL_EN or PRE_N.
             (* keep *)
-            sky130_fd_sc_hd__dfxbp_1 u_a (       // Q and Q_N from one flop: both rails switch together
-                .CLK(clk_reg),
-                .D  (A[i] & RST_N),              // reset: AR = 0, AR_N = 1
-                .Q  (a_q[i]),
-                .Q_N(a_qn[i])
+            sky130_fd_sc_hd__dfxtp_1 u_a (       // true rail: A at E0, 0 from E1
+                .CLK(clk_adr),
+                .D  (A[i] & start),
+                .Q  (a_t[i])
+            );
+            (* keep *)
+            sky130_fd_sc_hd__dfxtp_1 u_an (      // complement rail: not A at E0, 0 from E1
+                .CLK(clk_adr),
+                .D  (~A[i] & start),
+                .Q  (a_f[i])
             );
             (* keep *)
             sky130_fd_sc_hd__buf_2 u_ar_buf (    // one predecoder input, short route
-                .A(a_q[i]),
+                .A(a_t[i]),
                 .X(AR[i])
             );
             (* keep *)
             sky130_fd_sc_hd__buf_2 u_arn_buf (   // same load as the true rail
-                .A(a_qn[i]),
+                .A(a_f[i]),
                 .X(AR_N[i])
             );
         end

@@ -55,15 +55,17 @@ module ctrl_tb;
         if (cyc >= 2) check("control (high phase)", {WL_EN, PRE_N, WDE, WDE_N, SAE}, expect_ctl(cyc, 1));
         #2.5;
         if (cyc >= 2) check("control (low phase)", {WL_EN, PRE_N, WDE, WDE_N, SAE}, expect_ctl(cyc, 0));
-        if (cyc >= 2 && cyc < W) begin                         // cleared by reset
-            check("AR", AR, 4'h0); check("AR_N", AR_N, 4'hf); check("DR", DR, 16'h0000);
+        // Address rails: return to zero, the new address from E0 to E1 only.
+        if (cyc == W) begin
+            check("AR", AR, 4'h5); check("AR_N", AR_N, 4'ha);
+        end else if (cyc == R) begin
+            check("AR", AR, 4'hc); check("AR_N", AR_N, 4'h3);
+        end else if (cyc >= 2) begin
+            check("AR", AR, 4'h0); check("AR_N", AR_N, 4'h0);
         end
-        if (cyc >= W && cyc < R) begin                         // held from the write's E0
-            check("AR", AR, 4'h5); check("AR_N", AR_N, 4'ha); check("DR", DR, 16'ha5c3);
-        end
-        if (cyc >= R) begin                                    // loaded at the read's E0 only
-            check("AR", AR, 4'hc); check("AR_N", AR_N, 4'h3); check("DR", DR, 16'h0f0f);
-        end
+        if (cyc >= 2 && cyc < W) check("DR", DR, 16'h0000);   // cleared by reset
+        if (cyc >= W && cyc < R) check("DR", DR, 16'ha5c3);   // held from the write's E0
+        if (cyc >= R)            check("DR", DR, 16'h0f0f);   // loaded at the read's E0 only
     end
 
     // Edge log, for the waveform order in the transcript.

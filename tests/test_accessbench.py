@@ -78,6 +78,16 @@ class Sequence(unittest.TestCase):
         # WE falls at F0 of the write (22.5 ns), the next access's value, with CS still high.
         self.assertIn("22.500000n {vdd} 22.600000n 0", we)
 
+    def test_cs_low_after_an_access_cut_by_reset(self):
+        # write_cut at E0 = 20 ns, then a read at E0 = 40 ns: CS falls at F0 of the cut write
+        # (22.5 ns) and rises again at 37.5 ns, so the idle edges at 30 and 35 ns see CS low.
+        period, high, ops = ab.parse_seq("period_ns 5\nhigh_pct 50\nreset 1\nwrite_cut 3 0005\nread 3\n")
+        text = ab.stimulus(period, high, ops)
+        cs = next(line for line in text.split("\n") if line.startswith("vs_cs "))
+        self.assertIn("22.500000n {vdd} 22.600000n 0 37.500000n 0 37.600000n {vdd}", cs)
+        rst = next(line for line in text.split("\n") if line.startswith("vs_rst_n "))
+        self.assertIn("21.000000n {vdd} 21.100000n 0 31.000000n 0 31.100000n {vdd}", rst)
+
 
 class Check(unittest.TestCase):
     def setUp(self):
@@ -116,6 +126,18 @@ class Check(unittest.TestCase):
         late_bit = lambda tn: (1 if tn >= 43.0 else 0) | (4 if tn >= 44.0 else 0)
         found = self.judge(synth(self.period, self.ops, late_bit), access=True)
         self.assertAlmostEqual(found["access_ns"], 4.0, delta=0.06)
+
+    def test_wordline_pulse_known_answer(self):
+        # The ideal macro opens the addressed wordline from 0.5 ns to F0 (2.5 ns): 2.0 ns.
+        found = self.judge(synth(self.period, self.ops, self.q))
+        self.assertAlmostEqual(found["wl_pulse_ns"], 2.0, delta=0.06)
+
+    def test_wordline_pulse_takes_the_shortest_in_both_orders(self):
+        # The read at 40 ns, then the read at 60 ns, has its wordline cut to 1.0 ns.
+        for e0 in (40.0, 60.0):
+            short = lambda name, tn, v, e0=e0: 0.0 if name == "xdut.wl3" and e0 + 1.5 <= tn < e0 + 5 else v
+            found = self.judge(synth(self.period, self.ops, self.q, short))
+            self.assertAlmostEqual(found["wl_pulse_ns"], 1.0, delta=0.06, msg=f"cut at {e0} ns")
 
     def test_short_run_fails(self):
         waves = synth(self.period, self.ops, self.q)

@@ -15,7 +15,8 @@ One sequence file (benches/*.seq) says what the bench does, one line an operatio
 `stim` writes the SPICE stimulus that the deck includes: a PWL source for each input with
 100 ps edges, each driven into its pin through a kit buffer (a real source impedance).
 CS is held high across back-to-back accesses, and A, D and WE change at F0 of each access to
-the next access's values, so that an access that starts at E1, E2 or E3 would be seen.
+the next access's values, so that an access that starts at E1, E2 or E3 would be seen. After
+an access cut by reset, CS falls at F0 and rises half a period before the next access.
 
 `check` reads the waveforms that the deck wrote (ngspice wrdata, one time column, vector
 names on the first line) and prints, as `name = number`:
@@ -24,6 +25,8 @@ names on the first line) and prints, as `name = number`:
   order_violations  intervals in which an unselected wordline is above 10 % of VDD, a
                     wordline is above 10 % while PRE_N is low or after WDE fell in a write,
                     or a Q crosses VDD/2 during a write or between E0 and SAE of a read
+  wl_pulse_ns       the shortest pulse of an addressed wordline above VDD/2, over the
+                    accesses not cut by reset (the pulse that writes and builds dv)
   access_ns         worst, over reads that change Q from its value at E0, of the last Q
                     crossing of VDD/2 after SAE less the CLK crossing at E0 (with --access)
 Any missing, short or garbled input is an error (exit 2), never a zero.
@@ -151,7 +154,10 @@ def stimulus(period, high, ops):
             present(op, t0 - half)
             cs.set(t0 - half, 1)
         following = ops[index + 1] if index + 1 < len(ops) else None
-        if following is not None and following.access:
+        # After an access cut by reset the sequencer is idle as soon as RST_N rises, and
+        # would take a held CS as the next E0 early: CS falls at F0 and rises again half a
+        # period before the next access, as after a last access.
+        if following is not None and following.access and not op.kind.endswith("_cut"):
             present(following, t0 + half)  # changes across E1-E3, with CS still high
         else:
             cs.set(t0 + half, 0)
@@ -229,12 +235,18 @@ def crossings(time, wave, level, start, stop):
 
 
 def intervals(time, flags):
-    """How many separate runs of true samples the flags hold."""
-    count, inside = 0, False
-    for flag in flags:
-        count += flag and not inside
-        inside = flag
-    return count
+    """How many separate runs of true (or not None) samples the flags hold."""
+    return len(starts(time, flags))
+
+
+def starts(time, flags):
+    """(time, flag) at the start of each run of true (or not None) samples."""
+    found, inside = [], False
+    for t, flag in zip(time, flags):
+        if flag and not inside:
+            found.append((t, flag))
+        inside = bool(flag)
+    return found
 
 
 def check(period, high, ops, waves, vdd, want_access=False, show=None):
@@ -267,16 +279,23 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None):
             falls = [t for t, way in crossings(time, wde, mid, start, stop) if way < 0]
             wde_fall[id(op)] = falls[0] if falls else stop
     for r in range(16):
-        wrong = [wl[r][i] > lo and (owner[i] is None or owner[i].addr != r or owner[i].kind.endswith("_cut")
-                                    and False) for i in range(len(time))]
-        # A wordline of the addressed word is wrong while precharge is on, or after WDE fell.
+        # why[i]: what is wrong with wordline r at sample i, or None
+        why = [None] * len(time)
         for i, t in enumerate(time):
+            if wl[r][i] <= lo:
+                continue
             op = owner[i]
-            if wl[r][i] > lo and op is not None and op.addr == r:
-                if pre_n[i] < mid or op.writes and t > wde_fall[id(op)]:
-                    wrong[i] = True
+            if op is None or op.addr != r:
+                why[i] = "unselected wordline high"
+            elif pre_n[i] < mid:
+                why[i] = "wordline high while precharge is on"
+            elif op.writes and t > wde_fall[id(op)]:
+                why[i] = "wordline high after WDE fell"
         # A wordline of an access cut by reset may fall late; an unselected one is still wrong.
-        violations += intervals(time, wrong)
+        violations += intervals(time, why)
+        if show:
+            for t, reason in starts(time, why):
+                show(f"order: WL{r} at {t / ns:.3f} ns: {reason}")
     for start, stop, op in spans:
         if op.kind.endswith("_cut"):
             continue
@@ -285,7 +304,25 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None):
         else:
             rises = [t for t, way in crossings(time, sae, mid, start, stop) if way > 0]
             window = (start, rises[0] if rises else stop)
-        violations += sum(len(crossings(time, wave, mid, *window)) for wave in q)
+        for b, wave in enumerate(q):
+            found = crossings(time, wave, mid, *window)
+            violations += len(found)
+            if show:
+                for t, _ in found:
+                    show(f"order: Q{b} crosses VDD/2 at {t / ns:.3f} ns, during the "
+                         + ("write" if op.writes else "read before SAE") + f" at {start / ns:g} ns")
+
+    # The shortest wordline pulse of the accesses that ran to their end: the addressed
+    # wordline's first rise through VDD/2 after E0 to its next fall (0 if it never rose).
+    shortest = None
+    for start, stop, op in spans:
+        if op.kind.endswith("_cut"):
+            continue
+        edges = crossings(time, wl[op.addr], mid, start, stop)
+        rises = [t for t, way in edges if way > 0]
+        falls = [t for t, way in edges if way < 0 and rises and t > rises[0]]
+        width = 0.0 if not rises else ((falls[0] if falls else stop) - rises[0]) / ns
+        shortest = width if shortest is None else min(shortest, width)
 
     memory = [None] * 16
     errors, reads, worst = 0, 0, None
@@ -318,7 +355,8 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None):
                     worst = late if worst is None else max(worst, late)
     if reads == 0:
         raise BenchError("the sequence reads no known word")
-    figures = {"errors": errors, "order_violations": violations, "reads": reads}
+    figures = {"errors": errors, "order_violations": violations, "reads": reads,
+               "wl_pulse_ns": shortest}
     if want_access:
         if worst is None:
             raise BenchError("no read changed Q, so no access time")
@@ -337,7 +375,7 @@ def main(argv=None):
     two.add_argument("waves")
     two.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     two.add_argument("--access", action="store_true", help="print access_ns too")
-    two.add_argument("--words", action="store_true", help="print each word read")
+    two.add_argument("--words", action="store_true", help="print each word read and each order violation")
     args = parser.parse_args(argv)
     try:
         with open(args.seq) as handle:

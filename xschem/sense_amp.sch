@@ -498,7 +498,7 @@ C {lab_pin.sym} 1540 1510 0 1 {name=l26b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 1480 0 1 {name=l26k sig_type=std_logic lab=VSS}
 T {clocked inverter: captures SAT into QI during the enable window} 1650 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 1660 0 0 {name=MPK
-L=1.0
+L=0.15
 W=0.42
 nf=1
 ad=0.1218
@@ -511,12 +511,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 100 1660 0 0 {name=l27g sig_type=std_logic lab=Q}
-C {lab_pin.sym} 140 1630 0 1 {name=l27t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 1630 0 1 {name=l27t sig_type=std_logic lab=KP}
 C {lab_pin.sym} 140 1690 0 1 {name=l27b sig_type=std_logic lab=QI}
 C {lab_pin.sym} 140 1660 0 1 {name=l27k sig_type=std_logic lab=VDD}
-T {keeper: L=1 so the clocked inverter overpowers it} 250 1640 0 0 0.2 0.2 {}
+T {keeper, clocked (with MPKE, MNKE): off while the enable window is open, so nothing fights the clocked inverter; minimum size, it only holds QI} 250 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1660 0 0 {name=MNK
-L=1.0
+L=0.15
 W=0.42
 nf=1
 ad=0.1218
@@ -530,9 +530,9 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 800 1660 0 0 {name=l28g sig_type=std_logic lab=Q}
 C {lab_pin.sym} 840 1630 0 1 {name=l28t sig_type=std_logic lab=QI}
-C {lab_pin.sym} 840 1690 0 1 {name=l28b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 1690 0 1 {name=l28b sig_type=std_logic lab=KN}
 C {lab_pin.sym} 840 1660 0 1 {name=l28k sig_type=std_logic lab=VSS}
-T {keeper: L=1 so the clocked inverter overpowers it} 950 1640 0 0 0.2 0.2 {}
+T {keeper, clocked (with MPKE, MNKE): off while the enable window is open, so nothing fights the clocked inverter; minimum size, it only holds QI} 950 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 1660 0 0 {name=MNO
 L=0.15
 W=0.84
@@ -642,7 +642,7 @@ C {lab_pin.sym} 840 2050 0 1 {name=l34b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 2020 0 1 {name=l34k sig_type=std_logic lab=VSS}
 T {dummy clocked inverter on SAC: equal load on both latch nodes} 950 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 2020 0 0 {name=MPKD
-L=1.0
+L=0.15
 W=0.42
 nf=1
 ad=0.1218
@@ -655,12 +655,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1500 2020 0 0 {name=l35g sig_type=std_logic lab=QDB}
-C {lab_pin.sym} 1540 1990 0 1 {name=l35t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 1990 0 1 {name=l35t sig_type=std_logic lab=KPD}
 C {lab_pin.sym} 1540 2050 0 1 {name=l35b sig_type=std_logic lab=QD}
 C {lab_pin.sym} 1540 2020 0 1 {name=l35k sig_type=std_logic lab=VDD}
-T {dummy keeper: mirrors the Q keeper load} 1650 2000 0 0 0.2 0.2 {}
+T {dummy keeper, clocked like the Q keeper (MPKDE, MNKDE)} 1650 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 2200 0 0 {name=MNKD
-L=1.0
+L=0.15
 W=0.42
 nf=1
 ad=0.1218
@@ -674,9 +674,9 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 100 2200 0 0 {name=l36g sig_type=std_logic lab=QDB}
 C {lab_pin.sym} 140 2170 0 1 {name=l36t sig_type=std_logic lab=QD}
-C {lab_pin.sym} 140 2230 0 1 {name=l36b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 2230 0 1 {name=l36b sig_type=std_logic lab=KND}
 C {lab_pin.sym} 140 2200 0 1 {name=l36k sig_type=std_logic lab=VSS}
-T {dummy keeper: mirrors the Q keeper load} 250 2180 0 0 0.2 0.2 {}
+T {dummy keeper, clocked like the Q keeper (MPKDE, MNKDE)} 250 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 2200 0 0 {name=MNOD
 L=0.15
 W=0.84
@@ -713,3 +713,75 @@ C {lab_pin.sym} 1540 2170 0 1 {name=l38t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 2230 0 1 {name=l38b sig_type=std_logic lab=QDB}
 C {lab_pin.sym} 1540 2200 0 1 {name=l38k sig_type=std_logic lab=VDD}
 T {dummy output inverter: mirrors the Q output load} 1650 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 2380 0 0 {name=MPKE
+L=0.15
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 2380 0 0 {name=lMPKEg sig_type=std_logic lab=EN}
+C {lab_pin.sym} 140 2350 0 1 {name=lMPKEt sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 2410 0 1 {name=lMPKEb sig_type=std_logic lab=KP}
+C {lab_pin.sym} 140 2380 0 1 {name=lMPKEk sig_type=std_logic lab=VDD}
+T {keeper clock: on only while EN is low (window closed)} 250 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2380 0 0 {name=MNKE
+L=0.15
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 800 2380 0 0 {name=lMNKEg sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 840 2350 0 1 {name=lMNKEt sig_type=std_logic lab=KN}
+C {lab_pin.sym} 840 2410 0 1 {name=lMNKEb sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 2380 0 1 {name=lMNKEk sig_type=std_logic lab=VSS}
+T {keeper clock: on only while ENN is high (window closed)} 950 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 2380 0 0 {name=MPKDE
+L=0.15
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1500 2380 0 0 {name=lMPKDEg sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1540 2350 0 1 {name=lMPKDEt sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 2410 0 1 {name=lMPKDEb sig_type=std_logic lab=KPD}
+C {lab_pin.sym} 1540 2380 0 1 {name=lMPKDEk sig_type=std_logic lab=VDD}
+T {dummy keeper clock, as MPKE} 1650 2360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 2560 0 0 {name=MNKDE
+L=0.15
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 2560 0 0 {name=lMNKDEg sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 140 2530 0 1 {name=lMNKDEt sig_type=std_logic lab=KND}
+C {lab_pin.sym} 140 2590 0 1 {name=lMNKDEb sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 2560 0 1 {name=lMNKDEk sig_type=std_logic lab=VSS}
+T {dummy keeper clock, as MNKE} 250 2540 0 0 0.2 0.2 {}
