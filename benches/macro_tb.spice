@@ -23,11 +23,11 @@ cq12 q12 0 10f
 cq13 q13 0 10f
 cq14 q14 0 10f
 cq15 q15 0 10f
-* Whole-macro runs only: trapezoidal integration with KLU and a relative tolerance of 3e-3,
-* 1.6 times faster than gear at the default 1e-3 on a 110 ns run of four accesses at tt, with
-* the access time within 5 ps of it (docs/notes/whole-macro-run-time.md). The leaf benches,
-* which resolve millivolts, keep the configuration's tolerances.
-.option method=trap klu reltol=3e-3
+* Whole-macro runs only: trapezoidal integration with KLU, at the default tolerances (reltol
+* 1e-3): 1.7 times faster than gear with KLU on a 110 ns run at tt, and it read right at ss,
+* -40 C, where a relative tolerance of 3e-3 made three identical sense amplifiers latch the
+* wrong way (docs/notes/whole-macro-run-time.md). The leaf benches keep the configuration's gear.
+.option method=trap klu reltol=1e-3
 .control
 set num_threads=1
 save vdd#branch v(clk) v(xdut.pre_n) v(xdut.wde) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)

@@ -16,7 +16,9 @@ step "sequencer bench, RTL and netlist (Icarus)" make ctrl-sim
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   # The verdict is the last line: SIGNOFF OPEN exits 0 while every miss is on the pending list.
-  step "signoff run $config" signoff run "$config"
+  # Four runs at a time: a whole-macro run holds 3.9 GB (the kit's transistor models are
+  # copied for each of its 6500 devices), and five of them with the rest overran 24 GB.
+  step "signoff run $config" signoff run "$config" -j 4
 done
 echo "=== signoff/pending (open rows, parts not yet built)"
 cat signoff/pending

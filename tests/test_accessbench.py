@@ -127,6 +127,10 @@ class Check(unittest.TestCase):
         found = self.judge(synth(self.period, self.ops, late_bit), access=True)
         self.assertAlmostEqual(found["access_ns"], 4.0, delta=0.06)
 
+    def test_no_access_time_when_a_bit_is_wrong(self):
+        with self.assertRaises(ab.BenchError):
+            self.judge(synth(self.period, self.ops, lambda tn: 4 if tn >= 43.0 else 0), access=True)
+
     def test_wordline_pulse_known_answer(self):
         # The ideal macro opens the addressed wordline from 0.5 ns to F0 (2.5 ns): 2.0 ns.
         found = self.judge(synth(self.period, self.ops, self.q))

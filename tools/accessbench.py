@@ -28,7 +28,8 @@ names on the first line) and prints, as `name = number`:
   wl_pulse_ns       the shortest pulse of an addressed wordline above VDD/2, over the
                     accesses not cut by reset (the pulse that writes and builds dv)
   access_ns         worst, over reads that change Q from its value at E0, of the last Q
-                    crossing of VDD/2 after SAE less the CLK crossing at E0 (with --access)
+                    crossing of VDD/2 after SAE less the CLK crossing at E0 (with --access);
+                    a run with a bit read wrong has no access time (an error, exit 2)
 Any missing, short or garbled input is an error (exit 2), never a zero.
 """
 
@@ -358,6 +359,8 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None):
     figures = {"errors": errors, "order_violations": violations, "reads": reads,
                "wl_pulse_ns": shortest}
     if want_access:
+        if errors:
+            raise BenchError(f"{errors} bits read wrong, so no access time")
         if worst is None:
             raise BenchError("no read changed Q, so no access time")
         figures["access_ns"] = worst

@@ -1,25 +1,34 @@
-# Whole-macro runs too slow for CI
+# Whole-macro runs too slow for CI, and a tolerance that read wrong
 
-Seen: the whole macro (about 5500 devices: the sequencer as kit cells, decoder, 256 cells, 16
-columns of periphery) took about 1.8 s of CPU per ns simulated with the configuration's gear
-integration; func (475 ns) would take a quarter of an hour and pattern (1630 ns) about 50
-minutes a corner, over the CI budget.
+Seen: the whole macro (about 6500 devices with its input drivers: the sequencer as kit cells,
+decoder, 256 cells, 16 columns of periphery) took about 1.8 s of CPU per ns simulated with the
+configuration's gear integration; func (475 ns) would take a quarter of an hour and pattern
+(1630 ns) about 50 minutes a corner, over the CI budget.
 
-Cause: each time step costs one sparse solve of the whole macro per Newton iteration, and steps
-were capped at the deck's 0.1 ns print step.
+Cause: each time step costs one solve of the whole macro per Newton iteration, and steps were
+capped at the deck's 0.1 ns print step.
+
+Attempts, each on a run of four accesses, 110 ns, at tt, runs side by side on this machine
+(one thread each), and then on the read bench at ss, -40 C:
+
+| Options (all with a 0.5 ns print step unless named) | 110 ns at tt | Read at ss, -40 C |
+|---|---|---|
+| trap, KLU, reltol 1e-3, 0.1 ns print step | 159 s, access 3.515 ns | not run |
+| trap, KLU, reltol 1e-3 | 128 s, access 3.518 ns | right; access 4.178 ns, 272 s |
+| trap, KLU, reltol 3e-3 | 103 s, access 3.511 ns | wrong: 12 bits |
+| gear, KLU, reltol 1e-3 | 219 s (access 3.288 ns, see below) | right; access 4.074 ns, 276 s |
+| gear, KLU, reltol 3e-3 | not run | right; access 4.088 ns, 271 s |
+
+The loose tolerance failed: at ss, -40 C, three of the sixteen sense amplifiers (columns 13 to
+15) latched against a 675 mV input, while the other thirteen, the same circuit with the same
+inputs, latched right. Identical columns that part ways can only be the solver's doing; the
+same bench with gear, or with trap at reltol 1e-3, read every bit right.
 
 Fix: the whole-macro decks (func, pattern, power, read, all through `benches/macro_tb.spice`)
-use trapezoidal integration with the KLU solver and a relative tolerance of 3e-3, and a 0.5 ns
-print step (the step still shrinks at every edge). Measured on a run of four accesses, 110 ns,
-at tt, three runs side by side on this machine (one thread each):
-
-| Options | Wall time | Read access |
-|---|---|---|
-| trap, KLU, reltol 1e-3, step 0.1 ns | 159 s | 3.5153 ns |
-| trap, KLU, reltol 1e-3, step 0.5 ns | 128 s | 3.5176 ns |
-| trap, KLU, reltol 3e-3, step 0.5 ns | 103 s | 3.5108 ns |
-
-The access time moves by less than 5 ps, and the words read and order_violations are the same.
-A fourth run with a 1 ns step and abstol 1e-10, vntol 1e-5 gained nothing (120 to 126 s with
-other runs beside it). The leaf benches (write margin, sense offset, strike, standby, bitline),
-which resolve millivolts, keep the configuration's gear and default tolerances.
+use trapezoidal integration with KLU at reltol 1e-3 and a 0.5 ns print step (the step still
+shrinks at every edge). At ss, -40 C, its access time is 0.10 ns longer than gear's (4.18 ns
+against 4.07 ns), on the safe side of the limit. The trap runs at tt in the table were made
+before the sense amplifier's keeper was clocked (docs/notes/sense-amp-keeper-fight.md), the
+gear run after it, so their access times are not compared. The leaf
+benches (write margin, sense offset, strike, standby), which resolve millivolts, keep the
+configuration's gear; the bitline bench, which reads hundreds of mV, uses trap with KLU too.
