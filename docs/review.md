@@ -3,23 +3,23 @@
 Each finding of the design review of the plan (DR-n), and each case of the second review of the
 plan (R2-n), with the test or run that shows its fix and whether it does yet. "Shown" means that
 run was made and gave the result named; "not yet" means the test does not exist or was not run.
-Runs named `signoff sim ... --corner tt` were single benches on this machine; "the whole run" is
-`signoff run signoff/lessflip.toml` on the commit that carries this table. Every figure here is
-from the schematic (transistors); nothing is drawn yet.
+"The whole run" is `signoff run signoff/lessflip.toml` as CI runs it, made in a fresh clone on
+this machine on 2026-12-22 (README, Results). Every figure here is from the schematic
+(transistors, the sequencer as kit cells); nothing is drawn yet.
 
 | # | Finding, in short | Fix in the design | Shown by | Shown yet |
 |---|---|---|---|---|
-| DR-1 | SAE from a negative-edge flop is too slow for 5 ns at ss | SAE comes from the kit's clock gate `dlclkp` on the inverted clock, then one `buf_8` (`rtl/lessflip_ctrl.sv`) | read_access: the read bench at ss, -40 and 85 C, 55 % high time | see the read_access row of the README (the whole run); at tt the same bench gave 3.67 ns at -40 C and 3.64 ns at 85 C |
-| DR-2 | the latch that holds Q kicks the bitlines at the next read | Q is held by a clocked first inverter and a keeper, enabled in a window that opens shortly after SAE and closes long before SAE falls; the keeper is itself clocked, off while the window is open (`docs/notes/sense-amp-keeper-fight.md`); a matching dummy on the other latch node (`xschem/sense_amp.sch`) | func and pattern count Q crossing VDD/2 between E0 and SAE (order_violations) | func at tt: 0 (`signoff sim ... func --corner tt`); pattern: see the README |
-| DR-3 | control lines launched on one edge race and pulse an unselected WL | every analog control from a flop or clock gate and then buffers; the address rails return to zero between accesses, so the predecoder never sees the previous address (`docs/notes/old-address-wordline-pulse.md`); the predecoder enable is WL_EN and PRE_N high (`xschem/predec2to4.sch`) | order_violations in func and pattern; `tests/ctrl_tb.sv` checks both rails low outside E0..E1 | func at tt: 0, after the fix (3 in a four-access run before it); pattern: see the README; Icarus bench passes on RTL and netlist |
-| DR-4 | a checkerboard written then read once misses decoder aliases | func writes distinct words to 0, 1, 2, 4, 8 and reads each twice (`benches/func.seq`); pattern in march order | func_typical; pattern_errors at every corner | func at tt: 0 errors in 15 reads; pattern: see the README |
+| DR-1 | SAE from a negative-edge flop is too slow for 5 ns at ss | SAE comes from the kit's clock gate `dlclkp` on the inverted clock, then one `buf_8` (`rtl/lessflip_ctrl.sv`) | read_access: the read bench at ss, -40 and 85 C, 55 % high time | shown on the schematic: 4.18 ns at ss, -40 C, and 3.99 ns at 85 C (the whole run); the extracted core is not drawn yet |
+| DR-2 | the latch that holds Q kicks the bitlines at the next read | Q is held by a clocked first inverter and a keeper, enabled in a window that opens shortly after SAE and closes long before SAE falls; the keeper is itself clocked, off while the window is open (`docs/notes/sense-amp-keeper-fight.md`); a matching dummy on the other latch node (`xschem/sense_amp.sch`) | func and pattern count Q crossing VDD/2 between E0 and SAE (order_violations) | shown: 0 in func at tt and in pattern at every corner (the whole run) |
+| DR-3 | control lines launched on one edge race and pulse an unselected WL | every analog control from a flop or clock gate and then buffers; the address rails return to zero between accesses, so the predecoder never sees the previous address (`docs/notes/old-address-wordline-pulse.md`); the predecoder enable is WL_EN and PRE_N high (`xschem/predec2to4.sch`) | order_violations in func and pattern; `tests/ctrl_tb.sv` checks both rails low outside E0..E1 | shown on the synthesised netlist: 0 in func at tt and in pattern at every corner (the whole run), 3 in a four-access run before the fix; Icarus bench passes on RTL and netlist |
+| DR-4 | a checkerboard written then read once misses decoder aliases | func writes distinct words to 0, 1, 2, 4, 8 and reads each twice (`benches/func.seq`); pattern in march order | func_typical; pattern_errors at every corner | shown: func at tt, 0 errors in 15 reads; pattern, 0 errors in 48 reads at every corner (the whole run) |
 | DR-5 | a strike during the wordline pulse of the accessed word is not survived | the locked strike rows stay on a holding cell; the window is to be measured | strike_access figure in the datasheet | not yet |
-| DR-6 | RST_N during a write can leave WL high while precharge turns on | RST_N clears WL_EN at once through an AND gate after the clock gate; everything else resets synchronously at the next edges (`rtl/lessflip_ctrl.sv`) | func asserts RST_N inside a write (word 3) and inside a read, then reads every written word again; `tests/ctrl_tb.sv` checks known outputs after reset | func at tt: 0 errors, 0 order violations; Icarus bench passes (`make ctrl-sim`) |
+| DR-6 | RST_N during a write can leave WL high while precharge turns on | RST_N clears WL_EN at once through an AND gate after the clock gate; everything else resets synchronously at the next edges (`rtl/lessflip_ctrl.sv`) | func asserts RST_N inside a write (word 3) and inside a read, then reads every written word again; `tests/ctrl_tb.sv` checks known outputs after reset | shown: func at tt, 0 errors and 0 order violations (the whole run); Icarus bench passes (`make ctrl-sim`) |
 | DR-7 | write margin and dv are worst at sf and ss, cold | watched targets at sf and ss with 30 samples, as a make target | make target, recorded | not yet: the make target is not written |
 | DR-8 | separating homologous pairs alone is not enough in the layout | spacing rule over every critical pair in both states | datasheet spacing table from the layout script; spread bench | not yet: nothing is drawn |
-| DR-9 | CI time over budget | whole-macro decks on trapezoidal integration with KLU (`docs/notes/whole-macro-run-time.md`); every bench's time measured at tt and kept in the README | README run-time table; the whole CI time | in part: the README table; the whole CI time is in the closing record of this change |
-| DR-10 | supply current underestimated (clock pins, crowbar, overlap) | A, D, WE registers clocked through the clock gate once an access; clocked first Q inverter | supply_current | power at tt: 0.237 mA (limit 1 mA, target 0.5 mA), `signoff sim ... power --corner tt` |
-| DR-11 | standby dominated by off PMOS pull-ups | pull-ups are pfet_01v8_hvt (`xschem/dice_cell.sch`) | standby_current (stretch) and its one-cell breakdown | see the README (standby at ff, the whole run) |
-| R2-1 | the routed sequencer is never simulated with the array; PRE_N may lead the new address after the flow | the race is removed by construction: the address rails return to zero between accesses, so no skew between AR, WL_EN and PRE_N can select the previous word; the routed netlist is still to be simulated once the flow exists | order_violations of func and pattern on the synthesised netlist now; on the routed netlist with the flow | the fix: func at tt, 0 violations (3 before the fix); the routed netlist: not yet, the flow is not built (pending) |
-| R2-2 | no bench uses the shortest clock-high time, 45 %, the worst for writing and for bitline differential | pattern and bitline run at 45 % high time; write_margin uses a 1.25 ns wordline pulse; func and pattern print the shortest wordline pulse (`wl_pulse_ns`), to hold against that 1.25 ns; read stays at 55 % | pattern at 45 % (every corner); bitline at 45 %; write_margin with a 1.25 ns pulse | bitline at 45 %, tt, 1.62 V, 30 samples: worst 1634 mV; write_margin: worst 522 mV of 30; pattern: see the README |
-| R2-3 | CS held high could start a second access at E1 to E3 | the sequencer ignores CS until the fourth edge after E0 (busy clears at E3); the stimulus holds CS high across back-to-back accesses and changes A, D and WE at F0 | func (CS held across back-to-back accesses); `tests/ctrl_tb.sv` | Icarus bench passes; func at tt: 0 errors, 0 violations |
+| DR-9 | CI time over budget | whole-macro decks on trapezoidal integration with KLU (`docs/notes/whole-macro-run-time.md`); every bench's time measured at tt and kept in the README | README run-time table; the whole CI time | not met: the whole of .ci/run took 70 min on 8 cores (aim 30) and pattern 34 to 58 min a corner (budget 25); the README table has each bench's time; pending as ci_time |
+| DR-10 | supply current underestimated (clock pins, crowbar, overlap) | A, D, WE registers clocked through the clock gate once an access; clocked first Q inverter | supply_current | shown: 0.254 mA at tt (limit 1 mA, target 0.5 mA), the whole run |
+| DR-11 | standby dominated by off PMOS pull-ups | pull-ups are pfet_01v8_hvt (`xschem/dice_cell.sch`) | standby_current (stretch) and its one-cell breakdown | shown on the schematic: 0.041 uA at ff, 85 C (stretch limit 1 uA), the whole run |
+| R2-1 | the routed sequencer is never simulated with the array; PRE_N may lead the new address after the flow | the race is removed by construction: the address rails return to zero between accesses, so no skew between AR, WL_EN and PRE_N can select the previous word; the routed netlist is still to be simulated once the flow exists | order_violations of func and pattern on the synthesised netlist now; on the routed netlist with the flow | the fix: 0 violations in func and pattern at every corner (3 in a four-access run before it); the routed netlist: not yet, the flow is not built (pending, routed_sequencer) |
+| R2-2 | no bench uses the shortest clock-high time, 45 %, the worst for writing and for bitline differential | pattern and bitline run at 45 % high time; write_margin uses a 1.25 ns wordline pulse; func and pattern print the shortest wordline pulse (`wl_pulse_ns`), to hold against that 1.25 ns; read stays at 55 % | pattern at 45 % (every corner); bitline at 45 %; write_margin with a 1.25 ns pulse | shown: pattern at 45 %, 0 errors at every corner, shortest wordline pulse 1.99 ns (ss); bitline at 45 %, tt, 1.62 V: worst 1634 mV of 30 samples; write_margin with 1.25 ns: worst 522 mV of 30 (the whole run) |
+| R2-3 | CS held high could start a second access at E1 to E3 | the sequencer ignores CS until the fourth edge after E0 (busy clears at E3); the stimulus holds CS high across back-to-back accesses and changes A, D and WE at F0 | func (CS held across back-to-back accesses); `tests/ctrl_tb.sv` | shown: Icarus bench passes; func at tt and pattern at every corner, CS held across back-to-back accesses: 0 errors, 0 violations (the whole run) |
