@@ -80,8 +80,9 @@ Two commands do all the set-up and work, from a fresh clone on the chip machine:
     make demo    # builds everything, writes and reads the macro at the typical corner (func), prints the words read
     make test    # what CI runs: builds from source, runs the tests and `signoff run`, prints signoff/pending
 
-`make demo` takes about 12 minutes (one whole-macro run of 475 ns at tt); `make test` about
-70 minutes on 8 cores. `.ci/run` checks for (and where it can installs) every tool, then runs
+`make demo` takes 8 to 12 minutes (one whole-macro run of 475 ns at tt); `make test` 53 to 70
+minutes on 8 cores. To run `signoff run` by hand, give it `-j 4` as `make test` does: a
+whole-macro run holds 3.9 GB, and more than four at once overran this machine's 24 GB. `.ci/run` checks for (and where it can installs) every tool, then runs
 `make test`; it passes with an empty HOME.
 
 `signoff` is a tool that this project needs and does not contain (it is installed on the chip
@@ -106,5 +107,8 @@ From the whole run on this machine, four runs at a time (a whole-macro run holds
 | standby | 1 (ff) | under 1 s | under 1 s |
 
 The whole of `.ci/run` took 70 minutes (signoff 4181 s of it); pattern at sf is its longest run.
+A second whole run, in a fresh clone on the next commit with the same circuits and benches, took
+53 minutes (signoff 3164 s): func 8.3 min, pattern 25.6 min at tt (26.3 ff, 24.2 fs, 29.5 ss,
+44.4 sf), with the same figures.
 That is over the plan's budget (30 minutes, and 25 core-minutes a corner for pattern): it stands
 in `signoff/pending` as ci_time.

@@ -17,7 +17,7 @@ this machine on 2026-12-22 (README, Results). Every figure here is from the sche
 | DR-6 | RST_N during a write can leave WL high while precharge turns on | RST_N clears WL_EN at once through an AND gate after the clock gate; everything else resets synchronously at the next edges (`rtl/lessflip_ctrl.sv`) | func asserts RST_N inside a write (word 3) and inside a read, then reads every written word again; `tests/ctrl_tb.sv` checks known outputs after reset | shown: func at tt, 0 errors and 0 order violations (the whole run); Icarus bench passes (`make ctrl-sim`) |
 | DR-7 | write margin and dv are worst at sf and ss, cold | watched targets at sf and ss with 30 samples, as a make target | make target, recorded | not yet: the make target is not written |
 | DR-8 | separating homologous pairs alone is not enough in the layout | spacing rule over every critical pair in both states | datasheet spacing table from the layout script; spread bench | not yet: nothing is drawn |
-| DR-9 | CI time over budget | whole-macro decks on trapezoidal integration with KLU (`docs/notes/whole-macro-run-time.md`); every bench's time measured at tt and kept in the README | README run-time table; the whole CI time | not met: the whole of .ci/run took 70 min on 8 cores (aim 30) and pattern 34 to 58 min a corner (budget 25); the README table has each bench's time; pending as ci_time |
+| DR-9 | CI time over budget | whole-macro decks on trapezoidal integration with KLU (`docs/notes/whole-macro-run-time.md`); every bench's time measured at tt and kept in the README | README run-time table; the whole CI time | not met: the whole of .ci/run took 70 min on 8 cores (aim 30) and pattern 34 to 58 min a corner (budget 25); a second whole run 53 min, pattern 24 to 44 min a corner; the README table has each bench's time; pending as ci_time |
 | DR-10 | supply current underestimated (clock pins, crowbar, overlap) | A, D, WE registers clocked through the clock gate once an access; clocked first Q inverter | supply_current | shown: 0.254 mA at tt (limit 1 mA, target 0.5 mA), the whole run |
 | DR-11 | standby dominated by off PMOS pull-ups | pull-ups are pfet_01v8_hvt (`xschem/dice_cell.sch`) | standby_current (stretch) and its one-cell breakdown | shown on the schematic: 0.041 uA at ff, 85 C (stretch limit 1 uA), the whole run |
 | R2-1 | the routed sequencer is never simulated with the array; PRE_N may lead the new address after the flow | the race is removed by construction: the address rails return to zero between accesses, so no skew between AR, WL_EN and PRE_N can select the previous word; the routed netlist is still to be simulated once the flow exists | order_violations of func and pattern on the synthesised netlist now; on the routed netlist with the flow | the fix: 0 violations in func and pattern at every corner (3 in a four-access run before it); the routed netlist: not yet, the flow is not built (pending, routed_sequencer) |

@@ -21,8 +21,9 @@ Attempts, each on a run of four accesses, 110 ns, at tt, runs side by side on th
 
 The loose tolerance failed: at ss, -40 C, three of the sixteen sense amplifiers (columns 13 to
 15) latched against a 675 mV input, while the other thirteen, the same circuit with the same
-inputs, latched right. Identical columns that part ways can only be the solver's doing; the
-same bench with gear, or with trap at reltol 1e-3, read every bit right.
+inputs, latched right. The columns are the same subcircuit with the same estimated wire loads,
+and the same bench with gear, or with trap at reltol 1e-3, read every bit right, which points
+at the integration error of the loose tolerance rather than at the circuit.
 
 Fix: the whole-macro decks (func, pattern, power, read, all through `benches/macro_tb.spice`)
 use trapezoidal integration with KLU at reltol 1e-3 and a 0.5 ns print step (the step still
