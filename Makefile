@@ -5,6 +5,8 @@
 #   make        - all of the above
 #   make demo   - write and read the macro at the typical corner, and print what it read
 #   make test   - build everything, run the project's tests and `signoff run` (what CI runs)
+#   make crossings - each block's shortest bench at the crossings of the ranges (docs/crossings.md)
+#   make watched   - write margin and bitline at sf and ss cold, 30 samples (docs/watched-corners.md)
 
 PDK_ROOT ?= /opt/pdk
 XSCHEM   ?= xschem
@@ -29,7 +31,17 @@ ifneq ($(wildcard flow/ctrl.mk),)
 ALL_TARGETS += ctrl
 endif
 
-all: $(ALL_TARGETS)
+all: $(ALL_TARGETS) kitcells
+
+# Every kit cell that the sequencer or a stimulus instantiates must be listed in
+# signoff/lessflip.toml, where it is simulated as its own layout extracted (junctions and
+# wiring, docs/notes/kit-cell-junctions.md); an unlisted one would fall back to the kit's
+# SPICE, which has no junctions. Fails on the first one missing.
+.PHONY: kitcells
+kitcells: $(ALL_TARGETS)
+	@for c in $$(cat build/ctrl/lessflip_ctrl.spice $(STIMS) | grep -v '^\*' | grep -o 'sky130_fd_sc_hd__[a-z0-9_]\+' | sort -u); do \
+	  grep -q "^name = \"$$c\"" signoff/lessflip.toml || { echo "kit cell $$c is not listed in signoff/lessflip.toml (parasitics = \"c\")"; exit 1; }; \
+	done
 
 cells: $(CELL_NETLISTS)
 
@@ -47,7 +59,7 @@ clean-cells:
 # Whole-macro stimuli: one per access sequence (tools/accessbench.py stim).
 SEQS := $(wildcard benches/*.seq)
 STIMS := $(SEQS:benches/%.seq=build/benches/%.stim.spice)
-.PHONY: benches demo test
+.PHONY: benches demo test crossings watched
 benches: $(STIMS)
 build/benches/%.stim.spice: benches/%.seq tools/accessbench.py
 	@mkdir -p build/benches
@@ -60,3 +72,10 @@ demo: all
 
 test:
 	bash tests/run_all.sh
+
+# Records kept outside CI (minutes to an hour): each writes its table, failures too, and
+# exits 1 if a run failed.
+crossings: all
+	python3 tools/sweeps.py crossings docs/crossings.md -j 3
+watched: all
+	python3 tools/sweeps.py watched docs/watched-corners.md -j 3

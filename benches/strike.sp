@@ -7,7 +7,10 @@ lessflip strike: charge on each storage node of a DICE cell in a column, both da
 * runs at 500 fC, and eight more at 1 pC (reported only).
 * Judged at t0 + 10 ns: upsets counts the runs in which any of the four nodes is on the wrong
 * side of vdd/2 (the word changed, or has not come back); settle_pct is the worst distance of
-* a node from its rail, % of the supply. settle5_pct is the same at t0 + 5 ns.
+* a node from its rail, % of the supply. settle5_pct is the same at t0 + 5 ns. recovery_ns
+* is the worst time from the strike's onset until all four nodes are back, and stay, within
+* 10 % of the supply of their rails (0 if none left that band; 10 if they were still out at
+* t0 + 10 ns).
 
 .param rsrc = 100
 .param dat = 1
@@ -89,6 +92,7 @@ foreach qv 500f 1p
   set ups = 0
   set s10 = 0
   set s5 = 0
+  set rw = 0
   foreach dv 0 1
     foreach nd 1 2 3 4
       alterparam qc = $qv
@@ -147,6 +151,15 @@ foreach qv 500f 1p
       meas tran pkmax max v(xdut.x$nd) from=1n to=$t10
       meas tran pkmin min v(xdut.x$nd) from=1n to=$t10
       let swing = pkmax - pkmin
+      * recovery: the last time any node is out of its 10 % band, less the onset (t0 = 1 ns)
+      let band = 0.1*vddc
+      let out = (abs(v(xdut.x1) - r13) gt band) + (abs(v(xdut.x2) - r24) gt band) + (abs(v(xdut.x3) - r13) gt band) + (abs(v(xdut.x4) - r24) gt band)
+      let tout = time * (out gt 0)
+      let late = (vecmax(tout) - 1e-9)*1e9
+      let rec = (late + abs(late))/2
+      if rec gt $rw
+        set rw = $&rec
+      end
       let u = $ups + bad
       set ups = $&u
       if e10 gt $s10
@@ -155,18 +168,21 @@ foreach qv 500f 1p
       if e5 gt $s5
         set s5 = $&e5
       end
-      echo "strike q=$qv data=$dv node=X$nd: swing $&swing V, upset $&bad, off-rail $&e10 % at 10 ns, $&e5 % at 5 ns"
+      echo "strike q=$qv data=$dv node=X$nd: swing $&swing V, upset $&bad, off-rail $&e10 % at 10 ns, $&e5 % at 5 ns, back within 10 % after $&rec ns"
     end
   end
   set ups_$qv = $ups
   set s10_$qv = $s10
   set s5_$qv = $s5
+  set rw_$qv = $rw
 end
 let upsets = $ups_500f
 let settle_pct = $s10_500f
 let settle5_pct = $s5_500f
+let recovery_ns = $rw_500f
 let upsets_1pc = $ups_1p
 let settle_1pc_pct = $s10_1p
-print upsets settle_pct settle5_pct upsets_1pc settle_1pc_pct
+let recovery_1pc_ns = $rw_1p
+print upsets settle_pct settle5_pct recovery_ns upsets_1pc settle_1pc_pct recovery_1pc_ns
 .endc
 .end

@@ -27,6 +27,7 @@ def synth(period, ops, q_word_at=None, extra=None):
     stop = ab.end_ns(period, ops)
     time = [i * 0.05 * NS for i in range(int(stop / 0.05) + 1)]
     names = ["time", "v(clk)", "v(xdut.pre_n)", "v(xdut.wde)", "v(xdut.sae)"] + [f"v(q{b})" for b in range(16)] + [f"v(xdut.wl{r})" for r in range(16)]
+    names += ["v(xdut.xarr.xcol0.xsa.en)", "v(xdut.xarr.xcol15.xsa.en)"]
     waves = {name.replace("v(", "").replace(")", ""): [] for name in names}
     spans = [(op.edge * period, op) for op in ops if op.access]
     for t in time:
@@ -45,6 +46,10 @@ def synth(period, ops, q_word_at=None, extra=None):
         for r in range(16):
             on = op is not None and op.addr == r and 0.5 <= phase < period / 2
             waves[f"xdut.wl{r}"].append(VDD if on else 0.0)
+        # the sense amplifiers' enable window: from 0.3 ns after SAE rises to 1.5 ns after it
+        window = op is not None and not op.writes and period / 2 + 0.3 <= phase < period / 2 + 1.5
+        for name in ("xdut.xarr.xcol0.xsa.en", "xdut.xarr.xcol15.xsa.en"):
+            waves[name].append(VDD if window else 0.0)
         if extra:
             for name in waves:
                 if name != "time":
@@ -130,6 +135,24 @@ class Check(unittest.TestCase):
     def test_no_access_time_when_a_bit_is_wrong(self):
         with self.assertRaises(ab.BenchError):
             self.judge(synth(self.period, self.ops, lambda tn: 4 if tn >= 43.0 else 0), access=True)
+
+    def test_enable_margin_known_answer(self):
+        # SAE falls at E1 (5.0 ns after E0), the window closes at 4.0 ns: 1.0 ns.
+        found = self.judge(synth(self.period, self.ops, self.q), access=True)
+        self.assertAlmostEqual(found["en_margin_ns"], 1.0, delta=0.06)
+
+    def test_enable_margin_takes_the_latest_window_in_both_orders(self):
+        # One sense amplifier, then the other, closes 1.4 ns late, 0.4 ns after SAE fell.
+        for late in ("xdut.xarr.xcol0.xsa.en", "xdut.xarr.xcol15.xsa.en"):
+            slow = lambda name, tn, v, late=late: VDD if name == late and 44.0 <= tn < 45.4 else v
+            found = self.judge(synth(self.period, self.ops, self.q, slow), access=True)
+            self.assertAlmostEqual(found["en_margin_ns"], -0.4, delta=0.06, msg=late)
+
+    def test_no_enable_window_fails(self):
+        waves = synth(self.period, self.ops, self.q)
+        del waves["xdut.xarr.xcol0.xsa.en"], waves["xdut.xarr.xcol15.xsa.en"]
+        with self.assertRaises(ab.BenchError):
+            self.judge(waves, access=True)
 
     def test_wordline_pulse_known_answer(self):
         # The ideal macro opens the addressed wordline from 0.5 ns to F0 (2.5 ns): 2.0 ns.

@@ -30,6 +30,12 @@ names on the first line) and prints, as `name = number`:
   access_ns         worst, over reads that change Q from its value at E0, of the last Q
                     crossing of VDD/2 after SAE less the CLK crossing at E0 (with --access);
                     a run with a bit read wrong has no access time (an error, exit 2)
+  en_margin_ns      where the waveforms hold the enable window of a sense amplifier
+                    (vectors named ...xsa.en; required with --access): the least, over the
+                    reads and those amplifiers, of SAE's fall through VDD/2 less the window's
+                    (EN's) first fall after SAE rose; negative when the window is still open
+                    as SAE falls. The window lets the latch drive Q and must close while the
+                    latch still holds its decision.
 Any missing, short or garbled input is an error (exit 2), never a zero.
 """
 
@@ -354,6 +360,25 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None):
                 if ends:
                     late = (max(ends) - edges[0]) / ns
                     worst = late if worst is None else max(worst, late)
+    margin = None
+    enables = [waves[name] for name in waves if name == "en" or name.endswith("xsa.en")]
+    if want_access and not enables:
+        raise BenchError("the waveforms hold no sense amplifier enable window (...xsa.en)")
+    if enables:
+        for start, stop, op in spans:
+            if op.kind != "read":
+                continue
+            edges = crossings(time, sae, mid, start, stop)
+            rises = [t for t, way in edges if way > 0]
+            falls = [t for t, way in edges if way < 0 and rises and t > rises[0]]
+            if not rises or not falls:
+                raise BenchError(f"the read at {start / ns:g} ns has no SAE pulse")
+            for en in enables:
+                closes = [t for t, way in crossings(time, en, mid, rises[0], stop) if way < 0]
+                if not closes:
+                    raise BenchError(f"the enable window of the read at {start / ns:g} ns never closes")
+                late = (falls[0] - closes[0]) / ns
+                margin = late if margin is None else min(margin, late)
     if reads == 0:
         raise BenchError("the sequence reads no known word")
     figures = {"errors": errors, "order_violations": violations, "reads": reads,
@@ -364,6 +389,8 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None):
         if worst is None:
             raise BenchError("no read changed Q, so no access time")
         figures["access_ns"] = worst
+    if margin is not None:
+        figures["en_margin_ns"] = margin
     return figures
 
 
