@@ -329,16 +329,17 @@ BLOCKS = [  # (cell, instance, schematic, port map, [(PMOS row, NMOS row), ...])
      [(["MP1", "MPEQ", "MP2"], [])]),
     ("write_driver", "xwd", "write_driver", {"BL": "BL1", "BLB": "BLB1"},
      [(["MPI", "MP1a", "MP1b", "MP2b", "MP2a"], ["MNI", "MN1a", "MN1b", "MN2b", "MN2a"])]),
-    # latch pairs as A B B A between dummies (common centroid), the isolation pair likewise
+    # three blocks: the latch (isolation and latch pairs A B B A between dummies, common
+    # centroid); the clocked Q inverter, keeper and output with their dummies mirrored beside
+    # them (equal load on SAT and SAC); the SAE delay chain, pulse NAND and EN inverter
     ("sense_amp", "xsa", "sense_amp", {"BL": "BL1", "BLB": "BLB1"},
      [(["D 0.5 0.15", "MPI1/2", "MPI2/2", "MPI2/2", "MPI1/2", "D 0.5 0.15", "D 0.5 0.3",
-        "MPL1/2", "MPL2/2", "MPL2/2", "MPL1/2", "D 0.5 0.3", "MPC1", "MPC2", "MPK", "MPKE", "MPO"],
-       ["D 1.0 0.3", "MNL1/2", "MNL2/2", "MNL2/2", "MNL1/2", "D 1.0 0.3", "MNT", "MNC2", "MNC1",
-        "MNK", "MNKE", "MNO"]),
-      (["MPD1", "MPD2", "MPD3", "MPD4", "MPD5", "MPG1", "MPG2", "MPG3", "MPC1D", "MPC2D", "MPKD",
-        "MPKDE", "MPOD"],
-       ["MND1", "MND2", "MND3", "MND4", "MND5", "MNG1", "MNG2", "MNG3", "MNC1D", "MNC2D", "MNKD",
-        "MNKDE", "MNOD"])]),
+        "MPL1/2", "MPL2/2", "MPL2/2", "MPL1/2", "D 0.5 0.3"],
+       ["D 1.0 0.3", "MNL1/2", "MNL2/2", "MNL2/2", "MNL1/2", "D 1.0 0.3", "MNT"]),
+      (["MPC1", "MPC2", "MPK", "MPKE", "MPO", "MPOD", "MPKDE", "MPKD", "MPC2D", "MPC1D"],
+       ["MNC1", "MNC2", "MNK", "MNKE", "MNO", "MNOD", "MNKDE", "MNKD", "MNC2D", "MNC1D"]),
+      (["MPD1", "MPD2", "MPD3", "MPD4", "MPD5", "MPG1", "MPG2", "MPG3"],
+       ["MND1", "MND2", "MND3", "MND4", "MND5", "MNG1", "MNG2", "MNG3"])]),
 ]
 CORE_PORTS = ["BL0", "BLB0", "BL1", "BLB1", "BL2", "BLB2", "WL0", "WL1", "WL2",
               "PRE_N", "WDE", "WDE_N", "DR", "SAE", "Q", "VDD", "VSS"]
@@ -439,12 +440,28 @@ def main():
     count = {}
     for net, *_ in tracks:
         count[net] = count.get(net, 0) + 1
-    # metal3 verticals: one x a net that leaves its channel half, 0.7 apart (0.37 wide, 0.3 apart)
-    free = [x for x in (0.5 + 0.7 * k for k in range(60)) if all(abs(x - f) >= 0.7 for f in FIXED_X.values())]
-    net_x = dict(FIXED_X)
-    for net in dict.fromkeys(t[0] for t in tracks):
-        if net not in net_x and (count[net] > 1 or net in CORE_PORTS):
-            net_x[net] = free.pop(0)
+    # metal3 verticals: one for each net that leaves its channel half, placed as near its pins
+    # as the others allow (0.37 wide, 0.7 between centres where their spans overlap)
+    spans = {}
+    for net, yy, a, b in tracks:
+        s_ = spans.setdefault(net, [yy, yy, []])
+        s_[0], s_[1] = min(s_[0], yy), max(s_[1], yy)
+        s_[2] += [a, b]
+    net_x, taken = dict(FIXED_X), []
+    for net, x in FIXED_X.items():
+        ys = [y for d in per for n, _, y in d.rails if n == net] + spans.get(net, [0.0])[:1]
+        taken.append((x, min(ys), -0.8))
+    for net in sorted(spans, key=lambda n: spans[n][0] - spans[n][1]):
+        lo, hi, xs = spans[net]
+        if net in net_x or not (count[net] > 1 or net in CORE_PORTS):
+            continue
+        want = sorted(xs)[len(xs) // 2]
+        for k in range(400):
+            x = want + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1)
+            if x > 0.4 and all(abs(x - x2) >= 0.7 for x2, l2, h2 in taken if l2 <= hi + 0.6 and h2 >= lo - 0.6):
+                break
+        net_x[net] = round(x / 0.005) * 0.005
+        taken.append((net_x[net], lo, hi))
     for d in per:
         for net, yy, a, b in d.tracks:
             x = net_x.get(net)
