@@ -5,6 +5,9 @@
 #   make        - all of the above
 #   make demo   - write and read the macro at the typical corner, and print what it read
 #   make test   - build everything, run the project's tests and `signoff run` (what CI runs)
+#   make layout - draw the core (3 x 3 DICE tile and one column's periphery) into
+#                 build/layout/core.gds, with build/layout/drains.json
+#   make layout-png - redraw docs/core_layout.png from it
 
 PDK_ROOT ?= /opt/pdk
 XSCHEM   ?= xschem
@@ -60,3 +63,14 @@ demo: all
 
 test:
 	bash tests/run_all.sh
+
+# The drawn core: one script, klayout.db rectangles on the kit's layers. It reads the
+# periphery cells' netlists, so it follows their schematics.
+PYTHON_EXE ?= python3
+LAYOUT_NETS := $(NETDIR)/precharge.spice $(NETDIR)/write_driver.spice $(NETDIR)/sense_amp.spice
+.PHONY: layout layout-png
+layout: build/layout/core.gds
+build/layout/core.gds: layout/draw_core.py $(LAYOUT_NETS)
+	$(PYTHON_EXE) layout/draw_core.py build/layout
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds docs/core_layout.png
