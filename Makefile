@@ -21,8 +21,8 @@ CELL_NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 # schematic pin order; lvs_netlist 0 keeps ad/as/pd/ps on the devices.
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set lvs_netlist 0
 
-# targets added by included fragments (flow/ctrl.mk appends ctrl)
-ALL_TARGETS := cells benches
+# targets added by included fragments (flow/ctrl.mk appends ctrl); layout: signoff/core.toml reads it
+ALL_TARGETS := cells benches layout
 
 .PHONY: all cells clean-cells
 all: cells

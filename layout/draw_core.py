@@ -19,7 +19,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
 NETS = Path("build/xschem")
 
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
@@ -249,8 +248,13 @@ def read_devices(name):
     for line in text.splitlines():
         w = line.split()
         if w and w[0].upper().startswith("XM"):
-            size = {k: float(re.search(rf"\b{k}=([\d.]+)", line)[1]) for k in ("W", "L")}
+            size = {k: re.search(rf"\b{k}=([\d.]+)", line) for k in ("W", "L")}
+            if not all(size.values()):
+                raise ValueError(f"{name}.spice: {w[0]} has no numeric W and L")
+            size = {k: float(m[1]) for k, m in size.items()}
             devs[w[0][1:]] = dict(d=w[1], g=w[2], s=w[3], b=w[4], model=w[5], **size)
+    if not devs:
+        raise ValueError(f"{name}.spice holds no transistor")
     return devs
 
 
@@ -412,7 +416,8 @@ def draw_periphery(top_y):
     return cells, y_t
 
 
-def main():
+def main(out="build/layout"):
+    OUT = Path(out)
     OUT.mkdir(parents=True, exist_ok=True)
     dice = draw_dice()
     core = Draw("core")
@@ -513,4 +518,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(*sys.argv[1:2]))
