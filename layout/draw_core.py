@@ -177,9 +177,10 @@ def draw_dice():
     # bitlines: metal1 rows to metal2 verticals; wordline: metal3 row; supply straps in metal2
     d.box(M1, CX[1] - 0.145, Y_BL - 0.145, CX[3] + 0.145, Y_BL + 0.145)
     d.box(M1, CX[0] - 0.145, Y_BLB - 0.145, CX[2] + 0.145, Y_BLB + 0.145)
-    d.stack(GX[2], Y_BL, "m1", "m2")
-    d.stack(GX[0], Y_BLB, "m1", "m2")
-    for x in (GX[0], GX[2], 0.0, GX[1]):   # BLB, BL, VSS strap, VDD strap
+    # the bitline verticals sit over columns 1 and 2, off the node wiring in the gaps
+    d.stack(CX[2], Y_BL, "m1", "m2")
+    d.stack(CX[1], Y_BLB, "m1", "m2")
+    for x in (CX[1], CX[2], 0.0, GX[1]):   # BLB, BL, VSS strap, VDD strap
         d.box(M2, x - 0.16, 0.0, x + 0.16, H)
     d.stack(0.0, 0.0, "m1", "m2")
     d.stack(GX[1], H, "m1", "m2")
@@ -258,20 +259,30 @@ def read_devices(name):
     return devs
 
 
-def row(d, items, x0, y0, up, rail, wmax):
+def centres(items, xc):
+    """Device x positions, the row centred on xc: 0.5 between stubs of neighbours, 0.27
+    between their diffusions."""
+    xs, prev = [0.0], None
+    for it in items:
+        uo = max(0.5, it["L"] / 2 + 0.14)
+        if prev:
+            xs.append(xs[-1] + max(prev[0] + uo + 0.5, prev[1] / 2 + it["L"] / 2 + 0.84))
+        prev = (uo, it["L"])
+    shift = round((xc - xs[-1] / 2) / 0.005) * 0.005
+    return [x + shift for x in xs]
+
+
+def row(d, items, xc, y0, up, rail, wmax):
     """Draw a row of devices (dicts with W, L, s, g, d nets), diffusion from y0 away from
     the channel (up = True: PMOS row, the channel below). Returns [(net, x, y_pin)]."""
     sgn = 1 if up else -1
     Y = lambda v: y0 + sgn * v
     box = lambda layer, x0_, v0, x1_, v1: d.box(layer, x0_, Y(v0), x1_, Y(v1))
     v_rail = wmax + 0.505        # tap rail centre: 0.3 clear of the widest diffusion
-    pins, x, prev = [], x0, None
-    for it in items:
+    pins, xs = [], centres(items, xc)
+    for it, x in zip(items, xs):
         W, L = it["W"], it["L"]
         uo = max(0.5, L / 2 + 0.14)               # stub offset: 0.5 pitch keeps 0.18 between 0.32 stubs
-        if prev:
-            x += max(prev[0] + uo + 0.5, prev[1] / 2 + L / 2 + 0.84)
-        prev = (uo, L)
         box(DIFF, x - L / 2 - 0.285, 0, x + L / 2 + 0.285, W)   # 0.285: licon 0.055 off the gate, 0.06 inside
         box(POLY, x - L / 2, -0.885, x + L / 2, W + 0.13)
         box(POLY, x - max(L / 2, 0.135), -1.05, x + max(L / 2, 0.135), -0.72)
@@ -295,7 +306,7 @@ def row(d, items, x0, y0, up, rail, wmax):
             box(LI, xo - 0.085, -1.05, xo + 0.085, -0.35)
             d.sq(MCON, xo, Y(-0.885), 0.17)
             pins.append((net, xo, Y(-0.885)))
-    xl, xr = x0 - 1.0, x + 1.0
+    xl, xr = xs[0] - 1.0, xs[-1] + 1.0
     return pins, (xl, xr), Y(v_rail), Y
 
 
@@ -347,9 +358,9 @@ BLOCKS = [  # (cell, instance, schematic, port map, [(PMOS row, NMOS row), ...])
 ]
 CORE_PORTS = ["BL0", "BLB0", "BL1", "BLB1", "BL2", "BLB2", "WL0", "WL1", "WL2",
               "PRE_N", "WDE", "WDE_N", "DR", "SAE", "Q", "VDD", "VSS"]
-FIXED_X = {"BL1": 9 + GX[2], "BLB1": 9 + GX[0], "VDD": 9 + GX[1], "VSS": 9.0}   # the middle column's metal2
+FIXED_X = {"BL1": 9 + CX[2], "BLB1": 9 + CX[1], "VDD": 9 + GX[1], "VSS": 9.0}   # the middle column's metal2
 TRACK = 0.52       # metal2 track pitch: tracks as wide as a via2 pad (0.37), 0.15 apart, one net a track
-X_LEFT = 1.0       # first device
+X_MID = 9 + 4.5    # rows centred under the middle column
 
 
 def draw_periphery(top_y):
@@ -372,7 +383,7 @@ def draw_periphery(top_y):
                     it[k] = gnet(it[k])
             wp = max(i["W"] for i in ip)
             y_pd = y_t - 2 * TH - 0.3 - wp            # PMOS diffusions 0.3 under the VDD tap rail
-            pins_p, (xl, xr), yr, _ = row(d, ip, X_LEFT, y_pd, True, "VDD", wp)
+            pins_p, (xl, xr), yr, _ = row(d, ip, X_MID, y_pd, True, "VDD", wp)
             d.box(PSDM, xl + 0.05, y_pd - 0.125, xr - 0.05, yr - TH - 0.125)
             tracks, y = [], y_pd - 0.885 - 0.66       # first track 0.66 under the pins
             for n in dict.fromkeys(p[0] for p in pins_p):
@@ -387,7 +398,7 @@ def draw_periphery(top_y):
                     y -= TRACK
                 wn = max(i["W"] for i in inn)
                 y_nd = y + TRACK - 0.66 - 0.885
-                pins_n, (xl2, xr2), yr2, _ = row(d, inn, X_LEFT, y_nd, False, "VSS", wn)
+                pins_n, (xl2, xr2), yr2, _ = row(d, inn, X_MID, y_nd, False, "VSS", wn)
                 d.box(NSDM, xl2 + 0.05, y_nd + 0.125, xr2 - 0.05, yr2 + TH + 0.125)
                 rails.append(("VSS", yr2, xl2, xr2, "n"))
                 tracks = [(pins_n if t[0] == "n" else t[0], t[1], t[2]) for t in tracks]
@@ -486,8 +497,8 @@ def main(out="build/layout"):
 
     # ports and storage nodes, labelled in the top cell
     for c in range(3):
-        core.text(M2, f"BLB{c}", 9 * c + GX[0], 3 * H - 0.3)
-        core.text(M2, f"BL{c}", 9 * c + GX[2], 3 * H - 0.3)
+        core.text(M2, f"BLB{c}", 9 * c + CX[1], 3 * H - 0.3)
+        core.text(M2, f"BL{c}", 9 * c + CX[2], 3 * H - 0.3)
     for r in range(3):
         y = H * r + (H - 0.9 if r % 2 else 0.9)
         core.text(M3, f"WL{r}", 0.5, y)
