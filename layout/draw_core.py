@@ -391,8 +391,7 @@ def draw_periphery(top_y):
                 y -= TRACK
             rails = [("VDD", yr, xl, xr, "p")]
             if inn:
-                nets_n = [n for it in inn for n in (it["g"], it["s"], it["d"])
-                          if n != "VSS" or n is it["g"]]
+                nets_n = [n for it in inn for n in [it["g"]] + [m for m in (it["s"], it["d"]) if m != "VSS"]]
                 for n in dict.fromkeys(nets_n):
                     tracks.append(("n", n, y))
                     y -= TRACK
@@ -421,8 +420,9 @@ def draw_periphery(top_y):
                         d.stack(x, yy, "m1", "m2")
                 d.tracks.append((net, yy, min(xs), max(xs)))
             y_t = y_b - 1.2
-        for name, dv in devs.items():
-            assert abs(used.get(name, 0) - dv["W"]) < 1e-6, f"{cname}: {name} drawn {used.get(name, 0)} of W={dv['W']}"
+        for name, dv in devs.items():   # every schematic device drawn, at its whole width
+            if abs(used.get(name, 0) - dv["W"]) > 1e-6:
+                raise ValueError(f"{cname}: {name} drawn {used.get(name, 0)} of W={dv['W']}")
         cells.append(d)
     return cells, y_t
 
@@ -445,7 +445,7 @@ def main(out="build/layout"):
     tile = [0.0, 0.0, 3 * CELLW, 3 * H]
 
     # periphery under column 1: its metal2 bitlines and supply straps come down to metal3
-    per, y_bottom = draw_periphery(-1.5)
+    per, _ = draw_periphery(-1.5)
     points = {net: [-0.8] for net in FIXED_X}
     for net, x in FIXED_X.items():
         core.box(M2, x - 0.16, -0.8 - 0.185, x + 0.16, 0.0)
