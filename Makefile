@@ -7,6 +7,9 @@
 #   make test   - build everything, run the project's tests and `signoff run` (what CI runs)
 #   make crossings - each block's shortest bench at the crossings of the ranges (docs/crossings.md)
 #   make watched   - write margin and bitline at sf and ss cold, 30 samples (docs/watched-corners.md)
+#   make layout - draw the core (3 x 3 DICE tile and one column's periphery) into
+#                 build/layout/core.gds, with build/layout/drains.json
+#   make layout-png - redraw docs/core_layout.png from it
 
 PDK_ROOT ?= /opt/pdk
 XSCHEM   ?= xschem
@@ -20,8 +23,8 @@ CELL_NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 # schematic pin order; lvs_netlist 0 keeps ad/as/pd/ps on the devices.
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set lvs_netlist 0
 
-# targets added by included fragments (flow/ctrl.mk appends ctrl)
-ALL_TARGETS := cells benches
+# targets added by included fragments (flow/ctrl.mk appends ctrl); layout: signoff/core.toml reads it
+ALL_TARGETS := cells benches layout
 
 .PHONY: all cells clean-cells
 all: cells
@@ -79,3 +82,14 @@ crossings: all
 	python3 tools/sweeps.py crossings docs/crossings.md -j 3
 watched: all
 	python3 tools/sweeps.py watched docs/watched-corners.md -j 3
+
+# The drawn core: one script, klayout.db rectangles on the kit's layers. It reads the
+# periphery cells' netlists, so it follows their schematics.
+PYTHON_EXE ?= python3
+LAYOUT_NETS := $(NETDIR)/precharge.spice $(NETDIR)/write_driver.spice $(NETDIR)/sense_amp.spice
+.PHONY: layout layout-png
+layout: build/layout/core.gds
+build/layout/core.gds: layout/draw_core.py $(LAYOUT_NETS)
+	$(PYTHON_EXE) layout/draw_core.py build/layout
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds docs/core_layout.png
