@@ -81,7 +81,7 @@ test:
 crossings: all
 	python3 tools/sweeps.py crossings docs/crossings.md -j 3
 watched: all
-	python3 tools/sweeps.py watched docs/watched-corners.md -j 3
+	python3 tools/sweeps.py watched docs/watched-corners.md -j 4
 
 # The drawn core: one script, klayout.db rectangles on the kit's layers. It reads the
 # periphery cells' netlists, so it follows their schematics.

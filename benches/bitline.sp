@@ -1,26 +1,30 @@
 bitline: bitline differential at sense enable, far cell, opposite data in the other 15 cells
-* The read path of lessflip_sram with two of its sixteen columns: the sequencer as the kit's
-* cells (build/ctrl/lessflip_ctrl.spice), the decoder, and two columns as transistors. The
-* clock and inputs come from benches/bitline.seq through kit buffers (45 % high time).
-* Column A: word 15 holds 1 and words 0-14 hold 0; column B the inverse. Word 0 is read,
-* then word 15, so both columns read against the leakage of 15 opposite cells and after a
-* read of the opposite data. The cells start from .ic (the sequencer's reset holds the
-* precharge on and every wordline low, so they keep it).
+* The read path of lessflip_sram with three of its sixteen columns, the drawn core in place:
+* the sequencer as the kit's cells (their layouts extracted), the decoder, and columns 13 to
+* 15 of the macro as spice/array_core.spice has them. Words 13 to 15 of those columns, and
+* column 14's precharge, write driver and sense amplifier, are the drawn core (simulated as
+* its extraction); words 0 to 12 and the outer columns' periphery are the schematic, with
+* wire loads from the drawn pitch (spice/wire_loads.spice). The clock and inputs come from
+* benches/bitline.seq through kit buffers (45 % high time).
+* Column A (macro column 14, the drawn one): word 15 holds 1 and words 0-14 hold 0; column B
+* (column 15, drawn cells 13-15, schematic periphery) the inverse. Word 0 is read, then word
+* 15 (the far row, in the drawn core), so both columns read against the leakage of 15
+* opposite cells and after a read of the opposite data. The cells start from .ic (the
+* sequencer's reset holds the precharge on and every wordline low, so they keep it).
 * Figures, at the rise of SAE (VDD/2) in the read of word 15:
 *   dv1_mv  column A, v(BL) - v(BLB): a stored 1 must leave BL the higher
 *   dv0_mv  column B, v(BLB) - v(BL): a stored 0 must leave BLB the higher
 *   dv_mv   the lower of the two (a differential of the wrong sign is negative)
-* The other fourteen columns are not simulated; their load stays on the lines they share:
-* fourteen cells on each of the two wordlines read (bitlines held at VDD), and on the
+* The other thirteen columns are not simulated; their load stays on the lines they share:
+* thirteen cells on each of the two wordlines read (bitlines held at VDD), and on the
 * control lines their gates as capacitance, 1.7 fF per um of gate width at L = 0.15 um
 * (8.4 fF/um2 of oxide times 0.15 um, plus 0.25 fF/um of overlap on each side):
-*   PRE_N  3 x 0.84 um a column     4.3 fF, x 14 = 60 fF
-*   WDE    2 x 1.5 um               5.1 fF, x 14 = 71 fF
-*   WDE_N  2 x 2.0 um               6.8 fF, x 14 = 95 fF
-*   SAE    2 x 1.0 + 2.0 + 2 x 0.42 9.9 fF, x 14 = 139 fF
-* The bitlines are lumped (no wire resistance), so the far cell differs from the near one
-* only once the core is drawn and extracted.
+*   PRE_N  3 x 0.84 um a column     4.3 fF, x 13 = 56 fF
+*   WDE    2 x 1.5 um               5.1 fF, x 13 = 66 fF
+*   WDE_N  2 x 2.0 um               6.8 fF, x 13 = 88 fF
+*   SAE    2 x 1.0 + 2.0 + 2 x 0.42 9.9 fF, x 13 = 129 fF
 .include "../build/ctrl/lessflip_ctrl.spice"
+.include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
 .include "../spice/column.spice"
 .include "../build/benches/bitline.stim.spice"
@@ -33,12 +37,16 @@ xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d
 + ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
 + wl_en pre_n wde wde_n sae vdd 0 lessflip_ctrl
 xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
-xca bl_a blb_a wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n dr0 sae q_a vdd 0 column
-xcb bl_b blb_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n dr1 sae q_b vdd 0 column
+* column 13 (C, load only), 14 (A) and 15 (B), as in spice/array_core.spice
+xcc bl_c blb_c wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 pre_n wde wde_n dr13 sae q_c vdd 0 column_edge
+xca bl_a blb_a wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 vdd 0 column_lower
+xcb bl_b blb_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 pre_n wde wde_n dr15 sae q_b vdd 0 column_edge
+xcore bl_c blb_c bl_a blb_a bl_b blb_b wl13 wl14 wl15 pre_n wde wde_n dr14 sae q_a vdd 0 core
 * each output loaded with 10 fF
 cqa q_a 0 10f
 cqb q_b 0 10f
-* wire loads as in lessflip_sram.spice (address lines, WL_EN) and array.spice (WL, controls)
+cqc q_c 0 10f
+* wire loads as in lessflip_sram.spice (address lines, WL_EN) and wire_loads.spice (WL, controls)
 car0 ar0 0 8f
 carn0 arn0 0 8f
 car1 ar1 0 8f
@@ -48,32 +56,13 @@ carn2 arn2 0 8f
 car3 ar3 0 8f
 carn3 arn3 0 8f
 cwlen wl_en 0 10f
-cwl0 wl0 0 18f
-cwl1 wl1 0 18f
-cwl2 wl2 0 18f
-cwl3 wl3 0 18f
-cwl4 wl4 0 18f
-cwl5 wl5 0 18f
-cwl6 wl6 0 18f
-cwl7 wl7 0 18f
-cwl8 wl8 0 18f
-cwl9 wl9 0 18f
-cwl10 wl10 0 18f
-cwl11 wl11 0 18f
-cwl12 wl12 0 18f
-cwl13 wl13 0 18f
-cwl14 wl14 0 18f
-cwl15 wl15 0 18f
-cpre pre_n 0 20f
-cwde wde 0 20f
-cwden wde_n 0 20f
-csae sae 0 20f
-* the gates of the fourteen columns not simulated (see above)
-cgpre pre_n 0 60f
-cgwde wde 0 71f
-cgwden wde_n 0 95f
-cgsae sae 0 139f
-* fourteen cells on each wordline read, as the rest of the word (bitlines at VDD)
+xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
+* the gates of the thirteen columns not simulated (see above)
+cgpre pre_n 0 56f
+cgwde wde 0 66f
+cgwden wde_n 0 88f
+cgsae sae 0 129f
+* thirteen cells on each wordline read, as the rest of the word (bitlines at VDD)
 xr0_0 vdd vdd wl0 vdd 0 dice_cell
 xr0_1 vdd vdd wl0 vdd 0 dice_cell
 xr0_2 vdd vdd wl0 vdd 0 dice_cell
@@ -87,7 +76,6 @@ xr0_9 vdd vdd wl0 vdd 0 dice_cell
 xr0_10 vdd vdd wl0 vdd 0 dice_cell
 xr0_11 vdd vdd wl0 vdd 0 dice_cell
 xr0_12 vdd vdd wl0 vdd 0 dice_cell
-xr0_13 vdd vdd wl0 vdd 0 dice_cell
 xr15_0 vdd vdd wl15 vdd 0 dice_cell
 xr15_1 vdd vdd wl15 vdd 0 dice_cell
 xr15_2 vdd vdd wl15 vdd 0 dice_cell
@@ -101,7 +89,6 @@ xr15_9 vdd vdd wl15 vdd 0 dice_cell
 xr15_10 vdd vdd wl15 vdd 0 dice_cell
 xr15_11 vdd vdd wl15 vdd 0 dice_cell
 xr15_12 vdd vdd wl15 vdd 0 dice_cell
-xr15_13 vdd vdd wl15 vdd 0 dice_cell
 * stored data: column A word 15 = 1, words 0-14 = 0; column B the inverse (X1 = X3 high is 1)
 .ic v(xca.xc0.x1)=0 v(xca.xc0.x3)=0 v(xca.xc0.x2)={vdd} v(xca.xc0.x4)={vdd}
 .ic v(xca.xc1.x1)=0 v(xca.xc1.x3)=0 v(xca.xc1.x2)={vdd} v(xca.xc1.x4)={vdd}
@@ -116,25 +103,42 @@ xr15_13 vdd vdd wl15 vdd 0 dice_cell
 .ic v(xca.xc10.x1)=0 v(xca.xc10.x3)=0 v(xca.xc10.x2)={vdd} v(xca.xc10.x4)={vdd}
 .ic v(xca.xc11.x1)=0 v(xca.xc11.x3)=0 v(xca.xc11.x2)={vdd} v(xca.xc11.x4)={vdd}
 .ic v(xca.xc12.x1)=0 v(xca.xc12.x3)=0 v(xca.xc12.x2)={vdd} v(xca.xc12.x4)={vdd}
-.ic v(xca.xc13.x1)=0 v(xca.xc13.x3)=0 v(xca.xc13.x2)={vdd} v(xca.xc13.x4)={vdd}
-.ic v(xca.xc14.x1)=0 v(xca.xc14.x3)=0 v(xca.xc14.x2)={vdd} v(xca.xc14.x4)={vdd}
-.ic v(xca.xc15.x1)={vdd} v(xca.xc15.x3)={vdd} v(xca.xc15.x2)=0 v(xca.xc15.x4)=0
-.ic v(xcb.xc0.x1)={vdd} v(xcb.xc0.x3)={vdd} v(xcb.xc0.x2)=0 v(xcb.xc0.x4)=0
-.ic v(xcb.xc1.x1)={vdd} v(xcb.xc1.x3)={vdd} v(xcb.xc1.x2)=0 v(xcb.xc1.x4)=0
-.ic v(xcb.xc2.x1)={vdd} v(xcb.xc2.x3)={vdd} v(xcb.xc2.x2)=0 v(xcb.xc2.x4)=0
-.ic v(xcb.xc3.x1)={vdd} v(xcb.xc3.x3)={vdd} v(xcb.xc3.x2)=0 v(xcb.xc3.x4)=0
-.ic v(xcb.xc4.x1)={vdd} v(xcb.xc4.x3)={vdd} v(xcb.xc4.x2)=0 v(xcb.xc4.x4)=0
-.ic v(xcb.xc5.x1)={vdd} v(xcb.xc5.x3)={vdd} v(xcb.xc5.x2)=0 v(xcb.xc5.x4)=0
-.ic v(xcb.xc6.x1)={vdd} v(xcb.xc6.x3)={vdd} v(xcb.xc6.x2)=0 v(xcb.xc6.x4)=0
-.ic v(xcb.xc7.x1)={vdd} v(xcb.xc7.x3)={vdd} v(xcb.xc7.x2)=0 v(xcb.xc7.x4)=0
-.ic v(xcb.xc8.x1)={vdd} v(xcb.xc8.x3)={vdd} v(xcb.xc8.x2)=0 v(xcb.xc8.x4)=0
-.ic v(xcb.xc9.x1)={vdd} v(xcb.xc9.x3)={vdd} v(xcb.xc9.x2)=0 v(xcb.xc9.x4)=0
-.ic v(xcb.xc10.x1)={vdd} v(xcb.xc10.x3)={vdd} v(xcb.xc10.x2)=0 v(xcb.xc10.x4)=0
-.ic v(xcb.xc11.x1)={vdd} v(xcb.xc11.x3)={vdd} v(xcb.xc11.x2)=0 v(xcb.xc11.x4)=0
-.ic v(xcb.xc12.x1)={vdd} v(xcb.xc12.x3)={vdd} v(xcb.xc12.x2)=0 v(xcb.xc12.x4)=0
-.ic v(xcb.xc13.x1)={vdd} v(xcb.xc13.x3)={vdd} v(xcb.xc13.x2)=0 v(xcb.xc13.x4)=0
-.ic v(xcb.xc14.x1)={vdd} v(xcb.xc14.x3)={vdd} v(xcb.xc14.x2)=0 v(xcb.xc14.x4)=0
-.ic v(xcb.xc15.x1)=0 v(xcb.xc15.x3)=0 v(xcb.xc15.x2)={vdd} v(xcb.xc15.x4)={vdd}
+.ic v(xcore.xc01.x1)=0 v(xcore.xc01.x3)=0 v(xcore.xc01.x2)={vdd} v(xcore.xc01.x4)={vdd}
+.ic v(xcore.xc11.x1)=0 v(xcore.xc11.x3)=0 v(xcore.xc11.x2)={vdd} v(xcore.xc11.x4)={vdd}
+.ic v(xcore.xc21.x1)={vdd} v(xcore.xc21.x3)={vdd} v(xcore.xc21.x2)=0 v(xcore.xc21.x4)=0
+.ic v(xcb.xlow.xc0.x1)={vdd} v(xcb.xlow.xc0.x3)={vdd} v(xcb.xlow.xc0.x2)=0 v(xcb.xlow.xc0.x4)=0
+.ic v(xcb.xlow.xc1.x1)={vdd} v(xcb.xlow.xc1.x3)={vdd} v(xcb.xlow.xc1.x2)=0 v(xcb.xlow.xc1.x4)=0
+.ic v(xcb.xlow.xc2.x1)={vdd} v(xcb.xlow.xc2.x3)={vdd} v(xcb.xlow.xc2.x2)=0 v(xcb.xlow.xc2.x4)=0
+.ic v(xcb.xlow.xc3.x1)={vdd} v(xcb.xlow.xc3.x3)={vdd} v(xcb.xlow.xc3.x2)=0 v(xcb.xlow.xc3.x4)=0
+.ic v(xcb.xlow.xc4.x1)={vdd} v(xcb.xlow.xc4.x3)={vdd} v(xcb.xlow.xc4.x2)=0 v(xcb.xlow.xc4.x4)=0
+.ic v(xcb.xlow.xc5.x1)={vdd} v(xcb.xlow.xc5.x3)={vdd} v(xcb.xlow.xc5.x2)=0 v(xcb.xlow.xc5.x4)=0
+.ic v(xcb.xlow.xc6.x1)={vdd} v(xcb.xlow.xc6.x3)={vdd} v(xcb.xlow.xc6.x2)=0 v(xcb.xlow.xc6.x4)=0
+.ic v(xcb.xlow.xc7.x1)={vdd} v(xcb.xlow.xc7.x3)={vdd} v(xcb.xlow.xc7.x2)=0 v(xcb.xlow.xc7.x4)=0
+.ic v(xcb.xlow.xc8.x1)={vdd} v(xcb.xlow.xc8.x3)={vdd} v(xcb.xlow.xc8.x2)=0 v(xcb.xlow.xc8.x4)=0
+.ic v(xcb.xlow.xc9.x1)={vdd} v(xcb.xlow.xc9.x3)={vdd} v(xcb.xlow.xc9.x2)=0 v(xcb.xlow.xc9.x4)=0
+.ic v(xcb.xlow.xc10.x1)={vdd} v(xcb.xlow.xc10.x3)={vdd} v(xcb.xlow.xc10.x2)=0 v(xcb.xlow.xc10.x4)=0
+.ic v(xcb.xlow.xc11.x1)={vdd} v(xcb.xlow.xc11.x3)={vdd} v(xcb.xlow.xc11.x2)=0 v(xcb.xlow.xc11.x4)=0
+.ic v(xcb.xlow.xc12.x1)={vdd} v(xcb.xlow.xc12.x3)={vdd} v(xcb.xlow.xc12.x2)=0 v(xcb.xlow.xc12.x4)=0
+.ic v(xcore.xc02.x1)={vdd} v(xcore.xc02.x3)={vdd} v(xcore.xc02.x2)=0 v(xcore.xc02.x4)=0
+.ic v(xcore.xc12.x1)={vdd} v(xcore.xc12.x3)={vdd} v(xcore.xc12.x2)=0 v(xcore.xc12.x4)=0
+.ic v(xcore.xc22.x1)=0 v(xcore.xc22.x3)=0 v(xcore.xc22.x2)={vdd} v(xcore.xc22.x4)={vdd}
+* column C and the rest of the words: alternating data
+.ic v(xcc.xlow.xc0.x1)={vdd} v(xcc.xlow.xc0.x3)={vdd} v(xcc.xlow.xc0.x2)=0 v(xcc.xlow.xc0.x4)=0
+.ic v(xcc.xlow.xc1.x1)=0 v(xcc.xlow.xc1.x3)=0 v(xcc.xlow.xc1.x2)={vdd} v(xcc.xlow.xc1.x4)={vdd}
+.ic v(xcc.xlow.xc2.x1)={vdd} v(xcc.xlow.xc2.x3)={vdd} v(xcc.xlow.xc2.x2)=0 v(xcc.xlow.xc2.x4)=0
+.ic v(xcc.xlow.xc3.x1)=0 v(xcc.xlow.xc3.x3)=0 v(xcc.xlow.xc3.x2)={vdd} v(xcc.xlow.xc3.x4)={vdd}
+.ic v(xcc.xlow.xc4.x1)={vdd} v(xcc.xlow.xc4.x3)={vdd} v(xcc.xlow.xc4.x2)=0 v(xcc.xlow.xc4.x4)=0
+.ic v(xcc.xlow.xc5.x1)=0 v(xcc.xlow.xc5.x3)=0 v(xcc.xlow.xc5.x2)={vdd} v(xcc.xlow.xc5.x4)={vdd}
+.ic v(xcc.xlow.xc6.x1)={vdd} v(xcc.xlow.xc6.x3)={vdd} v(xcc.xlow.xc6.x2)=0 v(xcc.xlow.xc6.x4)=0
+.ic v(xcc.xlow.xc7.x1)=0 v(xcc.xlow.xc7.x3)=0 v(xcc.xlow.xc7.x2)={vdd} v(xcc.xlow.xc7.x4)={vdd}
+.ic v(xcc.xlow.xc8.x1)={vdd} v(xcc.xlow.xc8.x3)={vdd} v(xcc.xlow.xc8.x2)=0 v(xcc.xlow.xc8.x4)=0
+.ic v(xcc.xlow.xc9.x1)=0 v(xcc.xlow.xc9.x3)=0 v(xcc.xlow.xc9.x2)={vdd} v(xcc.xlow.xc9.x4)={vdd}
+.ic v(xcc.xlow.xc10.x1)={vdd} v(xcc.xlow.xc10.x3)={vdd} v(xcc.xlow.xc10.x2)=0 v(xcc.xlow.xc10.x4)=0
+.ic v(xcc.xlow.xc11.x1)=0 v(xcc.xlow.xc11.x3)=0 v(xcc.xlow.xc11.x2)={vdd} v(xcc.xlow.xc11.x4)={vdd}
+.ic v(xcc.xlow.xc12.x1)={vdd} v(xcc.xlow.xc12.x3)={vdd} v(xcc.xlow.xc12.x2)=0 v(xcc.xlow.xc12.x4)=0
+.ic v(xcore.xc00.x1)=0 v(xcore.xc00.x3)=0 v(xcore.xc00.x2)={vdd} v(xcore.xc00.x4)={vdd}
+.ic v(xcore.xc10.x1)={vdd} v(xcore.xc10.x3)={vdd} v(xcore.xc10.x2)=0 v(xcore.xc10.x4)=0
+.ic v(xcore.xc20.x1)=0 v(xcore.xc20.x3)=0 v(xcore.xc20.x2)={vdd} v(xcore.xc20.x4)={vdd}
 .ic v(xr0_0.x1)={vdd} v(xr0_0.x3)={vdd} v(xr0_0.x2)=0 v(xr0_0.x4)=0
 .ic v(xr0_1.x1)=0 v(xr0_1.x3)=0 v(xr0_1.x2)={vdd} v(xr0_1.x4)={vdd}
 .ic v(xr0_2.x1)={vdd} v(xr0_2.x3)={vdd} v(xr0_2.x2)=0 v(xr0_2.x4)=0
@@ -148,7 +152,6 @@ xr15_13 vdd vdd wl15 vdd 0 dice_cell
 .ic v(xr0_10.x1)={vdd} v(xr0_10.x3)={vdd} v(xr0_10.x2)=0 v(xr0_10.x4)=0
 .ic v(xr0_11.x1)=0 v(xr0_11.x3)=0 v(xr0_11.x2)={vdd} v(xr0_11.x4)={vdd}
 .ic v(xr0_12.x1)={vdd} v(xr0_12.x3)={vdd} v(xr0_12.x2)=0 v(xr0_12.x4)=0
-.ic v(xr0_13.x1)=0 v(xr0_13.x3)=0 v(xr0_13.x2)={vdd} v(xr0_13.x4)={vdd}
 .ic v(xr15_0.x1)={vdd} v(xr15_0.x3)={vdd} v(xr15_0.x2)=0 v(xr15_0.x4)=0
 .ic v(xr15_1.x1)=0 v(xr15_1.x3)=0 v(xr15_1.x2)={vdd} v(xr15_1.x4)={vdd}
 .ic v(xr15_2.x1)={vdd} v(xr15_2.x3)={vdd} v(xr15_2.x2)=0 v(xr15_2.x4)=0
@@ -162,7 +165,6 @@ xr15_13 vdd vdd wl15 vdd 0 dice_cell
 .ic v(xr15_10.x1)={vdd} v(xr15_10.x3)={vdd} v(xr15_10.x2)=0 v(xr15_10.x4)=0
 .ic v(xr15_11.x1)=0 v(xr15_11.x3)=0 v(xr15_11.x2)={vdd} v(xr15_11.x4)={vdd}
 .ic v(xr15_12.x1)={vdd} v(xr15_12.x3)={vdd} v(xr15_12.x2)=0 v(xr15_12.x4)=0
-.ic v(xr15_13.x1)=0 v(xr15_13.x3)=0 v(xr15_13.x2)={vdd} v(xr15_13.x4)={vdd}
 
 * trapezoidal with KLU: the differential here is hundreds of mV, and 30 samples run in CI
 .option method=trap klu

@@ -31,9 +31,15 @@ cq15 q15 0 10f
 .option method=trap klu reltol=1e-3
 .control
 set num_threads=1
-save vdd#branch v(clk) v(xdut.pre_n) v(xdut.wde) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xarr.xcol0.xsa.en) v(xdut.xarr.xcol15.xsa.en)
+* the sense amplifiers' enable windows to keep: a deck may name its own in an earlier
+* .control block (set sa_en = ( ... )); else the first and the last column's
+if $?sa_en
+else
+  set sa_en = ( v(xdut.xarr.xcol0.xsa.en) v(xdut.xarr.xcol15.xsa.en) )
+end
+save vdd#branch v(clk) v(xdut.pre_n) v(xdut.wde) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) $sa_en
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(xdut.pre_n) v(xdut.wde) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.xarr.xcol0.xsa.en) v(xdut.xarr.xcol15.xsa.en)
+wrdata waves.txt v(clk) v(xdut.pre_n) v(xdut.wde) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) $sa_en
 .endc

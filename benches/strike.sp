@@ -1,6 +1,9 @@
 lessflip strike: charge on each storage node of a DICE cell in a column, both data states
-* A column slice: the struck cell (xdut) and 15 other cells on the same bitlines, wordlines
-* low through their drivers' resistance, bitlines held high by a precharge cell (PRE_N low).
+* The drawn core (simulated as its extraction): the struck cell is its centre cell, xc11, on
+* the middle column with the drawn precharge on (PRE_N low), write driver and sense amplifier;
+* the column at full load (13 more cells, schematic, with their wire) and the struck row at
+* full load (13 more cells on its wordline, and its wire); wordlines low through their
+* drivers' resistance.
 * A double-exponential current, I(t) = Q/(tf-tr)*(exp(-(t-t0)/tf) - exp(-(t-t0)/tr)) from t0,
 * hits one storage node: out of a node that sits high (its n+ drain collects, to VSS), into a
 * node that sits low (its p+ drain collects, from VDD). Four nodes, two data states: eight
@@ -25,63 +28,95 @@ lessflip strike: charge on each storage node of a DICE cell in a column, both da
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* wordlines held low by their drivers; precharge on
-rwl  wl    vss {rsrc}
+* wordlines held low by their drivers; precharge on; write driver off; sense enable low
+rwl0 wl0   vss {rsrc}
+rwl1 wl1   vss {rsrc}
+rwl2 wl2   vss {rsrc}
 rwlo wloff vss {rsrc}
 vpre presrc 0 0
 rpre presrc pre_n {rsrc}
-xpre pre_n bl blb vdd precharge
+rwde wde vss {rsrc}
+rwden wde_n vdd {rsrc}
+rdr dr vss {rsrc}
+rsae sae vss {rsrc}
 
-xdut bl blb wl vdd vss dice_cell
-* 15 other cells of the column, alternating data, as the bitlines' load
-xl1 bl blb wloff vdd vss dice_cell
-xl2 bl blb wloff vdd vss dice_cell
-xl3 bl blb wloff vdd vss dice_cell
-xl4 bl blb wloff vdd vss dice_cell
-xl5 bl blb wloff vdd vss dice_cell
-xl6 bl blb wloff vdd vss dice_cell
-xl7 bl blb wloff vdd vss dice_cell
-xl8 bl blb wloff vdd vss dice_cell
-xl9 bl blb wloff vdd vss dice_cell
-xl10 bl blb wloff vdd vss dice_cell
-xl11 bl blb wloff vdd vss dice_cell
-xl12 bl blb wloff vdd vss dice_cell
-xl13 bl blb wloff vdd vss dice_cell
-xl14 bl blb wloff vdd vss dice_cell
-xl15 bl blb wloff vdd vss dice_cell
+* the drawn core: the struck cell is its centre cell, xc11 (word 1 of the tile, middle column)
+xcore bl0 blb0 bl blb bl2 blb2 wl0 wl1 wl2 pre_n wde wde_n dr sae q vdd vss core
+cq q 0 10f
+* the middle column at full load: its 13 other cells and their wire
+xlow bl blb wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff vdd vss column_lower
+* the outer columns' precharge (their other cells are left out: they only load those lines)
+xpre0 pre_n bl0 blb0 vdd precharge
+xpre2 pre_n bl2 blb2 vdd precharge
+* the struck row at full load: 13 more cells on wl1 (bitlines precharged) and its wire
+xr1_0 vdd vdd wl1 vdd vss dice_cell
+xr1_1 vdd vdd wl1 vdd vss dice_cell
+xr1_2 vdd vdd wl1 vdd vss dice_cell
+xr1_3 vdd vdd wl1 vdd vss dice_cell
+xr1_4 vdd vdd wl1 vdd vss dice_cell
+xr1_5 vdd vdd wl1 vdd vss dice_cell
+xr1_6 vdd vdd wl1 vdd vss dice_cell
+xr1_7 vdd vdd wl1 vdd vss dice_cell
+xr1_8 vdd vdd wl1 vdd vss dice_cell
+xr1_9 vdd vdd wl1 vdd vss dice_cell
+xr1_10 vdd vdd wl1 vdd vss dice_cell
+xr1_11 vdd vdd wl1 vdd vss dice_cell
+xr1_12 vdd vdd wl1 vdd vss dice_cell
+cwl1 wl1 vss {13*cwl_cell}
+.include "../spice/wire_loads.spice"
+.include "../spice/column.spice"
 
 * the collected current, Q/(tf-tr)*(exp(-(t-t0)/tf) - exp(-(t-t0)/tr)) from t0 (area Q)
-bdn1 xdut.x1 vss i = {adn1*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
-bdn2 xdut.x2 vss i = {adn2*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
-bdn3 xdut.x3 vss i = {adn3*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
-bdn4 xdut.x4 vss i = {adn4*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
-bup1 vdd xdut.x1 i = {aup1*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
-bup2 vdd xdut.x2 i = {aup2*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
-bup3 vdd xdut.x3 i = {aup3*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
-bup4 vdd xdut.x4 i = {aup4*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
+bdn1 xcore.xc11.x1 vss i = {adn1*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
+bdn2 xcore.xc11.x2 vss i = {adn2*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
+bdn3 xcore.xc11.x3 vss i = {adn3*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
+bdn4 xcore.xc11.x4 vss i = {adn4*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
+bup1 vdd xcore.xc11.x1 i = {aup1*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
+bup2 vdd xcore.xc11.x2 i = {aup2*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
+bup3 vdd xcore.xc11.x3 i = {aup3*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
+bup4 vdd xcore.xc11.x4 i = {aup4*qc/(tf-tr)} * (time > {t0} ? exp(-(time-{t0})/{tf}) - exp(-(time-{t0})/{tr}) : 0)
 * a breakpoint at t0, so the step starts small on the pulse's 10 ps rise
 vbrk brk 0 pwl(0 0 {t0} 0 {t0+1p} 1)
 rbrk brk 0 1meg
 
-* dat = 1: X1 = X3 high, X2 = X4 low
-.ic v(xdut.x1)={dat*vdd} v(xdut.x3)={dat*vdd} v(xdut.x2)={(1-dat)*vdd} v(xdut.x4)={(1-dat)*vdd}
-.ic v(xl1.x1)={vdd} v(xl1.x3)={vdd} v(xl1.x2)=0 v(xl1.x4)=0
-.ic v(xl2.x1)=0 v(xl2.x3)=0 v(xl2.x2)={vdd} v(xl2.x4)={vdd}
-.ic v(xl3.x1)={vdd} v(xl3.x3)={vdd} v(xl3.x2)=0 v(xl3.x4)=0
-.ic v(xl4.x1)=0 v(xl4.x3)=0 v(xl4.x2)={vdd} v(xl4.x4)={vdd}
-.ic v(xl5.x1)={vdd} v(xl5.x3)={vdd} v(xl5.x2)=0 v(xl5.x4)=0
-.ic v(xl6.x1)=0 v(xl6.x3)=0 v(xl6.x2)={vdd} v(xl6.x4)={vdd}
-.ic v(xl7.x1)={vdd} v(xl7.x3)={vdd} v(xl7.x2)=0 v(xl7.x4)=0
-.ic v(xl8.x1)=0 v(xl8.x3)=0 v(xl8.x2)={vdd} v(xl8.x4)={vdd}
-.ic v(xl9.x1)={vdd} v(xl9.x3)={vdd} v(xl9.x2)=0 v(xl9.x4)=0
-.ic v(xl10.x1)=0 v(xl10.x3)=0 v(xl10.x2)={vdd} v(xl10.x4)={vdd}
-.ic v(xl11.x1)={vdd} v(xl11.x3)={vdd} v(xl11.x2)=0 v(xl11.x4)=0
-.ic v(xl12.x1)=0 v(xl12.x3)=0 v(xl12.x2)={vdd} v(xl12.x4)={vdd}
-.ic v(xl13.x1)={vdd} v(xl13.x3)={vdd} v(xl13.x2)=0 v(xl13.x4)=0
-.ic v(xl14.x1)=0 v(xl14.x3)=0 v(xl14.x2)={vdd} v(xl14.x4)={vdd}
-.ic v(xl15.x1)={vdd} v(xl15.x3)={vdd} v(xl15.x2)=0 v(xl15.x4)=0
+* dat = 1: X1 = X3 high
+.ic v(xcore.xc11.x1)={dat*vdd} v(xcore.xc11.x3)={dat*vdd} v(xcore.xc11.x2)={(1-dat)*vdd} v(xcore.xc11.x4)={(1-dat)*vdd}
+.ic v(xcore.xc00.x1)={vdd} v(xcore.xc00.x3)={vdd} v(xcore.xc00.x2)=0 v(xcore.xc00.x4)=0
+.ic v(xcore.xc01.x1)=0 v(xcore.xc01.x3)=0 v(xcore.xc01.x2)={vdd} v(xcore.xc01.x4)={vdd}
+.ic v(xcore.xc02.x1)={vdd} v(xcore.xc02.x3)={vdd} v(xcore.xc02.x2)=0 v(xcore.xc02.x4)=0
+.ic v(xcore.xc10.x1)=0 v(xcore.xc10.x3)=0 v(xcore.xc10.x2)={vdd} v(xcore.xc10.x4)={vdd}
+.ic v(xcore.xc12.x1)={vdd} v(xcore.xc12.x3)={vdd} v(xcore.xc12.x2)=0 v(xcore.xc12.x4)=0
+.ic v(xcore.xc20.x1)=0 v(xcore.xc20.x3)=0 v(xcore.xc20.x2)={vdd} v(xcore.xc20.x4)={vdd}
+.ic v(xcore.xc21.x1)={vdd} v(xcore.xc21.x3)={vdd} v(xcore.xc21.x2)=0 v(xcore.xc21.x4)=0
+.ic v(xcore.xc22.x1)=0 v(xcore.xc22.x3)=0 v(xcore.xc22.x2)={vdd} v(xcore.xc22.x4)={vdd}
+.ic v(xlow.xc0.x1)={vdd} v(xlow.xc0.x3)={vdd} v(xlow.xc0.x2)=0 v(xlow.xc0.x4)=0
+.ic v(xlow.xc1.x1)=0 v(xlow.xc1.x3)=0 v(xlow.xc1.x2)={vdd} v(xlow.xc1.x4)={vdd}
+.ic v(xlow.xc2.x1)={vdd} v(xlow.xc2.x3)={vdd} v(xlow.xc2.x2)=0 v(xlow.xc2.x4)=0
+.ic v(xlow.xc3.x1)=0 v(xlow.xc3.x3)=0 v(xlow.xc3.x2)={vdd} v(xlow.xc3.x4)={vdd}
+.ic v(xlow.xc4.x1)={vdd} v(xlow.xc4.x3)={vdd} v(xlow.xc4.x2)=0 v(xlow.xc4.x4)=0
+.ic v(xlow.xc5.x1)=0 v(xlow.xc5.x3)=0 v(xlow.xc5.x2)={vdd} v(xlow.xc5.x4)={vdd}
+.ic v(xlow.xc6.x1)={vdd} v(xlow.xc6.x3)={vdd} v(xlow.xc6.x2)=0 v(xlow.xc6.x4)=0
+.ic v(xlow.xc7.x1)=0 v(xlow.xc7.x3)=0 v(xlow.xc7.x2)={vdd} v(xlow.xc7.x4)={vdd}
+.ic v(xlow.xc8.x1)={vdd} v(xlow.xc8.x3)={vdd} v(xlow.xc8.x2)=0 v(xlow.xc8.x4)=0
+.ic v(xlow.xc9.x1)=0 v(xlow.xc9.x3)=0 v(xlow.xc9.x2)={vdd} v(xlow.xc9.x4)={vdd}
+.ic v(xlow.xc10.x1)={vdd} v(xlow.xc10.x3)={vdd} v(xlow.xc10.x2)=0 v(xlow.xc10.x4)=0
+.ic v(xlow.xc11.x1)=0 v(xlow.xc11.x3)=0 v(xlow.xc11.x2)={vdd} v(xlow.xc11.x4)={vdd}
+.ic v(xlow.xc12.x1)={vdd} v(xlow.xc12.x3)={vdd} v(xlow.xc12.x2)=0 v(xlow.xc12.x4)=0
+.ic v(xr1_0.x1)=0 v(xr1_0.x3)=0 v(xr1_0.x2)={vdd} v(xr1_0.x4)={vdd}
+.ic v(xr1_1.x1)={vdd} v(xr1_1.x3)={vdd} v(xr1_1.x2)=0 v(xr1_1.x4)=0
+.ic v(xr1_2.x1)=0 v(xr1_2.x3)=0 v(xr1_2.x2)={vdd} v(xr1_2.x4)={vdd}
+.ic v(xr1_3.x1)={vdd} v(xr1_3.x3)={vdd} v(xr1_3.x2)=0 v(xr1_3.x4)=0
+.ic v(xr1_4.x1)=0 v(xr1_4.x3)=0 v(xr1_4.x2)={vdd} v(xr1_4.x4)={vdd}
+.ic v(xr1_5.x1)={vdd} v(xr1_5.x3)={vdd} v(xr1_5.x2)=0 v(xr1_5.x4)=0
+.ic v(xr1_6.x1)=0 v(xr1_6.x3)=0 v(xr1_6.x2)={vdd} v(xr1_6.x4)={vdd}
+.ic v(xr1_7.x1)={vdd} v(xr1_7.x3)={vdd} v(xr1_7.x2)=0 v(xr1_7.x4)=0
+.ic v(xr1_8.x1)=0 v(xr1_8.x3)=0 v(xr1_8.x2)={vdd} v(xr1_8.x4)={vdd}
+.ic v(xr1_9.x1)={vdd} v(xr1_9.x3)={vdd} v(xr1_9.x2)=0 v(xr1_9.x4)=0
+.ic v(xr1_10.x1)=0 v(xr1_10.x3)=0 v(xr1_10.x2)={vdd} v(xr1_10.x4)={vdd}
+.ic v(xr1_11.x1)={vdd} v(xr1_11.x3)={vdd} v(xr1_11.x2)=0 v(xr1_11.x4)=0
+.ic v(xr1_12.x1)=0 v(xr1_12.x3)=0 v(xr1_12.x2)={vdd} v(xr1_12.x4)={vdd}
 
-.save v(vdd) v(xdut.x1) v(xdut.x2) v(xdut.x3) v(xdut.x4)
+.save v(vdd) v(xcore.xc11.x1) v(xcore.xc11.x2) v(xcore.xc11.x3) v(xcore.xc11.x4)
 
 .control
 set num_threads=1
@@ -113,17 +148,17 @@ foreach qv 500f 1p
         alterparam aup$nd = 1
       end
       reset
-      tran 5p $t10 0 5p
+      tran 5p $t10 0 50p
       let vddc = v(vdd)[0]
       let h = vddc/2
-      meas tran a1 find v(xdut.x1) at=$t10
-      meas tran a2 find v(xdut.x2) at=$t10
-      meas tran a3 find v(xdut.x3) at=$t10
-      meas tran a4 find v(xdut.x4) at=$t10
-      meas tran b1 find v(xdut.x1) at=$t5
-      meas tran b2 find v(xdut.x2) at=$t5
-      meas tran b3 find v(xdut.x3) at=$t5
-      meas tran b4 find v(xdut.x4) at=$t5
+      meas tran a1 find v(xcore.xc11.x1) at=$t10
+      meas tran a2 find v(xcore.xc11.x2) at=$t10
+      meas tran a3 find v(xcore.xc11.x3) at=$t10
+      meas tran a4 find v(xcore.xc11.x4) at=$t10
+      meas tran b1 find v(xcore.xc11.x1) at=$t5
+      meas tran b2 find v(xcore.xc11.x2) at=$t5
+      meas tran b3 find v(xcore.xc11.x3) at=$t5
+      meas tran b4 find v(xcore.xc11.x4) at=$t5
       * rails: high nodes at the supply, low nodes at 0
       let r13 = $dv*vddc
       let r24 = (1-$dv)*vddc
@@ -148,12 +183,12 @@ foreach qv 500f 1p
       let m34 = (d3 + d4 + abs(d3 - d4))/2
       let e5 = 100/vddc*(m12 + m34 + abs(m12 - m34))/2
       * how far the struck node was thrown: proof that the charge landed
-      meas tran pkmax max v(xdut.x$nd) from=1n to=$t10
-      meas tran pkmin min v(xdut.x$nd) from=1n to=$t10
+      meas tran pkmax max v(xcore.xc11.x$nd) from=1n to=$t10
+      meas tran pkmin min v(xcore.xc11.x$nd) from=1n to=$t10
       let swing = pkmax - pkmin
       * recovery: the last time any node is out of its 10 % band, less the onset (t0 = 1 ns)
       let band = 0.1*vddc
-      let out = (abs(v(xdut.x1) - r13) gt band) + (abs(v(xdut.x2) - r24) gt band) + (abs(v(xdut.x3) - r13) gt band) + (abs(v(xdut.x4) - r24) gt band)
+      let out = (abs(v(xcore.xc11.x1) - r13) gt band) + (abs(v(xcore.xc11.x2) - r24) gt band) + (abs(v(xcore.xc11.x3) - r13) gt band) + (abs(v(xcore.xc11.x4) - r24) gt band)
       let tout = time * (out gt 0)
       let late = (vecmax(tout) - 1e-9)*1e9
       let rec = (late + abs(late))/2

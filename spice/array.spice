@@ -1,6 +1,6 @@
 * array: 16 columns of 16 DICE cells (every cell its own instance), one row a word.
-* Estimated wire loads: each wordline crosses 16 cells of about 5 um, 1.1 fF a cell (metal
-* and poly), 18 fF a row; each control line (PRE_N, WDE, WDE_N, SAE) runs 80 um, 20 fF.
+* Wire loads from the drawn pitch (spice/wire_loads.spice, included by the deck): each
+* wordline crosses 16 cells, each control line (PRE_N, WDE, WDE_N, SAE) the 16 columns.
 .subckt array WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N SAE DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 xcol0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR0 SAE Q0 VDD VSS column
 xcol1 BL1 BLB1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR1 SAE Q1 VDD VSS column
@@ -18,24 +18,6 @@ xcol12 BL12 BLB12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL
 xcol13 BL13 BLB13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR13 SAE Q13 VDD VSS column
 xcol14 BL14 BLB14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR14 SAE Q14 VDD VSS column
 xcol15 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR15 SAE Q15 VDD VSS column
-cwl0 WL0 VSS 18f
-cwl1 WL1 VSS 18f
-cwl2 WL2 VSS 18f
-cwl3 WL3 VSS 18f
-cwl4 WL4 VSS 18f
-cwl5 WL5 VSS 18f
-cwl6 WL6 VSS 18f
-cwl7 WL7 VSS 18f
-cwl8 WL8 VSS 18f
-cwl9 WL9 VSS 18f
-cwl10 WL10 VSS 18f
-cwl11 WL11 VSS 18f
-cwl12 WL12 VSS 18f
-cwl13 WL13 VSS 18f
-cwl14 WL14 VSS 18f
-cwl15 WL15 VSS 18f
-cpre PRE_N VSS 20f
-cwde WDE VSS 20f
-cwden WDE_N VSS 20f
-csae SAE VSS 20f
+xwires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N SAE VSS array_wires
 .ends array
+

@@ -1,0 +1,38 @@
+* Wire loads of the undrawn parts of lessflip_sram, per cell and per line, from the drawn
+* core's pitch (layout/draw_core.py: a DICE cell of 9.0 x 5.425 um). The per-cell figures
+* are the extracted wiring of the drawn tile's outer columns and rows, coupling included
+* (`signoff extract signoff/core.toml core`); the control lines are estimates from the
+* drawn pitch, 16 columns of 9.0 um, at 0.25 fF/um of metal with its fringe.
+* bitline wire a cell: BL on X1/X3, BLB on X2/X4 (extracted, outer columns of the tile)
+.param cbl_cell = 1.8f
+.param cblb_cell = 2.1f
+* wordline wire a cell (extracted, rows of the tile)
+.param cwl_cell = 2.4f
+* PRE_N, WDE, WDE_N, SAE across the 16 columns: 144 um
+.param cctl_line = 36f
+
+* array_wires: the wire loads of the wordlines and control lines across the array. With the
+* drawn core in place, wordlines 13 to 15 keep the whole row's estimate on top of the core's
+* extracted three cells (7 fF more a row, on the slow side).
+.subckt array_wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N SAE VSS
+cwl0 WL0 VSS {16*cwl_cell}
+cwl1 WL1 VSS {16*cwl_cell}
+cwl2 WL2 VSS {16*cwl_cell}
+cwl3 WL3 VSS {16*cwl_cell}
+cwl4 WL4 VSS {16*cwl_cell}
+cwl5 WL5 VSS {16*cwl_cell}
+cwl6 WL6 VSS {16*cwl_cell}
+cwl7 WL7 VSS {16*cwl_cell}
+cwl8 WL8 VSS {16*cwl_cell}
+cwl9 WL9 VSS {16*cwl_cell}
+cwl10 WL10 VSS {16*cwl_cell}
+cwl11 WL11 VSS {16*cwl_cell}
+cwl12 WL12 VSS {16*cwl_cell}
+cwl13 WL13 VSS {16*cwl_cell}
+cwl14 WL14 VSS {16*cwl_cell}
+cwl15 WL15 VSS {16*cwl_cell}
+cpre PRE_N VSS {cctl_line}
+cwde WDE VSS {cctl_line}
+cwden WDE_N VSS {cctl_line}
+csae SAE VSS {cctl_line}
+.ends array_wires
