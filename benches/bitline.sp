@@ -164,7 +164,9 @@ xr15_13 vdd vdd wl15 vdd 0 dice_cell
 .ic v(xr15_12.x1)={vdd} v(xr15_12.x3)={vdd} v(xr15_12.x2)=0 v(xr15_12.x4)=0
 .ic v(xr15_13.x1)=0 v(xr15_13.x3)=0 v(xr15_13.x2)={vdd} v(xr15_13.x4)={vdd}
 
-* trapezoidal with KLU: the differential here is hundreds of mV, and 30 samples run in CI
+* trapezoidal with KLU: the differential here is hundreds of mV, and 30 samples run in CI.
+* No device bypass here (the whole-macro decks have it): it moved dv_mv by 1 mV for a tenth
+* of a sample's time (docs/notes/ci-run-time.md).
 .option method=trap klu
 .tran 0.5n {tstop}
 .control

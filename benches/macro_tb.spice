@@ -27,7 +27,13 @@ cq15 q15 0 10f
 * 1e-3): 1.7 times faster than gear with KLU on a 110 ns run at tt, and it read right at ss,
 * -40 C, where a relative tolerance of 3e-3 made three identical sense amplifiers latch the
 * wrong way (docs/notes/whole-macro-run-time.md). The leaf benches keep the configuration's gear.
-.option method=trap klu reltol=1e-3
+* bypass=1: a transistor whose terminal voltages and currents moved less than the tolerances
+* since its last evaluation keeps its last currents and conductances (ngspice leaves it off).
+* Most of the 6500 devices are still in any clock cycle: transistor evaluation fell from 125 s
+* to 77 s of the read's 158 s at ss, -40 C, with the same access time within 0.3 ps (4.4 ps at
+* reltol 1e-4), and func at tt, pattern at sf and power at tt kept their figures
+* (docs/notes/ci-run-time.md).
+.option method=trap klu reltol=1e-3 bypass=1
 .control
 set num_threads=1
 save vdd#branch v(clk) v(xdut.pre_n) v(xdut.wde) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)

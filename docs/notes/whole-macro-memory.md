@@ -12,3 +12,9 @@ a time, five of them whole-macro runs, needed more than the machine has.
 
 Fix: CI runs `signoff run` with four runs at a time (`tests/run_all.sh`), 16 GB at the most.
 The circuit is not changed for it: every cell stays its own instance.
+
+Cause, measured again (`docs/notes/ci-run-time.md`, Memory): what stays is the text of the
+expanded deck, all 48 binned cards of each transistor instance, not the parsed model cards
+(800 transistors: 553 MB through the kit's subcircuits, 56 MB through a copy of the subcircuit
+with only the card used, 37 MB with 800 plain model cards). No ngspice start-up setting lowered
+it, so four whole-macro runs at a time stays the most.

@@ -1,0 +1,123 @@
+# CI run time: where a whole-macro run spends its CPU, and what cuts it
+
+Seen: `.ci/run` took 53 to 70 minutes on this 8-core machine and about 100 on a slower one
+(CI stops at 120). Almost all of it is whole-macro ngspice time: about 9,100 ns a whole run,
+pattern 8,150 of them (1630 ns at each of five corners), at 1.2 to 1.5 s of CPU a ns, and at
+most four such runs at once (3.9 GB each, `docs/notes/whole-macro-memory.md`).
+
+Every run below is plain ngspice 45 on the deck that `signoff sim` leaves (its header, the
+netlist, `benches/macro_tb.spice`), one thread, one run alone or two side by side on this
+machine while other work shared it; CPU is user time from `/usr/bin/time`, the split from
+ngspice's `option acct` and `rusage all`. Figures are from `tools/accessbench.py check`.
+
+## Where the CPU goes
+
+Read bench at ss, 1.62 V, -40 C (150 ns; the tight reference row), trapezoidal with KLU at
+reltol 1e-3 as committed before this note: 174 s of CPU, 1.16 s a ns.
+
+| Part | Seconds |
+|---|---|
+| reading the deck: subcircuit and parameter expansion 19.4, parsing 6.0 | 25 |
+| operating point | 2 |
+| transient: transistor evaluation (matrix load) | 125 |
+| transient: LU factorisation (KLU) | 17 |
+| transient: solve 4.1, truncation error 1.5, the rest 0.4 | 6 |
+
+The transient took 1195 accepted and 127 rejected time points and 8510 Newton iterations (6.4
+a point) on 29,799 equations. A profile of a func run (`perf`) agrees: about 70 % in the BSIM4
+load and its exp/log, 20 % in KLU. So the cost is transistor evaluations: points times
+iterations times 6500 devices.
+
+The time points of one access at 45 or 55 % high time: E0 57 to 67, E1 39 to 43, E2 33 to
+36, E3 33 to 37. In an idle cycle about 26 of its 33 points are the two clock edges: each PWL
+corner is a breakpoint, the step after it starts near 8 ps and at most doubles, and the clock
+buffers and the sequencer's flops switch on every edge whether an access is on or not; the
+0.5 ns maximum step binds on only two or three points a cycle. Timing the CPU against simulated
+time (a four-access deck at tt, ngspice's progress lines stamped with the process's CPU time):
+E0 8.0 to 11.5 s, E1 4.8 to 6.0, E2 3.9 to 6.4, E3 3.6 to 5.4; E2 and E3 take 38 % of the CPU
+of an access, as they hold 41 % of its points. A cycle with CS low costs about the same (3.1 to
+3.9 s). With bypass (below), the same deck: E0 5.7 to 6.6 s, E1 3.2 to 4.4, E2 2.1 to 2.9, E3
+2.5 to 2.9, so E2 and E3 fall to 35 % of an access and cost 40 to 50 % less than before; the
+rest of their cost is the clock edges' points, which no setting short of a looser truncation
+tolerance (trtol, below) removes without touching the stimulus.
+
+## Attempts
+
+Each on the read bench at ss, -40 C, 150 ns; the reference is the same deck at reltol 1e-4.
+A lever passes if the access time moves by 10 ps or less and errors and order violations stay
+at 0; func at tt must keep 0 errors and 0 order violations.
+
+| Options (trap, KLU unless named) | CPU | Transient (load) | Points, iterations | access_ns | wl_pulse_ns | Verdict |
+|---|---|---|---|---|---|---|
+| reltol 1e-3 (as committed before) | 174 s | 158 s (125) | 1195 + 127, 8510 | 4.1784 | 2.5406 | baseline |
+| reltol 1e-4 (reference) | 351 s | 333 s (257) | 2805 + 831, 17242 | 4.0357 | 2.6190 | reference |
+| reltol 1e-3, bypass=1 | 128 s | 110 s (77) | 1194 + 125, 8549 | 4.1781 | 2.5405 | taken: 0.3 ps |
+| reltol 1e-4, bypass=1 | 285 s | 266 s (186) | 2831 + 863, 18013 | 4.0401 | 2.6041 | 4.4 ps from the reference |
+| bypass=1, trtol=14 (default 7) | 109 s | 91 s (63) | 1003 + 28, 7187 | 4.1176 | 2.5331 | rejected: access moved 61 ps |
+| bypass=1, abstol=1e-10 | 130 s | 114 s (78) | 1194 + 125, 8592 | 4.1780 | 2.5397 | no gain: iterations unchanged |
+| bypass=1, vntol=1e-4 | 121 s | 103 s (71) | 1192 + 125, 8344 | 4.1774 | 2.5382 | not taken: 7 % for a hundredfold looser tolerance |
+| bypass=1, maximum step 2.5 ns | 126 s | 108 s (75) | 1172 + 125, 8564 | 4.1782 | 2.5401 | not taken: 2 % |
+
+Errors and order violations were 0 in every run. Two more, on the bitline deck (two columns,
+70 ns, tt, 1.62 V, mismatch on, seeds 1 to 3): the sparse solver in place of KLU took 63 s
+against 35 s (factorisation 11.0 s against 2.6 s), rejected; bypass=1 took 29 to 33 s against
+33 to 37 s and moved dv_mv by 1.0 to 1.1 mV (1635.2 to 1636.2 mV at seed 1), not taken there,
+since it moves that row's figure for about 3 CPU-minutes of the whole run.
+
+Not tried, and why: gear (1.7 times slower than trap on this macro,
+`docs/notes/whole-macro-run-time.md`); `noopiter` and `gminsteps` act on the operating point
+alone (2 s of a run); fewer saved vectors (37 vectors of about 1200 points each, nothing to
+save); a larger chgtol (the same kind of lever as trtol, which moved the access time 61 ps).
+
+The reference itself says that the committed integration reads the access time 0.14 ns long
+at ss, -40 C: 4.18 ns against 4.04 ns at reltol 1e-4, on the safe side of the 5 ns limit.
+
+## What was changed
+
+`benches/macro_tb.spice` (func, pattern, power, read): `bypass=1` beside the trapezoidal
+integration and KLU at reltol 1e-3. ngspice leaves bypass off; with it on, a transistor whose
+terminal voltages and currents moved less than the tolerances since its last evaluation keeps
+its last currents and conductances. It cuts the transistor evaluation by 38 % at the same time
+points and iterations. Shown:
+
+| Run | Before | With bypass |
+|---|---|---|
+| read, ss, -40 C, 150 ns (plain ngspice) | 174 s, 1.16 s/ns; access 4.1784 ns, 0 errors, 0 violations | 128 s, 0.85 s/ns; access 4.1781 ns, 0 errors, 0 violations |
+| func, tt, 475 ns (`signoff sim signoff/lessflip.toml func --corner tt`) | 507 s CPU, 8.5 min wall, 1.07 s/ns; 0 errors, 0 violations, wl_pulse 2.3999 ns | 360 s CPU, 6.1 min wall, 0.76 s/ns; 0 errors, 0 violations, wl_pulse 2.4000 ns |
+| four accesses, tt, 110 ns (plain ngspice) | 126 s | 84 s |
+| power, tt, 195 ns (plain ngspice) | 201 s, transient 185 s (load 144); 0.25388 mA, 0 violations | 162 s, transient 146 s (load 103); 0.25394 mA, 0 violations (186 s through `signoff sim` beside pattern at sf) |
+| pattern, sf, 1630 ns (`signoff sim ... pattern --corner sf`) | 44.4 and 58 min wall in the two whole runs, four at a time | 1985 s CPU, 33.1 min wall, 1.22 s/ns; 0 errors in 48 reads, 0 violations, wl_pulse 2.0743 ns |
+
+Memory is unchanged: 3.89 GB resident in every whole-macro run above.
+
+## Memory
+
+What holds the 3.9 GB is not the parsed model cards but the text of the expanded deck. The
+kit's `sky130_fd_pr__nfet_01v8` is a subcircuit with 48 binned cards that use instance
+parameters, so each transistor instance expands to all 48; the `hsa` compatibility mode that
+signoff's start-up file sets keeps only the card that fits, but the expanded text stays in
+memory (832,411 deck lines for the macro, about 128 a transistor). Measured on 800 transistors
+at tt: 553 MB through the kit's subcircuits; 626 MB through a copy of the nfet subcircuit with
+all 48 cards, 56 MB through the same copy with only the one card used; 37 MB with 800 distinct
+plain `.model` cards and no subcircuit. No start-up setting changed it (ngbehavior hs, hsa with
+wnflag 0, hsa with nonomod: 553 MB each; spa: 737 MB), and malloc settings changed nothing, so
+the memory is in use, not fragmented. The kit's models and signoff's header are not the
+project's to change, so a whole-macro run stays at 3.9 GB and four at a time is still the most
+that fits in 24 GB beside the other work.
+
+Power's figure moved by 0.02 %.
+
+## Whole run
+
+The whole run was not made again for this note; this is an estimate from the runs above. The
+whole-macro runs take about 0.7 times their old CPU with
+bypass (func 0.71, read 0.74 with its fixed 25 s of reading, power 0.81, the transient alone
+0.70 to 0.79); the leaf benches are unchanged. The second whole run took about 200 CPU-minutes (func
+8.3, pattern 150 over five corners, read 7, power 4.1, bitline 25, strike 3.1, sa_offset 2.9,
+write_margin 1.7) and 53 minutes at four runs at a time; with bypass that is about 155
+CPU-minutes, about 40 minutes of `.ci/run` on this machine if the four slots stay full, and
+about 70 on the slower one. The longest single run, pattern at sf, now takes 33 minutes here
+with two runs at a time; with four at a time it will take more (memory traffic), and the run is
+never shorter than it. That meets the 60 minutes on this machine, not the aim of 30: what is
+left is transistor evaluations at the clock edges (6.4 Newton iterations a point, not changed
+by abstol or vntol), and the kit's 0.58 MB a transistor that keeps the runs at four at a time.
