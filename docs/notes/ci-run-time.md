@@ -83,12 +83,14 @@ points and iterations. Shown:
 | Run | Before | With bypass |
 |---|---|---|
 | read, ss, -40 C, 150 ns (plain ngspice) | 174 s, 1.16 s/ns; access 4.1784 ns, 0 errors, 0 violations | 128 s, 0.85 s/ns; access 4.1781 ns, 0 errors, 0 violations |
+| read, ss, 85 C, 150 ns (before: `signoff sim`; with bypass: plain ngspice) | access 3.9952 ns, 0 errors, 0 violations | 121 s; access 3.9949 ns, 0 errors, 0 violations |
 | func, tt, 475 ns (`signoff sim signoff/lessflip.toml func --corner tt`) | 507 s CPU, 8.5 min wall, 1.07 s/ns; 0 errors, 0 violations, wl_pulse 2.3999 ns | 360 s CPU, 6.1 min wall, 0.76 s/ns; 0 errors, 0 violations, wl_pulse 2.4000 ns |
 | four accesses, tt, 110 ns (plain ngspice) | 126 s | 84 s |
 | power, tt, 195 ns (plain ngspice) | 201 s, transient 185 s (load 144); 0.25388 mA, 0 violations | 162 s, transient 146 s (load 103); 0.25394 mA, 0 violations (186 s through `signoff sim` beside pattern at sf) |
 | pattern, sf, 1630 ns (`signoff sim ... pattern --corner sf`) | 44.4 and 58 min wall in the two whole runs, four at a time | 1985 s CPU, 33.1 min wall, 1.22 s/ns; 0 errors in 48 reads, 0 violations, wl_pulse 2.0743 ns |
 
-Memory is unchanged: 3.89 GB resident in every whole-macro run above.
+Power's figure moved by 0.02 %. Memory is unchanged: 3.89 GB resident in every whole-macro run
+above.
 
 ## Memory
 
@@ -105,15 +107,12 @@ the memory is in use, not fragmented. The kit's models and signoff's header are 
 project's to change, so a whole-macro run stays at 3.9 GB and four at a time is still the most
 that fits in 24 GB beside the other work.
 
-Power's figure moved by 0.02 %.
-
 ## Whole run
 
 The whole run was not made again for this note; this is an estimate from the runs above. The
-whole-macro runs take about 0.7 times their old CPU with
-bypass (func 0.71, read 0.74 with its fixed 25 s of reading, power 0.81, the transient alone
-0.70 to 0.79); the leaf benches are unchanged. The second whole run took about 200 CPU-minutes (func
-8.3, pattern 150 over five corners, read 7, power 4.1, bitline 25, strike 3.1, sa_offset 2.9,
+whole-macro runs take about 0.7 times their old CPU with bypass (func 0.71, read 0.74
+with its fixed 25 s of reading, power 0.81, the transient alone 0.70 to 0.79); the leaf benches
+are unchanged. The second whole run took about 200 CPU-minutes (func 8.3, pattern 150 over five corners, read 7, power 4.1, bitline 25, strike 3.1, sa_offset 2.9,
 write_margin 1.7) and 53 minutes at four runs at a time; with bypass that is about 155
 CPU-minutes, about 40 minutes of `.ci/run` on this machine if the four slots stay full, and
 about 70 on the slower one. The longest single run, pattern at sf, now takes 33 minutes here
