@@ -166,7 +166,9 @@ xr15_12 vdd vdd wl15 vdd 0 dice_cell
 .ic v(xr15_11.x1)=0 v(xr15_11.x3)=0 v(xr15_11.x2)={vdd} v(xr15_11.x4)={vdd}
 .ic v(xr15_12.x1)={vdd} v(xr15_12.x3)={vdd} v(xr15_12.x2)=0 v(xr15_12.x4)=0
 
-* trapezoidal with KLU: the differential here is hundreds of mV, and 30 samples run in CI
+* trapezoidal with KLU: the differential here is hundreds of mV, and 30 samples run in CI.
+* No device bypass here (the whole-macro decks have it): it moved dv_mv by 1 mV for a tenth
+* of a sample's time (docs/notes/ci-run-time.md).
 .option method=trap klu
 .tran 0.5n {tstop}
 .control
