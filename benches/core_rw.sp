@@ -59,7 +59,7 @@ cq q 0 10f
 
 .save v(vdd) v(bl1) v(blb1) v(q) v(sae) v(wl1) v(xdut.xc11.x1) v(xdut.xc11.x3)
 + v(xdut.xc00.x1) v(xdut.xc01.x1) v(xdut.xc02.x1) v(xdut.xc10.x1) v(xdut.xc12.x1)
-+ v(xdut.xc20.x1) v(xdut.xc21.x1) v(xdut.xc22.x1)
++ v(xdut.xc20.x1) v(xdut.xc21.x1) v(xdut.xc22.x1) v(xdut.xsa.en)
 
 .control
 set num_threads=1
@@ -82,11 +82,16 @@ meas tran e22 find v(xdut.xc22.x1) at=14.8n
 * Q valid: SAE at half swing to Q at half swing, second read (Q goes from 0 to 1; before the
 * first read Q holds whatever the start gave it)
 meas tran tq1 trig v(sae) val=h rise=2 targ v(q) val=h rise=1 td=12n
+* the sense amplifier's Q window (EN high), second read: its opening and closing after SAE rises
+meas tran ten1 trig v(sae) val=h rise=2 targ v(xdut.xsa.en) val=h rise=1 td=12n
+meas tran ten0 trig v(sae) val=h rise=2 targ v(xdut.xsa.en) val=h fall=1 td=12n
 let errors = (w0x1 gt h) + (w0x3 gt h) + (r0q gt h) + (w1x1 lt h) + (w1x3 lt h) + (r1q lt h)
 + + (e00 lt h) + (e01 gt h) + (e02 lt h) + (e10 gt h) + (e12 gt h) + (e20 lt h) + (e21 lt h) + (e22 gt h)
 let q_read0_v = r0q
 let q_read1_v = r1q
-let sae_to_q_ps = tq1 * 1e12
-print errors q_read0_v q_read1_v sae_to_q_ps
+let sae_q_ns = tq1 * 1e9
+let en_open_ns = ten1 * 1e9
+let en_close_ns = ten0 * 1e9
+print errors q_read0_v q_read1_v sae_q_ns en_open_ns en_close_ns
 .endc
 .end
