@@ -237,12 +237,21 @@ def spacing_table(drains):
 
 
 # ---------------------------------------------------------------- periphery
-# Each device is its own diffusion with a vertical gate; its source, gate and drain come
-# out on metal1 stubs at 0.5 um pitch towards a routing channel of horizontal metal2
-# tracks, one a net (PMOS row above the channel, NMOS row below, each with its own
-# tracks, so no stub crosses another). Nets that leave a channel half go on metal3
-# verticals, one x a net. A source or drain on the row's supply goes straight to the
-# tap rail in li.
+# The column's periphery is drawn within the 9.0 um column pitch, under the middle column,
+# as rows of devices with horizontal diffusion and vertical gates, like a standard-cell row:
+# a top row and a bottom row face each other across a routing channel, and each row's
+# supply rail (tap, li and metal1, the full column width) is shared with the next pair's
+# row of the same type. Devices that share a source or drain net abut on one diffusion; a
+# series node used by nothing else gets no contact. Gates and contacted nodes come out on
+# metal1 pins at 0.5 um or more apart, a gate at its own x and a shared node between its
+# two gates; nets in the supply go straight to the rail in li.
+# In the channel each net has a metal2 track in the top half (for the top row's pins) and/or
+# one in the bottom half (for the bottom row's), packed left edge first so that nets whose
+# spans do not overlap share a track; a net with a pin right above its own pin in the other
+# row joins them with a straight metal1 vertical, and two halves of one net are joined by
+# such a vertical, by metal1 in a free column, or by the net's metal3. Nets that leave
+# their channel (and the core's ports) have one metal3 vertical each, as near their pins
+# as the others allow.
 def read_devices(name):
     text = (NETS / f"{name}.spice").read_text().replace("\n+", " ")
     devs = {}
@@ -259,174 +268,411 @@ def read_devices(name):
     return devs
 
 
-def centres(items, xc):
-    """Device x positions, the row centred on xc: 0.5 between stubs of neighbours, 0.27
-    between their diffusions."""
-    xs, prev = [0.0], None
-    for it in items:
-        uo = max(0.5, it["L"] / 2 + 0.14)
-        if prev:
-            xs.append(xs[-1] + max(prev[0] + uo + 0.5, prev[1] / 2 + it["L"] / 2 + 0.84))
-        prev = (uo, it["L"])
-    shift = round((xc - xs[-1] / 2) / 0.005) * 0.005
-    return [x + shift for x in xs]
+def up5(v):
+    """Round up to the 5 nm grid."""
+    return math.ceil(v / 0.005 - 1e-6) * 0.005
 
 
-def row(d, items, xc, y0, up, rail, wmax):
-    """Draw a row of devices (dicts with W, L, s, g, d nets), diffusion from y0 away from
-    the channel (up = True: PMOS row, the channel below). Returns [(net, x, y_pin)]."""
+X_LO, X_HI, X_MID = 9.0, 18.0, 13.5      # the middle column, its centre
+PIN = 0.885        # gate and node pins: 0.885 from the diffusion into the channel
+T0, TP = 0.66, 0.52   # first track from the pins, track pitch (0.37 via2 pads, 0.15 apart)
+TW = 0.32          # metal2 track width: encloses via1 by 0.085 and via2 by 0.06 across, no pads
+SUPPLY = {"p": "VDD", "n": "VSS"}
+
+# Rows from the tile down, in pairs (top row, bottom row) across a channel; '|' starts a new
+# diffusion; 'NAME/2' is half of a device (a finger); 'D W L' a dummy, all on the row's supply.
+BLOCKS = [
+    ("precharge", "xpre", "precharge",
+     [(None, ["MP2", "MPEQ", "MP1"])]),
+    ("write_driver", "xwd", "write_driver",
+     [(["MPI", "|", "MP2b", "MP2a", "MP1a", "MP1b"], ["MNI", "|", "MN2b", "MN2a", "MN1a", "MN1b"])]),
+    # latch: the isolation and latch P pairs on one diffusion, I1 A B I2 I2 B A I1 (each pair
+    # common centroid); the latch N pair A B B A between dummies, the tail beside them. Then
+    # the clocked Q inverter, keeper and output beside their dummies, mirrored (equal load on
+    # SAT and SAC); then the SAE delay chain, the pulse NAND and the EN inverter, so that EN
+    # and ENN cross one rail from the chain to the Q stage.
+    ("sense_amp", "xsa", "sense_amp",
+     [(["D 1.0 0.3", "|", "MNL1/2", "MNL2/2", "MNL2/2", "MNL1/2", "|", "D 1.0 0.3", "MNT"],
+       ["MPI1/2", "MPL1/2", "MPL2/2", "MPI2/2", "MPI2/2", "MPL2/2", "MPL1/2", "MPI1/2"]),
+      (["MPC1D", "MPC2D", "MPKD", "MPKDE", "MPOD", "|", "MPO", "MPKE", "MPK", "MPC2", "MPC1"],
+       ["MNC1D", "MNC2D", "MNKD", "MNKDE", "MNOD", "|", "MNO", "MNKE", "MNK", "MNC2", "MNC1"]),
+      (["MND1", "MND2", "|", "MND3", "MND4", "|", "MND5", "MNG1", "MNG2", "|", "MNG3"],
+       ["MPD1", "MPD2", "|", "MPD3", "MPD4", "|", "MPD5", "MPG1", "MPG2", "MPG3"])]),
+]
+CORE_PORTS = ["BL0", "BLB0", "BL1", "BLB1", "BL2", "BLB2", "WL0", "WL1", "WL2",
+              "PRE_N", "WDE", "WDE_N", "DR", "SAE", "Q", "VDD", "VSS"]
+FIXED_X = {"BL1": 9 + CX[2], "BLB1": 9 + CX[1], "VDD": 9 + GX[1], "VSS": 9.0}   # the middle column's metal2
+PROBES = {"xsa.SAT": "xsa/sat", "xsa.SAC": "xsa/sac", "xsa.EN": "xsa/en"}       # inner nets labelled for benches
+
+
+def place_row(devs, names, gnet):
+    """Devices of one row with their orientation, x (row from 0) and nodes; raises if a
+    listed abutment has no common net."""
+    out, strip = [], []
+    real = [devs[n.partition("/")[0]] for n in names if n != "|" and not n.startswith("D ")]
+    sup = SUPPLY["p" if "pfet" in real[0]["model"] else "n"]
+    for n in names + ["|"]:
+        if n != "|":
+            if n.startswith("D "):
+                _, w, l = n.split()
+                strip.append(dict(name="dummy", W=float(w), L=float(l), s=sup, g=sup, d=sup))
+            else:
+                base, _, k = n.partition("/")
+                dv = dict(devs[base], name=base)
+                dv["W"] = round(dv["W"] / int(k or 1), 3)
+                for t in "sgd":
+                    dv[t] = gnet(dv[t])
+                strip.append(dv)
+            continue
+        for i, dv in enumerate(strip):
+            if i == 0:
+                nxt = strip[1] if len(strip) > 1 else None
+                flip = nxt is not None and dv["s"] in (nxt["s"], nxt["d"]) and dv["d"] not in (nxt["s"], nxt["d"])
+            else:
+                prev = strip[i - 1]["right"]
+                if prev not in (dv["s"], dv["d"]):
+                    raise ValueError(f"{dv['name']} shares no net with its left neighbour")
+                flip = dv["s"] != prev
+            dv["left"], dv["right"] = (dv["d"], dv["s"]) if flip else (dv["s"], dv["d"])
+            dv["shared"] = i > 0
+        out += strip
+        strip = []
+    return out
+
+
+def row_x(items, kind, internal):
+    """Gate x of a row's devices from the first at 0, and the row's extent (diffusion and pins)."""
+    sup = SUPPLY[kind]
+    def nkind(net):
+        return "rail" if net == sup else "int" if internal(net) else "stub"
+    # x positions
+    xs = [0.0]
+    for a, b in zip(items, items[1:]):
+        if b["shared"]:
+            # the node's contact centred between the gates' edges, a stub pin there 0.5
+            # from either gate's pin; where the widths differ, the wider diffusion runs 0.25
+            # past its gate and stays 0.075 from the narrower one's
+            k = nkind(b["left"])
+            p = a["L"] / 2 + b["L"] / 2 + (0.21 if k == "int" else 0.28)
+            p = max(p, 0.5, 1.0 + abs(a["L"] - b["L"]) / 2 if k == "stub" else 0.0)
+            if abs(a["W"] - b["W"]) > 1e-6:
+                p = max(p, a["L"] / 2 + b["L"] / 2 + 0.325)
+        else:
+            nst = (nkind(a["right"]) == "stub") + (nkind(b["left"]) == "stub")
+            p = max(a["L"] / 2 + b["L"] / 2 + 2 * 0.285 + 0.27, 0.5 * (1 + nst))
+        xs.append(xs[-1] + up5(p))
+    lo = min(min(x - it["L"] / 2 - 0.285 for x, it in zip(xs, items)), xs[0] - 0.5)
+    hi = max(max(x + it["L"] / 2 + 0.285 for x, it in zip(xs, items)), xs[-1] + 0.5)
+    return xs, lo, hi
+
+
+def draw_row(d, items, kind, y0, up, internal, shift):
+    """Draw a row: diffusion from y0 away from the channel (up: the channel below), gates at
+    row_x + shift. Returns the pins [(net, x, y)], the rail's y and the diffusion's x extent."""
+    sup = SUPPLY[kind]
+    def nkind(net):
+        return "rail" if net == sup else "int" if internal(net) else "stub"
+    xs, _, _ = row_x(items, kind, internal)
+    xs = [x + shift for x in xs]
     sgn = 1 if up else -1
     Y = lambda v: y0 + sgn * v
-    box = lambda layer, x0_, v0, x1_, v1: d.box(layer, x0_, Y(v0), x1_, Y(v1))
-    v_rail = wmax + 0.505        # tap rail centre: 0.3 clear of the widest diffusion
-    pins, xs = [], centres(items, xc)
-    for it, x in zip(items, xs):
+    box = lambda layer, xa, va, xb, vb: d.box(layer, xa, Y(va), xb, Y(vb))
+    wmax = max(it["W"] for it in items)
+    v_rail = wmax + 0.505            # tap rail centre: 0.3 clear of the widest diffusion
+    pins = []
+    for i, (it, x) in enumerate(zip(items, xs)):
         W, L = it["W"], it["L"]
-        uo = max(0.5, L / 2 + 0.14)               # stub offset: 0.5 pitch keeps 0.18 between 0.32 stubs
-        box(DIFF, x - L / 2 - 0.285, 0, x + L / 2 + 0.285, W)   # 0.285: licon 0.055 off the gate, 0.06 inside
-        box(POLY, x - L / 2, -0.885, x + L / 2, W + 0.13)
-        box(POLY, x - max(L / 2, 0.135), -1.05, x + max(L / 2, 0.135), -0.72)
-        d.sq(LICON, x, Y(-0.885), 0.17)       # gate contact 0.8 off the diffusion, clear of the li jogs
-        d.sq(NPC, x, Y(-0.885), 0.37)
-        box(LI, x - 0.165, -1.05, x + 0.165, -0.72)
-        d.sq(MCON, x, Y(-0.885), 0.17)
-        pins.append((it["g"], x, Y(-0.885)))
-        n = max(1, int((W - 0.29) / 0.34 + 1e-6) + 1)
-        vs = [W / 2 + (k - (n - 1) / 2) * 0.34 for k in range(n)]
-        for side, net in ((-1, it["s"]), (1, it["d"])):
-            uc = side * (L / 2 + 0.14)
-            for v in vs:
-                d.sq(LICON, x + uc, Y(v), 0.17)
-            if net == rail:
-                box(LI, x + uc - 0.085, vs[0] - 0.165, x + uc + 0.085, v_rail)
+        shl = it["shared"]
+        shr = i + 1 < len(items) and items[i + 1]["shared"]
+        def mid(j):   # centre between the gates of items j and j + 1
+            return (xs[j] + items[j]["L"] / 2 + xs[j + 1] - items[j + 1]["L"] / 2) / 2
+        if shl:
+            xl = min(mid(i - 1), x - L / 2 - 0.25) if W > items[i - 1]["W"] + 1e-6 else mid(i - 1)
+        else:
+            xl = x - L / 2 - 0.285
+        if shr:
+            xr = max(mid(i), x + L / 2 + 0.25) if W > items[i + 1]["W"] + 1e-6 else mid(i)
+        else:
+            xr = x + L / 2 + 0.285
+        box(DIFF, xl, 0, xr, W)
+        box(POLY, x - L / 2, -PIN, x + L / 2, W + 0.13)
+        box(POLY, x - max(L / 2, 0.135), -PIN - 0.165, x + max(L / 2, 0.135), -PIN + 0.165)
+        d.sq(LICON, x, Y(-PIN), 0.17)
+        box(LI, x - 0.165, -PIN - 0.165, x + 0.165, -PIN + 0.165)
+        d.sq(MCON, x, Y(-PIN), 0.17)
+        pins.append((it["g"], x, Y(-PIN)))
+        # nodes: the left one unless shared (drawn by the left neighbour), and the right one
+        nodes = [] if shl else [(it["left"], x - L / 2 - 0.14, x - 0.5, W)]
+        if shr:
+            nb = items[i + 1]
+            nodes.append((it["right"], mid(i), mid(i), min(W, nb["W"])))
+        else:
+            nodes.append((it["right"], x + L / 2 + 0.14, x + 0.5, W))
+        for net, xc, xo, wn in nodes:
+            k = nkind(net)
+            if k == "int":
                 continue
-            box(LI, x + uc - 0.085, -0.52, x + uc + 0.085, vs[-1] + 0.165)
-            xo = x + side * uo
-            box(LI, min(x + uc, xo) - 0.085, -0.52, max(x + uc, xo) + 0.085, -0.35)
-            box(LI, xo - 0.085, -1.05, xo + 0.085, -0.35)
-            d.sq(MCON, xo, Y(-0.885), 0.17)
-            pins.append((net, xo, Y(-0.885)))
-    xl, xr = xs[0] - 1.0, xs[-1] + 1.0
-    return pins, (xl, xr), Y(v_rail), Y
+            n = max(1, int((wn - 0.29) / 0.34 + 1e-6) + 1)
+            vs = [wn / 2 + (j - (n - 1) / 2) * 0.34 for j in range(n)]
+            for v in vs:
+                d.sq(LICON, xc, Y(v), 0.17)
+            if k == "rail":
+                box(LI, xc - 0.085, vs[0] - 0.165, xc + 0.085, v_rail)
+                continue
+            if abs(xo - xc) < 1e-6:
+                box(LI, xc - 0.085, -PIN - 0.165, xc + 0.085, vs[-1] + 0.165)
+            else:
+                box(LI, xc - 0.085, -0.52, xc + 0.085, vs[-1] + 0.165)
+                box(LI, min(xc, xo) - 0.085, -0.52, max(xc, xo) + 0.085, -0.35)
+                box(LI, xo - 0.085, -PIN - 0.165, xo + 0.085, -0.35)
+            d.sq(MCON, xo, Y(-PIN), 0.17)
+            pins.append((net, xo, Y(-PIN)))
+    gx = [x for x in xs]
+    d.box(NPC, min(gx) - 0.185, Y(-PIN) - 0.185, max(gx) + 0.185, Y(-PIN) + 0.185)
+    dl = min(x - it["L"] / 2 - 0.285 for x, it in zip(xs, items))
+    dr = max(x + it["L"] / 2 + 0.285 for x, it in zip(xs, items))
+    px = [p[1] for p in pins]
+    if dl < X_LO + 0.2 - 1e-6 or dr > X_HI - 0.2 + 1e-6 or min(px) < X_LO + 0.2 or max(px) > X_HI - 0.2:
+        raise ValueError(f"row {[it['name'] for it in items]} does not fit the column: {dl:.3f} to {dr:.3f}")
+    # implant over the row up to the rail's, and the n-well round a PMOS row and its rail
+    imp = PSDM if kind == "p" else NSDM
+    d.box(imp, X_LO, Y(-0.125), X_HI, Y(v_rail - TH - 0.125))
+    if kind == "p":
+        d.box(NWELL, X_LO, Y(-0.3), X_HI, Y(v_rail + TH + 0.18))
+    return pins, Y(v_rail), (dl, dr)
 
 
-def rail(d, xl, xr, y, kind):
-    d.box(TAP, xl, y - TH, xr, y + TH)
-    d.box(NSDM if kind == "p" else PSDM, xl - 0.125, y - TH - 0.125, xr + 0.125, y + TH + 0.125)
-    d.box(LI, xl, y - 0.085, xr, y + 0.085)
-    d.box(M1, xl, y - 0.17, xr, y + 0.17)
-    x = xl + 0.3
-    while x < xr - 0.3:
+def rail(d, y, kind):
+    """Tap rail (n-tap for VDD under a PMOS row, p-tap for VSS), li and metal1, the column's
+    width, so that neighbouring columns' rails abut."""
+    d.box(TAP, X_LO + 0.2, y - TH, X_HI - 0.2, y + TH)
+    d.box(NSDM if kind == "p" else PSDM, X_LO, y - TH - 0.125, X_HI, y + TH + 0.125)
+    d.box(LI, X_LO, y - 0.085, X_HI, y + 0.085)
+    d.box(M1, X_LO, y - 0.17, X_HI, y + 0.17)
+    x = X_LO + 0.5
+    while x < X_HI - 0.4:
         d.sq(LICON, x, y, 0.17)
         d.sq(MCON, x, y, 0.17)
         x += 0.5
 
 
-def expand(devs, names, kind):
-    """Row entries: 'MP1' a device, 'MNL1/2' half of its width (a finger of a split
-    device), 'D W L' a dummy with every terminal on the row's supply."""
-    supply = "VDD" if kind == "p" else "VSS"
-    out = []
-    for n in names:
-        if n.startswith("D "):
-            _, w, l = n.split()
-            out.append(dict(name="dummy", W=float(w), L=float(l), s=supply, g=supply, d=supply))
-        else:
-            base, _, k = n.partition("/")
-            dv = dict(devs[base], name=base)
-            dv["W"] = round(dv["W"] / int(k or 1), 3)
-            out.append(dv)
-    return out
+def plan_channel(top, bot, ext, fixed_cols=()):
+    """Tracks of one channel. top, bot: pins [(net, x)]; ext: {net: metal3 x}. Returns
+    {'up': [(net, a, b, [xs])...] per track, 'lo': ..., 'vert': [(net, x)], 'joint': [(net, x)]}."""
+    nets = list(dict.fromkeys([n for n, _ in top] + [n for n, _ in bot]))
+    allx = [x for _, x in top] + [x for _, x in bot]
+    spans = {"up": [], "lo": []}
+    vert, joint = [], []
+    for net in nets:
+        tx = sorted({round(x, 3) for n, x in top if n == net})
+        bx = sorted({round(x, 3) for n, x in bot if n == net})
+        al = [x for x in tx if x in bx]
+        to = [x for x in tx if x not in al]
+        bo = [x for x in bx if x not in al]
+        e = [ext[net]] if net in ext else []
+        pts = len(to) + len(bo) + len(al) + len(e)
+        vert += [(net, x) for x in al]
+        if pts <= 1:
+            if not al:
+                raise ValueError(f"{net}: a single pin, connected to nothing")
+            continue
+        up, lo = bool(to), bool(bo)
+        if not up and not lo:
+            up = True
+        j = []
+        if up and lo and not al and not e:     # join the halves in a free column
+            want = (min(to + bo) + max(to + bo)) / 2
+            for k in range(400):
+                x = round(want + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1), 3)
+                if X_LO + 0.3 <= x <= X_HI - 0.3 and all(abs(x - x2) >= 0.5 for x2 in allx + [q for _, q in joint] + list(fixed_cols)):
+                    break
+            else:
+                raise ValueError(f"{net}: no free column to join its halves")
+            joint.append((net, x))
+            j = [x]
+        if up:     # span, and where metal1 comes onto the track (not at the metal3)
+            xs = to + al + e + j
+            spans["up"].append((net, min(xs), max(xs), to + al + j))
+        if lo:
+            xs = bo + al + e + j
+            spans["lo"].append((net, min(xs), max(xs), bo + al + j))
+    plan = {"vert": vert, "joint": joint}
+    for half in ("up", "lo"):
+        tracks = []
+        for it in sorted(spans[half], key=lambda t: (t[1], t[2])):
+            for tr in tracks:
+                if it[1] >= tr[-1][2] + 0.6:
+                    tr.append(it)
+                    break
+            else:
+                tracks.append([it])
+        plan[half] = tracks
+    return plan
 
 
-BLOCKS = [  # (cell, instance, schematic, port map, [(PMOS row, NMOS row), ...])
-    ("precharge", "xpre", "precharge", {"BL": "BL1", "BLB": "BLB1"},
-     [(["MP1", "MPEQ", "MP2"], [])]),
-    ("write_driver", "xwd", "write_driver", {"BL": "BL1", "BLB": "BLB1"},
-     [(["MPI", "MP1a", "MP1b", "MP2b", "MP2a"], ["MNI", "MN1a", "MN1b", "MN2b", "MN2a"])]),
-    # three blocks: the latch (isolation and latch pairs A B B A between dummies, common
-    # centroid); the clocked Q inverter, keeper and output with their dummies mirrored beside
-    # them (equal load on SAT and SAC); the SAE delay chain, pulse NAND and EN inverter
-    ("sense_amp", "xsa", "sense_amp", {"BL": "BL1", "BLB": "BLB1"},
-     [(["D 0.5 0.15", "MPI1/2", "MPI2/2", "MPI2/2", "MPI1/2", "D 0.5 0.15", "D 0.5 0.3",
-        "MPL1/2", "MPL2/2", "MPL2/2", "MPL1/2", "D 0.5 0.3"],
-       ["D 1.0 0.3", "MNL1/2", "MNL2/2", "MNL2/2", "MNL1/2", "D 1.0 0.3", "MNT"]),
-      (["MPC1", "MPC2", "MPK", "MPKE", "MPO", "MPOD", "MPKDE", "MPKD", "MPC2D", "MPC1D"],
-       ["MNC1", "MNC2", "MNK", "MNKE", "MNO", "MNOD", "MNKDE", "MNKD", "MNC2D", "MNC1D"]),
-      (["MPD1", "MPD2", "MPD3", "MPD4", "MPD5", "MPG1", "MPG2", "MPG3"],
-       ["MND1", "MND2", "MND3", "MND4", "MND5", "MNG1", "MNG2", "MNG3"])]),
-]
-CORE_PORTS = ["BL0", "BLB0", "BL1", "BLB1", "BL2", "BLB2", "WL0", "WL1", "WL2",
-              "PRE_N", "WDE", "WDE_N", "DR", "SAE", "Q", "VDD", "VSS"]
-FIXED_X = {"BL1": 9 + CX[2], "BLB1": 9 + CX[1], "VDD": 9 + GX[1], "VSS": 9.0}   # the middle column's metal2
-TRACK = 0.52       # metal2 track pitch: tracks as wide as a via2 pad (0.37), 0.15 apart, one net a track
-X_MID = 9 + 4.5    # rows centred under the middle column
+def channel_height(plan, one_side=False):
+    nu, nl = len(plan["up"]), len(plan["lo"])
+    return 2 * T0 + max(0, nu + nl - 1) * TP
+
+
+def draw_channel(d, plan, y_tp, y_bp, top, bot):
+    """Draw a planned channel between the top pins (at y_tp) and the bottom pins (y_bp).
+    Returns {net: [track y]} for the metal2-metal3 vias."""
+    ys, where = {}, {}
+    for half, sgn, y_pin in (("up", -1, y_tp), ("lo", 1, y_bp)):
+        for k, tr in enumerate(plan[half]):
+            y = y_pin + sgn * (T0 + k * TP)
+            for net, a, b, xs in tr:
+                d.box(M2, a - 0.185, y - TW / 2, b + 0.185, y + TW / 2)
+                ys.setdefault(net, []).append(y)
+                where[(net, half)] = y
+                for x in xs:     # the metal1 stub and the track enclose the via
+                    d.sq(VIA, x, y, 0.15)
+    def m1(x, ya, yb):
+        d.box(M1, x - 0.16, min(ya, yb) - 0.16, x + 0.16, max(ya, yb) + 0.16)
+    for net, x in plan["vert"]:
+        m1(x, y_tp, y_bp)
+    for net, x in plan["joint"]:
+        m1(x, where[(net, "up")], where[(net, "lo")])
+    for pins, half, y_pin in ((top, "up", y_tp), (bot, "lo", y_bp)):
+        for net, x in pins:
+            if any(n == net and abs(q - round(x, 3)) < 1e-6 for n, q in plan["vert"]):
+                continue
+            m1(x, y_pin, where[(net, half)])
+    return ys
 
 
 def draw_periphery(top_y):
-    """Blocks stacked down from top_y. Returns the block cells (each with .tracks: (net, y,
-    x_min, x_max) and .rails: (net, x, y)) and the bottom y."""
-    cells, y_t = [], top_y
-    for cname, inst, sch, pmap, rows in BLOCKS:
+    """The blocks stacked down from top_y (the first channel's top track). Returns the block
+    cells, the via points {net: [(x, y)]} that need metal3 (drawn by the caller) and the
+    metal3 x of each net."""
+    # 1. rows: devices, orientation and pins relative to each row's own base
+    chans = []        # per channel: dict(cell, top, bot) items
+    cells = []
+    for cname, inst, sch, pairs in BLOCKS:
         d = Draw(cname)
-        d.tracks, d.rails = [], []
         devs = read_devices(sch)
-        used = {}
-        def gnet(n):
-            return n if n in ("VDD", "VSS") else pmap.get(n, n if n in CORE_PORTS else f"{inst}.{n}")
-        for prow, nrow in rows:
-            ip, inn = expand(devs, prow, "p"), expand(devs, nrow, "n")
-            for it in ip + inn:
-                if it["name"] != "dummy":
-                    used[it["name"]] = used.get(it["name"], 0) + it["W"]
-                for k in "sgd":
-                    it[k] = gnet(it[k])
-            wp = max(i["W"] for i in ip)
-            y_pd = y_t - 2 * TH - 0.3 - wp            # PMOS diffusions 0.3 under the VDD tap rail
-            pins_p, (xl, xr), yr, _ = row(d, ip, X_MID, y_pd, True, "VDD", wp)
-            d.box(PSDM, xl + 0.05, y_pd - 0.125, xr - 0.05, yr - TH - 0.125)
-            tracks, y = [], y_pd - 0.885 - 0.66       # first track 0.66 under the pins
-            for n in dict.fromkeys(p[0] for p in pins_p):
-                tracks.append((pins_p, n, y))
-                y -= TRACK
-            rails = [("VDD", yr, xl, xr, "p")]
-            if inn:
-                nets_n = [n for it in inn for n in [it["g"]] + [m for m in (it["s"], it["d"]) if m != "VSS"]]
-                for n in dict.fromkeys(nets_n):
-                    tracks.append(("n", n, y))
-                    y -= TRACK
-                wn = max(i["W"] for i in inn)
-                y_nd = y + TRACK - 0.66 - 0.885
-                pins_n, (xl2, xr2), yr2, _ = row(d, inn, X_MID, y_nd, False, "VSS", wn)
-                d.box(NSDM, xl2 + 0.05, y_nd + 0.125, xr2 - 0.05, yr2 + TH + 0.125)
-                rails.append(("VSS", yr2, xl2, xr2, "n"))
-                tracks = [(pins_n if t[0] == "n" else t[0], t[1], t[2]) for t in tracks]
-                y_b = yr2 - TH
-            else:
-                y_b = y
-            for net, yy, a, b, kind in rails:
-                a, b = min(a, FIXED_X[net] - 0.5), max(b, FIXED_X[net] + 0.5)
-                rail(d, a, b, yy, kind)
-                if kind == "p":   # the well holds the PMOS row and its tap rail, 0.18 round
-                    d.box(NWELL, a - 0.18, y_pd - 0.3, b + 0.18, yy + TH + 0.18)
-                d.stack(FIXED_X[net], yy, "m1", "m2")
-                d.rails.append((net, FIXED_X[net], yy))
-            # tracks: metal2 from the leftmost to the rightmost pin, via1 on each stub
-            for pins, net, yy in tracks:
-                xs = [x for n, x, yp in pins if n == net]
-                for n, x, yp in pins:
-                    if n == net:
-                        d.box(M1, x - 0.16, min(yy, yp) - 0.16, x + 0.16, max(yy, yp) + 0.16)
-                        d.stack(x, yy, "m1", "m2")
-                d.tracks.append((net, yy, min(xs), max(xs)))
-            y_t = y_b - 1.2
+        def gnet(n, inst=inst):
+            return n if n in ("VDD", "VSS") else {"BL": "BL1", "BLB": "BLB1"}.get(n, n if n in CORE_PORTS else f"{inst}.{n}")
+        used, sd, gates = {}, {}, set()
+        rows = []
+        for tnames, bnames in pairs:
+            pair = []
+            for names in (tnames, bnames):
+                if names is None:
+                    pair.append(None)
+                    continue
+                items = place_row(devs, names, gnet)
+                kinds = {("p" if "pfet" in it["model"] else "n") for it in items if it["name"] != "dummy"}
+                kind = kinds.pop()
+                for it in items:
+                    if it["name"] != "dummy":
+                        used[it["name"]] = used.get(it["name"], 0) + it["W"]
+                        for t in "sd":
+                            sd[it[t]] = sd.get(it[t], 0) + 1
+                        gates.add(it["g"])
+                pair.append((items, kind))
+            rows.append(pair)
         for name, dv in devs.items():   # every schematic device drawn, at its whole width
             if abs(used.get(name, 0) - dv["W"]) > 1e-6:
                 raise ValueError(f"{cname}: {name} drawn {used.get(name, 0)} of W={dv['W']}")
+        internal = lambda net, sd=sd, gates=gates, inst=inst: (
+            net.startswith(inst + ".") and sd.get(net, 0) == 2 and net not in gates and net not in PROBES)
+        for pair in rows:
+            chans.append(dict(cell=d, pair=pair, internal=internal))
         cells.append(d)
-    return cells, y_t
+    # 2. pins with x (rows are centred, so x does not depend on y): draw each row once in a
+    # scratch cell to learn them
+    # the two rows of a pair share one origin (so that a gate over a gate lines up), the
+    # pair centred under the column
+    scratch = Layout_scratch()
+    for ch in chans:
+        ext = [row_x(r[0], r[1], ch["internal"])[1:] for r in ch["pair"] if r is not None]
+        lo, hi = min(e[0] for e in ext), max(e[1] for e in ext)
+        ch["shift"] = round((X_MID - (lo + hi) / 2) / 0.005) * 0.005
+        ch["pins"] = []
+        for row in ch["pair"]:
+            if row is None:
+                ch["pins"].append([])
+                continue
+            items, kind = row
+            pins, _, _ = draw_row(scratch, [dict(it) for it in items], kind, 0.0, True, ch["internal"], ch["shift"])
+            ch["pins"].append([(n, x) for n, x, _ in pins])
+    # 3. metal3: one vertical for each net in more than one channel, or a port; fixed ones
+    # for the bitlines and supplies. Spans in channel indices (a rail below channel k is k + 0.5).
+    where = {}
+    for k, ch in enumerate(chans):
+        for pins in ch["pins"]:
+            for n, x in pins:
+                where.setdefault(n, {}).setdefault(k, []).append(x)
+    m3 = {}      # net: (x, first, last)
+    rails = []   # (k + 0.5, kind) below channel k where a bottom row has its rail
+    for k, ch in enumerate(chans):
+        bot = ch["pair"][1]
+        if bot is not None and (k + 1 == len(chans) or chans[k + 1]["pair"][0][1] == bot[1]):
+            rails.append((k + 0.5, bot[1]))
+    for net, x in FIXED_X.items():
+        ks = list(where.get(net, {})) + [r for r, kind in rails if SUPPLY[kind] == net]
+        m3[net] = (x, -1, max(ks))
+    order = sorted((n for n in where if n not in m3 and (len(where[n]) > 1 or n in CORE_PORTS)),
+                   key=lambda n: -(max(where[n]) - min(where[n])))
+    for net in order:
+        lo_k, hi_k = min(where[net]), max(where[net])
+        xs = sorted(x for v in where[net].values() for x in v)
+        want = xs[len(xs) // 2]
+        for k in range(400):
+            x = round(want + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1), 3)
+            if X_LO + 0.7 <= x <= X_HI - 0.7 and all(
+                    abs(x - x2) >= 0.7 for x2, a, b in m3.values() if a <= hi_k + 0.6 and b >= lo_k - 0.6):
+                break
+        else:
+            raise ValueError(f"no room for the metal3 of {net}")
+        m3[net] = (x, lo_k, hi_k)
+    # 4. plan the channels, then place rows, rails and channels from the top down
+    vias = {}
+    y_cursor = top_y
+    prev_rail = None
+    for k, ch in enumerate(chans):
+        top_pins, bot_pins = ch["pins"]
+        ext = {n: m3[n][0] for n in set(n for n, _ in top_pins + bot_pins) if n in m3}
+        plan = plan_channel(top_pins, bot_pins, ext)
+        d = ch["cell"]
+        t_row, b_row = ch["pair"]
+        if t_row is None:   # first channel: its top track at top_y
+            y_bp = top_y - T0 - max(0, len(plan["lo"]) - 1) * TP
+            y_tp = y_bp + channel_height(plan)
+        else:
+            items, kind = t_row
+            y0 = prev_rail - (max(it["W"] for it in items) + 0.505)
+            pins, _, _ = draw_row(d, items, kind, y0, True, ch["internal"], ch["shift"])
+            y_tp = y0 - PIN
+            y_bp = y_tp - max(channel_height(plan), 1.5)
+        items, kind = b_row
+        y0 = y_bp - PIN
+        _, y_rail, _ = draw_row(d, items, kind, y0, False, ch["internal"], ch["shift"])
+        # the rail below: this block's, shared with the next pair's top row
+        rail(d, y_rail, kind)
+        if k + 1 < len(chans) and chans[k + 1]["cell"] is not d:
+            rail(chans[k + 1]["cell"], y_rail, kind)
+        net_r = SUPPLY[kind]
+        vias.setdefault(net_r, []).append((FIXED_X[net_r], y_rail, "m1"))
+        prev_rail = y_rail
+        ys = draw_channel(d, plan, y_tp, y_bp, top_pins, bot_pins)
+        for net, yl in ys.items():
+            if net in ext:
+                for y in yl:
+                    vias.setdefault(net, []).append((ext[net], y, "m2"))
+        ch["plan"] = plan
+    return cells, vias, m3, chans
 
 
+class Layout_scratch:
+    """Draws nothing: used to learn a row's pins before its y is known."""
+    def box(self, *a):
+        pass
+
+    def sq(self, *a):
+        pass
 def main(out="build/layout"):
     OUT = Path(out)
     OUT.mkdir(parents=True, exist_ok=True)
@@ -445,55 +691,27 @@ def main(out="build/layout"):
     tile = [0.0, 0.0, 3 * CELLW, 3 * H]
 
     # periphery under column 1: its metal2 bitlines and supply straps come down to metal3
-    per, _ = draw_periphery(-1.5)
-    points = {net: [-0.8] for net in FIXED_X}
+    per, vias, m3, chans = draw_periphery(-1.31)
     for net, x in FIXED_X.items():
         core.box(M2, x - 0.16, -0.8 - 0.185, x + 0.16, 0.0)
         core.stack(x, -0.8, "m2", "m3")
+        vias.setdefault(net, []).append((x, -0.8, None))
     for d in per:
         core.cell.insert(db.CellInstArray(d.cell.cell_index(), db.Trans()))
-    tracks = [t for d in per for t in d.tracks]
-    count = {}
-    for net, *_ in tracks:
-        count[net] = count.get(net, 0) + 1
-    # metal3 verticals: one for each net that leaves its channel half, placed as near its pins
-    # as the others allow (0.37 wide, 0.7 between centres where their spans overlap)
-    spans = {}
-    for net, yy, a, b in tracks:
-        s_ = spans.setdefault(net, [yy, yy, []])
-        s_[0], s_[1] = min(s_[0], yy), max(s_[1], yy)
-        s_[2] += [a, b]
-    net_x, taken = dict(FIXED_X), []
-    for net, x in FIXED_X.items():
-        ys = [y for d in per for n, _, y in d.rails if n == net] + spans.get(net, [0.0])[:1]
-        taken.append((x, min(ys), -0.8))
-    for net in sorted(spans, key=lambda n: spans[n][0] - spans[n][1]):
-        lo, hi, xs = spans[net]
-        if net in net_x or not (count[net] > 1 or net in CORE_PORTS):
-            continue
-        want = sorted(xs)[len(xs) // 2]
-        for k in range(400):
-            x = want + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1)
-            if x > 0.4 and all(abs(x - x2) >= 0.7 for x2, l2, h2 in taken if l2 <= hi + 0.6 and h2 >= lo - 0.6):
-                break
-        net_x[net] = round(x / 0.005) * 0.005
-        taken.append((net_x[net], lo, hi))
-    for d in per:
-        for net, yy, a, b in d.tracks:
-            x = net_x.get(net)
-            d.box(M2, min(a, x or a) - 0.185, yy - 0.185, max(b, x or b) + 0.185, yy + 0.185)
-            if x is not None:
-                core.stack(x, yy, "m2", "m3")
-                points.setdefault(net, []).append(yy)
-        for net, x, yy in d.rails:
-            core.stack(x, yy, "m2", "m3")
-            points[net].append(yy)
-    for net, x in net_x.items():
-        ys = points[net]
+    for net, pts in vias.items():
+        x = m3[net][0]
+        for xx, y, lo in pts:
+            if lo == "m1":       # a rail
+                core.stack(xx, y, lo, "m3")
+            elif lo == "m2":     # a track: via2 alone, the track and the vertical enclose it
+                core.sq(VIA2, xx, y, 0.2)
+        ys = [y for _, y, _ in pts]
         y0 = min(min(ys), max(ys) - 0.3)   # at least 0.67 long: metal3 area 0.24
         core.box(M3, x - 0.185, y0 - 0.185, x + 0.185, max(ys) + 0.185)
-        if net in CORE_PORTS:
+        if net in CORE_PORTS and net not in FIXED_X:
             core.text(M3, net, x, min(ys))
+        if net in PROBES:
+            core.text(M3, PROBES[net], x, min(ys))
 
     # ports and storage nodes, labelled in the top cell
     for c in range(3):
