@@ -275,7 +275,7 @@ def up5(v):
 
 X_LO, X_HI, X_MID = 9.0, 18.0, 13.5      # the middle column, its centre
 PIN = 0.885        # gate and node pins: 0.885 from the diffusion into the channel
-T0, TP = 0.66, 0.52   # first track from the pins, track pitch (0.37 via2 pads, 0.15 apart)
+T0, TP = 0.35, 0.52   # first track from the pins, track pitch (0.32 tracks, 0.2 apart)
 TW = 0.32          # metal2 track width: encloses via1 by 0.085 and via2 by 0.06 across, no pads
 SUPPLY = {"p": "VDD", "n": "VSS"}
 
@@ -288,20 +288,24 @@ BLOCKS = [
      [(["MPI", "|", "MP2b", "MP2a", "MP1a", "MP1b"], ["MNI", "|", "MN2b", "MN2a", "MN1a", "MN1b"])]),
     # latch: the isolation and latch P pairs on one diffusion, I1 A B I2 I2 B A I1 (each pair
     # common centroid); the latch N pair A B B A between dummies, the tail beside them. Then
-    # the clocked Q inverter, keeper and output beside their dummies, mirrored (equal load on
-    # SAT and SAC); then the SAE delay chain, the pulse NAND and the EN inverter, so that EN
-    # and ENN cross one rail from the chain to the Q stage.
+    # the clocked Q inverter, keeper and output and, repeated beside them, their dummies
+    # (equal load on SAT and SAC); the NMOS row reversed and set 0.5 over, so that each
+    # EN and ENN gate of the PMOS row is right above one of the NMOS row. Then the SAE delay
+    # chain, the pulse NAND and the EN inverter, gate over gate and drain over drain, so
+    # that EN and ENN cross one rail from the chain to the Q stage. A third entry: the
+    # pitch grid that keeps a pair's columns in line.
     ("sense_amp", "xsa", "sense_amp",
      [(["D 1.0 0.3", "|", "MNL1/2", "MNL2/2", "MNL2/2", "MNL1/2", "|", "D 1.0 0.3", "MNT"],
        ["MPI1/2", "MPL1/2", "MPL2/2", "MPI2/2", "MPI2/2", "MPL2/2", "MPL1/2", "MPI1/2"]),
-      (["MPC1D", "MPC2D", "MPKD", "MPKDE", "MPOD", "|", "MPO", "MPKE", "MPK", "MPC2", "MPC1"],
-       ["MNC1D", "MNC2D", "MNKD", "MNKDE", "MNOD", "|", "MNO", "MNKE", "MNK", "MNC2", "MNC1"]),
+      (["MPO", "MPKE", "MPK", "MPC2", "MPC1", "|", "MPOD", "MPKDE", "MPKD", "MPC2D", "MPC1D"],
+       ["@0.5", "MNC1", "MNC2", "MNK", "MNKE", "MNO", "|", "MNC1D", "MNC2D", "MNKD", "MNKDE", "MNOD"], 0.25),
       (["MND1", "MND2", "|", "MND3", "MND4", "|", "MND5", "MNG1", "MNG2", "|", "MNG3"],
-       ["MPD1", "MPD2", "|", "MPD3", "MPD4", "|", "MPD5", "MPG1", "MPG2", "MPG3"])]),
+       ["MPD1", "MPD2", "|", "MPD3", "MPD4", "|", "MPD5", "MPG1", "MPG2", "MPG3"], 0.25)]),
 ]
 CORE_PORTS = ["BL0", "BLB0", "BL1", "BLB1", "BL2", "BLB2", "WL0", "WL1", "WL2",
               "PRE_N", "WDE", "WDE_N", "DR", "SAE", "Q", "VDD", "VSS"]
 FIXED_X = {"BL1": 9 + CX[2], "BLB1": 9 + CX[1], "VDD": 9 + GX[1], "VSS": 9.0}   # the middle column's metal2
+APART = [{"xsa.EN", "xsa.ENN"}]   # nets that switch against each other: metal3 1.4 apart, not 0.7
 PROBES = {"xsa.SAT": "xsa/sat", "xsa.SAC": "xsa/sac", "xsa.EN": "xsa/en"}       # inner nets labelled for benches
 
 
@@ -309,9 +313,11 @@ def place_row(devs, names, gnet):
     """Devices of one row with their orientation, x (row from 0) and nodes; raises if a
     listed abutment has no common net."""
     out, strip = [], []
-    real = [devs[n.partition("/")[0]] for n in names if n != "|" and not n.startswith("D ")]
+    real = [devs[n.partition("/")[0]] for n in names if n != "|" and n[0] not in "D@"]
     sup = SUPPLY["p" if "pfet" in real[0]["model"] else "n"]
     for n in names + ["|"]:
+        if n.startswith("@"):
+            continue
         if n != "|":
             if n.startswith("D "):
                 _, w, l = n.split()
@@ -340,13 +346,14 @@ def place_row(devs, names, gnet):
     return out
 
 
-def row_x(items, kind, internal):
-    """Gate x of a row's devices from the first at 0, and the row's extent (diffusion and pins)."""
+def row_x(items, kind, internal, grid=0.005, start=0.0):
+    """Gate x of a row's devices from the first at start, each pitch rounded up to grid,
+    and the row's extent (diffusion and pins)."""
     sup = SUPPLY[kind]
     def nkind(net):
         return "rail" if net == sup else "int" if internal(net) else "stub"
     # x positions
-    xs = [0.0]
+    xs = [start]
     for a, b in zip(items, items[1:]):
         if b["shared"]:
             # the node's contact centred between the gates' edges, a stub pin there 0.5
@@ -360,19 +367,19 @@ def row_x(items, kind, internal):
         else:
             nst = (nkind(a["right"]) == "stub") + (nkind(b["left"]) == "stub")
             p = max(a["L"] / 2 + b["L"] / 2 + 2 * 0.285 + 0.27, 0.5 * (1 + nst))
-        xs.append(xs[-1] + up5(p))
+        xs.append(xs[-1] + math.ceil(p / grid - 1e-6) * grid)
     lo = min(min(x - it["L"] / 2 - 0.285 for x, it in zip(xs, items)), xs[0] - 0.5)
     hi = max(max(x + it["L"] / 2 + 0.285 for x, it in zip(xs, items)), xs[-1] + 0.5)
     return xs, lo, hi
 
 
-def draw_row(d, items, kind, y0, up, internal, shift):
+def draw_row(d, items, kind, y0, up, internal, shift, grid=0.005, start=0.0):
     """Draw a row: diffusion from y0 away from the channel (up: the channel below), gates at
     row_x + shift. Returns the pins [(net, x, y)], the rail's y and the diffusion's x extent."""
     sup = SUPPLY[kind]
     def nkind(net):
         return "rail" if net == sup else "int" if internal(net) else "stub"
-    xs, _, _ = row_x(items, kind, internal)
+    xs, _, _ = row_x(items, kind, internal, grid, start)
     xs = [x + shift for x in xs]
     sgn = 1 if up else -1
     Y = lambda v: y0 + sgn * v
@@ -456,6 +463,10 @@ def rail(d, y, kind):
         x += 0.5
 
 
+class NeedM3(Exception):
+    """A net whose two halves find no free column: it is joined by a metal3 of its own."""
+
+
 def plan_channel(top, bot, ext, fixed_cols=()):
     """Tracks of one channel. top, bot: pins [(net, x)]; ext: {net: metal3 x}. Returns
     {'up': [(net, a, b, [xs])...] per track, 'lo': ..., 'vert': [(net, x)], 'joint': [(net, x)]}."""
@@ -487,7 +498,7 @@ def plan_channel(top, bot, ext, fixed_cols=()):
                 if X_LO + 0.3 <= x <= X_HI - 0.3 and all(abs(x - x2) >= 0.5 for x2 in allx + [q for _, q in joint] + list(fixed_cols)):
                     break
             else:
-                raise ValueError(f"{net}: no free column to join its halves")
+                raise NeedM3(net)
             joint.append((net, x))
             j = [x]
         if up:     # span, and where metal1 comes onto the track (not at the metal3)
@@ -556,13 +567,15 @@ def draw_periphery(top_y):
             return n if n in ("VDD", "VSS") else {"BL": "BL1", "BLB": "BLB1"}.get(n, n if n in CORE_PORTS else f"{inst}.{n}")
         used, sd, gates = {}, {}, set()
         rows = []
-        for tnames, bnames in pairs:
+        for tnames, bnames, *grid in pairs:
             pair = []
             for names in (tnames, bnames):
                 if names is None:
                     pair.append(None)
                     continue
                 items = place_row(devs, names, gnet)
+                items[0]["start"] = float(names[0][1:]) if names[0].startswith("@") else 0.0
+                items[0]["grid"] = grid[0] if grid else 0.005
                 kinds = {("p" if "pfet" in it["model"] else "n") for it in items if it["name"] != "dummy"}
                 kind = kinds.pop()
                 for it in items:
@@ -587,7 +600,8 @@ def draw_periphery(top_y):
     # pair centred under the column
     scratch = Layout_scratch()
     for ch in chans:
-        ext = [row_x(r[0], r[1], ch["internal"])[1:] for r in ch["pair"] if r is not None]
+        ext = [row_x(r[0], r[1], ch["internal"], r[0][0]["grid"], r[0][0]["start"])[1:]
+               for r in ch["pair"] if r is not None]
         lo, hi = min(e[0] for e in ext), max(e[1] for e in ext)
         ch["shift"] = round((X_MID - (lo + hi) / 2) / 0.005) * 0.005
         ch["pins"] = []
@@ -596,7 +610,8 @@ def draw_periphery(top_y):
                 ch["pins"].append([])
                 continue
             items, kind = row
-            pins, _, _ = draw_row(scratch, [dict(it) for it in items], kind, 0.0, True, ch["internal"], ch["shift"])
+            pins, _, _ = draw_row(scratch, [dict(it) for it in items], kind, 0.0, True, ch["internal"], ch["shift"],
+                                  items[0]["grid"], items[0]["start"])
             ch["pins"].append([(n, x) for n, x, _ in pins])
     # 3. metal3: one vertical for each net in more than one channel, or a port; fixed ones
     # for the bitlines and supplies. Spans in channel indices (a rail below channel k is k + 0.5).
@@ -614,7 +629,17 @@ def draw_periphery(top_y):
     for net, x in FIXED_X.items():
         ks = list(where.get(net, {})) + [r for r, kind in rails if SUPPLY[kind] == net]
         m3[net] = (x, -1, max(ks))
-    order = sorted((n for n in where if n not in m3 and (len(where[n]) > 1 or n in CORE_PORTS)),
+    local = set()     # nets joined by their own metal3 inside one channel
+    for k, ch in enumerate(chans):
+        pins = ch["pins"][0] + ch["pins"][1]
+        while True:
+            ext = {n: 0.0 for n, _ in pins if n in m3 or len(where[n]) > 1 or n in CORE_PORTS or n in local}
+            try:
+                plan_channel(ch["pins"][0], ch["pins"][1], ext)
+                break
+            except NeedM3 as e:
+                local.add(e.args[0])
+    order = sorted((n for n in where if n not in m3 and (len(where[n]) > 1 or n in CORE_PORTS or n in local)),
                    key=lambda n: -(max(where[n]) - min(where[n])))
     for net in order:
         lo_k, hi_k = min(where[net]), max(where[net])
@@ -623,7 +648,8 @@ def draw_periphery(top_y):
         for k in range(400):
             x = round(want + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1), 3)
             if X_LO + 0.7 <= x <= X_HI - 0.7 and all(
-                    abs(x - x2) >= 0.7 for x2, a, b in m3.values() if a <= hi_k + 0.6 and b >= lo_k - 0.6):
+                    abs(x - x2) >= (1.4 if {net, n2} in APART else 0.7)
+                    for n2, (x2, a, b) in m3.items() if a <= hi_k + 0.6 and b >= lo_k - 0.6):
                 break
         else:
             raise ValueError(f"no room for the metal3 of {net}")
@@ -644,12 +670,12 @@ def draw_periphery(top_y):
         else:
             items, kind = t_row
             y0 = prev_rail - (max(it["W"] for it in items) + 0.505)
-            pins, _, _ = draw_row(d, items, kind, y0, True, ch["internal"], ch["shift"])
+            pins, _, _ = draw_row(d, items, kind, y0, True, ch["internal"], ch["shift"], items[0]["grid"], items[0]["start"])
             y_tp = y0 - PIN
             y_bp = y_tp - max(channel_height(plan), 1.5)
         items, kind = b_row
         y0 = y_bp - PIN
-        _, y_rail, _ = draw_row(d, items, kind, y0, False, ch["internal"], ch["shift"])
+        _, y_rail, _ = draw_row(d, items, kind, y0, False, ch["internal"], ch["shift"], items[0]["grid"], items[0]["start"])
         # the rail below: this block's, shared with the next pair's top row
         rail(d, y_rail, kind)
         if k + 1 < len(chans) and chans[k + 1]["cell"] is not d:

@@ -139,12 +139,12 @@ C {lab_pin.sym} 140 400 0 1 {name=l6k sig_type=std_logic lab=VSS}
 T {tail: 2.0 so it does not limit regeneration} 250 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 400 0 0 {name=MND1
 L=0.15
-W=0.42
+W=0.84
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -154,7 +154,7 @@ C {lab_pin.sym} 800 400 0 0 {name=l7g sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 840 370 0 1 {name=l7t sig_type=std_logic lab=SDB}
 C {lab_pin.sym} 840 430 0 1 {name=l7b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 400 0 1 {name=l7k sig_type=std_logic lab=VSS}
-T {SAE buffer: minimum inverters} 950 380 0 0 0.2 0.2 {}
+T {SAE buffer: N 2x, so SDB falls fast when SAE rises (the window opens on that edge) into its drawn wire} 950 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 400 0 0 {name=MPD1
 L=0.15
 W=0.42
@@ -193,12 +193,12 @@ C {lab_pin.sym} 140 580 0 1 {name=l9k sig_type=std_logic lab=VSS}
 T {SAE buffer: minimum inverters} 250 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 580 0 0 {name=MPD2
 L=0.15
-W=0.42
+W=1.68
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -208,15 +208,15 @@ C {lab_pin.sym} 800 580 0 0 {name=l10g sig_type=std_logic lab=SDB}
 C {lab_pin.sym} 840 550 0 1 {name=l10t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 610 0 1 {name=l10b sig_type=std_logic lab=SD1}
 C {lab_pin.sym} 840 580 0 1 {name=l10k sig_type=std_logic lab=VDD}
-T {SAE buffer: minimum inverters} 950 560 0 0 0.2 0.2 {}
+T {SAE buffer: P 4x, so SD1 rises fast into the delay stage, the NAND and its drawn wire (about 6 fF)} 950 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 580 0 0 {name=MND3
 L=0.7
-W=0.42
+W=0.84
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -226,15 +226,15 @@ C {lab_pin.sym} 1500 580 0 0 {name=l11g sig_type=std_logic lab=SD1}
 C {lab_pin.sym} 1540 550 0 1 {name=l11t sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 1540 610 0 1 {name=l11b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 580 0 1 {name=l11k sig_type=std_logic lab=VSS}
-T {long-L delay stage, L=0.7: the Q enable window lasts 1.1 ns at ss -40 C, 0.5 ns at ff -40 C, so it closes 0.5 ns before SAE falls at 55 % high time (docs/notes/enable-window-closing.md)} 1650 560 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 1650 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 760 0 0 {name=MPD3
 L=0.7
-W=0.42
+W=0.84
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -244,15 +244,15 @@ C {lab_pin.sym} 100 760 0 0 {name=l12g sig_type=std_logic lab=SD1}
 C {lab_pin.sym} 140 730 0 1 {name=l12t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 140 790 0 1 {name=l12b sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 140 760 0 1 {name=l12k sig_type=std_logic lab=VDD}
-T {long-L delay stage, L=0.7: the Q enable window lasts 1.1 ns at ss -40 C, 0.5 ns at ff -40 C, so it closes 0.5 ns before SAE falls at 55 % high time (docs/notes/enable-window-closing.md)} 250 740 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 250 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 760 0 0 {name=MND4
 L=0.7
-W=0.42
+W=0.84
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -262,15 +262,15 @@ C {lab_pin.sym} 800 760 0 0 {name=l13g sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 840 730 0 1 {name=l13t sig_type=std_logic lab=SD4}
 C {lab_pin.sym} 840 790 0 1 {name=l13b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 760 0 1 {name=l13k sig_type=std_logic lab=VSS}
-T {long-L delay stage, L=0.7: the Q enable window lasts 1.1 ns at ss -40 C, 0.5 ns at ff -40 C, so it closes 0.5 ns before SAE falls at 55 % high time (docs/notes/enable-window-closing.md)} 950 740 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 950 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 760 0 0 {name=MPD4
 L=0.7
-W=0.42
+W=0.84
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -280,15 +280,15 @@ C {lab_pin.sym} 1500 760 0 0 {name=l14g sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 1540 730 0 1 {name=l14t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 790 0 1 {name=l14b sig_type=std_logic lab=SD4}
 C {lab_pin.sym} 1540 760 0 1 {name=l14k sig_type=std_logic lab=VDD}
-T {long-L delay stage, L=0.7: the Q enable window lasts 1.1 ns at ss -40 C, 0.5 ns at ff -40 C, so it closes 0.5 ns before SAE falls at 55 % high time (docs/notes/enable-window-closing.md)} 1650 740 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 1650 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 940 0 0 {name=MND5
 L=0.7
-W=0.42
+W=0.84
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -298,15 +298,15 @@ C {lab_pin.sym} 100 940 0 0 {name=l15g sig_type=std_logic lab=SD4}
 C {lab_pin.sym} 140 910 0 1 {name=l15t sig_type=std_logic lab=SD2N}
 C {lab_pin.sym} 140 970 0 1 {name=l15b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 940 0 1 {name=l15k sig_type=std_logic lab=VSS}
-T {long-L delay stage, L=0.7: the Q enable window lasts 1.1 ns at ss -40 C, 0.5 ns at ff -40 C, so it closes 0.5 ns before SAE falls at 55 % high time (docs/notes/enable-window-closing.md)} 250 920 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 250 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 940 0 0 {name=MPD5
 L=0.7
-W=0.42
+W=0.84
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -316,15 +316,15 @@ C {lab_pin.sym} 800 940 0 0 {name=l16g sig_type=std_logic lab=SD4}
 C {lab_pin.sym} 840 910 0 1 {name=l16t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 970 0 1 {name=l16b sig_type=std_logic lab=SD2N}
 C {lab_pin.sym} 840 940 0 1 {name=l16k sig_type=std_logic lab=VDD}
-T {long-L delay stage, L=0.7: the Q enable window lasts 1.1 ns at ss -40 C, 0.5 ns at ff -40 C, so it closes 0.5 ns before SAE falls at 55 % high time (docs/notes/enable-window-closing.md)} 950 920 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 950 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 940 0 0 {name=MNG1
 L=0.15
-W=0.84
+W=1.26
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -334,15 +334,15 @@ C {lab_pin.sym} 1500 940 0 0 {name=l17g sig_type=std_logic lab=SD1}
 C {lab_pin.sym} 1540 910 0 1 {name=l17t sig_type=std_logic lab=ENS}
 C {lab_pin.sym} 1540 970 0 1 {name=l17b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 940 0 1 {name=l17k sig_type=std_logic lab=VSS}
-T {pulse NAND2(SD1, SD2N) stack of 2: 2x width (0.84)} 1650 920 0 0 0.2 0.2 {}
+T {pulse NAND2(SD1, SD2N) stack of 2: 3x (1.26), ENN falls fast into its drawn wire (about 8 fF)} 1650 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1120 0 0 {name=MNG2
 L=0.15
-W=0.84
+W=1.26
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -352,62 +352,8 @@ C {lab_pin.sym} 100 1120 0 0 {name=l18g sig_type=std_logic lab=SD2N}
 C {lab_pin.sym} 140 1090 0 1 {name=l18t sig_type=std_logic lab=ENN}
 C {lab_pin.sym} 140 1150 0 1 {name=l18b sig_type=std_logic lab=ENS}
 C {lab_pin.sym} 140 1120 0 1 {name=l18k sig_type=std_logic lab=VSS}
-T {pulse NAND2(SD1, SD2N) stack of 2: 2x width (0.84)} 250 1100 0 0 0.2 0.2 {}
+T {pulse NAND2(SD1, SD2N) stack of 2: 3x (1.26), as MNG1} 250 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 1120 0 0 {name=MPG1
-L=0.15
-W=0.42
-nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-mult=1
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 800 1120 0 0 {name=l19g sig_type=std_logic lab=SD1}
-C {lab_pin.sym} 840 1090 0 1 {name=l19t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 840 1150 0 1 {name=l19b sig_type=std_logic lab=ENN}
-C {lab_pin.sym} 840 1120 0 1 {name=l19k sig_type=std_logic lab=VDD}
-T {pulse NAND2 pull-ups: minimum, in parallel} 950 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 1120 0 0 {name=MPG2
-L=0.15
-W=0.42
-nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-mult=1
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1500 1120 0 0 {name=l20g sig_type=std_logic lab=SD2N}
-C {lab_pin.sym} 1540 1090 0 1 {name=l20t sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 1150 0 1 {name=l20b sig_type=std_logic lab=ENN}
-C {lab_pin.sym} 1540 1120 0 1 {name=l20k sig_type=std_logic lab=VDD}
-T {pulse NAND2 pull-ups: minimum, in parallel} 1650 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 1300 0 0 {name=MNG3
-L=0.15
-W=0.42
-nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-mult=1
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 100 1300 0 0 {name=l21g sig_type=std_logic lab=ENN}
-C {lab_pin.sym} 140 1270 0 1 {name=l21t sig_type=std_logic lab=EN}
-C {lab_pin.sym} 140 1330 0 1 {name=l21b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 140 1300 0 1 {name=l21k sig_type=std_logic lab=VSS}
-T {EN inverter: P = 2x N} 250 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 1300 0 0 {name=MPG3
 L=0.15
 W=0.84
 nf=1
@@ -420,11 +366,65 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
+C {lab_pin.sym} 800 1120 0 0 {name=l19g sig_type=std_logic lab=SD1}
+C {lab_pin.sym} 840 1090 0 1 {name=l19t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 1150 0 1 {name=l19b sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 840 1120 0 1 {name=l19k sig_type=std_logic lab=VDD}
+T {pulse NAND2 pull-ups in parallel: 2x, ENN rises (the window closes) into its drawn wire} 950 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 1120 0 0 {name=MPG2
+L=0.15
+W=0.84
+nf=1
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1500 1120 0 0 {name=l20g sig_type=std_logic lab=SD2N}
+C {lab_pin.sym} 1540 1090 0 1 {name=l20t sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 1150 0 1 {name=l20b sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 1540 1120 0 1 {name=l20k sig_type=std_logic lab=VDD}
+T {pulse NAND2 pull-ups in parallel: 2x, as MPG1} 1650 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 1300 0 0 {name=MNG3
+L=0.15
+W=0.84
+nf=1
+ad=0.2436
+as=0.2436
+pd=2.26
+ps=2.26
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 1300 0 0 {name=l21g sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 140 1270 0 1 {name=l21t sig_type=std_logic lab=EN}
+C {lab_pin.sym} 140 1330 0 1 {name=l21b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 1300 0 1 {name=l21k sig_type=std_logic lab=VSS}
+T {EN inverter: N 2x, EN falls (the window closes) into its drawn wire} 250 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 1300 0 0 {name=MPG3
+L=0.15
+W=1.68
+nf=1
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
 C {lab_pin.sym} 800 1300 0 0 {name=l22g sig_type=std_logic lab=ENN}
 C {lab_pin.sym} 840 1270 0 1 {name=l22t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 1330 0 1 {name=l22b sig_type=std_logic lab=EN}
 C {lab_pin.sym} 840 1300 0 1 {name=l22k sig_type=std_logic lab=VDD}
-T {EN inverter: P = 2x N} 950 1280 0 0 0.2 0.2 {}
+T {EN inverter: P = 2x N, 4x minimum, EN rises fast into its drawn wire (about 8 fF)} 950 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 1300 0 0 {name=MPC1
 L=0.15
 W=0.84
