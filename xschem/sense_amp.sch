@@ -210,7 +210,7 @@ C {lab_pin.sym} 840 610 0 1 {name=l10b sig_type=std_logic lab=SD1}
 C {lab_pin.sym} 840 580 0 1 {name=l10k sig_type=std_logic lab=VDD}
 T {SAE buffer: P 4x, so SD1 rises fast into the delay stage, the NAND and its drawn wire (about 6 fF)} 950 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 580 0 0 {name=MND3
-L=0.7
+L=0.5
 W=0.84
 nf=1
 ad=0.2436
@@ -226,9 +226,9 @@ C {lab_pin.sym} 1500 580 0 0 {name=l11g sig_type=std_logic lab=SD1}
 C {lab_pin.sym} 1540 550 0 1 {name=l11t sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 1540 610 0 1 {name=l11b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 580 0 1 {name=l11k sig_type=std_logic lab=VSS}
-T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 1650 560 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.5, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N: on the extracted core the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C and lasts 0.4 ns or more at ff} 1650 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 760 0 0 {name=MPD3
-L=0.7
+L=0.5
 W=0.84
 nf=1
 ad=0.2436
@@ -244,9 +244,9 @@ C {lab_pin.sym} 100 760 0 0 {name=l12g sig_type=std_logic lab=SD1}
 C {lab_pin.sym} 140 730 0 1 {name=l12t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 140 790 0 1 {name=l12b sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 140 760 0 1 {name=l12k sig_type=std_logic lab=VDD}
-T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 250 740 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.5, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N: on the extracted core the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C and lasts 0.4 ns or more at ff} 250 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 760 0 0 {name=MND4
-L=0.7
+L=0.5
 W=0.84
 nf=1
 ad=0.2436
@@ -262,9 +262,9 @@ C {lab_pin.sym} 800 760 0 0 {name=l13g sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 840 730 0 1 {name=l13t sig_type=std_logic lab=SD4}
 C {lab_pin.sym} 840 790 0 1 {name=l13b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 760 0 1 {name=l13k sig_type=std_logic lab=VSS}
-T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 950 740 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.5, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N: on the extracted core the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C and lasts 0.4 ns or more at ff} 950 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 760 0 0 {name=MPD4
-L=0.7
+L=0.5
 W=0.84
 nf=1
 ad=0.2436
@@ -280,9 +280,9 @@ C {lab_pin.sym} 1500 760 0 0 {name=l14g sig_type=std_logic lab=SD3}
 C {lab_pin.sym} 1540 730 0 1 {name=l14t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 790 0 1 {name=l14b sig_type=std_logic lab=SD4}
 C {lab_pin.sym} 1540 760 0 1 {name=l14k sig_type=std_logic lab=VDD}
-T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 1650 740 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.5, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N: on the extracted core the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C and lasts 0.4 ns or more at ff} 1650 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 940 0 0 {name=MND5
-L=0.7
+L=0.5
 W=0.84
 nf=1
 ad=0.2436
@@ -298,9 +298,9 @@ C {lab_pin.sym} 100 940 0 0 {name=l15g sig_type=std_logic lab=SD4}
 C {lab_pin.sym} 140 910 0 1 {name=l15t sig_type=std_logic lab=SD2N}
 C {lab_pin.sym} 140 970 0 1 {name=l15b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 940 0 1 {name=l15k sig_type=std_logic lab=VSS}
-T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 250 920 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.5, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N: on the extracted core the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C and lasts 0.4 ns or more at ff} 250 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 940 0 0 {name=MPD5
-L=0.7
+L=0.5
 W=0.84
 nf=1
 ad=0.2436
@@ -316,7 +316,7 @@ C {lab_pin.sym} 800 940 0 0 {name=l16g sig_type=std_logic lab=SD4}
 C {lab_pin.sym} 840 910 0 1 {name=l16t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 970 0 1 {name=l16b sig_type=std_logic lab=SD2N}
 C {lab_pin.sym} 840 940 0 1 {name=l16k sig_type=std_logic lab=VDD}
-T {long-L delay stage, L=0.7, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N (3.5 fF each): the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C, lasts 0.4 ns or more at ff} 950 920 0 0 0.2 0.2 {}
+T {long-L delay stage, L=0.5, W=0.84 so that its own gates outweigh the drawn wire on SD3, SD4 and SD2N: on the extracted core the Q enable window closes 0.4 ns or more before SAE falls at ss -40 C and lasts 0.4 ns or more at ff} 950 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 940 0 0 {name=MNG1
 L=0.15
 W=1.26
