@@ -92,6 +92,7 @@ let q_read1_v = r1q
 let sae_q_ns = tq1 * 1e9
 let en_open_ns = ten1 * 1e9
 let en_close_ns = ten0 * 1e9
-print errors q_read0_v q_read1_v sae_q_ns en_open_ns en_close_ns
+let en_window_ns = en_close_ns - en_open_ns
+print errors q_read0_v q_read1_v sae_q_ns en_open_ns en_close_ns en_window_ns
 .endc
 .end
