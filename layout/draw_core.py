@@ -274,7 +274,7 @@ def up5(v):
 
 
 X_LO, X_HI, X_MID = 9.0, 18.0, 13.5      # the middle column, its centre
-PIN = 0.885        # gate and node pins: 0.885 from the diffusion into the channel
+PIN = 0.65         # gate and node pins: 0.65 from the diffusion into the channel (gate pad 0.485 off it)
 T0, TP = 0.35, 0.52   # first track from the pins, track pitch (0.32 tracks, 0.2 apart)
 TW = 0.32          # metal2 track width: encloses via1 by 0.085 and via2 by 0.06 across, no pads
 SUPPLY = {"p": "VDD", "n": "VSS"}
@@ -429,9 +429,9 @@ def draw_row(d, items, kind, y0, up, internal, shift, grid=0.005, start=0.0):
             if abs(xo - xc) < 1e-6:
                 box(LI, xc - 0.085, -PIN - 0.165, xc + 0.085, vs[-1] + 0.165)
             else:
-                box(LI, xc - 0.085, -0.52, xc + 0.085, vs[-1] + 0.165)
-                box(LI, min(xc, xo) - 0.085, -0.52, max(xc, xo) + 0.085, -0.35)
-                box(LI, xo - 0.085, -PIN - 0.165, xo + 0.085, -0.35)
+                box(LI, xc - 0.085, -0.27, xc + 0.085, vs[-1] + 0.165)
+                box(LI, min(xc, xo) - 0.085, -0.27, max(xc, xo) + 0.085, -0.10)
+                box(LI, xo - 0.085, -PIN - 0.165, xo + 0.085, -0.10)
             d.sq(MCON, xo, Y(-PIN), 0.17)
             pins.append((net, xo, Y(-PIN)))
     gx = [x for x in xs]
