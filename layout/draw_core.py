@@ -305,6 +305,10 @@ BLOCKS = [
 CORE_PORTS = ["BL0", "BLB0", "BL1", "BLB1", "BL2", "BLB2", "WL0", "WL1", "WL2",
               "PRE_N", "WDE", "WDE_N", "DR", "SAE", "Q", "VDD", "VSS"]
 FIXED_X = {"BL1": 9 + CX[2], "BLB1": 9 + CX[1], "VDD": 9 + GX[1], "VSS": 9.0}   # the middle column's metal2
+# VSS runs on the column's left edge, shared with the neighbour; where a channel track takes
+# it, its metal3 widens into the column (to 9.4) and the via sits at 9.215, so that the
+# track stays inside the column
+EDGE_VIA = {"VSS": 9.215}
 APART = [{"xsa.EN", "xsa.ENN"}]   # nets that switch against each other: metal3 1.4 apart, not 0.7
 PROBES = {"xsa.SAT": "xsa/sat", "xsa.SAC": "xsa/sac", "xsa.EN": "xsa/en"}       # inner nets labelled for benches
 
@@ -647,7 +651,7 @@ def draw_periphery(top_y):
         want = xs[len(xs) // 2]
         for k in range(400):
             x = round(want + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1), 3)
-            if X_LO + 0.7 <= x <= X_HI - 0.7 and all(
+            if X_LO + 0.9 <= x <= X_HI - 0.7 and all(
                     abs(x - x2) >= (1.4 if {net, n2} in APART else 0.7)
                     for n2, (x2, a, b) in m3.items() if a <= hi_k + 0.6 and b >= lo_k - 0.6):
                 break
@@ -660,7 +664,7 @@ def draw_periphery(top_y):
     prev_rail = None
     for k, ch in enumerate(chans):
         top_pins, bot_pins = ch["pins"]
-        ext = {n: m3[n][0] for n in set(n for n, _ in top_pins + bot_pins) if n in m3}
+        ext = {n: EDGE_VIA.get(n, m3[n][0]) for n in set(n for n, _ in top_pins + bot_pins) if n in m3}
         plan = plan_channel(top_pins, bot_pins, ext)
         d = ch["cell"]
         t_row, b_row = ch["pair"]
@@ -734,6 +738,9 @@ def main(out="build/layout"):
         ys = [y for _, y, _ in pts]
         y0 = min(min(ys), max(ys) - 0.3)   # at least 0.67 long: metal3 area 0.24
         core.box(M3, x - 0.185, y0 - 0.185, x + 0.185, max(ys) + 0.185)
+        edge = [y for xx, y, lo in pts if net in EDGE_VIA and abs(xx - EDGE_VIA[net]) < 1e-6]
+        if edge:
+            core.box(M3, x - 0.185, min(edge) - 0.185, 9.4, max(edge) + 0.185)
         if net in CORE_PORTS and net not in FIXED_X:
             core.text(M3, net, x, min(ys))
         if net in PROBES:
