@@ -32,3 +32,9 @@ The read bench after the fix (`signoff sim signoff/lessflip.toml read --corner s
 macro, schematic, kit cells extracted): en_margin_ns 0.488 at -40 C and 0.645 at 85 C (from
 -0.148 and -0.180), access_ns 4.355 and 4.149 (from 4.373 and 4.164), 0 errors and 0 order
 violations.
+
+Since: the drawn sense amplifier's wire stretched this window (docs/notes/
+sense-amp-q-window-wiring.md); the delay stages are now L = 0.5 um at W = 0.84 um, sized on
+the extracted core, where the window closes 1.46 ns after SAE rises at ss -40 C and lasts
+0.55 ns at ff. The whole macro's read on the schematic then gives en_margin_ns 1.024 at
+-40 C and 1.262 at 85 C (ss), access_ns 4.184 and 4.000.
