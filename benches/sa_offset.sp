@@ -116,14 +116,15 @@ if split
     tran 5p 7.5n
     meas tran a1 find v(xcore.xsa.sat) at=7.5n
     meas tran a2 find v(xcore.xsa.sac) at=7.5n
-    meas tran din find v(bl,blb) at=3.5n
+    meas tran dbl find v(bl) at=3.5n
+    meas tran dblb find v(blb) at=3.5n
     if a1 gt a2
       set hi = $midv
     else
       set lo = $midv
     end
   end
-  let offset_mv = 1000*din
+  let offset_mv = 1000*(dbl - dblb)
   * how far the last trial, at the split, had resolved at the read time
   let last_swing_v = abs(a1 - a2)
   let split_fc = 1e15*($lo + $hi)/2

@@ -767,8 +767,9 @@ def main(out="build/layout"):
             b = tf * db.DBox(*r)
             records.append({"cell": name, "node": node, "type": kind, "device": dev,
                             "rect_um": [round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)]})
-    records.append({"tile_um": tile, "cells": {k: [round(v, 3) for v in b] for k, (t, b) in cells_um.items()}})
-    (OUT / "drains.json").write_text(json.dumps(records, indent=1) + "\n")
+    layout = {"tile_um": tile, "cells": {k: [round(v, 3) for v in b] for k, (t, b) in cells_um.items()},
+              "drains": records}
+    (OUT / "drains.json").write_text(json.dumps(layout, indent=1) + "\n")
 
     ly.write(str(OUT / "core.gds"))
     bb = core.cell.dbbox()
