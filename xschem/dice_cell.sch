@@ -155,7 +155,7 @@ C {lab_pin.sym} 840 430 0 1 {name=l7b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 400 0 1 {name=l7k sig_type=std_logic lab=VSS}
 T {pull-down 2x access: read disturb; restores a struck low node} 950 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 400 0 0 {name=MA1
-L=0.15
+L=0.3
 W=0.42
 nf=1
 ad=0.1218
@@ -171,9 +171,9 @@ C {lab_pin.sym} 1500 400 0 0 {name=l8g sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1540 370 0 1 {name=l8t sig_type=std_logic lab=BL}
 C {lab_pin.sym} 1540 430 0 1 {name=l8b sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1540 400 0 1 {name=l8k sig_type=std_logic lab=VSS}
-T {access: minimum width, 1/2 of the pull-down (cell ratio 2)} 1650 380 0 0 0.2 0.2 {}
+T {access: minimum width, L = 0.3: a struck idle node driven below ground drains a floating bitline through it; 1/2 of the pull-down} 1650 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 580 0 0 {name=MA3
-L=0.15
+L=0.3
 W=0.42
 nf=1
 ad=0.1218
@@ -189,9 +189,9 @@ C {lab_pin.sym} 100 580 0 0 {name=l9g sig_type=std_logic lab=WL}
 C {lab_pin.sym} 140 550 0 1 {name=l9t sig_type=std_logic lab=BL}
 C {lab_pin.sym} 140 610 0 1 {name=l9b sig_type=std_logic lab=X3}
 C {lab_pin.sym} 140 580 0 1 {name=l9k sig_type=std_logic lab=VSS}
-T {access: minimum width, 1/2 of the pull-down (cell ratio 2)} 250 560 0 0 0.2 0.2 {}
+T {access: minimum width, L = 0.3: a struck idle node driven below ground drains a floating bitline through it; 1/2 of the pull-down} 250 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 580 0 0 {name=MA2
-L=0.15
+L=0.3
 W=0.42
 nf=1
 ad=0.1218
@@ -207,9 +207,9 @@ C {lab_pin.sym} 800 580 0 0 {name=l10g sig_type=std_logic lab=WL}
 C {lab_pin.sym} 840 550 0 1 {name=l10t sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 840 610 0 1 {name=l10b sig_type=std_logic lab=X2}
 C {lab_pin.sym} 840 580 0 1 {name=l10k sig_type=std_logic lab=VSS}
-T {access: minimum width, 1/2 of the pull-down (cell ratio 2)} 950 560 0 0 0.2 0.2 {}
+T {access: minimum width, L = 0.3: a struck idle node driven below ground drains a floating bitline through it; 1/2 of the pull-down} 950 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 580 0 0 {name=MA4
-L=0.15
+L=0.3
 W=0.42
 nf=1
 ad=0.1218
@@ -225,4 +225,4 @@ C {lab_pin.sym} 1500 580 0 0 {name=l11g sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1540 550 0 1 {name=l11t sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 1540 610 0 1 {name=l11b sig_type=std_logic lab=X4}
 C {lab_pin.sym} 1540 580 0 1 {name=l11k sig_type=std_logic lab=VSS}
-T {access: minimum width, 1/2 of the pull-down (cell ratio 2)} 1650 560 0 0 0.2 0.2 {}
+T {access: minimum width, L = 0.3: a struck idle node driven below ground drains a floating bitline through it; 1/2 of the pull-down} 1650 560 0 0 0.2 0.2 {}

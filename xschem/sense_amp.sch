@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {latch sense amp with PMOS isolation; SAE-derived pulse captures SAT into the Q latch} 0 -160 0 0 0.4 0.4 {}
+T {latch sense amp with PMOS and NMOS isolation; SAE-derived pulse captures SAT into the Q latch} 0 -160 0 0 0.4 0.4 {}
 C {iopin.sym} 80 -100 0 0 {name=p1 lab=BL}
 C {iopin.sym} 220 -100 0 0 {name=p2 lab=BLB}
 C {ipin.sym} 360 -100 0 0 {name=p3 lab=SAE}
@@ -785,3 +785,39 @@ C {lab_pin.sym} 140 2530 0 1 {name=lMNKDEt sig_type=std_logic lab=KND}
 C {lab_pin.sym} 140 2590 0 1 {name=lMNKDEb sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 2560 0 1 {name=lMNKDEk sig_type=std_logic lab=VSS}
 T {dummy keeper clock, as MNKE} 250 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 120 2400 0 0 {name=MNI1
+L=0.15
+W=1.0
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 2400 0 0 {name=l90g sig_type=std_logic lab=SDB}
+C {lab_pin.sym} 140 2370 0 1 {name=l90t sig_type=std_logic lab=SAT}
+C {lab_pin.sym} 140 2430 0 1 {name=l90b sig_type=std_logic lab=BL}
+C {lab_pin.sym} 140 2400 0 1 {name=l90k sig_type=std_logic lab=VSS}
+T {NMOS isolation beside the PMOS one, gate SDB (SAE inverted): passes a bitline below |Vtp| to the latch, which the PMOS alone clips} 250 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 820 2400 0 0 {name=MNI2
+L=0.15
+W=1.0
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 800 2400 0 0 {name=l91g sig_type=std_logic lab=SDB}
+C {lab_pin.sym} 840 2370 0 1 {name=l91t sig_type=std_logic lab=SAC}
+C {lab_pin.sym} 840 2430 0 1 {name=l91b sig_type=std_logic lab=BLB}
+C {lab_pin.sym} 840 2400 0 1 {name=l91k sig_type=std_logic lab=VSS}
+T {NMOS isolation beside the PMOS one, gate SDB (SAE inverted): passes a bitline below |Vtp| to the latch, which the PMOS alone clips} 950 2380 0 0 0.2 0.2 {}

@@ -23,3 +23,4 @@ this machine on 2026-12-22 (README, Results). Every figure here is from the sche
 | R2-1 | the routed sequencer is never simulated with the array; PRE_N may lead the new address after the flow | the race is removed by construction: the address rails return to zero between accesses, so no skew between AR, WL_EN and PRE_N can select the previous word; the routed netlist is still to be simulated once the flow exists | order_violations of func and pattern on the synthesised netlist now; on the routed netlist with the flow | the fix: 0 violations in func and pattern at every corner (3 in a four-access run before it); the routed netlist: not yet, the flow is not built (pending, routed_sequencer) |
 | R2-2 | no bench uses the shortest clock-high time, 45 %, the worst for writing and for bitline differential | pattern and bitline run at 45 % high time; write_margin uses a 1.25 ns wordline pulse; func and pattern print the shortest wordline pulse (`wl_pulse_ns`), to hold against that 1.25 ns; read stays at 55 % | pattern at 45 % (every corner); bitline at 45 %; write_margin with a 1.25 ns pulse | shown: pattern at 45 %, 0 errors at every corner, shortest wordline pulse 1.99 ns (ss); bitline at 45 %, tt, 1.62 V: worst 1634 mV of 30 samples; write_margin with 1.25 ns: worst 522 mV of 30 (the whole run) |
 | R2-3 | CS held high could start a second access at E1 to E3 | the sequencer ignores CS until the fourth edge after E0 (busy clears at E3); the stimulus holds CS high across back-to-back accesses and changes A, D and WE at F0 | func (CS held across back-to-back accesses); `tests/ctrl_tb.sv` | shown: Icarus bench passes; func at tt and pattern at every corner, CS held across back-to-back accesses: 0 errors, 0 violations (the whole run) |
+| FC-1 | a strike on an idle cell while another word of its column is read drains the floating bitline | the busy-column strike bench (`benches/strike_busy.sp`) and the project's row strike_busy_errors at every corner; the sense amplifier got NMOS isolation beside the PMOS one, so that the latch sees a dragged bitline as it is, and the cell's access devices L = 0.3 um, which halves what a struck idle node drains and what a dragged bitline can write into the word read (`docs/notes/busy-column-strike.md`) | strike_busy_errors at every corner | on the first cut: 4 errors at ss and 30 at sf (the word read flipped at sf), 0 at tt, ff and fs; with the fix: see the note (runs with `signoff sim`, not the whole run; pattern, func, read and power not yet rerun on the changed cells) |
