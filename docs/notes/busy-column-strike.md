@@ -66,7 +66,8 @@ The worst case left is sf, a high node struck 2.6 ns after E0, just before SAE: 
 right sign at SAE. The other rows on the changed cells, with `signoff sim`: write_margin 533 mV
 worst of 30 samples at tt, 1.62 V (522 mV before, limit 200 mV); sa_offset_sigma 11.8 mV (12.0
 before, limit 15 mV); read_access 4.19 ns at ss, -40 C and 4.04 ns at 85 C (4.18 and 3.99 ns
-before, limit 5 ns); strike_upsets 0 and strike_settle at most 3.3e-6 % at every corner. func,
+before, limit 5 ns); strike_upsets 0 and strike_settle at most 3.3e-6 % at every corner; bitline_dv 1604 mV worst
+of 6 samples (`--samples 6`; 1634 mV worst of 30 before). func,
 pattern and power, which run the whole macro at length, are not rerun yet on the changed cells.
 
 The struck node still goes to -1.2 to -1.3 V, because the bench's source forces the charge out
