@@ -87,6 +87,7 @@ points and iterations. Shown:
 | func, tt, 475 ns (`signoff sim signoff/lessflip.toml func --corner tt`) | 507 s CPU, 8.5 min wall, 1.07 s/ns; 0 errors, 0 violations, wl_pulse 2.3999 ns | 360 s CPU, 6.1 min wall, 0.76 s/ns; 0 errors, 0 violations, wl_pulse 2.4000 ns |
 | four accesses, tt, 110 ns (plain ngspice) | 126 s | 84 s |
 | power, tt, 195 ns (plain ngspice) | 201 s, transient 185 s (load 144); 0.25388 mA, 0 violations | 162 s, transient 146 s (load 103); 0.25394 mA, 0 violations (186 s through `signoff sim` beside pattern at sf) |
+| pattern, tt, 1630 ns (`signoff sim ... pattern --corner tt`) | 25.6 and 34 min wall in the two whole runs, four at a time | 1141 s CPU, 19.0 min wall, 0.70 s/ns; 0 errors in 48 reads, 0 violations, wl_pulse 2.1432 ns |
 | pattern, sf, 1630 ns (`signoff sim ... pattern --corner sf`) | 44.4 and 58 min wall in the two whole runs, four at a time | 1985 s CPU, 33.1 min wall, 1.22 s/ns; 0 errors in 48 reads, 0 violations, wl_pulse 2.0743 ns |
 
 Power's figure moved by 0.02 %. Memory is unchanged: 3.89 GB resident in every whole-macro run
@@ -113,8 +114,9 @@ The whole run was not made again for this note; this is an estimate from the run
 whole-macro runs take about 0.7 times their old CPU with bypass (func 0.71, read 0.74
 with its fixed 25 s of reading, power 0.81, the transient alone 0.70 to 0.79); the leaf benches
 are unchanged. The second whole run took about 200 CPU-minutes (func 8.3, pattern 150 over five corners, read 7, power 4.1, bitline 25, strike 3.1, sa_offset 2.9,
-write_margin 1.7) and 53 minutes at four runs at a time; with bypass that is about 155
-CPU-minutes, about 40 minutes of `.ci/run` on this machine if the four slots stay full, and
+write_margin 1.7) and 53 minutes at four runs at a time. With bypass, pattern took 19 CPU-minutes
+at tt and 33 at sf, two runs at a time; with ff and fs as tt and ss at its old ratio to tt, about
+112 over five corners, and the whole about 155 CPU-minutes, about 40 minutes of `.ci/run` on this machine if the four slots stay full, and
 about 70 on the slower one. The longest single run, pattern at sf, now takes 33 minutes here
 with two runs at a time; with four at a time it will take more (memory traffic), and the run is
 never shorter than it. That meets the 60 minutes on this machine, not the aim of 30: what is
