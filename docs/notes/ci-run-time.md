@@ -88,7 +88,7 @@ points and iterations. Shown:
 | four accesses, tt, 110 ns (plain ngspice) | 126 s | 84 s |
 | power, tt, 195 ns (plain ngspice) | 201 s, transient 185 s (load 144); 0.25388 mA, 0 violations | 162 s, transient 146 s (load 103); 0.25394 mA, 0 violations (186 s through `signoff sim` beside pattern at sf) |
 | pattern, tt, 1630 ns (`signoff sim ... pattern --corner tt`) | 25.6 and 34 min wall in the two whole runs, four at a time | 1141 s CPU, 19.0 min wall, 0.70 s/ns; 0 errors in 48 reads, 0 violations, wl_pulse 2.1432 ns |
-| pattern, sf, 1630 ns (`signoff sim ... pattern --corner sf`) | 44.4 and 58 min wall in the two whole runs, four at a time | 1985 s CPU, 33.1 min wall, 1.22 s/ns; 0 errors in 48 reads, 0 violations, wl_pulse 2.0743 ns |
+| pattern, sf, 1630 ns (`signoff sim ... pattern --corner sf`; before: plain ngspice, the same deck without bypass) | 44.4 and 58 min wall in the two whole runs, four at a time; alone beside one other run, not finished after 49 min of CPU, when it was stopped | 1985 s CPU, 33.1 min wall, 1.22 s/ns; 0 errors in 48 reads, 0 violations, wl_pulse 2.0743 ns |
 
 Power's figure moved by 0.02 %. Memory is unchanged: 3.89 GB resident in every whole-macro run
 above.
