@@ -3,7 +3,8 @@ lessflip sense amplifier offset: bitline differential at SAE at which the latch 
 * through its own column: BL1/BLB1 carry the core's three cells, its precharge and write
 * driver, and the other thirteen cells of the column (schematic) with their bitline wire, so
 * the charge sharing and kick-back at the isolation edge are those of the column.
-* Each trial is a transient:
+* Each trial is a transient (5 ps print step, steps of at most 50 ps: on the schematic at tt
+* the offset read 14.68 mV against 14.58 mV with steps of at most 5 ps, in a third of the time):
 *   0 - 1.5 ns     PRE_N low: the precharge holds both bitlines, and through the open
 *                  isolation the latch nodes, at the supply
 *   1.5 ns         PRE_N rises (100 ps edge): the column floats
@@ -93,14 +94,14 @@ set num_threads=1
 * the two ends of the range (about +-400 mV) must decide opposite ways
 alterparam dq = -16f
 reset
-tran 5p 7.5n
+tran 5p 7.5n 0 50p
 meas tran a1 find v(xcore.xsa.sat) at=7.5n
 meas tran a2 find v(xcore.xsa.sac) at=7.5n
 let declo = a1 gt a2
 set declo = $&declo
 alterparam dq = 16f
 reset
-tran 5p 7.5n
+tran 5p 7.5n 0 50p
 meas tran a1 find v(xcore.xsa.sat) at=7.5n
 meas tran a2 find v(xcore.xsa.sac) at=7.5n
 let split = (a1 gt a2) and ($declo eq 0)
@@ -113,7 +114,7 @@ if split
     set midv = $&mid
     alterparam dq = $midv
     reset
-    tran 5p 7.5n
+    tran 5p 7.5n 0 50p
     meas tran a1 find v(xcore.xsa.sat) at=7.5n
     meas tran a2 find v(xcore.xsa.sac) at=7.5n
     meas tran dbl find v(bl) at=3.5n

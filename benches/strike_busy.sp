@@ -43,6 +43,7 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 *   PRE_N  4.3 fF a column x 15 = 64 fF    WDE    5.1 fF x 15 = 77 fF
 *   WDE_N  6.8 fF x 15 = 102 fF            SAE    9.9 fF x 15 = 149 fF
 .include "../build/ctrl/lessflip_ctrl.spice"
+.include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
 .include "../spice/column.spice"
 .include "../build/benches/strike_busy.stim.spice"
@@ -81,26 +82,7 @@ carn2 arn2 0 8f
 car3 ar3 0 8f
 carn3 arn3 0 8f
 cwlen wl_en 0 10f
-cwl0 wl0 0 18f
-cwl1 wl1 0 18f
-cwl2 wl2 0 18f
-cwl3 wl3 0 18f
-cwl4 wl4 0 18f
-cwl5 wl5 0 18f
-cwl6 wl6 0 18f
-cwl7 wl7 0 18f
-cwl8 wl8 0 18f
-cwl9 wl9 0 18f
-cwl10 wl10 0 18f
-cwl11 wl11 0 18f
-cwl12 wl12 0 18f
-cwl13 wl13 0 18f
-cwl14 wl14 0 18f
-cwl15 wl15 0 18f
-cpre pre_n 0 20f
-cwde wde 0 20f
-cwden wde_n 0 20f
-csae sae 0 20f
+xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
 * the gates of the fifteen columns not simulated (see above)
 cgpre pre_n 0 64f
 cgwde wde 0 77f
@@ -253,7 +235,7 @@ rbrk brk 0 1meg
 
 * trapezoidal with KLU, as bitline: the differential here is hundreds of mV. The step is
 * at most 0.5 ns (the tran step), and short at each onset (breakpoints, then the error control).
-.option method=trap klu
+.option method=trap klu bypass=1
 .control
 set num_threads=1
 * ngspice starts a new plot with each transient, so the tallies live in shell variables
