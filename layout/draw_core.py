@@ -91,9 +91,10 @@ GX = {c: P * (c + 1.5) for c in range(-1, 4)}   # gap right of column c
 TH = 0.205         # half a tap ring: licon 0.17 + 2 x 0.12 enclosure = 0.41
 # heights (bottom to top), each from the one below by the kit's minimum or a little more
 Y_BLB, Y_BL = 0.48, 0.93          # metal1 rows joining the access devices to BLB, BL
-Y_N0, Y_JOG, Y_N1 = 0.815, 1.475, 2.16   # n strip: 0.42 wide (access) up to the jog, 0.84 (pull-down) above
-Y_BIT, Y_XN, Y_VSS = 0.96, 1.39, 2.015   # licon centres: bitline, node, source
-WL_Y = (1.10, 1.25)               # access gate (the wordline in poly)
+Y_N0, Y_JOG, Y_N1 = 0.665, 1.475, 2.16   # n strip: 0.42 wide (access) up to the jog, 0.84 (pull-down) above
+Y_BIT, Y_XN, Y_VSS = 0.81, 1.39, 2.015   # licon centres: bitline, node, source
+WL_Y = (0.95, 1.25)               # access gate (the wordline in poly), L = 0.3: the strip and the
+                                  # bitline contact moved 0.15 down, the node side and the pitch kept
 NG_Y = (1.725, 1.875)             # pull-down gate: 0.25 above the jog (diff past poly)
 PRING_IN = 2.665                  # inner p-tap ring: 0.3 above the n strip
 NW_Y0 = 3.31                      # n-well: 0.44 above the p-tap
@@ -146,7 +147,7 @@ def draw_dice():
         d.stack(GX[c - 1], sum(PG_Y) / 2, "poly", "li")
         # li: bitline contact, node stubs into the gaps, sources up into the rings
         if c % 2:   # A1, A3 on BL
-            d.box(LI, x - 0.165, Y_BIT - 0.165, x + 0.165, Y_BIT + 0.085)
+            d.box(LI, x - 0.165, Y_BIT - 0.165, x + 0.165, Y_BL)
             d.stack(x, Y_BL, "li", "m1")
         else:       # A4, A2 on BLB
             d.box(LI, x - 0.165, Y_BLB - 0.085, x + 0.165, Y_BIT + 0.085)
@@ -295,8 +296,8 @@ BLOCKS = [
     # that EN and ENN cross one rail from the chain to the Q stage. A third entry: the
     # pitch grid that keeps a pair's columns in line.
     ("sense_amp", "xsa", "sense_amp",
-     [(["D 1.0 0.3", "|", "MNL1/2", "MNL2/2", "MNL2/2", "MNL1/2", "|", "D 1.0 0.3", "MNT"],
-       ["MPI1/2", "MPL1/2", "MPL2/2", "MPI2/2", "MPI2/2", "MPL2/2", "MPL1/2", "MPI1/2"]),
+     [(["MNI1", "MNL1", "MNT/2", "MNT/2", "MNL2", "MNI2"],
+       ["@1.035", "MPI1", "MPL1", "MPL2", "MPI2"]),
       (["MPO", "MPKE", "MPK", "MPC2", "MPC1", "|", "MPOD", "MPKDE", "MPKD", "MPC2D", "MPC1D"],
        ["@0.5", "MNC1", "MNC2", "MNK", "MNKE", "MNO", "|", "MNC1D", "MNC2D", "MNKD", "MNKDE", "MNOD"], 0.25),
       (["MND1", "MND2", "|", "MND3", "MND4", "|", "MND5", "MNG1", "MNG2", "|", "MNG3"],
