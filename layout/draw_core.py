@@ -296,10 +296,11 @@ BLOCKS = [
     # that EN and ENN cross one rail from the chain to the Q stage. A third entry: the
     # pitch grid that keeps a pair's columns in line.
     ("sense_amp", "xsa", "sense_amp",
-     [(["MNI1", "MNL1", "MNT/2", "MNT/2", "MNL2", "MNI2"],
-       ["@1.035", "MPI1", "MPL1", "MPL2", "MPI2"]),
-      (["MPO", "MPKE", "MPK", "MPC2", "MPC1", "|", "MPOD", "MPKDE", "MPKD", "MPC2D", "MPC1D"],
-       ["@0.5", "MNC1", "MNC2", "MNK", "MNKE", "MNO", "|", "MNC1D", "MNC2D", "MNKD", "MNKDE", "MNOD"], 0.25),
+     [(["MNI2", "MNL2", "MNT/2", "MNT/2", "MNL1", "MNI1"],
+       ["@1.035", "MPI2", "MPL2", "MPL1", "MPI1"], 0.005,
+       ["xsa.SDB", "xsa.TAIL", "SAE^", "xsa.SAT", "xsa.SAC", "SAE_", "BLB1 BL1"]),
+      (["MPOD", "MPKDE", "MPKD", "MPC2D", "MPC1D", "|", "MPO", "MPKE", "MPK", "MPC2", "MPC1"],
+       ["@0.5", "MNC1D", "MNC2D", "MNKD", "MNKDE", "MNOD", "|", "MNC1", "MNC2", "MNK", "MNKE", "MNO"], 0.25),
       (["MND1", "MND2", "|", "MND3", "MND4", "|", "MND5", "MNG1", "MNG2", "|", "MNG3"],
        ["MPD1", "MPD2", "|", "MPD3", "MPD4", "|", "MPD5", "MPG1", "MPG2", "MPG3"], 0.25)]),
 ]
@@ -311,6 +312,14 @@ FIXED_X = {"BL1": 9 + CX[2], "BLB1": 9 + CX[1], "VDD": 9 + GX[1], "VSS": 9.0}   
 # track stays inside the column
 EDGE_VIA = {"VSS": 9.215}
 APART = [{"xsa.EN", "xsa.ENN"}]   # nets that switch against each other: metal3 1.4 apart, not 0.7
+MIRROR = {"xsa.SAT": "xsa.SAC", "xsa.SAC": "xsa.SAT", "BL1": "BLB1", "BLB1": "BL1"}   # images across the axis
+# metal3 set by hand, each the image of another across the axis: the latch nodes, and the
+# two nets that switch with the latch (SAE rising, SDB falling) on two verticals each, so
+# that SAT and SAC see them alike
+M3_AT = {"xsa.SAT": (X_MID + 1.6,), "xsa.SAC": (X_MID - 1.6,),
+         "SAE": (X_MID - 2.3, X_MID + 2.3), "xsa.SDB": (X_MID - 3.7, X_MID + 3.7)}
+M2_PORTS = {"Q"}   # a port that stays in its channel: labelled on its metal2 track, no metal3
+M2_LABELS = []
 PROBES = {"xsa.SAT": "xsa/sat", "xsa.SAC": "xsa/sac", "xsa.EN": "xsa/en"}       # inner nets labelled for benches
 
 
@@ -485,7 +494,7 @@ def plan_channel(top, bot, ext, fixed_cols=()):
         al = [x for x in tx if x in bx]
         to = [x for x in tx if x not in al]
         bo = [x for x in bx if x not in al]
-        e = [ext[net]] if net in ext else []
+        e = list(ext[net]) if isinstance(ext.get(net), tuple) else [ext[net]] if net in ext else []
         pts = len(to) + len(bo) + len(al) + len(e)
         vert += [(net, x) for x in al]
         if pts <= 1:
@@ -527,8 +536,63 @@ def plan_channel(top, bot, ext, fixed_cols=()):
 
 
 def channel_height(plan, one_side=False):
+    if "rows" in plan:
+        return 2 * T0 + (len(plan["rows"]) - 1) * TP
     nu, nl = len(plan["up"]), len(plan["lo"])
     return 2 * T0 + max(0, nu + nl - 1) * TP
+
+
+def plan_mirror(top, bot, ext, order):
+    """A channel drawn as its own mirror image about the column's axis: tracks in the given
+    order from the top row down, one string a track ('A B' two nets on one; 'N^' the track
+    of N's top-row pins, 'N_' of its bottom-row pins). Each track spans the mirror hull of
+    its net's pins and metal3, and of its partner's (MIRROR), so that a pair's tracks are
+    each other's images and a net on the axis spans equally both ways."""
+    keys = {}
+    for i, t in enumerate(order):
+        for key in t.split():
+            keys[key] = i
+    def track(net, side):
+        for key in (net + side, net):
+            if key in keys:
+                return key
+        raise ValueError(f"{net}: no track in the channel's order")
+    pts = {}
+    for pins, side in ((top, "^"), (bot, "_")):
+        for net, x in pins:
+            pts.setdefault(track(net, side), []).append(x)
+    for key in keys:
+        net = key.rstrip("^_")
+        if net in ext:
+            pts.setdefault(key, []).extend(ext[net] if isinstance(ext[net], tuple) else [ext[net]])
+    rows = [[] for _ in order]
+    for key, i in keys.items():
+        net, side = key.rstrip("^_"), key[len(key.rstrip("^_")):]
+        own = pts.get(key, [])
+        mate = MIRROR.get(net, net) + side
+        image = [2 * X_MID - x for x in pts.get(mate, [])]
+        hull = own + image
+        rows[i].append((net, min(hull), max(hull), key))
+    return {"rows": rows, "track": track}
+
+
+def draw_mirror(d, plan, y_tp, top, bot):
+    """Draw a plan_mirror channel from its top pins (at y_tp) down; every pin reaches its
+    net's track by a straight metal1. Returns {net: [track y]}."""
+    ys, at = {}, {}
+    for k, row in enumerate(plan["rows"]):
+        y = y_tp - T0 - k * TP
+        for net, a, b, key in row:
+            d.box(M2, a - 0.185, y - TW / 2, b + 0.185, y + TW / 2)
+            ys.setdefault(net, []).append(y)
+            at[key] = y
+    y_bp = y_tp - 2 * T0 - (len(plan["rows"]) - 1) * TP
+    for pins, side, y_pin in ((top, "^", y_tp), (bot, "_", y_bp)):
+        for net, x in pins:
+            y = at[plan["track"](net, side)]
+            d.sq(VIA, x, y, 0.15)
+            d.box(M1, x - 0.16, min(y, y_pin) - 0.16, x + 0.16, max(y, y_pin) + 0.16)
+    return ys
 
 
 def draw_channel(d, plan, y_tp, y_bp, top, bot):
@@ -573,6 +637,7 @@ def draw_periphery(top_y):
         used, sd, gates = {}, {}, set()
         rows = []
         for tnames, bnames, *grid in pairs:
+            order = grid[1] if len(grid) > 1 else None
             pair = []
             for names in (tnames, bnames):
                 if names is None:
@@ -596,8 +661,8 @@ def draw_periphery(top_y):
                 raise ValueError(f"{cname}: {name} drawn {used.get(name, 0)} of W={dv['W']}")
         internal = lambda net, sd=sd, gates=gates, inst=inst: (
             net.startswith(inst + ".") and sd.get(net, 0) == 2 and net not in gates and net not in PROBES)
-        for pair in rows:
-            chans.append(dict(cell=d, pair=pair, internal=internal))
+        for pair, (_, _, *g) in zip(rows, pairs):
+            chans.append(dict(cell=d, pair=pair, internal=internal, order=g[1] if len(g) > 1 else None))
         cells.append(d)
     # 2. pins with x (rows are centred, so x does not depend on y): draw each row once in a
     # scratch cell to learn them
@@ -634,17 +699,20 @@ def draw_periphery(top_y):
     for net, x in FIXED_X.items():
         ks = list(where.get(net, {})) + [r for r, kind in rails if SUPPLY[kind] == net]
         m3[net] = (x, -1, max(ks))
+    for net, xs in M3_AT.items():
+        for i, x in enumerate(xs):
+            m3[net + (f"#{i}" if i else "")] = (x, min(where[net]), max(where[net]))
     local = set()     # nets joined by their own metal3 inside one channel
     for k, ch in enumerate(chans):
         pins = ch["pins"][0] + ch["pins"][1]
         while True:
-            ext = {n: 0.0 for n, _ in pins if n in m3 or len(where[n]) > 1 or n in CORE_PORTS or n in local}
+            ext = {n: 0.0 for n, _ in pins if n in m3 or len(where[n]) > 1 or n in CORE_PORTS and n not in M2_PORTS or n in local}
             try:
                 plan_channel(ch["pins"][0], ch["pins"][1], ext)
                 break
             except NeedM3 as e:
                 local.add(e.args[0])
-    order = sorted((n for n in where if n not in m3 and (len(where[n]) > 1 or n in CORE_PORTS or n in local)),
+    order = sorted((n for n in where if n not in m3 and (len(where[n]) > 1 or n in CORE_PORTS and n not in M2_PORTS or n in local)),
                    key=lambda n: -(max(where[n]) - min(where[n])))
     for net in order:
         lo_k, hi_k = min(where[net]), max(where[net])
@@ -653,11 +721,11 @@ def draw_periphery(top_y):
         for k in range(400):
             x = round(want + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1), 3)
             if X_LO + 0.9 <= x <= X_HI - 0.7 and all(
-                    abs(x - x2) >= (1.4 if {net, n2} in APART else 0.7)
+                    abs(x - x2) >= (1.4 if {net, n2} in APART else 0.7) - 1e-6
                     for n2, (x2, a, b) in m3.items() if a <= hi_k + 0.6 and b >= lo_k - 0.6):
                 break
         else:
-            raise ValueError(f"no room for the metal3 of {net}")
+            raise ValueError(f"no room for the metal3 of {net}: {sorted((round(v[0],3), k) for k, v in m3.items())}")
         m3[net] = (x, lo_k, hi_k)
     # 4. plan the channels, then place rows, rails and channels from the top down
     vias = {}
@@ -665,8 +733,8 @@ def draw_periphery(top_y):
     prev_rail = None
     for k, ch in enumerate(chans):
         top_pins, bot_pins = ch["pins"]
-        ext = {n: EDGE_VIA.get(n, m3[n][0]) for n in set(n for n, _ in top_pins + bot_pins) if n in m3}
-        plan = plan_channel(top_pins, bot_pins, ext)
+        ext = {n: EDGE_VIA.get(n, M3_AT.get(n, m3[n][0])) for n in set(n for n, _ in top_pins + bot_pins) if n in m3}
+        plan = plan_mirror(top_pins, bot_pins, ext, ch["order"]) if ch["order"] else plan_channel(top_pins, bot_pins, ext)
         d = ch["cell"]
         t_row, b_row = ch["pair"]
         if t_row is None:   # first channel: its top track at top_y
@@ -688,12 +756,19 @@ def draw_periphery(top_y):
         net_r = SUPPLY[kind]
         vias.setdefault(net_r, []).append((FIXED_X[net_r], y_rail, "m1"))
         prev_rail = y_rail
-        ys = draw_channel(d, plan, y_tp, y_bp, top_pins, bot_pins)
+        ys = (draw_mirror(d, plan, y_tp, top_pins, bot_pins) if ch["order"]
+              else draw_channel(d, plan, y_tp, y_bp, top_pins, bot_pins))
         for net, yl in ys.items():
             if net in ext:
-                for y in yl:
-                    vias.setdefault(net, []).append((ext[net], y, "m2"))
+                xs = ext[net] if isinstance(ext[net], tuple) else (ext[net],)
+                for i, x in enumerate(xs):
+                    for y in yl:
+                        vias.setdefault(net + (f"#{i}" if i else ""), []).append((x, y, "m2"))
         ch["plan"] = plan
+        for net in M2_PORTS:
+            if net in ys and net not in m3:
+                x = min(x for n, x in top_pins + bot_pins if n == net)
+                M2_LABELS.append((net, x, min(ys[net])))
     return cells, vias, m3, chans
 
 
@@ -754,6 +829,8 @@ def main(out="build/layout"):
     for r in range(3):
         y = H * r + (H - 0.9 if r % 2 else 0.9)
         core.text(M3, f"WL{r}", 0.5, y)
+    for net, x, y in M2_LABELS:
+        core.text(M2, net, x, y)
     core.text(M1, "VSS", 0.5, 0.0)
     core.text(M1, "VDD", 0.5, H)
     node_at = {"x1": (GX[0], 3.2), "x2": (GX[1], 3.2), "x3": (GX[2], 3.2), "x4": (GX[-1], 3.2)}
