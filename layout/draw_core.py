@@ -734,6 +734,8 @@ def draw_periphery(top_y):
     for k, ch in enumerate(chans):
         top_pins, bot_pins = ch["pins"]
         ext = {n: EDGE_VIA.get(n, M3_AT.get(n, m3[n][0])) for n in set(n for n, _ in top_pins + bot_pins) if n in m3}
+        if k > max(where["xsa.SAT"]):   # past the latch nodes' metal3 a net needs its first vertical only
+            ext = {n: x[0] if isinstance(x, tuple) else x for n, x in ext.items()}
         plan = plan_mirror(top_pins, bot_pins, ext, ch["order"]) if ch["order"] else plan_channel(top_pins, bot_pins, ext)
         d = ch["cell"]
         t_row, b_row = ch["pair"]
@@ -769,6 +771,11 @@ def draw_periphery(top_y):
             if net in ys and net not in m3:
                 x = min(x for n, x in top_pins + bot_pins if n == net)
                 M2_LABELS.append((net, x, min(ys[net])))
+    # the second verticals of SAE and SDB run down as far as the latch nodes' metal3, no further
+    y_end = min(y for n in ("xsa.SAT", "xsa.SAC") for _, y, _ in vias[n])
+    for net, xs in M3_AT.items():
+        for i, x in enumerate(xs[1:], 1):
+            vias[f"{net}#{i}"].append((x, y_end, None))
     return cells, vias, m3, chans
 
 
