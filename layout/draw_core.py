@@ -287,14 +287,18 @@ BLOCKS = [
      [(None, ["MP2", "MPEQ", "MP1"])]),
     ("write_driver", "xwd", "write_driver",
      [(["MPI", "|", "MP2b", "MP2a", "MP1a", "MP1b"], ["MNI", "|", "MN2b", "MN2a", "MN1a", "MN1b"])]),
-    # latch: the isolation and latch P pairs on one diffusion, I1 A B I2 I2 B A I1 (each pair
-    # common centroid); the latch N pair A B B A between dummies, the tail beside them. Then
-    # the clocked Q inverter, keeper and output and, repeated beside them, their dummies
-    # (equal load on SAT and SAC); the NMOS row reversed and set 0.5 over, so that each
-    # EN and ENN gate of the PMOS row is right above one of the NMOS row. Then the SAE delay
-    # chain, the pulse NAND and the EN inverter, gate over gate and drain over drain, so
-    # that EN and ENN cross one rail from the chain to the Q stage. A third entry: the
-    # pitch grid that keeps a pair's columns in line.
+    # latch: drawn as its own mirror image about the column's axis, SAT's half on the right
+    # (over BL, as the cell's bitlines run) and SAC's on the left: NMOS row
+    # BLB I2 SAC L2 TAIL T/2 VSS T/2 TAIL L1 SAT I1 BL, PMOS row BLB I2 SAC L2 VDD L1 SAT I1 BL,
+    # and their channel as a mirror image too (plan_mirror): SAE on a track above and one
+    # below the pair SAT, SAC, so that each of them lies beside one SAE track of the same span.
+    # Then the clocked Q inverter, keeper and output and, beside them, their dummies (equal
+    # load on SAT and SAC): the dummy on SAC's side, the Q stage on SAT's; the NMOS row set
+    # 0.5 over, so that each EN and ENN gate of the PMOS row is right above one of the NMOS
+    # row. Then the SAE delay chain, the pulse NAND and the EN inverter, gate over gate and
+    # drain over drain, so that EN and ENN cross one rail from the chain to the Q stage.
+    # A third entry: the pitch grid that keeps a pair's columns in line; a fourth: the track
+    # order of a mirrored channel.
     ("sense_amp", "xsa", "sense_amp",
      [(["MNI2", "MNL2", "MNT/2", "MNT/2", "MNL1", "MNI1"],
        ["@1.035", "MPI2", "MPL2", "MPL1", "MPI1"], 0.005,
