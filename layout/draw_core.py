@@ -91,9 +91,10 @@ GX = {c: P * (c + 1.5) for c in range(-1, 4)}   # gap right of column c
 TH = 0.205         # half a tap ring: licon 0.17 + 2 x 0.12 enclosure = 0.41
 # heights (bottom to top), each from the one below by the kit's minimum or a little more
 Y_BLB, Y_BL = 0.48, 0.93          # metal1 rows joining the access devices to BLB, BL
-Y_N0, Y_JOG, Y_N1 = 0.815, 1.475, 2.16   # n strip: 0.42 wide (access) up to the jog, 0.84 (pull-down) above
-Y_BIT, Y_XN, Y_VSS = 0.96, 1.39, 2.015   # licon centres: bitline, node, source
-WL_Y = (1.10, 1.25)               # access gate (the wordline in poly)
+Y_N0, Y_JOG, Y_N1 = 0.665, 1.475, 2.16   # n strip: 0.42 wide (access) up to the jog, 0.84 (pull-down) above
+Y_BIT, Y_XN, Y_VSS = 0.81, 1.39, 2.015   # licon centres: bitline, node, source
+WL_Y = (0.95, 1.25)               # access gate (the wordline in poly), L = 0.3: the strip and the
+                                  # bitline contact moved 0.15 down, the node side and the pitch kept
 NG_Y = (1.725, 1.875)             # pull-down gate: 0.25 above the jog (diff past poly)
 PRING_IN = 2.665                  # inner p-tap ring: 0.3 above the n strip
 NW_Y0 = 3.31                      # n-well: 0.44 above the p-tap
@@ -146,7 +147,7 @@ def draw_dice():
         d.stack(GX[c - 1], sum(PG_Y) / 2, "poly", "li")
         # li: bitline contact, node stubs into the gaps, sources up into the rings
         if c % 2:   # A1, A3 on BL
-            d.box(LI, x - 0.165, Y_BIT - 0.165, x + 0.165, Y_BIT + 0.085)
+            d.box(LI, x - 0.165, Y_BIT - 0.165, x + 0.165, Y_BL)
             d.stack(x, Y_BL, "li", "m1")
         else:       # A4, A2 on BLB
             d.box(LI, x - 0.165, Y_BLB - 0.085, x + 0.165, Y_BIT + 0.085)
@@ -286,19 +287,24 @@ BLOCKS = [
      [(None, ["MP2", "MPEQ", "MP1"])]),
     ("write_driver", "xwd", "write_driver",
      [(["MPI", "|", "MP2b", "MP2a", "MP1a", "MP1b"], ["MNI", "|", "MN2b", "MN2a", "MN1a", "MN1b"])]),
-    # latch: the isolation and latch P pairs on one diffusion, I1 A B I2 I2 B A I1 (each pair
-    # common centroid); the latch N pair A B B A between dummies, the tail beside them. Then
-    # the clocked Q inverter, keeper and output and, repeated beside them, their dummies
-    # (equal load on SAT and SAC); the NMOS row reversed and set 0.5 over, so that each
-    # EN and ENN gate of the PMOS row is right above one of the NMOS row. Then the SAE delay
-    # chain, the pulse NAND and the EN inverter, gate over gate and drain over drain, so
-    # that EN and ENN cross one rail from the chain to the Q stage. A third entry: the
-    # pitch grid that keeps a pair's columns in line.
+    # latch: drawn as its own mirror image about the column's axis, SAT's half on the right
+    # (over BL, as the cell's bitlines run) and SAC's on the left: NMOS row
+    # BLB I2 SAC L2 TAIL T/2 VSS T/2 TAIL L1 SAT I1 BL, PMOS row BLB I2 SAC L2 VDD L1 SAT I1 BL,
+    # and their channel as a mirror image too (plan_mirror): SAE on a track above and one
+    # below the pair SAT, SAC, so that each of them lies beside one SAE track of the same span.
+    # Then the clocked Q inverter, keeper and output and, beside them, their dummies (equal
+    # load on SAT and SAC): the dummy on SAC's side, the Q stage on SAT's; the NMOS row set
+    # 0.5 over, so that each EN and ENN gate of the PMOS row is right above one of the NMOS
+    # row. Then the SAE delay chain, the pulse NAND and the EN inverter, gate over gate and
+    # drain over drain, so that EN and ENN cross one rail from the chain to the Q stage.
+    # A third entry: the pitch grid that keeps a pair's columns in line; a fourth: the track
+    # order of a mirrored channel.
     ("sense_amp", "xsa", "sense_amp",
-     [(["D 1.0 0.3", "|", "MNL1/2", "MNL2/2", "MNL2/2", "MNL1/2", "|", "D 1.0 0.3", "MNT"],
-       ["MPI1/2", "MPL1/2", "MPL2/2", "MPI2/2", "MPI2/2", "MPL2/2", "MPL1/2", "MPI1/2"]),
-      (["MPO", "MPKE", "MPK", "MPC2", "MPC1", "|", "MPOD", "MPKDE", "MPKD", "MPC2D", "MPC1D"],
-       ["@0.5", "MNC1", "MNC2", "MNK", "MNKE", "MNO", "|", "MNC1D", "MNC2D", "MNKD", "MNKDE", "MNOD"], 0.25),
+     [(["MNI2", "MNL2", "MNT/2", "MNT/2", "MNL1", "MNI1"],
+       ["@1.035", "MPI2", "MPL2", "MPL1", "MPI1"], 0.005,
+       ["xsa.SDB", "xsa.TAIL", "SAE^", "xsa.SAT", "xsa.SAC", "SAE_", "BLB1 BL1"]),
+      (["MPOD", "MPKDE", "MPKD", "MPC2D", "MPC1D", "|", "MPO", "MPKE", "MPK", "MPC2", "MPC1"],
+       ["@0.5", "MNC1D", "MNC2D", "MNKD", "MNKDE", "MNOD", "|", "MNC1", "MNC2", "MNK", "MNKE", "MNO"], 0.25),
       (["MND1", "MND2", "|", "MND3", "MND4", "|", "MND5", "MNG1", "MNG2", "|", "MNG3"],
        ["MPD1", "MPD2", "|", "MPD3", "MPD4", "|", "MPD5", "MPG1", "MPG2", "MPG3"], 0.25)]),
 ]
@@ -310,6 +316,14 @@ FIXED_X = {"BL1": 9 + CX[2], "BLB1": 9 + CX[1], "VDD": 9 + GX[1], "VSS": 9.0}   
 # track stays inside the column
 EDGE_VIA = {"VSS": 9.215}
 APART = [{"xsa.EN", "xsa.ENN"}]   # nets that switch against each other: metal3 1.4 apart, not 0.7
+MIRROR = {"xsa.SAT": "xsa.SAC", "xsa.SAC": "xsa.SAT", "BL1": "BLB1", "BLB1": "BL1"}   # images across the axis
+# metal3 set by hand, each the image of another across the axis: the latch nodes, and the
+# two nets that switch with the latch (SAE rising, SDB falling) on two verticals each, so
+# that SAT and SAC see them alike
+M3_AT = {"xsa.SAT": (X_MID + 1.6,), "xsa.SAC": (X_MID - 1.6,),
+         "SAE": (X_MID - 2.3, X_MID + 2.3), "xsa.SDB": (X_MID - 3.7, X_MID + 3.7)}
+M2_PORTS = {"Q"}   # a port that stays in its channel: labelled on its metal2 track, no metal3
+M2_LABELS = []
 PROBES = {"xsa.SAT": "xsa/sat", "xsa.SAC": "xsa/sac", "xsa.EN": "xsa/en"}       # inner nets labelled for benches
 
 
@@ -484,7 +498,7 @@ def plan_channel(top, bot, ext, fixed_cols=()):
         al = [x for x in tx if x in bx]
         to = [x for x in tx if x not in al]
         bo = [x for x in bx if x not in al]
-        e = [ext[net]] if net in ext else []
+        e = list(ext[net]) if isinstance(ext.get(net), tuple) else [ext[net]] if net in ext else []
         pts = len(to) + len(bo) + len(al) + len(e)
         vert += [(net, x) for x in al]
         if pts <= 1:
@@ -526,8 +540,63 @@ def plan_channel(top, bot, ext, fixed_cols=()):
 
 
 def channel_height(plan, one_side=False):
+    if "rows" in plan:
+        return 2 * T0 + (len(plan["rows"]) - 1) * TP
     nu, nl = len(plan["up"]), len(plan["lo"])
     return 2 * T0 + max(0, nu + nl - 1) * TP
+
+
+def plan_mirror(top, bot, ext, order):
+    """A channel drawn as its own mirror image about the column's axis: tracks in the given
+    order from the top row down, one string a track ('A B' two nets on one; 'N^' the track
+    of N's top-row pins, 'N_' of its bottom-row pins). Each track spans the mirror hull of
+    its net's pins and metal3, and of its partner's (MIRROR), so that a pair's tracks are
+    each other's images and a net on the axis spans equally both ways."""
+    keys = {}
+    for i, t in enumerate(order):
+        for key in t.split():
+            keys[key] = i
+    def track(net, side):
+        for key in (net + side, net):
+            if key in keys:
+                return key
+        raise ValueError(f"{net}: no track in the channel's order")
+    pts = {}
+    for pins, side in ((top, "^"), (bot, "_")):
+        for net, x in pins:
+            pts.setdefault(track(net, side), []).append(x)
+    for key in keys:
+        net = key.rstrip("^_")
+        if net in ext:
+            pts.setdefault(key, []).extend(ext[net] if isinstance(ext[net], tuple) else [ext[net]])
+    rows = [[] for _ in order]
+    for key, i in keys.items():
+        net, side = key.rstrip("^_"), key[len(key.rstrip("^_")):]
+        own = pts.get(key, [])
+        mate = MIRROR.get(net, net) + side
+        image = [2 * X_MID - x for x in pts.get(mate, [])]
+        hull = own + image
+        rows[i].append((net, min(hull), max(hull), key))
+    return {"rows": rows, "track": track}
+
+
+def draw_mirror(d, plan, y_tp, top, bot):
+    """Draw a plan_mirror channel from its top pins (at y_tp) down; every pin reaches its
+    net's track by a straight metal1. Returns {net: [track y]}."""
+    ys, at = {}, {}
+    for k, row in enumerate(plan["rows"]):
+        y = y_tp - T0 - k * TP
+        for net, a, b, key in row:
+            d.box(M2, a - 0.185, y - TW / 2, b + 0.185, y + TW / 2)
+            ys.setdefault(net, []).append(y)
+            at[key] = y
+    y_bp = y_tp - 2 * T0 - (len(plan["rows"]) - 1) * TP
+    for pins, side, y_pin in ((top, "^", y_tp), (bot, "_", y_bp)):
+        for net, x in pins:
+            y = at[plan["track"](net, side)]
+            d.sq(VIA, x, y, 0.15)
+            d.box(M1, x - 0.16, min(y, y_pin) - 0.16, x + 0.16, max(y, y_pin) + 0.16)
+    return ys
 
 
 def draw_channel(d, plan, y_tp, y_bp, top, bot):
@@ -572,6 +641,7 @@ def draw_periphery(top_y):
         used, sd, gates = {}, {}, set()
         rows = []
         for tnames, bnames, *grid in pairs:
+            order = grid[1] if len(grid) > 1 else None
             pair = []
             for names in (tnames, bnames):
                 if names is None:
@@ -595,8 +665,8 @@ def draw_periphery(top_y):
                 raise ValueError(f"{cname}: {name} drawn {used.get(name, 0)} of W={dv['W']}")
         internal = lambda net, sd=sd, gates=gates, inst=inst: (
             net.startswith(inst + ".") and sd.get(net, 0) == 2 and net not in gates and net not in PROBES)
-        for pair in rows:
-            chans.append(dict(cell=d, pair=pair, internal=internal))
+        for pair, (_, _, *g) in zip(rows, pairs):
+            chans.append(dict(cell=d, pair=pair, internal=internal, order=g[1] if len(g) > 1 else None))
         cells.append(d)
     # 2. pins with x (rows are centred, so x does not depend on y): draw each row once in a
     # scratch cell to learn them
@@ -633,17 +703,20 @@ def draw_periphery(top_y):
     for net, x in FIXED_X.items():
         ks = list(where.get(net, {})) + [r for r, kind in rails if SUPPLY[kind] == net]
         m3[net] = (x, -1, max(ks))
+    for net, xs in M3_AT.items():
+        for i, x in enumerate(xs):
+            m3[net + (f"#{i}" if i else "")] = (x, min(where[net]), max(where[net]))
     local = set()     # nets joined by their own metal3 inside one channel
     for k, ch in enumerate(chans):
         pins = ch["pins"][0] + ch["pins"][1]
         while True:
-            ext = {n: 0.0 for n, _ in pins if n in m3 or len(where[n]) > 1 or n in CORE_PORTS or n in local}
+            ext = {n: 0.0 for n, _ in pins if n in m3 or len(where[n]) > 1 or n in CORE_PORTS and n not in M2_PORTS or n in local}
             try:
                 plan_channel(ch["pins"][0], ch["pins"][1], ext)
                 break
             except NeedM3 as e:
                 local.add(e.args[0])
-    order = sorted((n for n in where if n not in m3 and (len(where[n]) > 1 or n in CORE_PORTS or n in local)),
+    order = sorted((n for n in where if n not in m3 and (len(where[n]) > 1 or n in CORE_PORTS and n not in M2_PORTS or n in local)),
                    key=lambda n: -(max(where[n]) - min(where[n])))
     for net in order:
         lo_k, hi_k = min(where[net]), max(where[net])
@@ -652,11 +725,11 @@ def draw_periphery(top_y):
         for k in range(400):
             x = round(want + (k + 1) // 2 * 0.05 * (1 if k % 2 else -1), 3)
             if X_LO + 0.9 <= x <= X_HI - 0.7 and all(
-                    abs(x - x2) >= (1.4 if {net, n2} in APART else 0.7)
+                    abs(x - x2) >= (1.4 if {net, n2} in APART else 0.7) - 1e-6
                     for n2, (x2, a, b) in m3.items() if a <= hi_k + 0.6 and b >= lo_k - 0.6):
                 break
         else:
-            raise ValueError(f"no room for the metal3 of {net}")
+            raise ValueError(f"no room for the metal3 of {net}: {sorted((round(v[0],3), k) for k, v in m3.items())}")
         m3[net] = (x, lo_k, hi_k)
     # 4. plan the channels, then place rows, rails and channels from the top down
     vias = {}
@@ -664,8 +737,10 @@ def draw_periphery(top_y):
     prev_rail = None
     for k, ch in enumerate(chans):
         top_pins, bot_pins = ch["pins"]
-        ext = {n: EDGE_VIA.get(n, m3[n][0]) for n in set(n for n, _ in top_pins + bot_pins) if n in m3}
-        plan = plan_channel(top_pins, bot_pins, ext)
+        ext = {n: EDGE_VIA.get(n, M3_AT.get(n, m3[n][0])) for n in set(n for n, _ in top_pins + bot_pins) if n in m3}
+        if k > max(where["xsa.SAT"]):   # past the latch nodes' metal3 a net needs its first vertical only
+            ext = {n: x[0] if isinstance(x, tuple) else x for n, x in ext.items()}
+        plan = plan_mirror(top_pins, bot_pins, ext, ch["order"]) if ch["order"] else plan_channel(top_pins, bot_pins, ext)
         d = ch["cell"]
         t_row, b_row = ch["pair"]
         if t_row is None:   # first channel: its top track at top_y
@@ -687,12 +762,24 @@ def draw_periphery(top_y):
         net_r = SUPPLY[kind]
         vias.setdefault(net_r, []).append((FIXED_X[net_r], y_rail, "m1"))
         prev_rail = y_rail
-        ys = draw_channel(d, plan, y_tp, y_bp, top_pins, bot_pins)
+        ys = (draw_mirror(d, plan, y_tp, top_pins, bot_pins) if ch["order"]
+              else draw_channel(d, plan, y_tp, y_bp, top_pins, bot_pins))
         for net, yl in ys.items():
             if net in ext:
-                for y in yl:
-                    vias.setdefault(net, []).append((ext[net], y, "m2"))
+                xs = ext[net] if isinstance(ext[net], tuple) else (ext[net],)
+                for i, x in enumerate(xs):
+                    for y in yl:
+                        vias.setdefault(net + (f"#{i}" if i else ""), []).append((x, y, "m2"))
         ch["plan"] = plan
+        for net in M2_PORTS:
+            if net in ys and net not in m3:
+                x = min(x for n, x in top_pins + bot_pins if n == net)
+                M2_LABELS.append((net, x, min(ys[net])))
+    # the second verticals of SAE and SDB run down as far as the latch nodes' metal3, no further
+    y_end = min(y for n in ("xsa.SAT", "xsa.SAC") for _, y, _ in vias[n])
+    for net, xs in M3_AT.items():
+        for i, x in enumerate(xs[1:], 1):
+            vias[f"{net}#{i}"].append((x, y_end, None))
     return cells, vias, m3, chans
 
 
@@ -753,6 +840,8 @@ def main(out="build/layout"):
     for r in range(3):
         y = H * r + (H - 0.9 if r % 2 else 0.9)
         core.text(M3, f"WL{r}", 0.5, y)
+    for net, x, y in M2_LABELS:
+        core.text(M2, net, x, y)
     core.text(M1, "VSS", 0.5, 0.0)
     core.text(M1, "VDD", 0.5, H)
     node_at = {"x1": (GX[0], 3.2), "x2": (GX[1], 3.2), "x3": (GX[2], 3.2), "x4": (GX[-1], 3.2)}
