@@ -191,12 +191,13 @@ foreach n 1 2 3 4
   let half = v(vdd)[0]/2
   if $n eq 1
     * the wordline and SAE of the first read (access 0, E0 = 25 ns) and the first write (access 1)
-    meas tran twr when v(wl5)=$&half rise=1
-    meas tran twf when v(wl5)=$&half fall=1
-    meas tran tsr when v(sae)=$&half rise=1
-    meas tran tsf when v(sae)=$&half fall=1
-    meas tran twwr when v(wl5)=$&half rise=2
-    meas tran twwf when v(wl5)=$&half fall=2
+    * from E0 of the first access: SAE may cross VDD/2 as the sequencer comes out of reset
+    meas tran twr when v(wl5)=$&half td=25n rise=1
+    meas tran twf when v(wl5)=$&half td=25n fall=1
+    meas tran tsr when v(sae)=$&half td=25n rise=1
+    meas tran tsf when v(sae)=$&half td=25n fall=1
+    meas tran twwr when v(wl5)=$&half td=45n rise=1
+    meas tran twwf when v(wl5)=$&half td=45n fall=1
     let wl_rise_ns = (twr - 25e-9)*1e9
     let wl_fall_ns = (twf - 25e-9)*1e9
     let sae_rise_ns = (tsr - 25e-9)*1e9

@@ -74,6 +74,8 @@ class Garbled(unittest.TestCase):
             sa.parse_log(log({}).replace("sae_rise_ns = 2.80\n", ""))
         with self.assertRaises(sa.RecordError):
             sa.parse_log(log({}).replace("sae_rise_ns = 2.80", "sae_rise_ns = nan-ish"))
+        with self.assertRaises(sa.RecordError):
+            sa.parse_log(log({}).replace("sae_fall_ns = 5.60", "sae_fall_ns = -19.0"))
 
 
 if __name__ == "__main__":

@@ -81,6 +81,11 @@ def parse_log(text):
     for name in TIMES:
         if name not in times:
             raise RecordError(f"no {name} in the log")
+    # each after E0 of its access and within it, each pulse rising before it falls
+    for rise, fall in (("wl_rise_ns", "wl_fall_ns"), ("sae_rise_ns", "sae_fall_ns"),
+                       ("wlw_rise_ns", "wlw_fall_ns")):
+        if not 0 < times[rise] < times[fall] < 20:
+            raise RecordError(f"{rise} {times[rise]} and {fall} {times[fall]} are not a pulse after E0")
     return cases, times
 
 
