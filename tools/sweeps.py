@@ -121,8 +121,8 @@ def run(bench, corner, at, samples, folder, cores=1):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder, "-j", str(cores)]
     for setting in at:
         command += ["--at", setting]
-    if samples is not None:
-        command += ["--samples", str(samples)]
+    # nominal devices: --samples 0 (without it, a row with samples would run all of them)
+    command += ["--samples", str(0 if samples is None else samples)]
     done = subprocess.run(command, capture_output=True, text=True)
     return done.returncode == 0, done.stdout + done.stderr
 
@@ -142,9 +142,11 @@ def crossings(out, cores):
              "# Crossings of the specification's ranges",
              "",
              "Each block's shortest bench, once, at the crossings of process, supply and temperature",
-             "that the ranges allow beyond the sign-off corners' own pairings. Schematic netlists (the",
-             "leaf cells as drawn in xschem, the sequencer as the kit's cells extracted from their",
-             "layouts), run by `make crossings` outside CI. Nominal devices unless samples are named.",
+             "that the ranges allow beyond the sign-off corners' own pairings, run by `make crossings`",
+             "outside CI. strike, sa_offset and bitline simulate the drawn core as its extraction",
+             "(signoff's status words read \"on the schematic\" while any block in the run is one);",
+             "write_margin and strike_busy are the schematic; the sequencer is the kit's cells",
+             "extracted from their layouts. Nominal devices unless samples are named.",
              "The macro holds no resistor or capacitor of the kit, only estimated wire loads, so the",
              "corners' res and cap settings bear on nothing here; where passives would meet",
              "transistors (none in this design) they would be crossed too.",
@@ -168,7 +170,7 @@ def crossings(out, cores):
             failed += 1
             shown.append(f"FAILED: {error}")
         command = f"signoff sim {CONFIG} {bench} --corner {corner}" + "".join(f" --at {a}" for a in at) + \
-            ("" if samples is None else f" --samples {samples}")
+            f" --samples {0 if samples is None else samples}"
         lines.append(f"| {bench} ({blocks}) | {name} | {samples or 'nominal'} | {'; '.join(shown) or '-'} | "
                      f"{'; '.join(rows) or '-'} | `{command}` |")
     write(out, lines)
@@ -185,7 +187,9 @@ def watched(out, cores):
              "# Watched corners (design review DR-7)",
              "",
              "Write margin and bitline differential at sf and ss, 1.62 V, -40 C, 30 mismatch samples",
-             "each (signoff's fixed seeds), on the schematic, run by `make watched` outside CI. The",
+             "each (signoff's fixed seeds), run by `make watched` outside CI: write_margin on the cell's",
+             "schematic, bitline with the drawn core as its extraction (signoff's status words read",
+             "\"on the schematic\" while any block in the run is one). The",
              "targets are the plan's watched figures, not rows: a sample under its target is counted",
              "and kept here, never dropped. The rows' own limits (200 mV and 100 mV) stand at tt.",
              "",

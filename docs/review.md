@@ -10,7 +10,7 @@ this machine on 2026-12-22 (README, Results). Every figure here is from the sche
 | # | Finding, in short | Fix in the design | Shown by | Shown yet |
 |---|---|---|---|---|
 | DR-1 | SAE from a negative-edge flop is too slow for 5 ns at ss | SAE comes from the kit's clock gate `dlclkp` on the inverted clock, then one `buf_8` (`rtl/lessflip_ctrl.sv`) | read_access: the read bench at ss, -40 and 85 C, 55 % high time | shown on the schematic: 4.18 ns at ss, -40 C, and 3.99 ns at 85 C (the whole run); the extracted core is not drawn yet |
-| DR-2 | the latch that holds Q kicks the bitlines at the next read | Q is held by a clocked first inverter and a keeper, enabled in a window that opens shortly after SAE and closes long before SAE falls; the keeper is itself clocked, off while the window is open (`docs/notes/sense-amp-keeper-fight.md`); a matching dummy on the other latch node (`xschem/sense_amp.sch`) | func and pattern count Q crossing VDD/2 between E0 and SAE (order_violations) | shown: 0 in func at tt and in pattern at every corner (the whole run) |
+| DR-2 | the latch that holds Q kicks the bitlines at the next read | Q is held by a clocked first inverter and a keeper, enabled in a window that opens shortly after SAE and must close while SAE is still high (it did not on the first cut: FC-4); the keeper is itself clocked, off while the window is open (`docs/notes/sense-amp-keeper-fight.md`); a matching dummy on the other latch node (`xschem/sense_amp.sch`) | func and pattern count Q crossing VDD/2 between E0 and SAE (order_violations) | shown: 0 in func at tt and in pattern at every corner (the whole run) |
 | DR-3 | control lines launched on one edge race and pulse an unselected WL | every analog control from a flop or clock gate and then buffers; the address rails return to zero between accesses, so the predecoder never sees the previous address (`docs/notes/old-address-wordline-pulse.md`); the predecoder enable is WL_EN and PRE_N high (`xschem/predec2to4.sch`) | order_violations in func and pattern; `tests/ctrl_tb.sv` checks both rails low outside E0..E1 | shown on the synthesised netlist: 0 in func at tt and in pattern at every corner (the whole run), 3 in a four-access run before the fix; Icarus bench passes on RTL and netlist |
 | DR-4 | a checkerboard written then read once misses decoder aliases | func writes distinct words to 0, 1, 2, 4, 8 and reads each twice (`benches/func.seq`); pattern in march order | func_typical; pattern_errors at every corner | shown: func at tt, 0 errors in 15 reads; pattern, 0 errors in 48 reads at every corner (the whole run) |
 | DR-5 | a strike during the wordline pulse of the accessed word is not survived | the locked strike rows stay on a holding cell; the window is to be measured | strike_access figure in the datasheet | not yet |
@@ -23,4 +23,11 @@ this machine on 2026-12-22 (README, Results). Every figure here is from the sche
 | R2-1 | the routed sequencer is never simulated with the array; PRE_N may lead the new address after the flow | the race is removed by construction: the address rails return to zero between accesses, so no skew between AR, WL_EN and PRE_N can select the previous word; the routed netlist is still to be simulated once the flow exists | order_violations of func and pattern on the synthesised netlist now; on the routed netlist with the flow | the fix: 0 violations in func and pattern at every corner (3 in a four-access run before it); the routed netlist: not yet, the flow is not built (pending, routed_sequencer) |
 | R2-2 | no bench uses the shortest clock-high time, 45 %, the worst for writing and for bitline differential | pattern and bitline run at 45 % high time; write_margin uses a 1.25 ns wordline pulse; func and pattern print the shortest wordline pulse (`wl_pulse_ns`), to hold against that 1.25 ns; read stays at 55 % | pattern at 45 % (every corner); bitline at 45 %; write_margin with a 1.25 ns pulse | shown: pattern at 45 %, 0 errors at every corner, shortest wordline pulse 1.99 ns (ss); bitline at 45 %, tt, 1.62 V: worst 1634 mV of 30 samples; write_margin with 1.25 ns: worst 522 mV of 30 (the whole run) |
 | R2-3 | CS held high could start a second access at E1 to E3 | the sequencer ignores CS until the fourth edge after E0 (busy clears at E3); the stimulus holds CS high across back-to-back accesses and changes A, D and WE at F0 | func (CS held across back-to-back accesses); `tests/ctrl_tb.sv` | shown: Icarus bench passes; func at tt and pattern at every corner, CS held across back-to-back accesses: 0 errors, 0 violations (the whole run) |
-| FC-1 | a strike on an idle cell while another word of its column is read drains the floating bitline | the busy-column strike bench (`benches/strike_busy.sp`) and the project's row strike_busy_errors at every corner; the sense amplifier got NMOS isolation beside the PMOS one, so that the latch sees a dragged bitline as it is, and the cell's access devices L = 0.3 um, which halves what a struck idle node drains and what a dragged bitline can write into the word read (`docs/notes/busy-column-strike.md`) | strike_busy_errors at every corner | on the first cut: 4 errors at ss and 30 at sf (the word read flipped at sf), 0 at tt, ff and fs; with the fix: see the note (runs with `signoff sim`, not the whole run; pattern, func, read and power not yet rerun on the changed cells) |
+| FC-1 | a strike on an idle cell while another word of its column is read drains the floating bitline | the busy-column strike bench (`benches/strike_busy.sp`) and the project's row strike_busy_errors at every corner; the sense amplifier got NMOS isolation beside the PMOS one, so that the latch sees a dragged bitline as it is, and the cell's access devices L = 0.3 um, which halves what a struck idle node drains and what a dragged bitline can write into the word read (`docs/notes/busy-column-strike.md`) | strike_busy_errors at every corner | on the first cut: 4 errors at ss and 30 at sf (the word read flipped at sf), 0 at tt, ff and fs; with the fix, 0 at every corner (`signoff sim ... strike_busy --corner C`, schematic, the note's table) and @FC1@ |
+| FC-2 | the sequencer's kit cells were simulated without drain junctions | every kit cell that the sequencer and the stimuli use is listed in `signoff/lessflip.toml` with `parasitics = "c"`, so signoff simulates it as the kit's own layout extracted; `make all` fails on an unlisted one (`docs/notes/kit-cell-junctions.md`) | read_access at ss, -40 and 85 C, before and after | shown on the schematic macro: 4.18 and 3.99 ns before, 4.37 and 4.16 ns after (`signoff sim ... read --corner ss`); with the drawn core in place: @READ@ |
+| FC-3 | the offset bench drove the sense amplifier from ideal sources | `benches/sa_offset.sp` drives the drawn sense amplifier through its own column: precharged by the drawn precharge, released, one bitline discharged by a set charge, the differential taken at SAE; the drawn amplifier's wiring made symmetric (`docs/notes/sense-amp-offset-drawn.md`) | sa_offset_sigma on the extracted core | shown: @SAO@; nominal offset on the extracted core -117 mV on the first drawing, +0.75 mV now; the schematic alone reads +14.6 mV nominal since the NMOS isolation went in, not yet explained (open, in the note) |
+| FC-4 | the review table said the enable window closed long before SAE fell; it closed after | text corrected (DR-2 row); the window's delay stages shortened (`docs/notes/enable-window-closing.md`) and then sized for the drawn wiring (`docs/notes/sense-amp-q-window-wiring.md`); the read bench prints en_margin_ns (SAE's fall less the window's) for the drawn amplifier and columns 0 and 15, pattern for columns 0 and 15 at every corner | en_margin_ns of the read bench at ss, both temperatures | shown: -0.148 and -0.180 ns before (schematic), @ENM@; signoff/core.toml holds the drawn window's close at most 1.6 ns after SAE rises |
+| FC-5 | the schematic's wire loads assumed a 4 to 5 um cell | the undrawn parts take their wire loads from the drawn cell (`spice/wire_loads.spice`: 1.8 and 2.1 fF a cell on BL and BLB, 2.4 fF a cell on a wordline, 36 fF a control line), the drawn core its extraction | the wire-load comments and the reruns of read and bitline | shown: read and bitline rerun with them, @FC5@ |
+| FC-6 | CI time | device bypass in the whole-macro and busy-column decks, shorter maximum steps kept only where a row needs them (strike, offset, spread); every bench's time in the README (`docs/notes/ci-run-time.md`) | the clean-clone time in the closing note | @CI@ |
+| FC-7 | `tools/spice_compare.py` was used by nothing | removed (signoff's LVS holds the drawn core to its schematic) | the tree | shown: the file is gone |
+| FC-8 | a bench's time-out ran out on a slower machine | every bench's `minutes` at least twice its slowest measured run, the measure beside it (`signoff/lessflip.toml`); the short demo comes with the datasheet | `make demo` on a loaded machine; the README's run-time table | time-outs set; the demo is still func in full (8 to 20 minutes) |
