@@ -6,9 +6,12 @@ node never flips a word. It is register and scratch memory for a microcontroller
 detectors close to a beam. Supply 1.62 to 1.98 V, -40 to 85 C; a 200 MHz clock, four clocks an
 access (50 MHz accesses); 16 buffered outputs, each driving 10 fF.
 
-This is the first cut: every block is in transistors (xschem leaf cells, hand-written SPICE
-levels above them, and the sequencer synthesised to the kit's standard cells); nothing is drawn
-yet. What is met and what is not stands in the table below and in `signoff/pending`.
+Every block is in transistors (xschem leaf cells, hand-written SPICE levels above them, and the
+sequencer synthesised to the kit's standard cells, simulated as their own layouts extracted).
+The core is drawn: a 3 x 3 tile of DICE cells and one column's precharge, write driver and sense
+amplifier (`layout/draw_core.py`), DRC and LVS clean, and simulated as its extraction wherever a
+row asks for the extracted core. The timed model, the logic's bench and the OpenROAD flow are not
+built yet. What is met and what is not stands in the tables below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -28,50 +31,126 @@ yet. What is met and what is not stands in the table below and in `signoff/pendi
 | Where | What |
 |---|---|
 | `xschem/*.sch` | leaf cells: `dice_cell`, `predec2to4`, `row_driver`, `precharge`, `write_driver`, `sense_amp`, each size with its reason beside the device |
-| `spice/` | the levels above: `column`, `array`, `decoder`, top `lessflip_sram` (with estimated wire loads) |
+| `spice/` | the levels above: `column`, `array`, `decoder`, top `lessflip_sram` (`macro.spice`), the drawn core's level `core`, the array with the core in place (`array_core`, `lessflip_sram_core`), and the wire loads of the undrawn parts from the drawn pitch (`wire_loads.spice`) |
+| `layout/` | `draw_core.py`, the one script that draws the core with klayout.db (`make layout`; GDS in build/), and `core_png.py`, which draws `docs/core_layout.png` |
 | `rtl/lessflip_ctrl.sv` | the read, write and precharge sequencer |
 | `flow/`, `tools/ctrl2spice.py` | Yosys synthesis to sky130_fd_sc_hd, and the writer of its SPICE (pins mapped by name) |
+| `tools/spread.py` | spreads a strike's charge over 0.5 um squares within a radius onto the drawn drains (the spread bench) |
+| `tools/sweeps.py`, `tools/strike_access.py` | the records kept outside CI: crossings, watched corners, the strike-exposed window |
 | `benches/` | plain ngspice decks; `*.seq` are access sequences, turned into stimuli by `tools/accessbench.py` |
-| `signoff/` | the sign-off configuration, the locked limits, and `pending` |
-| `docs/` | the review table (`docs/review.md`) and design notes (`docs/notes/`) |
+| `signoff/` | the sign-off configurations (`lessflip.toml`, the whole; `core.toml`, the drawn core alone, kind analog), the locked limits, and `pending` |
+| `tests/` | the tools' unit tests, the sequencer's Icarus bench, test inputs (`cases/`) and the planted faults (`faults/`) |
+| `docs/` | the review table (`docs/review.md`), design notes (`docs/notes/`), the records (`crossings.md`, `watched-corners.md`, `strike-access.md`) and the layout picture |
 
 ## Results
 
-Each figure is from the schematic: transistors for every block, the sequencer as the kit's
-standard cells from its synthesised netlist, and estimated wire loads, since nothing is drawn
-yet. Each names the run that made it; "the whole run" is `signoff run signoff/lessflip.toml`
-as CI runs it (`make test` in a fresh clone, on this machine, 2026-12-22), on the same circuits,
-benches and sequencer as this commit; signoff leaves its tables in `build/signoff/lessflip/spec/`.
-Rows that ask for the extracted core (read_access, strike, bitline_dv, sa_offset_sigma) are met
-on the schematic only until the core is drawn (`signoff/pending`, drawn_core).
+"The whole run" is `signoff run signoff/lessflip.toml` as CI runs it: `.ci/run` in a fresh clone
+of this repository on this machine, with an empty HOME, on 2026-12-23, on the same circuits,
+benches, layout and sequencer as this commit (signoff leaves its tables in
+`build/signoff/lessflip/spec/`). Its verdict is SIGNOFF OPEN: 12 of 18 rows met, the other six
+(the model, the logic's bench and the flow) not built and on the pending list. The netlist
+column says what was simulated: "drawn core" means the extracted core inside the schematic
+periphery; "schematic" the xschem leaf cells with wire loads from the drawn pitch; the
+sequencer is always the kit's cells simulated as their own layouts extracted.
 
 | Row | Limit | Figure | Where | Run | Netlist |
 |---|---|---|---|---|---|
-| func_typical: bit errors, whole macro from reset | 0 | 0 in 15 reads | tt | the whole run (func) | whole macro: transistors, sequencer as kit cells |
+| func_typical: bit errors, whole macro from reset | 0 | 0 in 15 reads | tt | the whole run (func) | whole macro, schematic |
 | func_order (own row): order violations in func | 0 | 0 | tt | the whole run (func) | the same |
-| pattern_errors: bit errors, march at 45 % high time | 0 | 0 in 48 reads at each corner | tt, ss, ff, sf, fs | the whole run (pattern) | the same |
+| pattern_errors: bit errors, march at 45 % high time | 0 | 0 in 48 reads at each corner | tt, ss, ff, sf, fs | the whole run (pattern) | whole macro, schematic |
 | pattern_order (own row): order violations in pattern | 0 | 0 at each corner | every corner | the whole run (pattern) | the same |
-| read_access: clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.18 ns (3.99 ns at 85 C) | ss, 1.62 V, -40 C | the whole run (read) | whole macro, schematic; the row asks for the extracted core |
-| strike_upsets: words upset, 500 fC on each node, both states | 0 | 0 (0 at 1 pC too) | every corner | the whole run (strike) | one column of cells, schematic; the row asks for the extracted core |
-| strike_settle: worst node off its rail 10 ns after the strike | at most 10 % | 3.2e-6 % | fs | the whole run (strike) | the same |
-| bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 1634 mV, worst of 30 samples | tt, 1.62 V | the whole run (bitline) | sequencer, decoder and two columns, schematic; the row asks for the extracted core |
-| write_margin: highest low bitline that still writes, 1.25 ns wordline pulse | at least 200 mV | 522 mV, worst of 30 samples | tt, 1.62 V | the whole run (write_margin) | one cell, schematic |
-| sa_offset_sigma: sense amplifier input offset | at most 15 mV | 12.0 mV sigma of 30 samples | tt | the whole run (sa_offset) | sense amplifier, schematic; the row asks for the extracted one |
-| supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.254 mA | tt, 1.8 V | the whole run (power) | whole macro, transistors |
-| standby_current (stretch): array, 256 x one cell | at most 1 uA | 0.041 uA | ff, 85 C | the whole run (standby) | one cell, schematic |
-| spread_upsets (stretch) | at most 10 % | not measured | | | needs the drawn tile (pending) |
+| read_access: clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.613 ns (4.507 ns at 85 C) | ss, 1.62 V, -40 C | the whole run (read) | whole macro with the drawn core in place: Q14 from the drawn column and sense amplifier, word 15 of columns 13-15 drawn |
+| strike_upsets: words upset, 500 fC on each node, both states | 0 | 0 (0 at 1 pC too) | every corner | the whole run (strike) | drawn core, centre cell struck; its column and row at full load (schematic cells, drawn-pitch wire) |
+| strike_settle: worst node off its rail 10 ns after the strike | at most 10 % | 2.8e-6 % | fs | the whole run (strike) | the same |
+| bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 1490 mV, worst of 30 samples | tt, 1.62 V | the whole run (bitline) | sequencer, decoder, columns 13-15 with the drawn core in place |
+| write_margin: highest low bitline that still writes, 1.25 ns wordline pulse | at least 200 mV | 533 mV, worst of 30 samples | tt, 1.62 V | the whole run (write_margin) | one cell, schematic |
+| sa_offset_sigma: sense amplifier input offset | at most 15 mV | 7.9 mV sigma of 30 samples (mean +2.5 mV) | tt | the whole run (sa_offset) | the drawn sense amplifier through its own column (drawn core, 13 more cells) |
+| supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.382 mA | tt, 1.8 V | the whole run (power) | whole macro, schematic |
+| standby_current (stretch): array, 256 x one cell | at most 1 uA | 0.042 uA | ff, 85 C | the whole run (standby) | one cell, schematic |
+| spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 228 positions at every corner | every corner | the whole run (spread) | drawn core |
+| strike_busy_errors (own row): a strike on an idle cell of the column being read or written | 0 | 0 at every corner | every corner | the whole run (strike_busy) | sequencer, decoder, one column, schematic |
 | model_access_error, logic_*, flow_* | | not measured | | | not built (pending) |
 
-Two figures the benches print beside their rows, from the same run: the shortest wordline
-pulse in pattern at 45 % high time (`wl_pulse_ns`: 1.99 ns at ss, 2.07 ns at sf, 2.14 ns at tt
-and fs, 2.20 ns at ff), which the write margin's 1.25 ns pulse stays under; and the strike
-bench's 1 pC runs (the published cell's charge), which upset no word at any corner either.
+Figures the benches print beside their rows, from the same run:
 
-The strike bench drives its double-exponential current into the node whatever the node's
-voltage, so a struck node is driven briefly to 4.9 V, or down to -1.2 V, at tt and 500 fC (7.2 V
-and -1.6 V at 1 pC; `signoff sim signoff/lessflip.toml strike --corner tt`), where a real
+- The shortest addressed-wordline pulse in pattern at 45 % high time (`wl_pulse_ns`): 1.80 ns at
+  ss, 1.90 at sf, 2.00 at tt, 2.03 at fs, 2.05 at ff; the write margin's 1.25 ns pulse stays under it.
+- The sense amplifier's enable window closes before SAE falls (`en_margin_ns`, SAE's fall less
+  the window's): 0.98 ns at ss -40 C and 1.22 ns at 85 C in the read bench, the drawn amplifier
+  included; 1.55 to 2.19 ns in pattern (45 % high time, columns 0 and 15).
+- Strike recovery, onset to every node back within 10 % of its rail (`recovery_ns`, 500 fC):
+  1.15 ns at tt, 1.40 at ss, 1.45 at sf, 1.04 at ff, 1.05 at fs (1.17 to 1.59 ns at 1 pC; the
+  published 65 nm cell's figure is 2.5 ns).
+- Spread: 195 of the 228 positions reach drains of one storage node of each cell at most and are
+  counted as not upset on the strength of the single-node rows; the other 33 are simulated in
+  both states. No position of the ladder's most exposed two in each state upsets up to 12.8 pC.
+- Busy column: the worst droop of the read's high bitline at SAE is 581 mV at sf (dv at SAE at
+  least 1001 mV there); the struck node is driven 1.19 to 1.33 V below ground.
+
+The strike benches drive their double-exponential current into the node whatever the node's
+voltage, so a struck node is driven to about 5 V, or down to -1.3 V, at 500 fC, where a real
 collecting junction would stop collecting near the rail. The upset and settling figures are
 taken 5 and 10 ns after the strike.
+
+## The drawn core
+
+![The drawn core: the 3 x 3 tile of DICE cells above, the middle column's precharge, write driver and sense amplifier below](docs/core_layout.png)
+
+`make layout` draws it with one script, `layout/draw_core.py` (rectangles on the kit's GDS
+layers through klayout.db; the picture is `make layout-png`). The DICE cell is 9.000 x 5.425 um,
+a p+ guard ring round its NMOS and an n+ ring round its PMOS, odd rows mirrored so that rows share
+wells and rings; the tile is 27.000 x 16.275 um; the core, with the middle column's periphery
+within the same 9.0 um pitch, 27.77 x 57.18 um (1587.9 um2). Every port and the 36 storage
+nodes are labelled on metal in the top cell, and the sense amplifier's SAT, SAC and EN. The
+sense amplifier's isolation and latch pairs are each one diffusion, its own mirror image about
+the column's axis, the latch NMOS between dummies; SAE and SDB run on two mirrored verticals
+each (`docs/notes/sense-amp-offset-drawn.md`).
+
+`signoff run signoff/core.toml` (kind analog, the core alone): zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, LVS match with `spice/core.spice`, 211.7 fF of wiring
+extracted, and its own rows at tt, ss and ff, the extraction simulated: writes and reads of the
+centre cell through the drawn periphery (core_rw, 0 errors); SAE to Q into 10 fF at most 0.9 ns
+(0.784 ns at ss); the Q enable window closed at most 1.6 ns after SAE rises (1.536 ns at ss) and
+open at least 0.4 ns (0.555 ns at ff). A planted layout fault (a via1 left out,
+`tests/faults/layout_missing_via1.patch`) fails its LVS.
+
+Edge-to-edge spacing of the drains, from the drawn geometry (the script prints it; design review
+DR-8: every critical pair at least 2.7 um in both data states; Xn is every n+ junction on node X,
+Pi the p+ drain of pull-up i, on node Xi):
+
+| Pair | Data state | um |
+|---|---|---|
+| X1/X3, all drains (homologous) | both | 2.738 |
+| X2/X4, all drains (homologous) | both | 2.738 |
+| X1n/X3n | stored 1 | 2.760 |
+| P2/P4 | stored 1 | 3.180 |
+| P2/X3n | stored 1 | 3.866 |
+| P4/X1n | stored 1 | 3.866 |
+| X2n/X4n | stored 0 | 2.760 |
+| P1/P3 | stored 0 | 3.180 |
+| P1/X2n | stored 0 | 3.866 |
+| P3/X4n | stored 0 | 3.866 |
+
+Extracted wiring a cell, which the undrawn parts take as their wire loads
+(`spice/wire_loads.spice`): 1.8 fF on BL and 2.1 fF on BLB, 2.4 fF on a wordline (the first
+schematic estimates were 1.2 and 1.1 fF).
+
+## Records kept outside CI
+
+Longer sweeps are make targets whose tables are committed, failures too:
+
+- `make crossings` writes `docs/crossings.md`: each block's shortest bench at the crossings that
+  the ranges allow (ss 1.62 V -40 C; ff 1.62 V 85 C; ff 1.98 V -40 C; sf 1.62 V at -40 and 85 C;
+  fs 1.98 V at -40 and 85 C). Every figure held: write margin at least 405 mV (fs, 85 C, worst
+  of 30 samples), no strike upset, nominal sense offset within 3.7 mV, bitline differential at
+  least 1424 mV, no busy-column error (20 minutes on this machine, 59 CPU-minutes).
+- `make watched` writes `docs/watched-corners.md` (design review DR-7): at sf and ss, 1.62 V,
+  -40 C, 30 samples, the worst write margin is 664 and 520 mV (target 300 mV) and the worst
+  bitline differential 1532 and 1386 mV (target 200 mV); no sample under its target (43 minutes,
+  106 CPU-minutes).
+- `make strike-access` writes `docs/strike-access.md` (design review DR-5): 500 fC on each node
+  of the word being read or written, onsets from E0 to E1 on a 0.25 ns grid (benches/records.toml,
+  about an hour of CPU a corner). @DR5@
 
 ## Use
 
@@ -80,35 +159,41 @@ Two commands do all the set-up and work, from a fresh clone on the chip machine:
     make demo    # builds everything, writes and reads the macro at the typical corner (func), prints the words read
     make test    # what CI runs: builds from source, runs the tests and `signoff run`, prints signoff/pending
 
-`make demo` takes 8 to 12 minutes (one whole-macro run of 475 ns at tt); `make test` 53 to 70
-minutes on 8 cores. To run `signoff run` by hand, give it `-j 4` as `make test` does: a
-whole-macro run holds 3.9 GB, and more than four at once overran this machine's 24 GB. `.ci/run` checks for (and where it can installs) every tool, then runs
-`make test`; it passes with an empty HOME.
+`make demo` takes 7 to 12 minutes (one whole-macro run of 475 ns at tt); `make test` about an
+hour on 8 cores (below). To run `signoff run` by hand, give it `-j 4` as `make test` does: a
+whole-macro run holds 3.9 GB, and more than four at once overran this machine's 24 GB.
+`.ci/run` checks for (and where it can installs) every tool, Magic, netgen and klayout.db
+included, then runs `make test`; it passes with an empty HOME.
 
 `signoff` is a tool that this project needs and does not contain (it is installed on the chip
 machine). Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that all that failed is on the pending list, `signoff/pending`, which `make test` prints.
 
-## Bench run times at tt
+## Bench run times
 
-From the whole run on this machine, four runs at a time (a whole-macro run holds 3.9 GB,
-`docs/notes/whole-macro-memory.md`), so each is a little slower than alone. One thread a run.
+From the whole run on this machine, four runs at a time, one thread a run; two more ngspice
+runs of the strike-access record shared the machine throughout, so each is a little slower
+than it would be alone. Wall time of a run, from its deck to its last output; the core-minutes
+are the sum over the bench's runs (one thread each).
 
-| Bench | Runs in the whole run | Wall time of one run (at tt where it runs there) | CPU, all its runs |
+| Bench | Runs in the whole run | Wall time of one run | Core-minutes, all its runs |
 |---|---|---|---|
-| func | 1 (475 ns) | 11.3 min | 11.3 min |
-| pattern | 1 a corner (1630 ns) | 34 min at tt (34 ff, 33 fs, 39 ss, 58 sf) | 198 min over five corners |
-| read | 2 (ss at -40 and 85 C, 150 ns) | 3.5 min | 6.4 min |
-| power | 1 (195 ns) | 4.1 min | 4.1 min |
-| bitline | 30 samples (70 ns, 1.62 V) | 50 s (at most 71 s) | 25 min |
-| strike | 1 a corner (16 transients) | 34 s | 3.1 min over five corners |
-| write_margin | 30 samples (2 searches of 12 transients) | 3 s | 1.7 min |
-| sa_offset | 30 samples (one search) | 6 s | 2.9 min |
-| standby | 1 (ff) | under 1 s | under 1 s |
+| func | 1 (475 ns, tt) | 7.2 min | 7.2 |
+| pattern | 1 a corner (1630 ns) | 24.1 min at tt (23.2 ss, 24.9 ff, 40.1 sf, 24.6 fs) | 137 |
+| read | 2 (ss at -40 and 85 C, 150 ns, drawn core in place) | 2.6 min | 5.3 |
+| power | 1 (195 ns, tt) | 3.2 min | 3.2 |
+| bitline | 30 samples (70 ns, tt, 1.62 V) | 65 s (at most 87 s) | 33 |
+| strike_busy | 1 a corner (900 ns, 40 struck accesses) | 4.8 min at tt (5.1 ss, 5.0 ff, 6.7 sf, 4.4 fs) | 26 |
+| sa_offset | 30 samples (one search, 13 transients) | 11 s (at most 13 s) | 5.6 |
+| spread | 1 a corner (33 positions in two states, 28 ladder runs) | 37 s | 3.1 |
+| strike | 1 a corner (16 transients) | 30 s | 2.5 |
+| write_margin | 30 samples (2 searches of 12 transients) | 3 s | 1.5 |
+| standby | 1 (ff) | under 1 s | under 0.1 |
+| fault dice_pullup_width | write_margin again, 30 samples, in a patched copy | 25 s | 1.5 |
+| signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its fault | 15 s | under 1 |
 
-The whole of `.ci/run` took 70 minutes (signoff 4181 s of it); pattern at sf is its longest run.
-A second whole run, in a fresh clone on the next commit with the same circuits and benches, took
-53 minutes (signoff 3164 s): func 8.3 min, pattern 25.6 min at tt (26.3 ff, 24.2 fs, 29.5 ss,
-44.4 sf), with the same figures.
-That is over the plan's budget (30 minutes, and 25 core-minutes a corner for pattern): it stands
-in `signoff/pending` as ci_time.
+The whole of `.ci/run` took 58 min 43 s (224 CPU-minutes; signoff's spec 3482 s); pattern at sf,
+40 minutes, is its longest run. That is within the budget of 60 minutes, not the plan's aim of
+30. The first cut's whole runs took 53 to 70 minutes with fewer benches; device bypass in the
+whole-macro decks and shorter searches in the leaf benches paid for the drawn core's benches
+(`docs/notes/ci-run-time.md`).

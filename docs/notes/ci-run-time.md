@@ -122,3 +122,15 @@ with two runs at a time; with four at a time it will take more (memory traffic),
 never shorter than it. That meets the 60 minutes on this machine, not the aim of 30: what is
 left is transistor evaluations at the clock edges (6.4 Newton iterations a point, not changed
 by abstol or vntol), and the kit's 0.58 MB a transistor that keeps the runs at four at a time.
+
+## The leaf and column benches
+
+Four more cuts, each on the bench's own figures at one corner (`signoff sim signoff/lessflip.toml
+BENCH --corner C --out DIR`, the same deck with and without the change):
+
+| Bench | Change | CPU before, after | Figures before, after | Verdict |
+|---|---|---|---|---|
+| strike, tt (drawn core, column and row at full load) | each transient's maximum step 50 ps in place of 5 ps (the breakpoint at the onset keeps the first steps short) | 103 s, 25 s | upsets 0, 0; settle_pct 2.2929e-07, 2.2929e-07; recovery_ns 1.176, 1.153 (one 50 ps step of resolution); struck node 5.449 V, 5.480 V at its peak | taken: the rows' figures unchanged |
+| sa_offset, tt, schematic, nominal | maximum step 50 ps in place of 5 ps | 38 s, 13 s | offset_mv 14.576, 14.677 | taken: 0.1 mV against a 15 mV sigma limit |
+| strike_busy, sf | device bypass (`bypass=1`), as the whole-macro decks | 671 s, 426 s (two other runs beside each) | errors 0, 0; droop_mv 580.3, 580.94; dv_min_mv 1001.5, 1001.3 | taken: the row (errors) unchanged, the reported figures within 0.7 mV |
+| spread, tt | 13-step charge ladder on three positions cut to 7 steps on two; maximum step 100 ps with a 20 ps print step in place of 5 ps | 350 s, 35 s | upset_pct 0, 0; no upset up to 12.8 pC at the ladder's positions in both | taken: the stretch row unchanged; the ladder reports in factors of 2 |
