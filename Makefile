@@ -80,9 +80,9 @@ test:
 # Records kept outside CI (minutes to an hour): each writes its table, failures too, and
 # exits 1 if a run failed.
 crossings: all
-	python3 tools/sweeps.py crossings docs/crossings.md -j 3
+	python3 tools/sweeps.py crossings docs/crossings.md -j 4
 watched: all
-	python3 tools/sweeps.py watched docs/watched-corners.md -j 4
+	python3 tools/sweeps.py watched docs/watched-corners.md -j 2
 # The exposed window of a word struck while it is itself read or written (design review DR-5):
 # benches/strike_access.sp at tt, ss and sf, two ngspice at a time, through benches/records.toml
 # (kept out of signoff/, so CI does not run it); writes docs/strike-access.md, failures too.
