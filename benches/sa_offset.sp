@@ -59,7 +59,7 @@ xl12 bl blb wloff vdd vss dice_cell
 xl13 bl blb wloff vdd vss dice_cell
 xl14 bl blb wloff vdd vss dice_cell
 xl15 bl blb wloff vdd vss dice_cell
-* their bitline wire, from the drawn cell's pitch (spice/column.spice)
+* their bitline wire, from the drawn cell's pitch (spice/wire_loads.spice)
 cwbl bl 0 {13*cbl_cell}
 cwblb blb 0 {13*cbl_cell}
 .include "../spice/wire_loads.spice"

@@ -57,13 +57,6 @@ class BenchError(Exception):
     pass
 
 
-def positions(layout, cell=CENTRE):
-    """Grid points 0.5 um apart over one cell's box, its edges included."""
-    x0, y0, x1, y1 = layout["cells"][cell]
-    nx, ny = int(round((x1 - x0) / sp.PITCH_UM)), int(round((y1 - y0) / sp.PITCH_UM))
-    return [(x0 + i * sp.PITCH_UM, y0 + j * sp.PITCH_UM) for j in range(ny + 1) for i in range(nx + 1)]
-
-
 def exposure(charges, state):
     """(lesser, sum): the largest, over cells and the state's critical pairs, of the lesser
     charge of a pair, and then of the pair's sum; a position reaching no critical pair ranks
@@ -176,7 +169,7 @@ def main():
         if not os.environ.get(var):
             raise BenchError(f"${var} is not set: run this through signoff")
     layout = sp.load_layout(LAYOUT)
-    grid = positions(layout)
+    grid = sp.grid_positions(layout, layout["cells"][CENTRE])
     classes, runs, tags = [], [], []
     for i, (x, y) in enumerate(grid):
         charges = sp.spread(layout, x, y, RADIUS_UM, CHARGE_FC)["charges"]

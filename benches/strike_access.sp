@@ -71,7 +71,7 @@ xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6
 xc bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n dr0 sae q vdd 0 column
 * the output loaded with 10 fF
 cq q 0 10f
-* wire loads as in lessflip_sram.spice (address lines, WL_EN) and array.spice (WL, controls)
+* wire loads as in lessflip_sram.spice (address lines, WL_EN) and wire_loads.spice (WL, controls)
 car0 ar0 0 8f
 carn0 arn0 0 8f
 car1 ar1 0 8f

@@ -121,9 +121,11 @@ class Classify(unittest.TestCase):
         self.assertEqual(positions[0], (0.0, 0.0))
         self.assertEqual(positions[-1], (6.0, 5.0))
 
-    def test_alterparams_in_coulombs(self):
-        lines = spread.alterparams({("xc11", "x1", "n"): 20.0})
-        self.assertEqual(lines, ["alterparam qn_xc11_x1 = 2.000000e-14"])
+    def test_grid_over_a_box_stays_inside_it(self):
+        lay = spread.load_layout(os.path.join(CASES, "spread_cell.json"))
+        positions = spread.grid_positions(lay, (1.0, 2.0, 3.2, 3.0))
+        self.assertEqual(len(positions), 5 * 3)
+        self.assertEqual((positions[0], positions[-1]), ((1.0, 2.0), (3.0, 3.0)))
 
 
 class BadInput(unittest.TestCase):

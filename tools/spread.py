@@ -33,17 +33,10 @@ node to VSS, and can pull a high node down. A p-type drain (p+ in the n-well) co
 its current flows into the node from VDD, and can pull a low node up. Both collect whatever
 the node's state. The charge is summed per (cell, node, type), in fC.
 
-How a spread bench uses it (a sketch; no signoff bench is built on it yet):
-  * positions on a 0.5 um grid across the tile (`grid_positions`), both data states;
-  * at each position, `spread` gives the charge of every (cell, node, type); the deck holds
-    one double-exponential current for each of them, as in benches/strike.sp (10 ps rise,
-    200 ps fall, area the charge): an n-type one from the node to VSS, a p-type one from
-    VDD into the node, each scaled by a parameter that `alterparams` sets;
-  * one ngspice process a corner loops its positions (alterparam, reset, tran), the cells
-    starting from .ic;
-  * a position whose charge reaches drains of at most one storage node of each cell, with no
-    node given more than the single-node rows' charge (500 fC), is counted as not upset on
-    the strength of those rows and not simulated (`classify`); the datasheet says so.
+The spread bench (benches/spread.py) takes the grid over the tile's centre cell
+(`grid_positions` with that cell's box), gives each (cell, node, type) the charge of
+`spread` as a double-exponential current, and counts a position that `classify` calls
+single as not upset on the strength of the single-node strike rows.
 
 CLI:
     spread.py at LAYOUT.json --x X --y Y --radius R --charge FC
@@ -185,19 +178,13 @@ def classify(charges, storage=STORAGE_NODES, single_fc=SINGLE_NODE_FC):
     return "single"
 
 
-def grid_positions(layout):
-    """Strike points on the 0.5 um grid across the tile, from its lower left corner."""
-    x0, y0, x1, y1 = layout["tile"]
+def grid_positions(layout, box=None):
+    """Strike points on the 0.5 um grid across a box (default: the tile), from its lower left
+    corner, its edges included."""
+    x0, y0, x1, y1 = layout["tile"] if box is None else box
     nx = int(math.floor((x1 - x0) / PITCH_UM + 1e-9))
     ny = int(math.floor((y1 - y0) / PITCH_UM + 1e-9))
     return [(x0 + i * PITCH_UM, y0 + j * PITCH_UM) for j in range(ny + 1) for i in range(nx + 1)]
-
-
-def alterparams(charges):
-    """ngspice lines that set the bench's strike parameters for one position: one parameter
-    a (cell, node, type), q<type>_<cell>_<node>, in coulombs."""
-    return [f"alterparam q{t}_{cell}_{node} = {q * 1e-15:.6e}"
-            for (cell, node, t), q in sorted(charges.items())]
 
 
 def main(argv=None):

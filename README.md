@@ -67,7 +67,7 @@ sequencer is always the kit's cells simulated as their own layouts extracted.
 | sa_offset_sigma: sense amplifier input offset | at most 15 mV | 7.9 mV sigma of 30 samples (mean +2.5 mV) | tt | the whole run (sa_offset) | the drawn sense amplifier through its own column (drawn core, 13 more cells) |
 | supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.382 mA | tt, 1.8 V | the whole run (power) | whole macro, schematic |
 | standby_current (stretch): array, 256 x one cell | at most 1 uA | 0.042 uA | ff, 85 C | the whole run (standby) | one cell, schematic |
-| spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 228 positions at every corner | every corner | the whole run (spread) | drawn core |
+| spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 209 positions at every corner | every corner | `signoff sim signoff/lessflip.toml spread --corner tt,ss,ff,sf,fs` after the whole run (the whole run: 0 % of 228, whose top row lay 0.075 um above the cell) | drawn core |
 | strike_busy_errors (own row): a strike on an idle cell of the column being read or written | 0 | 0 at every corner | every corner | the whole run (strike_busy) | sequencer, decoder, one column, schematic |
 | model_access_error, logic_*, flow_* | | not measured | | | not built (pending) |
 
@@ -81,7 +81,7 @@ Figures the benches print beside their rows, from the same run:
 - Strike recovery, onset to every node back within 10 % of its rail (`recovery_ns`, 500 fC):
   1.15 ns at tt, 1.40 at ss, 1.45 at sf, 1.04 at ff, 1.05 at fs (1.17 to 1.59 ns at 1 pC; the
   published 65 nm cell's figure is 2.5 ns).
-- Spread: 195 of the 228 positions reach drains of one storage node of each cell at most and are
+- Spread (the `signoff sim` run named above): 176 of the 209 positions reach drains of one storage node of each cell at most and are
   counted as not upset on the strength of the single-node rows; the other 33 are simulated in
   both states. No position of the ladder's most exposed two in each state upsets up to 12.8 pC.
 - Busy column: the worst droop of the read's high bitline at SAE is 581 mV at sf (dv at SAE at
