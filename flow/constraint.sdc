@@ -13,7 +13,7 @@ current_design lessflip_ctrl
 
 set period 5.0                      ;# 200 MHz, four clocks an access
 # High time 45 % of the period, the shortest high phase the benches run (pattern): the phase
-# that holds the wordline pulse and the SAE gate's set-up.
+# that holds the wordline pulse.
 create_clock -name clk -period $period -waveform [list 0 [expr {0.45 * $period}]] [get_ports CLK]
 # The system clock's jitter and the microcontroller's own skew to this pin.
 set_clock_uncertainty -setup 0.10 [get_clocks clk]
@@ -23,13 +23,14 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # Loads: 2 fF per um of gate width (the kit's 1.8 V devices at L = 0.15 um, oxide and overlap,
 # rounded up) of the decoder and column devices each output drives (build/xschem/*.spice),
 # plus wire: the address lines' 8 fF and WL_EN's 10 fF of spice/macro.spice, and 36 fF for a
-# line across the 16 columns (spice/wire_loads.spice, cctl_line); DR takes the far column's.
+# line across the 16 columns (spice/wire_loads.spice, cctl_line); DR takes the far column's, RDE
+# about 20 fF of line to the replica's gate beside the decoder.
 set_load 0.017 [get_ports {AR[*] AR_N[*]}]  ;# one predecoder, 4.2 um: 8.4 fF + 8 fF
 set_load 0.046 [get_ports {DR[*]}]          ;# one write driver, 4.8 um: 9.5 fF + 36 fF
 set_load 0.123 [get_ports PRE_N]            ;# 16 precharges and 2 predecoders, 43.7 um + 36 fF
 set_load 0.132 [get_ports WDE]              ;# 16 write drivers, 48 um + 36 fF
 set_load 0.164 [get_ports WDE_N]            ;# 16 write drivers, 64 um + 36 fF
-set_load 0.204 [get_ports SAE]              ;# 16 sense amplifiers, 84 um + 36 fF
+set_load 0.028 [get_ports RDE]              ;# the replica's SAE NAND2 beside the decoder, 4 um: 8 fF + 20 fF
 set_load 0.017 [get_ports WL_EN]            ;# 2 predecoders, 3.4 um: 6.7 fF + 10 fF
 
 # --- Inputs ---------------------------------------------------------------------------------
@@ -52,23 +53,18 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 $data_in
 set_input_delay {*}$outside -min 0.3 $data_in
 # RST_N comes from the system's reset synchroniser on the rising edge, with the same budget.
-# It clears WL_EN at once through the wordline's AND (the forwarded clock's gate, no data path)
-# and the registers at the following edges.
+# It clears WL_EN at once through the wordline's AND (u_wl_rst, after the clock gate u_cg_wl:
+# no data path), and every register at the following edges: the counter cnt by its reset, the
+# PRE_N, WDE, RDE and address flops through start (CS & idle & RST_N), and the data flops
+# (D & RST_N) behind their gate, which load ((CS & idle) | ~RST_N) opens.
 set_input_delay {*}$outside -max 2.0 [get_ports RST_N]
 set_input_delay {*}$outside -min 0.3 [get_ports RST_N]
-# Exception: RST_N into the SAE gate (sae_en = phase0 & ~we_r & RST_N). RST_N only moves
-# sae_en while phase0 is high, that is when reset cuts a read, whose data is lost (the benches
-# do not judge cut reads); at the release phase0 is low, so sae_en stays low whenever RST_N
-# rises. The gate's latch may then close on a late fall, so that SAE of the cut read fires or
-# not; no other bit depends on it.
-set_false_path -from [get_ports RST_N] -to [get_pins u_cg_sae/GATE]
 
-# WL_EN and SAE are CLK itself, cut out by a clock gate (WL_EN the high phase at E0, SAE the
-# low phase after it): forwarded clocks, generated on their output ports, whose latency through
-# the gate is traced from CLK. They are the array's timing references, so the other controls
-# are timed against them rather than against CLK at the pin.
+# WL_EN is CLK itself, cut out by a clock gate (the high phase at E0): a forwarded clock,
+# generated on its output port, whose latency through the gate is traced from CLK. It is the
+# array's timing reference, so the other controls are timed against it rather than against
+# CLK at the pin.
 create_generated_clock -name wl_en -source [get_ports CLK] -combinational [get_ports WL_EN]
-create_generated_clock -name sae -source [get_ports CLK] -divide_by 1 -invert [get_ports SAE]
 
 # The wordline is high from the last of AR (or AR_N) and PRE_N to WL_EN's fall, and the write
 # driver drives the bitlines from DR while WDE is high. At the cells the pulse must be 1.25 ns,
@@ -77,16 +73,18 @@ create_generated_clock -name sae -source [get_ports CLK] -divide_by 1 -invert [g
 # gates against WL_EN's six to the wordline, so at the pins each of them must be there 1.0 ns
 # before WL_EN falls. The clock's high phase is 45 % of the period here (2.25 ns), the
 # shortest the benches run; pattern's wl_pulse_ns measures the pulse itself in transistors.
+# RDE takes the same budget, more than it needs: it only has to be up before the replica
+# bitline beside the decoder fires the sense enable, which is later than the wordline rises.
 set pulse 1.0
-set data_out [get_ports {AR[*] AR_N[*] DR[*] PRE_N WDE WDE_N}]
+set data_out [get_ports {AR[*] AR_N[*] DR[*] PRE_N WDE WDE_N RDE}]
 set_output_delay -clock wl_en -clock_fall -max $pulse $data_out
 # And none of them may change again (at E1) before WL_EN has fallen (its hold check).
 set_output_delay -clock wl_en -clock_fall -min 0.0 $data_out
-# The order of the analog edges themselves (wordline against precharge, write enable, SAE and
-# Q) is not a timing arc here: the transistor benches judge it (order_violations in func and
-# pattern, the read access row).
+# The order of the analog edges themselves (wordline against precharge, write enable, the
+# replica's SAE and Q) is not a timing arc here: the transistor benches judge it
+# (order_violations in func and pattern, the read access row).
 
-# Once the tree is built every clock, the forwarded ones too, is propagated.
+# Once the tree is built every clock, the forwarded one too, is propagated.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }

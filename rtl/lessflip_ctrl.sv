@@ -7,8 +7,14 @@
 //   WL_EN  ‾‾‾‾‾‾‾‾‾‾‾‾‾|                                      word line, E0..F0
 //   PRE_N  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|                            precharge off, E0..E1
 //   WDE    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|   (write)                  write drivers on, E0..E1
-//   SAE              ‾‾‾‾‾‾‾‾‾‾‾‾|   (read)                   sense amplifier, F0..E1
+//   RDE    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|   (read)                   read enable, E0..E1
 //   AR, AR_N ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|                            address rails, E0..E1; both 0 otherwise
+//
+// The sense amplifiers' enable SAE is not the sequencer's: a replica bitline beside the
+// decoder times it from E0 (through WL_EN, the address rails and the decoder, as the selected
+// word line), and SAE = RDE and (replica bitline discharged). RDE only lets the replica's
+// edge through in a read; it is up just after E0, well before the replica fires, and falls
+// at E1 with PRE_N.
 //
 // CS is sampled on a rising edge only while idle; the accepting edge is E0. Busy
 // covers E0..E3, so CS is ignored at E1, E2 and E3 and sampled again at E4 (the
@@ -39,7 +45,7 @@ module lessflip_ctrl (
     output wire        PRE_N,  // bitline precharge, active low; high (off) E0..E1
     output wire        WDE,    // write driver enable, E0..E1 of a write
     output wire        WDE_N,  // its complement, for the write driver pass gates
-    output wire        SAE     // sense amplifier enable, F0..E1 of a read
+    output wire        RDE     // read enable, E0..E1 of a read (to the replica's SAE gate)
 );
 
     // ---------------------------------------------------------------------------
@@ -84,14 +90,6 @@ module lessflip_ctrl (
         .GATE(load_adr),
         .GCLK(clk_adr)
     );
-
-    // WE is registered on CLK itself, with the same load condition, not behind the gate: it
-    // steers the SAE gate (sae_en), which must settle before that gate closes at F0, and the
-    // gated clock comes up to 0.9 ns later than CLK's own tree at the slow corner.
-    logic we_r;                                  // registered WE, steers SAE
-    always_ff @(posedge CLK)
-        if (load)
-            we_r <= WE & RST_N;                  // clears to read during reset
 
     wire [15:0] d_q;
 
@@ -184,8 +182,8 @@ module lessflip_ctrl (
 
     // ---------------------------------------------------------------------------
     // WL_EN: the high phase of CLK at E0, cut out by a clock gate, so it is
-    // exactly E0..F0 (2.5 ns) and falls before the sense amplifier fires. The
-    // AND with RST_N drops the word line at once when reset is asserted.
+    // exactly E0..F0 (2.5 ns at 50 % high time). The AND with RST_N drops the
+    // word line at once when reset is asserted.
     // ---------------------------------------------------------------------------
     wire wl_g, wl_r;
 
@@ -208,33 +206,21 @@ module lessflip_ctrl (
     );
 
     // ---------------------------------------------------------------------------
-    // SAE: the low phase of CLK after E0 of a read, F0..E1. The gate is clocked
-    // on the inverted clock, so its latch is open while CLK is high (E0..F0) and
-    // closes at F0. GATE comes from flops on CLK that change just after E0, through
-    // one AND: pre_q (the PRE_N flop, D = start, so high exactly E0..E1, as
-    // phase0) and we_r. At the slow corner they settle 0.3 ns before the gate
-    // closes at 45 % high time, where phase0 (decoded from the counter) was
-    // 0.17 ns late once the gate's clock left the tree. After E1 pre_q is low
-    // and the latch captures 0 at F1.
+    // RDE: high from E0 to E1 of a read, as PRE_N but for reads only. start already
+    // carries RST_N, so it clears at the next edge during reset, as PRE_N does.
     // ---------------------------------------------------------------------------
-    wire clk_n, sae_g;
-    wire sae_en = pre_q & ~we_r & RST_N;
+    wire rde_q;
 
     (* keep *)
-    sky130_fd_sc_hd__clkinv_1 u_clk_inv (        // one clock inverter, light load (one gate)
-        .A(CLK),
-        .Y(clk_n)
+    sky130_fd_sc_hd__dfxtp_1 u_rde_ff (          // one flop: one edge in, one edge out
+        .CLK(CLK),
+        .D  (start & ~WE),
+        .Q  (rde_q)
     );
     (* keep *)
-    sky130_fd_sc_hd__dlclkp_1 u_cg_sae (         // GCLK = ~CLK while it held sae_en: F0..E1
-        .CLK (clk_n),
-        .GATE(sae_en),
-        .GCLK(sae_g)
-    );
-    (* keep *)
-    sky130_fd_sc_hd__buf_8 u_sae_buf (           // 16 sense amplifiers
-        .A(sae_g),
-        .X(SAE)
+    sky130_fd_sc_hd__buf_2 u_rde_buf (           // one NAND2 input of the replica's SAE gate beside
+        .A(rde_q),                               // the decoder: about 4 um of gate and 20 fF of line
+        .X(RDE)
     );
 
 endmodule
