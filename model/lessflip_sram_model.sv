@@ -13,19 +13,23 @@
 // The analog part, the array, decoder and columns, is modelled here from the sequencer's
 // outputs, and every delay of the macro is one of the five parameters below.
 //
-// Read access. SAE rises in the sequencer at F0, the falling edge of CLK after E0. A bit of
-// Q that changes does so at
+// Read access. The sense amplifiers' enable SAE is the macro's, not the sequencer's: a replica
+// bitline beside the decoder, whose word line rises from E0 through WL_EN, the address rails
+// and the decoder, and SAE = RDE and (replica bitline discharged). Here SAE rises T_E0_SAE
+// after E0, the rising edge of CLK that starts a read (RDE high), and falls when RDE or PRE_N
+// falls (E1). A bit of Q that changes does so at
 //
-//   t_Q = t_F0 + T_F0_SAE + max(T_SAE_DEC, T_SAE_EN) + T_Q_RISE   (Q rising)
+//   t_Q = t_E0 + T_E0_SAE + max(T_SAE_DEC, T_SAE_EN) + T_Q_RISE   (Q rising)
 //                                                    + T_Q_FALL   (Q falling)
 //
-// and the access time from E0, the rising edge that starts the read, is
+// so the access time from E0 is
 //
-//   t_access = t_high + T_F0_SAE + max(T_SAE_DEC, T_SAE_EN) + T_Q_RISE or T_Q_FALL
+//   t_access = T_E0_SAE + max(T_SAE_DEC, T_SAE_EN) + T_Q_RISE or T_Q_FALL
 //
-// with t_high = F0 - E0, the clock's high time (2.5 ns at 50 %). With the defaults: 3.50 ns
-// at 50 % high time, 3.75 ns at 55 %. A bit going to unknown takes the shorter of T_Q_RISE and
-// T_Q_FALL. Bits that do not change do not move.
+// whatever the clock's high time. With the defaults: 2.55 ns. A bit going to unknown takes
+// the shorter of T_Q_RISE and T_Q_FALL. Bits that do not change do not move. T_E0_SAE must be
+// shorter than the period: PRE_N falls at E1 and precharges the replica, and a read whose
+// replica has not fired by then senses nothing.
 //
 // Behaviour:
 //   - The store is 16 x 16 bits, unknown at power-up.
@@ -37,13 +41,17 @@
 //     DR. If it falls with RST_N low (a write cut by reset), or the drivers went off or unknown
 //     while the line was up, or the selection was unknown in a write, the word is unknown:
 //     whether the cells flipped is not known.
-//   - A read leaves its word as it was; the bitlines carry it from the word line's fall until
-//     PRE_N falls. With no word selected, a word line cut by reset or precharge on, the sense
-//     amplifier has no differential and decides unknown; with two words, it decides unknown
-//     in the bits where they differ.
+//   - A read leaves its word as it was; the bitlines carry it while its word line is up and
+//     from the word line's fall until PRE_N falls. With no word selected, a word line cut by
+//     reset or precharge on, the sense amplifier has no differential and decides unknown; with
+//     two words, it decides unknown in the bits where they differ.
+//   - The replica bitline discharges T_E0_SAE after WL_EN rises at E0 (in every access) and is
+//     precharged while PRE_N is low; unknown while PRE_N is. SAE is RDE and the replica
+//     discharged. RDE holds to E1 in a read that reset cuts, so SAE still rises: if the word
+//     line was cut before, on bitlines with no differential, and Q goes unknown.
 //   - Q changes only after SAE rises (the latch decides, the clocked first Q inverter opens);
 //     it holds through writes, idle cycles and reset, and is unknown until the first read.
-//     An unknown SAE makes Q unknown.
+//     An unknown SAE makes Q unknown, and so does an unknown RDE once the replica fires.
 //   - Q is scheduled by nonblocking assignments with intra-assignment delays, which are
 //     transport delays: a change still pending when the next read is sensed is kept.
 
@@ -51,8 +59,9 @@
 `default_nettype none
 
 module lessflip_sram_model #(
-    parameter real T_F0_SAE  = 0.45,  // CLK falling edge (F0) at the macro's pin to SAE at VDD/2 at the
-                                      // sense amplifiers: clock inverter, clock gate, SAE buffer and line
+    parameter real T_E0_SAE  = 2.0,   // CLK rising edge (E0) at the macro's pin to SAE at VDD/2 at the
+                                      // sense amplifiers: the sequencer's WL_EN and address path, the
+                                      // decoder, the replica bitline and the SAE driver
     parameter real T_SAE_DEC = 0.15,  // SAE at VDD/2 to the latch decision (latch nodes VDD/2 apart)
     parameter real T_SAE_EN  = 0.35,  // SAE at VDD/2 to the opening of the Q enable window (the clocked
                                       // first Q inverter's enable at VDD/2)
@@ -73,16 +82,16 @@ module lessflip_sram_model #(
     // -------------------------------------------------------------------------------------------
     wire [3:0]  AR, AR_N;
     wire [15:0] DR;
-    wire        WL_EN, PRE_N, WDE, WDE_N, SAE;
+    wire        WL_EN, PRE_N, WDE, WDE_N, RDE;
 
     lessflip_ctrl u_ctrl (
         .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D),
         .AR(AR), .AR_N(AR_N), .DR(DR), .WL_EN(WL_EN), .PRE_N(PRE_N),
-        .WDE(WDE), .WDE_N(WDE_N), .SAE(SAE)
+        .WDE(WDE), .WDE_N(WDE_N), .RDE(RDE)
     );
 
-    // Delay from SAE rising in the sequencer (F0) to Q at VDD/2, by the value Q takes.
-    localparam real T_SENSE = T_F0_SAE + ((T_SAE_DEC > T_SAE_EN) ? T_SAE_DEC : T_SAE_EN);
+    // Delay from SAE rising (T_E0_SAE after E0) to Q at VDD/2, by the value Q takes.
+    localparam real T_SENSE = (T_SAE_DEC > T_SAE_EN) ? T_SAE_DEC : T_SAE_EN;
     localparam real T_RISE  = T_SENSE + T_Q_RISE;
     localparam real T_FALL  = T_SENSE + T_Q_FALL;
     localparam real T_TO_X  = T_SENSE + ((T_Q_RISE < T_Q_FALL) ? T_Q_RISE : T_Q_FALL);
@@ -184,6 +193,28 @@ module lessflip_sram_model #(
     endfunction
 
     // -------------------------------------------------------------------------------------------
+    // The replica bitline and SAE.
+    // -------------------------------------------------------------------------------------------
+    logic wl_rep;                      // WL_EN, T_E0_SAE later: the replica reaches its threshold
+    logic wl_rep_prev;                 // wl_rep when last taken
+    logic rep_fired;                   // the replica bitline has discharged
+    logic SAE;                         // RDE and rep_fired, at the sense amplifiers
+
+    // Transport delay: each edge of WL_EN is kept, the word line pulse (t_high) being shorter
+    // than T_E0_SAE or not, and one that reset cuts short still starts the replica.
+    always @(WL_EN) wl_rep <= #(T_E0_SAE) WL_EN;
+
+    task automatic replica();
+        if (PRE_N === 1'b0)
+            rep_fired = 1'b0;                          // precharged
+        else if (PRE_N !== 1'b1)
+            rep_fired = 1'bx;
+        else if (wl_rep !== wl_rep_prev && wl_rep !== 1'b0)
+            rep_fired = (wl_rep === 1'b1 && wl_rep_prev === 1'b0) ? 1'b1 : 1'bx;
+        wl_rep_prev = wl_rep;
+    endtask
+
+    // -------------------------------------------------------------------------------------------
     // Sense amplifier and Q.
     // -------------------------------------------------------------------------------------------
     task automatic sense();
@@ -205,16 +236,19 @@ module lessflip_sram_model #(
 
     // -------------------------------------------------------------------------------------------
     // The sequencer's outputs move at a clock edge in one time step, one after another in the
-    // simulator's order (WL_EN falls and SAE rises together at F0; WDE and WDE_N cross). The
-    // analog part takes them once that step has settled: a nonblocking toggle of `step` wakes
-    // it after every output of the step has its new value. Zero-width steps between them are
-    // not seen.
+    // simulator's order (PRE_N, RDE and the rails rise together at E0; WDE and WDE_N cross).
+    // The analog part takes them once that step has settled: a nonblocking toggle of `step`
+    // wakes it after every output of the step has its new value. Zero-width steps between them
+    // are not seen.
     // -------------------------------------------------------------------------------------------
     logic step = 1'b0;
     logic sae_prev;                    // SAE when last taken (unknown at power-up, as SAE)
-    always @(WL_EN or PRE_N or AR or AR_N or WDE or WDE_N or DR or RST_N or SAE) step <= ~step;
+    always @(WL_EN or PRE_N or AR or AR_N or WDE or WDE_N or DR or RST_N or RDE or wl_rep)
+        step <= ~step;
     always @(step) begin : settled
         decode();
+        replica();
+        SAE = RDE & rep_fired;
         if (SAE !== sae_prev) begin
             sense();
             sae_prev = SAE;

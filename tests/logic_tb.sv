@@ -12,23 +12,29 @@
 //
 //   - the sequencer's outputs at the middle of every high and low phase: WL_EN E0..F0, PRE_N
 //     and the address rails E0..E1 (rails both 0 otherwise), WDE E0..E1 of a write, WDE_N its
-//     complement, SAE F0..E1 of a read, DR the data of the last access, 0 after reset; RST_N
-//     drops WL_EN at once and the rest at the next edge; a read cut before F0 has no SAE;
-//   - every read: Q at E1 against the reference memory;
-//   - every change of every bit of Q: at the time the model's equation gives from F0 and the
+//     complement, RDE E0..E1 of a read (in both phases, in a read that reset cuts too), DR the
+//     data of the last access, 0 after reset; RST_N drops WL_EN at once and the rest, RDE
+//     with PRE_N, at the next edge;
+//   - every read: Q at E1 against the reference memory; a read whose word line reset cut
+//     before the model's SAE (T_E0_SAE after E0) gives Q unknown: SAE still rises (RDE holds
+//     to E1) on bitlines with no differential;
+//   - every change of every bit of Q: at the time the model's equation gives from E0 and the
 //     new value (and a change that comes at no such time is counted), and, for the model with
 //     the default delays, only between SAE and E1 of a read; never during a write, idle or
 //     E0..SAE;
 //   - Q's value at the middle of every phase: what the last read gave, unknown before any;
 //   - a second model with delays longer than an access (parameter override): each read's Q
-//     change, sensed while the previous read's is still pending, at its own time.
+//     change, sensed while the previous read's is still pending, at its own time. Its SAE
+//     comes after F0 (the word line down, the bitlines holding the word), the default model's
+//     before F0 (the word line still up).
 //
 // Stimulus: a read of an unwritten word; every word written and read; all 0, all 1, 0 and 1
 // in alternate words, checkerboard and its inverse, read so that every bit changes at each
 // read; back-to-back accesses with CS held high (the accepting edges E0, E4, E8, ...) and
 // reads right after reads; RST_N inside a write and inside a read, before and after F0 (the
 // word a write cut before F0 is unknown until written again; every other word is intact; a
-// read cut before F0 leaves Q as it was); then seeded random accesses to a fixed count,
+// read cut before SAE makes Q unknown, one cut after SAE completes); then seeded random
+// accesses to a fixed count,
 // inputs changing at random times between edges, with random resets of three or four edges
 // (the inputs, CS too, stay random during them).
 // Every failed check is counted; the last line is `failures = N`.
@@ -40,7 +46,7 @@
 // Checker of one model's Q: every bit change at its predicted time, and the value held.
 // -----------------------------------------------------------------------------------------------
 module q_check #(
-    parameter real T_F0_SAE  = 0.45,
+    parameter real T_E0_SAE  = 2.0,
     parameter real T_SAE_DEC = 0.15,
     parameter real T_SAE_EN  = 0.35,
     parameter real T_Q_RISE  = 0.20,
@@ -50,7 +56,7 @@ module q_check #(
     input wire [15:0] Q
 );
     localparam int DEPTH = 8;                 // pending changes a bit can have
-    localparam real T_SENSE = T_F0_SAE + ((T_SAE_DEC > T_SAE_EN) ? T_SAE_DEC : T_SAE_EN);
+    localparam real T_SENSE = T_E0_SAE + ((T_SAE_DEC > T_SAE_EN) ? T_SAE_DEC : T_SAE_EN);
 
     int failures = 0;
     int changes  = 0;                         // bit changes seen at their time with their value
@@ -78,8 +84,8 @@ module q_check #(
 
     initial for (int b = 0; b < 16; b++) begin head[b] = 0; count[b] = 0; end
 
-    // A read sensed at t_f0 (the sequencer's SAE edge) that gives v.
-    task automatic expect_read(input logic [15:0] v, input longint t_f0_ps);
+    // A read started at t_e0 and sensed (the model's SAE, T_E0_SAE later) that gives v.
+    task automatic expect_read(input logic [15:0] v, input longint t_e0_ps);
         bit pending;
         pending = 1'b0;
         for (int b = 0; b < 16; b++) if (count[b] > 0) pending = 1'b1;
@@ -92,7 +98,7 @@ module q_check #(
                 else                    d = T_SENSE + ((T_Q_RISE < T_Q_FALL) ? T_Q_RISE : T_Q_FALL);
                 if (count[b] == DEPTH) fail($sformatf("bit %0d: more than %0d changes pending", b, DEPTH));
                 else begin
-                    exp_t[b][(head[b] + count[b]) % DEPTH] = t_f0_ps + longint'(d * 1000.0);
+                    exp_t[b][(head[b] + count[b]) % DEPTH] = t_e0_ps + longint'(d * 1000.0);
                     exp_v[b][(head[b] + count[b]) % DEPTH] = v[b];
                     count[b]++;
                 end
@@ -158,9 +164,10 @@ module logic_tb;
     localparam int  MAX_RANDOM_CYCLES = 40000;   // the random part ends here if it has not
 
     // The second model: every delay longer, the rising and falling ones unequal, the decision
-    // later than the window (the default has the window later), Q 21.4 to 22.8 ns after F0:
-    // each read's change comes after the next read, 20 ns later, has been sensed.
-    localparam real S_F0_SAE = 12.10, S_SAE_DEC = 6.60, S_SAE_EN = 3.05,
+    // later than the window (the default has the window later). SAE 4.10 ns after E0, after F0
+    // at every high time run (the default's, 2.0 ns, is before it), and Q 21.3 to 22.7 ns after
+    // SAE: each read's change comes after the next read, 20 ns later, has been sensed.
+    localparam real S_E0_SAE = 4.10,  S_SAE_DEC = 18.60, S_SAE_EN = 15.05,
                     S_Q_RISE = 4.13,  S_Q_FALL  = 2.71;
 
     real H;                                   // high time, ns
@@ -176,14 +183,14 @@ module logic_tb;
         .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D), .Q(Q)
     );
     lessflip_sram_model #(
-        .T_F0_SAE(S_F0_SAE), .T_SAE_DEC(S_SAE_DEC), .T_SAE_EN(S_SAE_EN),
+        .T_E0_SAE(S_E0_SAE), .T_SAE_DEC(S_SAE_DEC), .T_SAE_EN(S_SAE_EN),
         .T_Q_RISE(S_Q_RISE), .T_Q_FALL(S_Q_FALL)
     ) slow (
         .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D), .Q(Q_SLOW)
     );
 
     q_check #(.NAME("model")) chk (.Q(Q));
-    q_check #(.T_F0_SAE(S_F0_SAE), .T_SAE_DEC(S_SAE_DEC), .T_SAE_EN(S_SAE_EN),
+    q_check #(.T_E0_SAE(S_E0_SAE), .T_SAE_DEC(S_SAE_DEC), .T_SAE_EN(S_SAE_EN),
               .T_Q_RISE(S_Q_RISE), .T_Q_FALL(S_Q_FALL), .NAME("slow model")) chk_slow (.Q(Q_SLOW));
 
     // -------------------------------------------------------------------------------------------
@@ -217,8 +224,9 @@ module logic_tb;
         return $unsigned($random(rnd_state)) % n;
     endfunction
 
-    // An offset after a rising edge, in ns, at least 60 ps from both edges and from the
-    // middles of the phases, where the checks sample.
+    // An offset after a rising edge, in ns, at least 60 ps from both edges, from the middles
+    // of the phases, where the checks sample, and from the default model's SAE (a reset there
+    // would cut its word line at the time it senses).
     function automatic real safe_offset(real lo, real hi);
         real o;
         for (int k = 0; k < 1000; k++) begin
@@ -226,7 +234,8 @@ module logic_tb;
             o = $rtoi(o * 1000.0) / 1000.0;
             if (o > 0.06 && o < T - 0.06 && (o - H > 0.06 || H - o > 0.06)
                 && (o - H / 2 > 0.06 || H / 2 - o > 0.06)
-                && (o - (H + T) / 2 > 0.06 || (H + T) / 2 - o > 0.06))
+                && (o - (H + T) / 2 > 0.06 || (H + T) / 2 - o > 0.06)
+                && (o - chk.T_E0_SAE > 0.06 || chk.T_E0_SAE - o > 0.06))
                 return o;
         end
         return H + 0.3 * (T - H);
@@ -241,9 +250,10 @@ module logic_tb;
     bit          acc_we, acc_cut, acc_sae;
     logic [3:0]  acc_a;
     logic [15:0] acc_d, acc_q, dr_exp = 'x;
-    bit          q_window = 1'b0;             // between SAE and E1 of a read not cut
+    bit          q_window = 1'b0;             // between the default model's SAE and E1 of a read
     int          intend = -1;                 // directed: 1 this edge must be an E0, 0 must not
-    longint      t_f0_ps;
+    longint      t_e0_ps;
+    event        read_e0;                     // E0 of a read
     bit          checking = 1'b0;             // controls are judged from the second reset edge
 
     initial for (int w = 0; w < 16; w++) ref_mem[w] = 'x;
@@ -271,6 +281,10 @@ module logic_tb;
             dr_exp = D;
             n_accesses++;
             if (WE) n_writes++;
+            else begin
+                t_e0_ps = longint'($realtime * 1000.0);
+                -> read_e0;
+            end
         end else if (ref_cnt != 0)
             ref_cnt = (ref_cnt + 1) % 4;
     end
@@ -278,21 +292,30 @@ module logic_tb;
     always @(negedge CLK) begin : reference_f0
         if (ph == 1) begin
             ph = 2;
-            if (!acc_cut) begin
-                if (acc_we) ref_mem[acc_a] = acc_d;           // written as the word line falls
-                else begin
-                    acc_sae = 1'b1;
-                    acc_q = ref_mem[acc_a];
-                    t_f0_ps = longint'($realtime * 1000.0);
-                    chk.expect_read(acc_q, t_f0_ps);
-                    chk_slow.expect_read(acc_q, t_f0_ps);
-                    q_window = 1'b1;
-                end
-            end
+            if (!acc_cut && acc_we) ref_mem[acc_a] = acc_d;   // written as the word line falls
         end
     end
 
-    // RST_N low while the word line is up: a write leaves its word unknown, a read no SAE.
+    // Each model senses a read T_E0_SAE after its E0 (the next read is 20 ns later): the word,
+    // or nothing known if reset cut the word line before (acc_cut is only set before F0).
+    always @(read_e0) begin : sensed_default
+        longint t0;
+        t0 = t_e0_ps;
+        #(chk.T_E0_SAE);
+        acc_sae = 1'b1;
+        acc_q = acc_cut ? 16'hxxxx : ref_mem[acc_a];
+        chk.expect_read(acc_q, t0);
+        q_window = 1'b1;
+    end
+    always @(read_e0) begin : sensed_slow
+        longint t0;
+        t0 = t_e0_ps;
+        #(chk_slow.T_E0_SAE);
+        chk_slow.expect_read(acc_cut ? 16'hxxxx : ref_mem[acc_a], t0);
+    end
+
+    // RST_N low while the word line is up: a write leaves its word unknown; a read senses
+    // nothing known if its SAE comes later.
     always @(negedge RST_N) begin
         n_resets++;
         if (ph == 1) begin
@@ -313,19 +336,19 @@ module logic_tb;
     // The sequencer's outputs, in the middle of each phase.
     // -------------------------------------------------------------------------------------------
     task automatic check_controls(bit high);
-        logic [4:0]  ctl_exp;                     // {WL_EN, PRE_N, WDE, WDE_N, SAE}
+        logic [4:0]  ctl_exp;                     // {WL_EN, PRE_N, WDE, WDE_N, RDE}
         logic [3:0]  ar_exp, arn_exp;
         if (ph == 0) begin
             ctl_exp = 5'b0_0_0_1_0;
             ar_exp = 4'h0; arn_exp = 4'h0;
         end else begin
-            ctl_exp = {high && (RST_N === 1'b1), 1'b1, acc_we, !acc_we, !high && acc_sae};
+            ctl_exp = {high && (RST_N === 1'b1), 1'b1, acc_we, !acc_we, !acc_we};
             ar_exp = acc_a; arn_exp = ~acc_a;
         end
         n_ctl_samples++;
-        if ({dut.WL_EN, dut.PRE_N, dut.WDE, dut.WDE_N, dut.SAE} !== ctl_exp)
-            fail($sformatf("%s phase: {WL_EN PRE_N WDE WDE_N SAE} = %b, expected %b",
-                           high ? "high" : "low", {dut.WL_EN, dut.PRE_N, dut.WDE, dut.WDE_N, dut.SAE}, ctl_exp));
+        if ({dut.WL_EN, dut.PRE_N, dut.WDE, dut.WDE_N, dut.RDE} !== ctl_exp)
+            fail($sformatf("%s phase: {WL_EN PRE_N WDE WDE_N RDE} = %b, expected %b",
+                           high ? "high" : "low", {dut.WL_EN, dut.PRE_N, dut.WDE, dut.WDE_N, dut.RDE}, ctl_exp));
         if (dut.AR !== ar_exp || dut.AR_N !== arn_exp)
             fail($sformatf("AR %b AR_N %b, expected %b %b", dut.AR, dut.AR_N, ar_exp, arn_exp));
         if (dut.DR !== dr_exp)
@@ -439,10 +462,15 @@ module logic_tb;
         access_cut(1'b1, 4'd5, 16'h0ff0, H + (T - H) / 4);
         idle(1);
         for (int w = 0; w < 16; w++) rd(w);
-        // RST_N inside a read before F0: Q does not change; a read after F0 completes.
+        // RST_N inside a read before both models' SAE: SAE still rises, Q goes unknown; between
+        // the default model's SAE and F0: that one completes, the slow one (SAE after F0) does
+        // not; after F0: both complete.
         rd(4'd2);
         wr(4'd7, ~pattern(2));
         access_cut(1'b0, 4'd7, 16'h0000, H / 2 + 0.2);
+        idle(1);
+        rd(4'd7);
+        access_cut(1'b0, 4'd2, 16'h0000, (chk.T_E0_SAE + H) / 2);
         idle(1);
         rd(4'd7);
         access_cut(1'b0, 4'd2, 16'h0000, H + (T - H) / 4);
@@ -479,7 +507,7 @@ module logic_tb;
         if (n_accesses - n0 < N_RANDOM)
             fail($sformatf("random part: %0d accesses in %0d cycles, %0d planned", n_accesses - n0, cycles - c0, N_RANDOM));
         drive(1'b0, 1'b0, 4'd0, 16'h0000, -1);
-        idle(12);                              // the slow model's last changes come in 23 ns
+        idle(12);                              // the slow model's last changes come 27 ns after E0
 
         @(posedge CLK); #(H / 4);
         chk.check_done();

@@ -9,7 +9,7 @@
 // unknown), RST_N is low for two rising edges of a running clock (first edge at 5 ns, 50 %
 // high time) and rises between the second and third. The other inputs are 0 throughout, or
 // random at every edge during reset and, after it, random but for CS, which stays low: no
-// access starts. Every output bit (AR 4, AR_N 4, DR 16, WL_EN, PRE_N, WDE, WDE_N, SAE: 29)
+// access starts. Every output bit (AR 4, AR_N 4, DR 16, WL_EN, PRE_N, WDE, WDE_N, RDE: 29)
 // is sampled four times a cycle from just after the second edge (while RST_N is still low)
 // to the end of the fourth cycle after RST_N rose: 1 ns and 2 ns after each rising and each
 // falling edge, and just before each edge. Each bit that is x or z at a sample counts one; the
@@ -29,12 +29,12 @@ module reset_tb;
     logic [15:0] D = 16'h0000;
     wire  [3:0]  AR, AR_N;
     wire  [15:0] DR;
-    wire         WL_EN, PRE_N, WDE, WDE_N, SAE;
+    wire         WL_EN, PRE_N, WDE, WDE_N, RDE;
 
     lessflip_ctrl dut (
         .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D),
         .AR(AR), .AR_N(AR_N), .DR(DR), .WL_EN(WL_EN), .PRE_N(PRE_N),
-        .WDE(WDE), .WDE_N(WDE_N), .SAE(SAE)
+        .WDE(WDE), .WDE_N(WDE_N), .RDE(RDE)
     );
 
     int     unknowns = 0, samples = 0, shown = 0, power_up;
@@ -53,7 +53,7 @@ module reset_tb;
     function automatic int count_unknown();
         logic [28:0] bits;
         int n;
-        bits = {AR, AR_N, DR, WL_EN, PRE_N, WDE, WDE_N, SAE};
+        bits = {AR, AR_N, DR, WL_EN, PRE_N, WDE, WDE_N, RDE};
         n = 0;
         for (int i = 0; i < 29; i++) if (bits[i] === 1'bx || bits[i] === 1'bz) n++;
         return n;
@@ -66,8 +66,8 @@ module reset_tb;
         unknowns += n;
         if (n > 0 && shown < 20) begin
             shown++;
-            $display("UNKNOWN  %0.3f ns  %s: %0d bits; AR AR_N DR WL_EN PRE_N WDE WDE_N SAE: %b %b %h %b %b %b %b %b",
-                     $realtime, where, n, AR, AR_N, DR, WL_EN, PRE_N, WDE, WDE_N, SAE);
+            $display("UNKNOWN  %0.3f ns  %s: %0d bits; AR AR_N DR WL_EN PRE_N WDE WDE_N RDE: %b %b %h %b %b %b %b %b",
+                     $realtime, where, n, AR, AR_N, DR, WL_EN, PRE_N, WDE, WDE_N, RDE);
         end
     endtask
 
