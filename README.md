@@ -63,12 +63,14 @@ one ngspice run of 3.9 GB. CI runs the longer `func` bench instead (README, Resu
 "The whole run" is `signoff run signoff/lessflip.toml` as CI runs it: `.ci/run` in a fresh clone
 of this repository on this machine, with an empty HOME, on 2026-12-23, at commit b5da875 (the
 circuits, benches, layout and sequencer of this commit; later commits changed documents and
-comments only). Its verdict is **SIGNOFF PASS**: all 18 rows met, the three checks passed, the
-four planted faults caught (two here, two in `signoff/core.toml`, which also ends SIGNOFF PASS).
-The netlist column says what was simulated: "drawn core" means the extracted core inside the
-schematic periphery; "schematic" the xschem leaf cells with wire loads from the drawn pitch; the
-sequencer is always the routed netlist of the OpenROAD flow as the kit's cells, each simulated
-as its own layout extracted, with each net's extracted wiring capacitance.
+comments only, until the sequencer's SAE became RDE, on which no whole run has been made: its
+flow and logic figures are in the sections on the flow and on the logic bench). Its verdict is
+**SIGNOFF PASS**: all 18 rows met, the three checks passed, the four planted faults caught (two
+here, two in `signoff/core.toml`, which also ends SIGNOFF PASS). The netlist column says what
+was simulated: "drawn core" means the extracted core inside the schematic periphery; "schematic"
+the xschem leaf cells with wire loads from the drawn pitch; the sequencer is always the routed
+netlist of the OpenROAD flow as the kit's cells, each simulated as its own layout extracted,
+with each net's extracted wiring capacitance.
 
 | Row | Limit | Figure | Where | Run | Netlist |
 |---|---|---|---|---|---|
@@ -167,17 +169,20 @@ its flops, by `UNIT_DELAY` in a 1 ns unit, so `#1` would move every flop output 
 decoder and columns are behaviour, taken from the sequencer's outputs: a word is written with DR
 as its word line (WL_EN and PRE_N high, the address rails) falls with the write drivers on
 (WDE high, WDE_N low); a write cut by RST_N while its word line is up leaves that word unknown;
-the words are unknown at power-up; a read puts its word on Q only after SAE rises, and Q holds
-through writes, idle cycles and reset. A bit of Q that changes does so at
+the words are unknown at power-up; SAE is the model's own, the replica bitline beside the
+decoder and the sequencer's read enable RDE: it rises T_E0_SAE after E0 of a read and falls
+when RDE or PRE_N falls (E1); a read puts its word on Q only after SAE rises (a read whose word
+line reset cut before SAE puts unknown), and Q holds through writes, idle cycles and reset. A
+bit of Q that changes does so at
 
-    t_Q = t_F0 + T_F0_SAE + max(T_SAE_DEC, T_SAE_EN) + T_Q_RISE (Q rising) or T_Q_FALL (Q falling)
+    t_Q = t_E0 + T_E0_SAE + max(T_SAE_DEC, T_SAE_EN) + T_Q_RISE (Q rising) or T_Q_FALL (Q falling)
 
-where F0 is the falling edge of CLK after E0, so the access from E0 is the clock's high time plus
-the rest. The five delays are parameters, in ns:
+so the access from E0 no longer holds the clock's high time. The five delays are parameters, in
+ns:
 
 | Parameter | From | To | Default |
 |---|---|---|---|
-| T_F0_SAE | CLK falling (F0) at the macro's pin | SAE at VDD/2 at the sense amplifiers | 0.45 |
+| T_E0_SAE | CLK rising (E0) at the macro's pin | SAE at VDD/2 at the sense amplifiers (WL_EN and address path, decoder, replica bitline, SAE driver) | 2.0 |
 | T_SAE_DEC | SAE at VDD/2 | latch decision (latch nodes VDD/2 apart) | 0.15 |
 | T_SAE_EN | SAE at VDD/2 | Q enable window open (clocked first Q inverter's enable at VDD/2) | 0.35 |
 | T_Q_RISE | later of decision and window | Q at VDD/2, 10 fF, rising | 0.20 |
@@ -243,13 +248,16 @@ the synthesised netlist, and sums their figures:
   E3) and a reference memory. It checks the sequencer's outputs in the middle of every phase;
   every read's Q at E1; every change of every bit of Q at the time the equation gives, only
   between SAE and E1 of a read (never in a write, an idle cycle or E0..SAE), and Q's held value
-  between; and a second model with delays longer than an access (21 to 23 ns after F0), whose
-  changes must each come at their time although the next read is sensed first. Stimulus: a read
-  of an unwritten word, every word written and read, all 0, all 1, alternate words, checkerboard
-  and its inverse read so that every bit changes, back-to-back accesses with CS held high and
-  reads right after reads, RST_N inside a write and inside a read before and after F0 (the word
-  a cut write was writing reads unknown until written again, the others intact; a read cut
-  before F0 leaves Q), then 3000 random accesses with random input times and random resets.
+  between; and a second model with delays longer than an access (SAE 4.1 ns after E0, after
+  F0, where the default's 2.0 ns is before it; Q 21 to 23 ns after SAE), whose changes must each
+  come at their time although the next read is sensed first. Stimulus: a read of an unwritten
+  word, every word written and read, all 0, all 1, alternate words, checkerboard and its inverse
+  read so that every bit changes, back-to-back accesses with CS held high and reads right after
+  reads, RST_N inside a write before and after F0 and inside a read before SAE, between the
+  default model's SAE and F0, and after F0 (the word a cut write was writing reads unknown until
+  written again, the others intact; a read cut before its model's SAE makes Q unknown: RDE holds
+  to E1, so SAE still rises, on bitlines with no differential), then 3000 random accesses with
+  random input times and random resets.
 - `tests/reset_tb.sv`, the sequencer alone from power-up with every register unknown: RST_N low
   for two edges of a running clock, inputs 0 or random; every output bit (29) sampled 25 times,
   during reset after the second edge and in the four cycles after RST_N rises, before any access.
@@ -258,18 +266,21 @@ the synthesised netlist, and sums their figures:
 
 From `signoff sim signoff/lessflip.toml logic` on this machine (other simulations sharing it, load about 4 of 8 cores):
 failures = 0 and reset_unknowns = 0; the bench took 28 to 41 s (ten simulations, two at a time;
-7.5 to 12 s for each logic_tb run alone, under 0.1 s for each reset_tb run). The planted logic
-fault `tests/faults/cs_while_busy.patch` (CS taken while busy) makes the same bench, in a
-patched copy with `make ctrl`, print failures = 1556306 and reset_unknowns = 0; that was run by
-hand in a scratch copy, not yet by signoff's fault check.
+7.5 to 12 s for each logic_tb run alone, under 0.1 s for each reset_tb run). On the sequencer
+with RDE (and the model's own SAE) it gave failures = 0 and reset_unknowns = 0 again, in 57 s
+(load 2 to 3 of 8 cores). The planted logic fault `tests/faults/cs_while_busy.patch` (CS taken
+while busy) makes the same bench, in a patched copy with `make ctrl`, print failures = 4956351
+and reset_unknowns = 0 (1556306 before RDE); that was run by hand in a scratch copy, not by
+signoff's fault check.
 
 ## The sequencer's flow
 
-![The routed sequencer, 56.3 x 56.3 um: power straps on met4 and met5, the pins on its four sides](docs/ctrl_layout.png)
+![The routed sequencer, 55.3 x 55.3 um: power straps on met4 and met5, the pins on its four sides](docs/ctrl_layout.png)
 
 `make flow` (part of `make all`) runs the kit's stock OpenROAD flow (ORFS at `$FLOW_HOME`,
 platform sky130hd) on `rtl/lessflip_ctrl.sv` through `flow/run_flow.sh`, afresh into
-`build/flow/` whenever its sources change: 54 s here (63 CPU-seconds). The flow's own Yosys
+`build/flow/` whenever its sources change: 68 s here (81 CPU-seconds, load 2 to 3 of 8 cores;
+54 s and 63 CPU-seconds before RDE on a quieter machine). The flow's own Yosys
 synthesis reads the SystemVerilog and keeps the kit cells instantiated by hand; the kit's slow
 (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty are repaired together, with a hold
 margin of 0.05 ns; the timing repair after the clock tree is `flow/post_cts.tcl`'s, with the
@@ -277,37 +288,43 @@ SDC read again and the clock propagated. What the flow is told, and why (each in
 in `docs/notes/flow-*.md`):
 
 - The hand-placed output buffers are dont_touch (`flow/keep.tcl`), so every analog control
-  still leaves through one; the clock gates, flops and clock inverter may be resized only.
+  still leaves through one; the clock gates and flops may be resized only.
 - The clock tree is clkbuf_8, without delay buffers, dummy loads or a non-default rule
   (`CTS_ARGS`): the stock tree delayed WL_EN by 1.5 ns, and its clkbuf_16 drew 0.06 mA more.
 - `flow/constraint.sdc`: CLK at 5 ns with 45 % high time; the inputs settle within 2.0 ns of
   the mean clock arrival at the registers and may change 0.3 ns after it; loads from the
-  decoder's and columns' gate widths at 2 fF/um and their lines; WL_EN and SAE are forwarded
-  clocks on their ports, and AR, AR_N, PRE_N, DR, WDE and WDE_N must be at their pins 1.0 ns
-  before WL_EN falls (the 1.25 ns wordline pulse, less the predecoder's two extra gates on
-  WL_EN's path) and must not change again before it has fallen.
+  decoder's and columns' gate widths at 2 fF/um and their lines (RDE: the replica's SAE gate,
+  4 um, and 20 fF of line); WL_EN is a forwarded clock on its port, and AR, AR_N, PRE_N, DR,
+  WDE, WDE_N and RDE must be at their pins 1.0 ns before WL_EN falls (the 1.25 ns wordline
+  pulse, less the predecoder's two extra gates on WL_EN's path; for RDE, which need only be up
+  before the replica fires, more than it needs) and must not change again before it has fallen.
 
-The result, from the build of this commit: 116 cells (29 registers, 4 clock gates, 9 clkbuf_8
-in the tree, no hold buffer) on a die of 56.3 x 56.3 um (48.7 % of the core filled), no
-detailed-route DRC violation and no antenna net. The flow bench (`signoff sim
-signoff/lessflip.toml flow`: OpenSTA on the final netlist with its SPEF, one corner a session,
-5 % derate, in `flow/flow_bench.sh`) gives a worst setup slack of 0.176 ns at the slow corner
-(DR against its budget; the SAE gate's enable 0.402 ns) and a worst hold slack of 0.176 ns at
-the fast corner, after the SAE gate's clock inverter was taken off the tree
-(`docs/notes/sae-path-clock-tree.md`; 0.091 and 0.184 ns before). The flow's own report reads
-negative on the outputs: with both corners in one session it holds slow data against WL_EN's
-fast latency (`docs/notes/flow-two-corner-forwarded-clock.md`). The logic bench passes on the
-routed netlist.
+The result, from the build of this commit: 113 cells (29 registers, 3 clock gates, 9 clkbuf_8
+in the tree, 29 hand-placed output buffers, no hold buffer) on a die of 55.3 x 55.3 um (50.5 %
+of the core filled), no detailed-route DRC violation and no antenna net. The flow bench
+(`signoff sim signoff/lessflip.toml flow`: OpenSTA on the final netlist with its SPEF, one
+corner a session, 5 % derate, in `flow/flow_bench.sh`) gives a worst setup slack of 0.190 ns at
+the slow corner (DR[7] against its budget; RDE 1.041 ns) and a worst hold slack of 0.187 ns at
+the fast corner (the busy counter into an address flop). The sense enable's gate, its clock
+inverter and the registered WE that steered it left with SAE: before, with the inverter taken
+off the tree (`docs/notes/sae-path-clock-tree.md`), 116 cells on 56.3 x 56.3 um, 0.176 and
+0.176 ns. The flow's own report reads negative on the outputs: with both corners in one session
+it holds slow data against WL_EN's fast latency (`docs/notes/flow-two-corner-forwarded-clock.md`).
+The logic bench passes on the routed netlist.
 
 `make ctrl` writes the routed netlist (6_final.v, read by Yosys against the kit's Liberty) as
 `build/ctrl/lessflip_ctrl.spice` with `tools/ctrl2spice.py`: the same subcircuit and port order
-as the RTL's, the 116 kit cells (the fill and tap cells that the final netlist leaves out have
-no devices), and on each of its 142 nets one capacitor to VSS of the net's total extracted
-capacitance (OpenRCX's SPEF, coupling taken to ground, 213 fF in all; no wire resistance).
-Every deck that includes the sequencer simulates it. Runs on the routed sequencer as the flow
+as the RTL's, the 113 kit cells (the fill and tap cells that the final netlist leaves out have
+no devices), and on each of its 139 nets one capacitor to VSS of the net's total extracted
+capacitance (OpenRCX's SPEF, coupling taken to ground, 198.9 fF in all; no wire resistance).
+Every deck that includes the sequencer simulates it. Its last port is now RDE: the SPICE levels
+and decks that still connect it to the sense amplifiers' SAE (`spice/macro.spice`,
+`spice/power_split.spice`, and the bitline, strike_access, strike_busy and model benches) drive
+SAE from RDE until the replica bitline is in them, and no transistor bench, nor the whole run,
+has been run on this sequencer. Runs on the routed sequencer as the flow
 first gave it, before the SAE gate's clock inverter left the tree, one or two at a time while
 other runs shared the machine (the before column is the earlier whole run's, on the synthesised
-sequencer; the whole run on this commit is in Results):
+sequencer; the whole run before RDE is in Results):
 
 | Run | Figures | Before | Wall time, CPU |
 |---|---|---|---|
