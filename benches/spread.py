@@ -27,7 +27,9 @@ Printed figures:
                    on the pair together), in that state;
                    reported, not gated. Printed only if a step of the ladder upsets; else
                    no_upset_up_to_fc = 12800.
-Any failed simulation, missing input or unparsed result exits 1.
+The judge is checked: the pure pair X1n + X3n (state 1) and X2n + X4n (state 0), 200 fC on
+each member, must upset. A judge that sees no upset there, any failed simulation, ngspice
+error, missing input or unparsed result exits 1.
 
 It also writes positions.csv into $SIGNOFF_DIR, one line a position (its class, charge and
 upsets), for the datasheet's spread map; the figures do not depend on it.
@@ -47,6 +49,10 @@ CENTRE = "xc11"
 T0_NS, JUDGE_NS = 1.0, 11.0
 LADDER_FC = [200.0 * 2 ** k for k in range(7)]   # 200 fC to 12.8 pC
 SEARCH_POSITIONS = 2
+# The judge's own check: the pure critical pair of each state, 200 fC on each member, must
+# upset (the pure pair X1n + X3n upsets between 20 and 30 fC a node at tt), or the bench sees
+# nothing and exits 1.
+CONTROL_FC = 200.0
 NODES = ("x1", "x2", "x3", "x4")
 # Pairs of junction hits that together push both homologous nodes of one state over (DR-8):
 # state 1 holds X1 = X3 high and X2 = X4 low; state 0 the inverse.
@@ -127,7 +133,8 @@ def deck(layout, runs):
     for cell in cells:
         lines.append(f".ic v(xcore.{cell}{sep}x1)={{dat*vdd}} v(xcore.{cell}{sep}x3)={{dat*vdd}} "
                      f"v(xcore.{cell}{sep}x2)={{(1-dat)*vdd}} v(xcore.{cell}{sep}x4)={{(1-dat)*vdd}}")
-    lines.append(".save " + " ".join(f"v(xcore.{cell}{sep}{node})" for cell in cells for node in NODES))
+    # v(vdd) is saved too: the judge's VDD/2 is taken from it
+    lines.append(".save v(vdd) " + " ".join(f"v(xcore.{cell}{sep}{node})" for cell in cells for node in NODES))
     lines += [".control", "set num_threads=1"]
     live = set()
     for tag, state, charges in runs:
@@ -153,6 +160,8 @@ def parse(text, tags):
     """{(tag, state): upset} from the RESULT lines; every run must report once."""
     found = {}
     for line in text.splitlines():
+        if line.lstrip().lower().startswith("error"):
+            raise BenchError(f"ngspice: {line.strip()}")
         words = line.split()
         if words[:1] == ["RESULT"]:
             if len(words) != 4:
@@ -208,6 +217,11 @@ def main():
                 runs.append((f"l{i}_{k}", state, scaled))
                 tags.append((f"l{i}_{k}", state))
                 ladder.append((f"l{i}_{k}", state, total))
+    # the judge's check: the pure critical pairs X1n + X3n (state 1) and X2n + X4n (state 0)
+    for state in (1, 0):
+        (na, ta), (nb, tb) = CRITICAL[state][0]
+        runs.append((f"control{state}", state, {(CENTRE, na, ta): CONTROL_FC, (CENTRE, nb, tb): CONTROL_FC}))
+        tags.append((f"control{state}", state))
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -218,7 +232,11 @@ def main():
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited {done.returncode}; see {folder}/spread.log")
-    upsets = parse(done.stdout, tags)
+    upsets = parse(done.stdout + "\n" + done.stderr, tags)
+    blind = [state for state in (1, 0) if not upsets[(f"control{state}", state)]]
+    if blind:
+        raise BenchError(f"the pure critical pair of state {blind[0]}, {CONTROL_FC:g} fC on each, "
+                         "did not upset: the judge sees nothing")
     write_positions(os.path.join(folder, "positions.csv"), grid, classes, upsets)
     upset_positions = sum(1 for i in range(len(grid))
                           if upsets.get((f"p{i}", 1)) or upsets.get((f"p{i}", 0)))
