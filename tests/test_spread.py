@@ -1,6 +1,7 @@
 """Tests of tools/spread.py: charge spread over 0.5 um squares within a radius."""
 
 import io
+import math
 import os
 import sys
 import unittest
@@ -11,6 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 import spread  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
+
 
 
 def layout(drains, tile=(-5.0, -5.0, 5.0, 5.0)):
@@ -126,6 +128,208 @@ class Classify(unittest.TestCase):
         positions = spread.grid_positions(lay, (1.0, 2.0, 3.2, 3.0))
         self.assertEqual(len(positions), 5 * 3)
         self.assertEqual((positions[0], positions[-1]), ((1.0, 2.0), (3.0, 3.0)))
+
+
+class NearestAccounting(unittest.TestCase):
+    # radius 0.5 at the origin: five squares of 20 fC out of 100. Drain A lies under the centre
+    # square alone; drain B starts 0.3 um right of the right square's centre, nearer it than A
+    # (0.4 um); the left, upper and lower squares are nearest A.
+    A = ("x1", "n", (-0.1, -0.1, 0.1, 0.1))
+    B = ("x3", "n", (0.8, -0.1, 1.0, 0.1))
+
+    def test_known_answer_both_orders(self):
+        for drains in ([self.A, self.B], [self.B, self.A]):
+            with self.subTest(first=drains[0][0]):
+                lay = layout(drains)
+                near = spread.spread(lay, 0.0, 0.0, 0.5, 100.0, "nearest")
+                self.assertAlmostEqual(near["charges"][("xc11", "x1", "n")], 80.0, places=9)
+                self.assertAlmostEqual(near["charges"][("xc11", "x3", "n")], 20.0, places=9)
+                tool = spread.spread(lay, 0.0, 0.0, 0.5, 100.0, "tool")
+                self.assertAlmostEqual(tool["charges"][("xc11", "x1", "n")], 20.0, places=9)
+                self.assertEqual(tool["charges"][("xc11", "x3", "n")], 0.0)
+                self.assertAlmostEqual(tool["lost_fc"], 80.0, places=9)
+
+    def test_nearest_sums_to_the_total(self):
+        lay = spread.load_layout(os.path.join(CASES, "spread_cell.json"))
+        for x, y, radius in ((3.0, 2.5, 1.0), (0.2, 0.2, 2.0), (5.9, 4.9, 1.5)):
+            with self.subTest(x=x, y=y, radius=radius):
+                result = spread.spread(lay, x, y, radius, 300.0, "nearest")
+                self.assertAlmostEqual(sum(result["charges"].values()), 300.0, places=9)
+                self.assertAlmostEqual(result["collected_fc"], 300.0, places=9)
+                self.assertAlmostEqual(result["lost_fc"], 0.0, places=9)
+
+    def test_nearest_bounds_the_tool_rule_drain_by_drain(self):
+        lay = spread.load_layout(os.path.join(CASES, "spread_cell.json"))
+        for x, y in spread.grid_positions(lay):
+            tool = spread.spread(lay, x, y, 1.0, 200.0, "tool")["charges"]
+            near = spread.spread(lay, x, y, 1.0, 200.0, "nearest")["charges"]
+            for key, q in tool.items():
+                self.assertGreaterEqual(near[key], q - 1e-9)
+
+    def test_a_tie_splits_the_share(self):
+        lay = layout([("x1", "n", (0.5, -0.1, 0.7, 0.1)), ("x2", "p", (-0.7, -0.1, -0.5, 0.1))])
+        result = spread.spread(lay, 0.0, 0.0, 0.0, 30.0, "nearest")
+        self.assertAlmostEqual(result["charges"][("xc11", "x1", "n")], 15.0, places=9)
+        self.assertAlmostEqual(result["charges"][("xc11", "x2", "p")], 15.0, places=9)
+
+    def test_an_unknown_accounting_fails(self):
+        with self.assertRaises(spread.SpreadError):
+            spread.spread(layout([self.A]), 0.0, 0.0, 0.5, 100.0, "fair")
+
+
+class CollectedShare(unittest.TestCase):
+    def strikes(self, *pairs):
+        return [{"deposited_fc": d, "collected_fc": c} for d, c in pairs]
+
+    def test_median_of_unequal_shares_in_both_orders(self):
+        # 10 %, 20 %, 90 %: the median is 20 %, not their mean (40 %) nor the share of the
+        # charges summed (150 of 500, 30 %)
+        strikes = self.strikes((200.0, 20.0), (200.0, 40.0), (100.0, 90.0))
+        self.assertAlmostEqual(spread.collected_pct(strikes), 20.0, places=9)
+        self.assertAlmostEqual(spread.collected_pct(strikes[::-1]), 20.0, places=9)
+
+    def test_median_of_an_even_count(self):
+        self.assertAlmostEqual(spread.collected_pct(self.strikes((100.0, 10.0), (100.0, 30.0))), 20.0, places=9)
+
+    def test_from_a_strike_with_lost_squares(self):
+        # the two-drain case of Spread: 40 of 100 fC collected
+        result = Spread().known_two_drains("ab")
+        self.assertAlmostEqual(spread.collected_pct([result]), 40.0, places=9)
+
+    def test_missing_or_garbled_input_fails(self):
+        bad = [[], [{"deposited_fc": 200.0}], self.strikes((0.0, 0.0)), self.strikes((100.0, 120.0)),
+               self.strikes((100.0, -1.0)), [{"deposited_fc": "lots", "collected_fc": 1.0}], [None]]
+        for strikes in bad:
+            with self.subTest(strikes=strikes):
+                with self.assertRaises(spread.SpreadError):
+                    spread.collected_pct(strikes)
+
+
+class PairMidpoint(unittest.TestCase):
+    def test_side_by_side_both_orders(self):
+        # gap 2 um in x; the y ranges overlap from 0.5 to 1.0, so the midpoint is at y 0.75
+        lay = layout([("x1", "n", (0.0, 0.0, 1.0, 1.0)), ("x3", "n", (3.0, 0.5, 4.0, 2.0))])
+        for first, second in ((("x1", "n"), ("x3", "n")), (("x3", "n"), ("x1", "n"))):
+            with self.subTest(first=first):
+                x, y, gap = spread.pair_midpoint(lay, "xc11", first, second)
+                self.assertAlmostEqual(x, 2.0, places=9)
+                self.assertAlmostEqual(y, 0.75, places=9)
+                self.assertAlmostEqual(gap, 2.0, places=9)
+
+    def test_diagonal(self):
+        # corners (1, 1) and (4, 5): 5 um apart, the midpoint at (2.5, 3)
+        lay = layout([("x2", "p", (0.0, 0.0, 1.0, 1.0)), ("x3", "n", (4.0, 5.0, 5.0, 6.0))])
+        x, y, gap = spread.pair_midpoint(lay, "xc11", ("x2", "p"), ("x3", "n"))
+        self.assertEqual((round(x, 9), round(y, 9), round(gap, 9)), (2.5, 3.0, 5.0))
+
+    def test_the_nearest_junctions_of_a_member_count(self):
+        # X1n has two junctions; the one 1 um from X3n sets the midpoint, in either order
+        near, far, other = (("x1", "n", (10.0, 0.0, 11.0, 1.0)), ("x1", "n", (0.0, 0.0, 1.0, 1.0)),
+                            ("x3", "n", (12.0, 0.0, 13.0, 1.0)))
+        for drains in ([far, near, other], [near, far, other]):
+            with self.subTest(order=drains[0][2]):
+                x, y, gap = spread.pair_midpoint(layout(drains, (-1.0, -1.0, 14.0, 2.0)), "xc11", ("x1", "n"), ("x3", "n"))
+                self.assertEqual((round(x, 9), round(y, 9), round(gap, 9)), (11.5, 0.5, 1.0))
+
+    def test_the_example_cell(self):
+        # MN1 ends at x 2.74, MN3 starts at 4.7, both from y 0.7 to 1.2
+        lay = spread.load_layout(os.path.join(CASES, "spread_cell.json"))
+        x, y, gap = spread.pair_midpoint(lay, "xc11", ("x1", "n"), ("x3", "n"))
+        self.assertEqual((round(x, 9), round(y, 9), round(gap, 9)), (3.72, 0.95, 1.96))
+
+    def test_a_missing_member_fails(self):
+        lay = layout([("x1", "n", (0.0, 0.0, 1.0, 1.0))])
+        for cell, second in (("xc11", ("x3", "n")), ("xc11", ("x1", "p")), ("xc99", ("x1", "n"))):
+            with self.subTest(cell=cell, second=second):
+                with self.assertRaises(spread.SpreadError):
+                    spread.pair_midpoint(lay, cell, ("x1", "n"), second)
+
+
+class Ladder(unittest.TestCase):
+    def test_quarter_octaves_down_from_the_top(self):
+        ladder = spread.charge_ladder(12800.0, 4, 37)
+        self.assertEqual(len(ladder), 37)
+        self.assertEqual(ladder[-1], 12800.0)
+        self.assertAlmostEqual(ladder[0], 25.0, places=9)
+        for a, b in zip(ladder, ladder[1:]):
+            self.assertAlmostEqual(b / a, 2 ** 0.25, places=12)
+
+    def test_bad_ladders_fail(self):
+        for args in ((12800.0, 4, 0), (12800.0, 0, 5), (-1.0, 4, 5), (math.nan, 4, 5), (100.0, 2.5, 5)):
+            with self.subTest(args=args):
+                with self.assertRaises(spread.SpreadError):
+                    spread.charge_ladder(*args)
+
+
+class Search(unittest.TestCase):
+    LADDER = [100.0 * 2 ** k for k in range(8)]   # 100 fC to 12.8 pC
+
+    @staticmethod
+    def thresholds(values):
+        """A synthetic upset: case i upsets at a charge of values[i] or more (None: never)."""
+        return lambda case, q: values[case] is not None and q >= values[case]
+
+    def test_the_lowest_rung_at_or_over_the_threshold(self):
+        # 300 fC lies between the rungs 200 and 400: 400, not 200 or 800
+        result = spread.lowest_upset(self.LADDER, [0], self.thresholds([300.0]))
+        self.assertEqual((result["upset"], result["charge_fc"], result["case"]), (True, 400.0, 0))
+        self.assertFalse(result["at_bottom"])
+        # a threshold on a rung is that rung
+        self.assertEqual(spread.lowest_upset(self.LADDER, [0], self.thresholds([1600.0]))["charge_fc"], 1600.0)
+
+    def test_the_lowest_of_unequal_cases_in_both_orders(self):
+        for values, lowest in (([700.0, 300.0], 1), ([300.0, 700.0], 0)):
+            with self.subTest(values=values):
+                result = spread.lowest_upset(self.LADDER, [0, 1], self.thresholds(values))
+                self.assertEqual((result["charge_fc"], result["case"]), (400.0, lowest))
+
+    def test_a_later_lower_case_is_bisected(self):
+        # the first case sets 6400, the third goes lower, to 200; the second never upsets
+        result = spread.lowest_upset(self.LADDER, [0, 1, 2], self.thresholds([5000.0, None, 150.0]))
+        self.assertEqual((result["charge_fc"], result["case"]), (200.0, 2))
+
+    def test_none_up_to_the_top_rung(self):
+        tried = []
+
+        def never(case, q):
+            tried.append(q)
+            return False
+        result = spread.lowest_upset(self.LADDER, [0, 1, 2], never)
+        self.assertEqual((result["upset"], result["charge_fc"], result["case"]), (False, 12800.0, None))
+        self.assertIn(12800.0, tried)        # "none up to" is a charge that was simulated
+        self.assertEqual(result["trials"], len(tried))
+
+    def test_an_upset_at_the_bottom_rung_is_flagged(self):
+        result = spread.lowest_upset(self.LADDER, [0], self.thresholds([10.0]))
+        self.assertEqual((result["charge_fc"], result["at_bottom"]), (100.0, True))
+
+    def test_trials_are_counted_not_timed(self):
+        # one case: ceil(log2(8 + 1)) = 4 trials at most; each further case one more trial
+        # unless it goes lower
+        for threshold in (None, 50.0, 150.0, 1000.0, 12800.0, 20000.0):
+            with self.subTest(threshold=threshold):
+                result = spread.lowest_upset(self.LADDER, [0], self.thresholds([threshold]))
+                self.assertLessEqual(result["trials"], 4)
+        result = spread.lowest_upset(self.LADDER, [0, 1, 2, 3], self.thresholds([1000.0, 3000.0, 5000.0, None]))
+        self.assertLessEqual(result["trials"], 4 + 3)
+
+    def test_misuse_fails(self):
+        for ladder, cases in (([], [0]), ([200.0, 100.0], [0]), ([100.0, 100.0], [0]), ([0.0, 1.0], [0]),
+                              ([100.0, "200"], [0]), ([100.0, 200.0], [])):
+            with self.subTest(ladder=ladder, cases=cases):
+                with self.assertRaises(spread.SpreadError):
+                    spread.LadderSearch(ladder, cases)
+        search = spread.LadderSearch(self.LADDER, [0])
+        with self.assertRaises(spread.SpreadError):
+            search.result()                      # not over
+        search.next_trial()
+        with self.assertRaises(spread.SpreadError):
+            search.record(1)                     # not a bool
+        search.record(True)
+        while search.next_trial() is not None:
+            search.record(False)
+        with self.assertRaises(spread.SpreadError):
+            search.record(False)                 # nothing pending
 
 
 class BadInput(unittest.TestCase):

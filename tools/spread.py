@@ -21,6 +21,25 @@ Sharing by overlap among the drains that a square touches, rather than by the fr
 the square each covers, gives the drains the most charge the rule allows; it errs towards
 an upset, which is the side a hardness figure must err on.
 
+The charge accounting, and what it leaves out:
+
+  * The tool's rule ("tool"): a square over no drain loses its share. The drawn drains are
+    small against the 0.5 um squares, so most shares are lost: over the drawn tile's centre
+    cell at 200 fC and 1 um, the drains collect a median 7.7 % of the deposited charge. The
+    published 65 nm DICE's simulation counts charge the same way (charge generated where
+    there is no junction recombines; "A Radiation Hardened Static RAM for High-Energy Physics
+    Experiments", section V.B).
+  * The bound ("nearest"): a square over no drain gives its whole share to the drain
+    nearest its centre (split equally between drains equally near). Nothing is lost, and
+    every drain collects at least what the tool's rule gives it; the truth, with the charge
+    drifting and diffusing to junctions, lies between the two.
+  * Only the storage nodes' drains collect. Wells, well and substrate taps, the guard rings
+    and the access devices' bitline-side junctions are not modelled as collectors: they
+    would take charge that the bound gives to a storage drain (an n-well or an n+ ring
+    collects electrons to VDD, a p+ tap holes to VSS), so leaving them out errs towards an
+    upset too. Nor is the collection's time spread by distance: every drain gets the same
+    double-exponential pulse in the benches.
+
 The input is a JSON file of drain junctions, written by the layout script:
 
     {"tile_um": [x0, y0, x1, y1],
@@ -36,10 +55,14 @@ the node's state. The charge is summed per (cell, node, type), in fC.
 The spread bench (benches/spread.py) takes the grid over the tile's centre cell
 (`grid_positions` with that cell's box), gives each (cell, node, type) the charge of
 `spread` as a double-exponential current, and counts a position that `classify` calls
-single as not upset on the strength of the single-node strike rows.
+single as not upset on the strength of the single-node strike rows; it reports the share
+collected there (`collected_pct`, the median over the positions). It also strikes midway
+between the two members of each critical pair (`pair_midpoint`) at larger radii, with both
+accountings, and finds the lowest upsetting charge on a ladder of charges (`charge_ladder`,
+`LadderSearch`: a bisection on the rung's index, counted in trials).
 
 CLI:
-    spread.py at LAYOUT.json --x X --y Y --radius R --charge FC
+    spread.py at LAYOUT.json --x X --y Y --radius R --charge FC [--accounting nearest]
         prints `CELL NODE TYPE fC` a line, then deposited_fc and collected_fc
     spread.py grid LAYOUT.json --radius R --charge FC
         prints each grid position with its class (single or multi) and the nodes it reaches
@@ -49,6 +72,7 @@ A missing or garbled input is an error (exit 2), never a zero.
 import argparse
 import json
 import math
+import statistics
 import sys
 
 PITCH_UM = 0.5          # side of a square, and the grid step
@@ -139,10 +163,27 @@ def _overlap(a, b):
     return w * h if w > 0 and h > 0 else 0.0
 
 
-def spread(layout, x, y, radius, total_fc):
+ACCOUNTINGS = ("tool", "nearest")
+
+
+def _distance(point, rect):
+    """Distance from a point to a rectangle, um (0 inside or on its edge)."""
+    dx = max(rect[0] - point[0], 0.0, point[0] - rect[2])
+    dy = max(rect[1] - point[1], 0.0, point[1] - rect[3])
+    return math.hypot(dx, dy)
+
+
+def spread(layout, x, y, radius, total_fc, accounting="tool"):
     """The charge collected at a strike: {"charges": {(cell, node, type): fC} for every
     (cell, node, type) of the layout (0 where nothing is collected), "deposited_fc",
-    "collected_fc", "squares" (the number struck)}."""
+    "collected_fc", "lost_fc", "squares" (the number struck)}.
+
+    accounting "tool" is the rule above: a square over no drain loses its share.
+    accounting "nearest" is the bound: a square over no drain gives its whole share to the
+    drain nearest its centre (split equally between drains equally near), so nothing is lost
+    and no drain collects less than under the tool's rule."""
+    if accounting not in ACCOUNTINGS:
+        raise SpreadError(f"the accounting is one of {', '.join(ACCOUNTINGS)}, not {accounting!r}")
     if not (math.isfinite(total_fc) and total_fc >= 0):
         raise SpreadError(f"the charge is a number of fC, not negative, not {total_fc!r}")
     charges = {(d["cell"], d["node"], d["type"]): 0.0 for d in layout["drains"]}
@@ -155,13 +196,189 @@ def spread(layout, x, y, radius, total_fc):
         areas = [(_overlap(square, d["rect"]), d) for d in layout["drains"]]
         covered = sum(area for area, _ in areas)
         if covered == 0:
-            continue  # no junction under this square: its share is lost
-        for area, d in areas:
-            if area > 0:
-                charges[(d["cell"], d["node"], d["type"])] += share * area / covered
+            if accounting == "tool":
+                continue  # no junction under this square: its share is lost
+            gaps = [(_distance((cx, cy), d["rect"]), d) for d in layout["drains"]]
+            near = min(gap for gap, _ in gaps)
+            nearest = [d for gap, d in gaps if gap <= near + 1e-9]
+            for d in nearest:
+                charges[(d["cell"], d["node"], d["type"])] += share / len(nearest)
+        else:
+            for area, d in areas:
+                if area > 0:
+                    charges[(d["cell"], d["node"], d["type"])] += share * area / covered
         collected += share
     return {"charges": charges, "deposited_fc": total_fc, "collected_fc": collected,
-            "squares": len(squares)}
+            "lost_fc": total_fc - collected, "squares": len(squares)}
+
+
+def collected_pct(results):
+    """The median, over strikes (results of `spread`), of the share of the deposited charge
+    that the drains collect, %."""
+    shares = []
+    for result in results:
+        try:
+            deposited, collected = float(result["deposited_fc"]), float(result["collected_fc"])
+        except (KeyError, TypeError, ValueError):
+            raise SpreadError(f"a strike's result has no deposited and collected charge: {result!r}") from None
+        if not (math.isfinite(deposited) and deposited > 0 and 0 <= collected <= deposited * (1 + 1e-9)):
+            raise SpreadError(f"a strike deposits a positive charge and collects at most that, "
+                              f"not {collected!r} of {deposited!r}")
+        shares.append(100.0 * collected / deposited)
+    if not shares:
+        raise SpreadError("no strikes to take the collected share of")
+    return statistics.median(shares)
+
+
+def _closest(a, b):
+    """The closest points of two rectangles, one on each: on each axis the two ends of the
+    gap, or, where the rectangles overlap on that axis, the overlap's centre on both."""
+    pa, pb = [], []
+    for lo_a, hi_a, lo_b, hi_b in ((a[0], a[2], b[0], b[2]), (a[1], a[3], b[1], b[3])):
+        if hi_a < lo_b:
+            pa.append(hi_a)
+            pb.append(lo_b)
+        elif hi_b < lo_a:
+            pa.append(lo_a)
+            pb.append(hi_b)
+        else:
+            mid = (max(lo_a, lo_b) + min(hi_a, hi_b)) / 2
+            pa.append(mid)
+            pb.append(mid)
+    return tuple(pa), tuple(pb)
+
+
+def pair_midpoint(layout, cell, first, second):
+    """(x, y, gap_um): the point midway between the closest points of two members of a
+    critical pair in one cell, each member (node, type) being all the junctions of that node
+    and type, and the edge-to-edge gap between them. A member with no junction is an error."""
+    members = []
+    for node, kind in (first, second):
+        rects = [d["rect"] for d in layout["drains"]
+                 if (d["cell"], d["node"], d["type"]) == (cell, node, kind)]
+        if not rects:
+            raise SpreadError(f"cell {cell!r} has no {kind}-type junction on node {node!r}")
+        members.append(rects)
+    best = None
+    for a in members[0]:
+        for b in members[1]:
+            pa, pb = _closest(a, b)
+            gap = math.hypot(pb[0] - pa[0], pb[1] - pa[1])
+            candidate = (gap, (pa[0] + pb[0]) / 2, (pa[1] + pb[1]) / 2)
+            if best is None or candidate < best:
+                best = candidate
+    gap, x, y = best
+    return (x, y, gap)
+
+
+def charge_ladder(top_fc, per_octave, rungs):
+    """The search's charges, fC, ascending: `rungs` steps of a factor 2**(1/per_octave),
+    the last equal to top_fc."""
+    if not (isinstance(rungs, int) and rungs >= 1 and isinstance(per_octave, int) and per_octave >= 1):
+        raise SpreadError("a ladder has at least one rung and a whole number of steps an octave")
+    if not (math.isfinite(top_fc) and top_fc > 0):
+        raise SpreadError(f"the ladder's top is a positive charge, not {top_fc!r}")
+    return [top_fc * 2.0 ** ((k - rungs + 1) / per_octave) for k in range(rungs)]
+
+
+class LadderSearch:
+    """The lowest charge on a ladder that upsets any of several cases (strike points, each
+    in its data state), taken to rise with the charge in each case.
+
+    The first case is bisected on the rung's index between "below the ladder" and "above the
+    top rung" (counted as upset): ceil(log2(rungs + 1)) trials, the top rung among them where
+    nothing lower upsets. Each later case is tried once, at the highest rung known not to
+    upset the best case so far, and bisected below it only if it upsets there; so the lowest
+    rung that upsets any case is found exactly, at the ladder's resolution.
+
+    next_trial() gives (case, rung) to simulate, or None when the search is over; record()
+    takes its outcome. result() is {"upset": bool, "charge_fc": the lowest rung that upsets
+    (or the top rung if none did), "case": the case that set it (None if none), "trials",
+    "at_bottom": whether the lowest rung upsets (the ladder then bounds the figure from above
+    only)}."""
+
+    def __init__(self, ladder, cases):
+        ladder = list(ladder)
+        if not ladder or any(isinstance(q, bool) or not (isinstance(q, (int, float)) and math.isfinite(q) and q > 0)
+                             for q in ladder):
+            raise SpreadError("a ladder is a list of positive charges")
+        if any(b <= a for a, b in zip(ladder, ladder[1:])):
+            raise SpreadError("a ladder's charges rise")
+        cases = list(cases)
+        if not cases:
+            raise SpreadError("a search needs at least one case")
+        self.ladder, self.cases = ladder, cases
+        top = len(ladder)
+        # (lo, hi, case): rung hi upsets the case (top: above the ladder, nothing seen),
+        # rung lo does not (-1: below the ladder)
+        self.best = (top - 1, top, None)
+        self.index = 0                          # the case being probed
+        self.lo, self.hi = -1, top              # the first case is bisected at once
+        self.pending = None
+        self.trials = []
+
+    def next_trial(self):
+        if self.pending is not None:
+            return self.pending
+        while self.index < len(self.cases):
+            case = self.cases[self.index]
+            if self.lo is not None:              # bisecting the current case
+                if self.hi - self.lo > 1:
+                    self.pending = (case, (self.lo + self.hi) // 2)
+                    return self.pending
+                if self.hi < len(self.ladder):
+                    self.best = (self.lo, self.hi, case)
+                self.lo = self.hi = None
+                self.index += 1
+                continue
+            if self.best[0] < 0:                 # the best upsets at the lowest rung already
+                self.index += 1
+                continue
+            self.pending = (case, self.best[0])
+            return self.pending
+        return None
+
+    def record(self, upset):
+        if self.pending is None:
+            raise SpreadError("a trial's outcome recorded with no trial pending")
+        if not isinstance(upset, bool):
+            raise SpreadError(f"a trial's outcome is True or False, not {upset!r}")
+        case, rung = self.pending
+        self.pending = None
+        self.trials.append((case, rung, self.ladder[rung], upset))
+        if self.lo is not None:
+            if upset:
+                self.hi = rung
+            else:
+                self.lo = rung
+        elif upset:
+            self.lo, self.hi = -1, rung          # bisect below the rung that upset
+        else:
+            self.index += 1                      # this case does not beat the best
+
+    def done(self):
+        return self.next_trial() is None
+
+    def result(self):
+        if not self.done():
+            raise SpreadError("the search is not over")
+        lo, hi, case = self.best
+        if case is None:
+            return {"upset": False, "charge_fc": self.ladder[-1], "case": None,
+                    "trials": len(self.trials), "at_bottom": False}
+        return {"upset": True, "charge_fc": self.ladder[hi], "case": case,
+                "trials": len(self.trials), "at_bottom": hi == 0}
+
+
+def lowest_upset(ladder, cases, upsets):
+    """LadderSearch run to its end with upsets(case, charge_fc) -> bool; its result."""
+    search = LadderSearch(ladder, cases)
+    while True:
+        trial = search.next_trial()
+        if trial is None:
+            return search.result()
+        case, rung = trial
+        search.record(bool(upsets(case, ladder[rung])))
 
 
 def classify(charges, storage=STORAGE_NODES, single_fc=SINGLE_NODE_FC):
@@ -194,6 +411,8 @@ def main(argv=None):
     one.add_argument("layout")
     one.add_argument("--x", type=float, required=True, help="strike point, um")
     one.add_argument("--y", type=float, required=True, help="strike point, um")
+    one.add_argument("--accounting", choices=ACCOUNTINGS, default="tool",
+                     help="tool: a square over no drain is lost; nearest: it goes to the nearest drain")
     two = sub.add_parser("grid", help="every position of the 0.5 um grid across the tile, classified")
     two.add_argument("layout")
     for p in (one, two):
@@ -203,7 +422,7 @@ def main(argv=None):
     try:
         layout = load_layout(args.layout)
         if args.command == "at":
-            result = spread(layout, args.x, args.y, args.radius, args.charge)
+            result = spread(layout, args.x, args.y, args.radius, args.charge, args.accounting)
             for (cell, node, t), q in sorted(result["charges"].items()):
                 print(f"{cell} {node} {t} {q:.4f}")
             print(f"deposited_fc = {result['deposited_fc']:.4f}")
