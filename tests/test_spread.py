@@ -1,5 +1,6 @@
 """Tests of tools/spread.py: charge spread over 0.5 um squares within a radius."""
 
+import importlib.util
 import io
 import math
 import os
@@ -13,6 +14,13 @@ import spread  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
+
+def load_bench():
+    """benches/spread.py as a module (its name is the tool's, so it is loaded by path)."""
+    spec = importlib.util.spec_from_file_location("spread_bench", os.path.join(HERE, "..", "benches", "spread.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def layout(drains, tile=(-5.0, -5.0, 5.0, 5.0)):
@@ -330,6 +338,40 @@ class Search(unittest.TestCase):
             search.record(False)
         with self.assertRaises(spread.SpreadError):
             search.record(False)                 # nothing pending
+
+
+class Bench(unittest.TestCase):
+    """The spread bench's own helpers (benches/spread.py)."""
+
+    def setUp(self):
+        self.bench = load_bench()
+
+    def test_strike_points_at_the_critical_pairs(self):
+        lay = spread.load_layout(os.path.join(CASES, "spread_cell.json"))
+        cases = self.bench.search_cases(lay, 1.5, "tool")
+        self.assertEqual([(name, state) for name, state, _, _, _ in cases],
+                         [("x1n/x3n", 1), ("x2p/x4p", 1), ("x2p/x3n", 1), ("x4p/x1n", 1),
+                          ("x2n/x4n", 0), ("x1p/x3p", 0), ("x1p/x2n", 0), ("x3p/x4n", 0)])
+        name, state, (x, y), unit, reached = cases[0]
+        self.assertEqual((round(x, 9), round(y, 9)), (3.72, 0.95))
+        # 1 fC deposited: what the drains collect is at most that
+        for case in cases:
+            self.assertLessEqual(sum(case[3].values()), 1.0 + 1e-9)
+        near = self.bench.search_cases(lay, 1.5, "nearest")
+        for case in near:
+            self.assertAlmostEqual(sum(case[3].values()), 1.0, places=9)
+
+    def test_parse_reads_every_run_and_fails_on_an_error(self):
+        text = "RESULT p1 1 0\nRESULT p1 0 2\n"
+        self.assertEqual(self.bench.parse(text, [("p1", 1), ("p1", 0)]), {("p1", 1): False, ("p1", 0): True})
+        bad = [(text, [("p1", 1), ("p2", 1)]),                       # a run that reported nothing
+               ("RESULT p1 1\n", [("p1", 1)]),                      # garbled
+               ("RESULT p1 1 many\n", [("p1", 1)]),
+               ('Error: RHS "v(vdd)[0]/2" invalid\n' + text, [("p1", 1)])]   # the judge failed
+        for output, tags in bad:
+            with self.subTest(output=output):
+                with self.assertRaises(self.bench.BenchError):
+                    self.bench.parse(output, tags)
 
 
 class BadInput(unittest.TestCase):
