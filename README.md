@@ -50,7 +50,7 @@ one ngspice run of 3.9 GB. CI runs the longer `func` bench instead (README, Resu
 | `model/lessflip_sram_model.sv` | the timed model: the sequencer as it ships, the array, decoder and columns as behaviour, five delays |
 | `flow/` | the sequencer's OpenROAD flow (`run_flow.sh`: the kit's stock ORFS, sky130hd, two corners; `config.mk`, `constraint.sdc`, `post_cts.tcl`, `keep.tcl`), the flow bench (`flow_bench.sh`, `sta.tcl`), the layout picture (`layout_png.py`), and the Yosys synthesis (`synth.tcl`) that gives the Icarus bench its netlist and the converter the RTL's port order; build rules in `ctrl.mk` |
 | `tools/ctrl2spice.py`, `tools/flowreport.py` | the writer of the routed sequencer's SPICE (pins mapped by name, the RTL's port order, each net's extracted capacitance), and the reader of the flow's reports that prints the flow bench's figures |
-| `tools/spread.py` | spreads a strike's charge over 0.5 um squares within a radius onto the drawn drains (the spread bench) |
+| `tools/spread.py` | spreads a strike's charge over 0.5 um squares within a radius onto the drawn drains, by the tool's rule (a square over no drain is lost) or the nearest-drain bound; a critical pair's midpoint; the counted search of the lowest upsetting charge (the spread bench) |
 | `tools/sweeps.py`, `tools/strike_access.py`, `tools/qcrit.py`, `tools/sanoise.py`, `tools/power_split.py`, `tools/records.py` | the records kept outside CI: crossings, watched corners, the strike-exposed window, critical charge, sense amplifier noise, supply breakdown (and their shared runner and readers) |
 | `tools/plots/` | one script a datasheet plot, each reading a `signoff sim` run (`make plots`) |
 | `benches/` | plain ngspice decks; `*.seq` are access sequences, turned into stimuli by `tools/accessbench.py` |
@@ -84,7 +84,7 @@ as its own layout extracted, with each net's extracted wiring capacitance.
 | sa_offset_sigma: sense amplifier input offset | at most 15 mV | 7.9 mV sigma of 30 samples (mean +2.5 mV) | tt | the whole run (sa_offset) | the drawn sense amplifier through its own column (drawn core, 13 more cells) |
 | supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.475 mA | tt, 1.8 V | the whole run (power) | whole macro, schematic |
 | standby_current (stretch): array, 256 x one cell | at most 1 uA | 0.042 uA | ff, 85 C | the whole run (standby) | one cell, schematic |
-| spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 209 positions | every corner | the whole run (spread) | drawn core |
+| spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 209 positions | tt, ss | `signoff sim signoff/lessflip.toml spread --corner C` at 3d37dab (the whole run's 0 % was made by a judge that saw no upset: `docs/notes/spread-judge-blind.md`; ff, sf and fs not rerun) | drawn core, extracted; its column and row at full load (schematic cells) |
 | model_access_error: the timed model against the transistor read | at most 15 % | 0.73 % (0.11 to 0.73 % over the corners) | ss | the whole run (model) | model; the transistors: whole macro with the drawn core in place |
 | logic_failures: failed checks of the self-checking bench around the model | 0 | 0 in nine runs (3308 accesses each) | once (no corner) | the whole run (logic) | model with the RTL, the synthesised and the routed netlist (kit cells, zero delay) |
 | logic_reset_unknowns: output bits unknown after reset | 0 | 0 in 6 x 25 samples of 29 bits | once (no corner) | the same | RTL, synthesised and routed netlist |
@@ -103,9 +103,26 @@ Figures the benches print beside their rows, from the same run:
 - Strike recovery, onset to every node back within 10 % of its rail (`recovery_ns`, 500 fC):
   1.15 ns at tt, 1.40 at ss, 1.45 at sf, 1.04 at ff, 1.05 at fs (1.17 to 1.59 ns at 1 pC; the
   published 65 nm cell's figure is 2.5 ns).
-- Spread: 176 of the 209 positions reach drains of one storage node of each cell at most and are
-  counted as not upset on the strength of the single-node rows; the other 33 are simulated in
-  both states. No position of the ladder's most exposed two in each state upsets up to 12.8 pC.
+- Spread (`signoff sim signoff/lessflip.toml spread --corner tt` and `--corner ss` at 3d37dab,
+  not the whole run; drawn core extracted, its column and row at full load): 176 of the 209
+  positions reach drains of one storage node of each cell at most and are counted as not upset
+  on the strength of the single-node rows; the other 33 are simulated in both states. At 1 um no
+  position reaches both members of a critical pair (they are at least 2.76 um apart; the struck
+  squares reach 1.35 um), so the row tests other reaches only. The drains collect a median
+  7.7 % of the charge at those positions (`collected_pct`; a square over no drain is lost).
+  At the ladder's two most exposed positions in each state, 1 um, no upset up to 12.8 pC: one
+  node's charge. Struck midway between the members of each critical pair, in its state, the
+  lowest total charge that upsets the word (quarter-octave steps, a factor 1.19):
+
+  | Radius | tt, tool's rule | tt, nearest-drain bound | ss, tool's rule | ss, nearest-drain bound |
+  |---|---|---|---|---|
+  | 1.5 um (`min_upset_fc_r15`) | 1131 fC | 200 fC | 951 fC | 168 fC |
+  | 2.0 um (`min_upset_fc_r20`) | 476 fC | 141 fC | 400 fC | 84 fC |
+
+  Set by X1n/X3n (stored 1) but for two bounds at tt (200 fC by X2n/X4n, 141 fC by P1/X2n,
+  stored 0). At 1.5 um the tool's rule reaches both members of 4 of the 8 pairs (not the
+  3.866 um ones); at 2.0 um, and with the bound, all 8. Reported, not gated; the datasheet,
+  section 10, has the accounting.
 - Busy column: the worst droop of the read's high bitline at SAE is 607 mV at sf (dv at SAE at
   least 841 mV, at ss).
 - The model bench's delays at every corner are in "The timed model and the logic bench".
@@ -410,7 +427,7 @@ core-minutes are the sum over the bench's runs (one thread each).
 | bitline | 30 samples (70 ns, tt, 1.62 V) | 1.3 min (at most 1.7) | 40 |
 | strike_busy | 1 a corner (900 ns, 40 struck accesses) | 6.6 to 7.7 min | 36 |
 | sa_offset | 30 samples (one search, 13 transients) | 10 s | 5.0 |
-| spread | 1 a corner | 30 to 36 s | 2.7 |
+| spread | 1 a corner (73 transients, then 12 to 16 rounds of the searches: 123 to 132 transients in all) | 174 s at tt, 137 s at ss (169 and 132 s of CPU; `signoff sim` alone, other work on the machine; ff, sf, fs not measured) | about 12 (estimated: five corners at 2.2 to 2.9 min) |
 | strike | 1 a corner (16 transients) | 24 to 30 s | 2.0 |
 | write_margin | 30 samples (2 searches of 12 transients) | 3 s | 1.3 |
 | standby | 1 (ff) | under 1 s | under 0.1 |

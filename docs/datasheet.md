@@ -91,7 +91,7 @@ From the whole run unless named. Margin is the figure's distance to its limit.
 | Sense amplifier input offset sigma, 30 samples | at most 15 mV | 7.9 mV (mean +2.5 mV) | 7.1 mV | tt | drawn sense amplifier, extracted |
 | Supply current, write and read alternating at 50 MHz | at most 1 mA | 0.475 mA | 0.525 mA | tt, 1.8 V | whole macro, schematic |
 | Standby current of the array (stretch) | at most 1 uA | 0.042 uA | 0.958 uA | ff, 85 C | one cell x 256, schematic |
-| 200 fC spread over 1 um across the centre cell (stretch) | at most 10 % | 0 % of 209 positions | 10 % | every corner | drawn core, extracted |
+| 200 fC spread over 1 um across the centre cell (stretch) | at most 10 % | 0 % of 209 positions | 10 % | tt, ss (`signoff sim ... spread`, not the whole run, whose 0 % was never judged: section 10) | drawn core, extracted; its column and row at full load |
 | Timed model against the transistor read | at most 15 % | 0.73 % worst (0.11 to 0.73 %) | 14.3 % | worst at ss | model; transistors as the read |
 | Sequencer's self-checking bench: failed checks | 0 | 0 | - | no corner (Icarus) | model, sequencer as RTL, synthesised and routed |
 | Reset test: outputs unknown after reset | 0 | 0 | - | no corner (Icarus) | RTL, synthesised and routed |
@@ -141,9 +141,11 @@ The drawn sense amplifier's input offset over 30 fixed-seed mismatch samples at 
 ![Spread strikes over the centre cell](img/spread_tt.png)
 
 200 fC spread over a 1 um radius at each position of the 0.5 um grid over the drawn tile's
-centre cell, both data states, tt (extracted; `benches/spread.py`): no position upsets; the map
-shows which positions reach a single node's drains and were counted on the single-node rows,
-and which were simulated.
+centre cell, both data states, tt (`signoff sim signoff/lessflip.toml spread --corner tt` at
+3d37dab; extracted, the column and row at full load; `benches/spread.py`): no position upsets;
+the map shows which positions reach a single node's drains and were counted on the single-node
+rows, and which were simulated. No position at 1 um reaches both members of a critical pair:
+the strikes that do are in section 10.
 
 ## 6. The cell, and what changed from the published 65 nm cell
 
@@ -253,6 +255,60 @@ describe; the n+ strike drives its node to -7.5 V at 10 pC and the cell holds.
 core's centre cell in turn, both data states, at every corner: no upset, every node back within
 10 % of its rail 1.04 to 1.45 ns after the onset (the published cell: 2.5 ns at 1 pC), and no
 upset at 1 pC either (the whole run, strike; extracted).
+
+**Spread strikes and the critical pairs (design review DR-8).** A strike's charge is shared
+over the 0.5 um squares whose centres lie within its radius, each square's share going to the
+drains it overlaps, split by overlap area (`tools/spread.py`). The tool's rule loses the share
+of a square over no drain, as the published 65 nm cell's simulation lets charge generated
+where there is no junction recombine ("A Radiation Hardened Static RAM for High-Energy Physics
+Experiments", section V.B). The bound gives that share to the drain nearest the square's
+centre: nothing is lost, and no drain collects less. Only the storage nodes' drains collect in
+either: wells, well and substrate taps, the guard rings and the access devices' bitline-side
+junctions are not modelled as collectors (they would take charge off the storage drains), nor
+is the collection's time spread by distance (every drain gets the strike rows' 10 ps / 200 ps
+pulse). Neither is a model of collection: the tool's rule gives the drains only the charge
+that falls on them, the bound all of it.
+
+At the locked row's 1 um no strike point reaches both members of a critical pair (section 7:
+at least 2.76 um apart; the struck squares reach 1.35 um), so that row cannot show a pair's
+weakness, and the drains collect a median 7.7 % of its 200 fC. Struck midway between the
+closest junctions of each critical pair in the centre cell, in the data state in which the
+pair is critical, the lowest total charge that upsets the word, on quarter-octave steps (a
+factor 1.19; the figure is the lowest step that upsets, the step below held) from 25 fC to
+12.8 pC (`signoff sim signoff/lessflip.toml spread --corner tt` and `--corner ss` at 3d37dab;
+extracted core, its column and row at full load; reported, not gated):
+
+| Radius | tt, tool's rule | tt, bound | ss, tool's rule | ss, bound |
+|---|---|---|---|---|
+| 1.5 um | 1131 fC (X1n/X3n) | 200 fC (X2n/X4n) | 951 fC (X1n/X3n) | 168 fC (X1n/X3n) |
+| 2.0 um | 476 fC (X1n/X3n) | 141 fC (P1/X2n) | 400 fC (X1n/X3n) | 84 fC (X1n/X3n) |
+
+At 1.5 um the tool's rule puts charge on both members of only 4 of the 8 pairs (the four
+3.866 um apart are out of reach); at 2.0 um, and under the bound, on all 8. The search finds
+the lowest over the pairs: each pair after the first is tried once, at the step below the
+lowest found so far, and bisected only if it upsets there, so the other pairs' own thresholds
+are not sought. The closest pairs, X1n/X3n and X2n/X4n (2.760 um), are the weakest:
+each member gets 3.4 % of the charge at 1.5 um and 6.1 % at 2.0 um by the tool's rule, 20.7 %
+and 24.5 % by the bound, while the pure pair, charge on its two members alone, upsets between
+20 and 30 fC a node (tt). The midpoint falls on the n+ drain of the node between them (X2n for
+X1n/X3n, X1n for X2n/X4n), which collects most and, being low, is only pushed further down,
+keeping X3's pull-up on and X1's pull-down off (for X1n/X3n). These figures are
+at the midpoints only, not the worst strike point near a pair, and ff, sf and fs were not run.
+
+Set beside the published 65 nm DICE (the same paper, sections V.B and V.C): there a single
+event of 1 pC, shared over a 5 x 5 array of 0.55 um squares (a radius of about 1.35 um) at
+one position in the cell, with the same loss of charge over no junction, left the cell intact,
+recovering in about 2.5 ns; the paper searches no threshold and gives no other charge, and
+does not say how near a critical pair its position was. Here, at 1.5 um and by the same kind
+of rule, the lowest charge that upsets a word at a critical pair's midpoint is 951 fC (ss) to
+1131 fC (tt), the paper's 1 pC within a step or two; at 2.0 um it is 400 to 476 fC, and with
+the bound 84 to 200 fC at either radius.
+
+The earlier "no upset up to 12.8 pC" of this bench's ladder (README) was a single node's result: its
+positions, the two most exposed in each state at 1 um, reach one member of a pair at most, so
+the charge was one node's (with what fell on nodes that are not critical with it); it also
+came from a judge that saw no upset at all (`docs/notes/spread-judge-blind.md`). With the judge
+working it stands at tt and ss, as that: no upset up to 12.8 pC at those positions.
 
 **The accessed word (design review DR-5).** A strike on a node of the word being read, while
 its word line is up, is not one that the DICE survives: the access devices tie the struck node
