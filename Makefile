@@ -24,7 +24,7 @@ XSCHEM   ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETDIR   := build/xschem
 
-CELLS    := dice_cell predec2to4 row_driver precharge write_driver sense_amp
+CELLS    := dice_cell predec2to4 row_driver precharge write_driver sense_amp sae_timer
 CELL_NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 
 # top_is_subckt: emit a real .subckt/.ends for the top cell, ports in

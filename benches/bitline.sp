@@ -18,11 +18,12 @@ bitline: bitline differential at sense enable, far cell, opposite data in the ot
 * The other thirteen columns are not simulated; their load stays on the lines they share:
 * thirteen cells on each of the two wordlines read (bitlines held at VDD), and on the
 * control lines their gates as capacitance, 1.7 fF per um of gate width at L = 0.15 um
-* (8.4 fF/um2 of oxide times 0.15 um, plus 0.25 fF/um of overlap on each side):
+* (8.4 fF/um2 of oxide times 0.15 um, plus 0.25 fF/um of overlap on each side), and their own
+* wiring of those lines, the drawn column's (spice/wire_loads.spice):
 *   PRE_N  3 x 0.84 um a column     4.3 fF, x 13 = 56 fF
 *   WDE    2 x 1.5 um               5.1 fF, x 13 = 66 fF
 *   WDE_N  2 x 2.0 um               6.8 fF, x 13 = 88 fF
-*   SAE    2 x 1.0 + 2.0 + 2 x 0.42 9.9 fF, x 13 = 129 fF
+*   SAE    2 x 1.0 + 2.0 + 0.84 + 0.42 8.9 fF, x 13 = 116 fF
 .include "../build/ctrl/lessflip_ctrl.spice"
 .include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
@@ -35,8 +36,8 @@ vdrv vdrv 0 {vdd}
 
 xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
-+ wl_en pre_n wde wde_n sae vdd 0 lessflip_ctrl
-xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
++ wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl
+xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae vdd 0 decoder
 * column 13 (C, load only), 14 (A) and 15 (B), as in spice/array_core.spice
 xcc bl_c blb_c wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 pre_n wde wde_n dr13 sae q_c vdd 0 column_edge
 xca bl_a blb_a wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 vdd 0 column_lower
@@ -56,12 +57,18 @@ carn2 arn2 0 8f
 car3 ar3 0 8f
 carn3 arn3 0 8f
 cwlen wl_en 0 10f
+crde rde 0 20f
 xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
 * the gates of the thirteen columns not simulated (see above)
 cgpre pre_n 0 56f
 cgwde wde 0 66f
 cgwden wde_n 0 88f
-cgsae sae 0 129f
+cgsae sae 0 116f
+* and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
+cwpre pre_n 0 {13*cpre_col}
+cwwde wde 0 {13*cwde_col}
+cwwden wde_n 0 {13*cwden_col}
+cwsae sae 0 {13*csae_col}
 * thirteen cells on each wordline read, as the rest of the word (bitlines at VDD)
 xr0_0 vdd vdd wl0 vdd 0 dice_cell
 xr0_1 vdd vdd wl0 vdd 0 dice_cell

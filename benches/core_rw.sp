@@ -6,8 +6,8 @@ lessflip drawn core: write 0 and 1 into the middle cell of the middle column, re
 *   0 - 1 ns        precharge (PRE_N low)
 *   1 - 2.6 ns      write 0: DR low, WDE high 1 - 2.5 ns, WL1 high 1.2 - 2.4 ns
 *   2.6 - 3.6 ns    precharge
-*   3.6 - 7.4 ns    read: WL1 high 3.7 - 4.7 ns, SAE high 4.6 - 7.1 ns (2.5 ns, as the macro's
-*                   half cycle); Q judged at 7.4 ns
+*   3.6 - 7.4 ns    read: WL1 high 3.7 - 4.7 ns, SAE high 4.6 - 7.1 ns (2.5 ns, shorter than
+*                   the macro's: its replica holds SAE about 3.7 ns at ss); Q judged at 7.4 ns
 *   7.2 - 8.2 ns    precharge
 *   8.4 - 10 ns     write 1: DR high, WDE high 8.4 - 9.9 ns, WL1 high 8.6 - 9.8 ns
 *   10 - 11 ns      precharge

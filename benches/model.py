@@ -5,18 +5,22 @@ A command bench of signoff. At each corner it simulates, through $SIGNOFF_HEADER
 $SIGNOFF_NETLIST (cells: the leaves, the drawn core as its extraction, the kit's cells as their
 layouts extracted):
 
-  block A  the sequencer (build/ctrl/lessflip_ctrl.spice, kit cells) with the decoder and, on
-           its control lines, the next stage of all sixteen columns (precharge, write driver and
-           sense amplifier on bitlines of the column's capacitance, with the cells of the two
-           words read) and the lines' wire loads; reset and two reads at the clock of
-           benches/read.seq (55 % high time), its inputs through kit buffers. It gives the
-           clock's delays to the pin, its high time there (E0 to F0) and F0 to SAE.
+  block A  the sequencer (build/ctrl/lessflip_ctrl.spice, kit cells) with the decoder and its
+           sense enable timer (the replica bitline that fires SAE) and, on the control lines,
+           the next stage of all sixteen columns (precharge, write driver and sense amplifier
+           on bitlines of the column's capacitance, with the cells of the two words read, and
+           each column's own wiring of its control lines, the drawn column's) and the lines'
+           wire loads; reset and two reads at the clock of benches/read.seq (55 % high time),
+           its inputs through kit buffers. It gives the clock's delays to the pin, its high
+           time there (E0 to F0) and E0 to SAE.
   block B  the drawn column in its array: columns 13 to 15 as spice/array_core.spice has them
            (the drawn core and the schematic cells below it), thirteen more cells on each
            wordline read, and on SAE, PRE_N, WDE and WDE_N the other thirteen columns'
-           periphery. The decoder's inputs, PRE_N and SAE come from kit buffers (buf_2 for the
-           address rails, buf_8 as in the sequencer for WL_EN, PRE_N and SAE) at the times
-           block A measured; words 0 and 15 hold opposite data (.ic) and are read in turn, so
+           periphery. The decoder's inputs and PRE_N come from kit buffers (buf_2 for the
+           address rails and RDE, buf_8 as in the sequencer for WL_EN and PRE_N) at the times
+           block A measured (RDE at PRE_N's: it only gates SAE, and is up long before the
+           replica fires), and the decoder's own timer fires SAE; words 0 and 15 hold
+           opposite data (.ic) and are read in turn, so
            Q rises in one read and falls in the next. It gives SAE to the latch decision, SAE
            to the opening of the Q window (EN), and from the later of the two to Q at 10 fF.
 
@@ -26,7 +30,7 @@ edges moved by the pin delays of block A; and simulates the transistor read: the
 with the drawn core in place (spice/lessflip_sram_core.spice, benches/macro_tb.spice), as the
 read bench does, judged by tools/accessbench.py check --access.
 
-Printed (ns unless named): t_high_ns, t_f0_sae_ns, t_sae_dec_ns, t_sae_en_ns, t_q_rise_ns,
+Printed (ns unless named): t_high_ns, t_e0_sae_ns, t_sae_dec_ns, t_sae_en_ns, t_q_rise_ns,
 t_q_fall_ns (the model's parameters), model_access_ns (model), access_ns (transistors) and
 access_err_pct, 100 |model - transistors| / transistors (the row model_access_error).
 Any failed simulation, missing file or unparsed result exits 1.
@@ -61,21 +65,25 @@ def header():
 
 CTRL_PINS = ("clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 "
              "ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 "
-             "dr5 dr4 dr3 dr2 dr1 dr0 wl_en pre_n wde wde_n sae vdd 0 lessflip_ctrl")
+             "dr5 dr4 dr3 dr2 dr1 dr0 wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl")
 WLS = " ".join(f"wl{i}" for i in range(16))
 ADDR_WIRES = ["car0 ar0 0 8f", "carn0 arn0 0 8f", "car1 ar1 0 8f", "carn1 arn1 0 8f",
               "car2 ar2 0 8f", "carn2 arn2 0 8f", "car3 ar3 0 8f", "carn3 arn3 0 8f",
-              "cwlen wl_en 0 10f"]
+              "cwlen wl_en 0 10f", "crde rde 0 20f"]
 
 
 def periphery(tag, dr):
     """One column's periphery on bitlines of the column's capacitance (no cells): the next
-    stage that the control lines drive."""
+    stage that the control lines drive, with the column's own wiring of its control lines and
+    output (spice/wire_loads.spice, the drawn column's)."""
     return [f"xpre_{tag} pre_n bl_{tag} blb_{tag} vdd precharge",
             f"xwd_{tag} {dr} wde wde_n bl_{tag} blb_{tag} vdd 0 write_driver",
             f"xsa_{tag} bl_{tag} blb_{tag} sae q_{tag} vdd 0 sense_amp",
             f"cbl_{tag} bl_{tag} 0 {{16*cbl_cell}}", f"cblb_{tag} blb_{tag} 0 {{16*cblb_cell}}",
-            f"cq_{tag} q_{tag} 0 10f"]
+            f"cq_{tag} q_{tag} 0 10f",
+            f"cwpre_{tag} pre_n 0 {{cpre_col}}", f"cwwde_{tag} wde 0 {{cwde_col}}",
+            f"cwwden_{tag} wde_n 0 {{cwden_col}}", f"cwsae_{tag} sae 0 {{csae_col}}",
+            f"cwdr_{tag} {dr} 0 {{cdr_col}}", f"cwq_{tag} q_{tag} 0 {{cq_col}}"]
 
 
 def block_a_sequence(period, high):
@@ -84,12 +92,12 @@ def block_a_sequence(period, high):
 
 
 def block_a(stim):
-    lines = ["model block A: the sequencer and its loads, clock to SAE"] + header()
+    lines = ["model block A: the sequencer, the decoder and its sense enable timer with their loads, clock to SAE"] + header()
     lines += [inc(f"{ROOT}/build/ctrl/lessflip_ctrl.spice"), inc(f"{ROOT}/spice/wire_loads.spice"),
               inc(f"{ROOT}/spice/decoder.spice"), inc(stim),
               "vdd vdd 0 {vdd}", "* the input drivers have a supply of their own", "vdrv vdrv 0 {vdd}",
               f"xctrl {CTRL_PINS}",
-              f"xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n {WLS} vdd 0 decoder",
+              f"xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde {WLS} sae vdd 0 decoder",
               f"xwires {WLS} pre_n wde wde_n sae 0 array_wires"] + ADDR_WIRES
     lines += ["* every column's periphery, with the cells of the two words read (words 0 and 15,",
               "* opposite data), so that each sense amplifier resolves a real differential"]
@@ -141,14 +149,14 @@ def core_sep():
 def block_b(a, period, sep):
     """The column deck; a: block A's delays (ns); sep: the core's name separator."""
     high = a["t_high_ns"]
-    steps = {k: [] for k in ("wlen", "pre", "sae", "ar0", "arn0", "ar1", "arn1", "ar2", "arn2",
+    steps = {k: [] for k in ("wlen", "pre", "rde", "ar0", "arn0", "ar1", "arn1", "ar2", "arn2",
                              "ar3", "arn3")}
     for k, word in enumerate(B_READS):
         e0 = (B_FIRST_EDGE + 4 * k) * period
         f0, e1 = e0 + high, e0 + period
         steps["wlen"] += [(e0 + a["e0_wlen_ns"], 1), (f0 + a["f0_wlen_ns"], 0)]
         steps["pre"] += [(e0 + a["e0_pre_ns"], 1), (e1 + a["e1_pre_ns"], 0)]
-        steps["sae"] += [(f0 + a["t_f0_sae_ns"], 1), (e1 + a["e1_pre_ns"], 0)]
+        steps["rde"] += [(e0 + a["e0_pre_ns"], 1), (e1 + a["e1_pre_ns"], 0)]
         for bit in range(4):
             rail = f"ar{bit}" if word >> bit & 1 else f"arn{bit}"
             steps[rail] += [(e0 + a["e0_ar_ns"], 1), (e1 + a["e1_pre_ns"], 0)]
@@ -157,17 +165,17 @@ def block_b(a, period, sep):
     lines += [inc(f"{ROOT}/spice/wire_loads.spice"), inc(f"{ROOT}/spice/decoder.spice"),
               inc(f"{ROOT}/spice/column.spice"),
               "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
-              "* the decoder's inputs, PRE_N and SAE from kit buffers, at block A's times"]
+              "* the decoder's inputs, PRE_N and RDE from kit buffers, at block A's times"]
     for name, pts in steps.items():
-        node = {"wlen": "wl_en", "pre": "pre_n", "sae": "sae"}.get(name, name)
-        cell = "sky130_fd_sc_hd__buf_8" if name in ("wlen", "pre", "sae") else "sky130_fd_sc_hd__buf_2"
+        node = {"wlen": "wl_en", "pre": "pre_n"}.get(name, name)
+        cell = "sky130_fd_sc_hd__buf_8" if name in ("wlen", "pre") else "sky130_fd_sc_hd__buf_2"
         lines += [f"vs_{name} s_{name} 0 {pwl(pts)}", f"xs_{name} s_{name} 0 0 vdrv vdrv {node} {cell}"]
     lines += ["* write drivers off, data 0, through kit buffers",
               "vs_low s_low 0 0", "vs_high s_high 0 {vdd}",
               "xs_wde s_low 0 0 vdrv vdrv wde sky130_fd_sc_hd__buf_8",
               "xs_wden s_high 0 0 vdrv vdrv wde_n sky130_fd_sc_hd__buf_8",
               "xs_dr s_low 0 0 vdrv vdrv dr sky130_fd_sc_hd__buf_2",
-              f"xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n {WLS} vdd 0 decoder",
+              f"xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde {WLS} sae vdd 0 decoder",
               f"xwires {WLS} pre_n wde wde_n sae 0 array_wires"] + ADDR_WIRES
     lines += ["* columns 13 (load), 14 (the drawn one) and 15 (load), as in spice/array_core.spice",
               "xcc bl_c blb_c wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 pre_n wde wde_n dr sae q_c vdd 0 column_edge",
@@ -223,7 +231,7 @@ def ngspice(folder, name, text):
 
 def model_deck(delays, stim_text, stop_ns):
     params = ", ".join(f".{p}({delays[k]:.4f})" for p, k in
-                       (("T_F0_SAE", "t_f0_sae_ns"), ("T_SAE_DEC", "t_sae_dec_ns"),
+                       (("T_E0_SAE", "t_e0_sae_ns"), ("T_SAE_DEC", "t_sae_dec_ns"),
                         ("T_SAE_EN", "t_sae_en_ns"), ("T_Q_RISE", "t_q_rise_ns"),
                         ("T_Q_FALL", "t_q_fall_ns")))
     return f"""`timescale 1ns/1ps
@@ -304,7 +312,7 @@ def main():
         raise BenchError(f"the transistor read has {figures.get('errors')} bits read wrong")
     access = figures["access_ns"]
 
-    for key in ("t_high_ns", "t_f0_sae_ns", "t_sae_dec_ns", "t_sae_en_ns", "t_q_rise_ns", "t_q_fall_ns"):
+    for key in ("t_high_ns", "t_e0_sae_ns", "t_sae_dec_ns", "t_sae_en_ns", "t_q_rise_ns", "t_q_fall_ns"):
         print(f"{key} = {delays[key]:.4f}")
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"access_ns = {access:.4f}")

@@ -61,7 +61,7 @@ xl14 bl blb wloff vdd vss dice_cell
 xl15 bl blb wloff vdd vss dice_cell
 * their bitline wire, from the drawn cell's pitch (spice/wire_loads.spice)
 cwbl bl 0 {13*cbl_cell}
-cwblb blb 0 {13*cbl_cell}
+cwblb blb 0 {13*cblb_cell}
 .include "../spice/wire_loads.spice"
 
 .ic v(xcore.xc01.x1)={vdd} v(xcore.xc01.x3)={vdd} v(xcore.xc01.x2)=0 v(xcore.xc01.x4)=0

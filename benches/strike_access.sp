@@ -45,7 +45,7 @@ strike_access: 500 fC on each node of the word being read or written, onsets acr
 * The other fifteen columns are not simulated; their load stays on the lines they share, as in
 * strike_busy (1.7 fF per um of gate width):
 *   PRE_N  4.3 fF a column x 15 = 64 fF    WDE    5.1 fF x 15 = 77 fF
-*   WDE_N  6.8 fF x 15 = 102 fF            SAE    9.9 fF x 15 = 149 fF
+*   WDE_N  6.8 fF x 15 = 102 fF            SAE    8.9 fF x 15 = 134 fF
 .include "../build/ctrl/lessflip_ctrl.spice"
 .include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
@@ -66,8 +66,8 @@ vdrv vdrv 0 {vdd}
 
 xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
-+ wl_en pre_n wde wde_n sae vdd 0 lessflip_ctrl
-xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
++ wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl
+xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae vdd 0 decoder
 xc bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n dr0 sae q vdd 0 column
 * the output loaded with 10 fF
 cq q 0 10f
@@ -81,12 +81,18 @@ carn2 arn2 0 8f
 car3 ar3 0 8f
 carn3 arn3 0 8f
 cwlen wl_en 0 10f
+crde rde 0 20f
 xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
 * the gates of the fifteen columns not simulated (see above)
 cgpre pre_n 0 64f
 cgwde wde 0 77f
 cgwden wde_n 0 102f
-cgsae sae 0 149f
+cgsae sae 0 134f
+* and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
+cwpre pre_n 0 {15*cpre_col}
+cwwde wde 0 {15*cwde_col}
+cwwden wde_n 0 {15*cwden_col}
+cwsae sae 0 {15*csae_col}
 * fifteen cells on wordline 5, as the rest of the word; their bitlines held at VDD (a column
 * not simulated, precharged), so they load WL5 and hold through the writes
 xr5_0 vdd vdd wl5 vdd 0 dice_cell

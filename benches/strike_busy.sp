@@ -17,9 +17,11 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 * sits low through its p+ drain (from VDD), driven whatever the node's voltage. Each node of
 * word 5 is struck five times: in its four reads at o1 to o4 after E0, and in its write at w1
 * after E0. Onsets are 20 ns apart, so a struck node has come back before the next strike (the
-* strike bench settles within 10 ns). At tt the read's wordline is above VDD/2 from E0 + 1.0
-* to E0 + 3.2 ns and SAE rises at E0 + 2.8 ns: o1 is before the wordline, o2 on its rise, o3
-* just before SAE, o4 after SAE with the wordline still high. Two runs, one a state: 8 node
+* strike bench settles within 10 ns). At tt the read's wordline is above VDD/2 from E0 + 1.65
+* to E0 + 3.55 ns and SAE (the replica's) rises at E0 + 1.95 ns: o1 is before the wordline,
+* o2 just before its rise (the struck node still far below ground as it rises), o3 just before
+* SAE, o4 after SAE with the wordline still high; at the slow corners the same onsets fall
+* earlier in the read. Two runs, one a state: 8 node
 * and state cases, 32 struck reads, 8 struck writes.
 *
 * Judged in each run:
@@ -41,7 +43,7 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 * fifteen cells on each of the two wordlines used (bitlines held at VDD), and on the control
 * lines their gates as capacitance, as in bitline (1.7 fF per um of gate width):
 *   PRE_N  4.3 fF a column x 15 = 64 fF    WDE    5.1 fF x 15 = 77 fF
-*   WDE_N  6.8 fF x 15 = 102 fF            SAE    9.9 fF x 15 = 149 fF
+*   WDE_N  6.8 fF x 15 = 102 fF            SAE    8.9 fF x 15 = 134 fF
 .include "../build/ctrl/lessflip_ctrl.spice"
 .include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
@@ -53,7 +55,7 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 .param tr = 10p
 .param tf = 200p
 * onsets after E0: four in a read, one in a write
-.param o1 = 0.3n o2 = 1.0n o3 = 2.6n o4 = 3.0n
+.param o1 = 0.3n o2 = 1.2n o3 = 1.7n o4 = 2.4n
 .param w1 = 1.2n
 * E0 of access a is e0 + a*ta (benches/strike_busy.seq: reset 2, then an access every 20 ns)
 .param e0 = 25n ta = 20n
@@ -67,8 +69,8 @@ vdrv vdrv 0 {vdd}
 
 xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
-+ wl_en pre_n wde wde_n sae vdd 0 lessflip_ctrl
-xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 decoder
++ wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl
+xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae vdd 0 decoder
 xc bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n dr0 sae q vdd 0 column
 * the output loaded with 10 fF
 cq q 0 10f
@@ -82,12 +84,18 @@ carn2 arn2 0 8f
 car3 ar3 0 8f
 carn3 arn3 0 8f
 cwlen wl_en 0 10f
+crde rde 0 20f
 xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
 * the gates of the fifteen columns not simulated (see above)
 cgpre pre_n 0 64f
 cgwde wde 0 77f
 cgwden wde_n 0 102f
-cgsae sae 0 149f
+cgsae sae 0 134f
+* and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
+cwpre pre_n 0 {15*cpre_col}
+cwwde wde 0 {15*cwde_col}
+cwwden wde_n 0 {15*cwden_col}
+cwsae sae 0 {15*csae_col}
 * fifteen cells on each wordline used (15 read, 0 written), as the rest of the word
 xr15_0 vdd vdd wl15 vdd 0 dice_cell
 xr15_1 vdd vdd wl15 vdd 0 dice_cell

@@ -3,7 +3,7 @@
 * the macro. The subcircuits, devices and wire loads are those of spice/lessflip_sram.spice
 * (macro.spice, array.spice, column.spice: the schematic array), only the supply pins split:
 *   VDDS  the sequencer (lessflip_ctrl, the kit's cells)
-*   VDDD  the decoder: both predecoders and the 16 row drivers
+*   VDDD  the decoder: both predecoders, the 16 row drivers and the sense enable timer
 *   VDDA  the 256 DICE cells
 *   VDDP  the column periphery: precharge, write driver and sense amplifier of each column
 * Ground, wells and substrate of the NMOS stay on the one VSS; each PMOS body is on its own
@@ -62,6 +62,13 @@ cblb15 BLB VSS {cblb_cell}
 xpre PRE_N BL BLB VDDP precharge
 xwd DR WDE WDE_N BL BLB VDDP VSS write_driver
 xsa BL BLB SAE Q VDDP VSS sense_amp
+* the column's own control-line and output wiring, as spice/column.spice
+cw_pre PRE_N VSS {cpre_col}
+cw_wde WDE VSS {cwde_col}
+cw_wden WDE_N VSS {cwden_col}
+cw_dr DR VSS {cdr_col}
+cw_sae SAE VSS {csae_col}
+cw_q Q VSS {cq_col}
 .ends column_split
 
 * array_split: spice/array.spice's array of column_split
@@ -87,8 +94,8 @@ xwires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE
 
 * lessflip_sram_split: spice/macro.spice's top level with the supplies split
 .subckt lessflip_sram_split CLK RST_N CS WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 VDDS VDDD VDDA VDDP VSS
-xctrl CLK RST_N CS WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 AR3 AR2 AR1 AR0 AR_N3 AR_N2 AR_N1 AR_N0 DR15 DR14 DR13 DR12 DR11 DR10 DR9 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 WL_EN PRE_N WDE WDE_N SAE VDDS VSS lessflip_ctrl
-xdec AR0 AR1 AR2 AR3 AR_N0 AR_N1 AR_N2 AR_N3 WL_EN PRE_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDD VSS decoder
+xctrl CLK RST_N CS WE A3 A2 A1 A0 D15 D14 D13 D12 D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 AR3 AR2 AR1 AR0 AR_N3 AR_N2 AR_N1 AR_N0 DR15 DR14 DR13 DR12 DR11 DR10 DR9 DR8 DR7 DR6 DR5 DR4 DR3 DR2 DR1 DR0 WL_EN PRE_N WDE WDE_N RDE VDDS VSS lessflip_ctrl
+xdec AR0 AR1 AR2 AR3 AR_N0 AR_N1 AR_N2 AR_N3 WL_EN PRE_N RDE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SAE VDDD VSS decoder
 xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N SAE DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDA VDDP VSS array_split
 * the address lines' and WL_EN's estimated wire loads, as in spice/macro.spice
 car0 AR0 VSS 8f
@@ -100,4 +107,5 @@ carn2 AR_N2 VSS 8f
 car3 AR3 VSS 8f
 carn3 AR_N3 VSS 8f
 cwlen WL_EN VSS 10f
+crde RDE VSS 20f
 .ends lessflip_sram_split

@@ -10,6 +10,21 @@
 .param cwl_cell = 2.4f
 * PRE_N, WDE, WDE_N, SAE across the 16 columns: 144 um
 .param cctl_line = 36f
+* Each column's own wiring of its control lines and output, inside its precharge, write driver
+* and sense amplifier: the drawn column's, from its extraction (`signoff extract
+* signoff/core.toml core`), each net's total capacitance with its coupling to every other net
+* taken to ground. SAE 12.16 fF (6.9 of it to the sense amplifier's own nodes SDB, SAT and SAC),
+* PRE_N 1.86, WDE 1.29, WDE_N 1.78, DR 3.30, Q 6.06 fF. The schematic columns carry them at the
+* column; the line across the columns (cctl_line) stays on top, on the slow side, since the
+* drawn figure includes the line's crossing of its own column.
+.param csae_col = 12.2f
+.param cpre_col = 1.9f
+.param cwde_col = 1.3f
+.param cwden_col = 1.8f
+.param cdr_col = 3.3f
+.param cq_col = 6.1f
+* the replica bitline of the sense enable timer (spice/decoder.spice): a column's bitline wire
+.param crbl = {16*cbl_cell}
 
 * array_wires: the wire loads of the wordlines and control lines across the array. With the
 * drawn core in place, wordlines 13 to 15 keep the whole row's estimate on top of the core's

@@ -64,7 +64,7 @@ class SequencerDelays(unittest.TestCase):
         waves, period, high, ops = block_a_waves()
         d = mt.sequencer_delays(waves, VDD, period, ops)
         self.assertAlmostEqual(d["t_high_ns"], 2.8, places=2)
-        self.assertAlmostEqual(d["t_f0_sae_ns"], 0.9, places=2)
+        self.assertAlmostEqual(d["t_e0_sae_ns"], 3.7, places=2)   # F0 at 2.8, SAE 0.9 after it
         self.assertAlmostEqual(d["e0_pre_ns"], 0.5, places=2)
         self.assertAlmostEqual(d["e0_wlen_ns"], 0.3, places=2)
         self.assertAlmostEqual(d["f0_wlen_ns"], 0.2, places=2)
@@ -74,7 +74,12 @@ class SequencerDelays(unittest.TestCase):
     def test_worst_in_both_orders(self):
         for order in ((0.8, 0.9), (0.9, 0.8)):
             waves, period, high, ops = block_a_waves(order)
-            self.assertAlmostEqual(mt.sequencer_delays(waves, VDD, period, ops)["t_f0_sae_ns"], 0.9, places=2)
+            self.assertAlmostEqual(mt.sequencer_delays(waves, VDD, period, ops)["t_e0_sae_ns"], 3.7, places=2)
+
+    def test_sae_before_f0(self):
+        # the replica may fire SAE while CLK is still high: 0.5 and 0.3 ns before F0
+        waves, period, high, ops = block_a_waves((-0.5, -0.3))
+        self.assertAlmostEqual(mt.sequencer_delays(waves, VDD, period, ops)["t_e0_sae_ns"], 2.5, places=2)
 
     def test_inverted_sae_fails(self):
         waves, period, high, ops = block_a_waves()

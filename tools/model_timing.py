@@ -5,8 +5,10 @@ benches/model.py simulates two blocks at a corner and hands their waveforms (ngs
 read by tools/accessbench.py read_waves) to the functions here:
 
   sequencer_delays  the sequencer with its loads (block A), over the reads of its sequence:
-                    t_high_ns   CLK at the pin, E0 (rising, VDD/2) to F0 (falling), worst
-                    t_f0_sae_ns F0 to SAE rising through VDD/2, worst
+                    t_e0_sae_ns E0 (CLK rising at the pin, VDD/2) to SAE rising through
+                                VDD/2 at the sense amplifiers, worst: the sequencer, the
+                                decoder, the replica bitline and the SAE driver
+                    t_high_ns   E0 to F0 (CLK falling) at the pin, worst
                     and the times block B drives its inputs at (E0 to PRE_N, WL_EN and the
                     address rails rising; F0 to WL_EN falling; E1 to PRE_N falling)
   column_delays     the drawn column read (block B), reads that move Q up and down:
@@ -16,7 +18,7 @@ read by tools/accessbench.py read_waves) to the functions here:
                     t_q_rise_ns, t_q_fall_ns
                                  the later of decision and enable to Q through VDD/2
 The model (model/lessflip_sram_model.sv) takes those five delays as parameters; its read
-access is t_high + t_f0_sae + max(t_sae_dec, t_sae_en) + t_q (rise or fall).
+access is t_e0_sae + max(t_sae_dec, t_sae_en) + t_q (rise or fall).
 
   model_stimulus    the Icarus stimulus of a sequence file, the same edges as
                     tools/accessbench.py stim puts on the pins, with the clock's rising and
@@ -86,14 +88,14 @@ def sequencer_delays(waves, vdd, period_ns, ops):
     rises, falls = _edges(time, clk, vdd)
     period = period_ns * 1e-9
     half = vdd / 2
-    out = {k: [] for k in ("t_high_ns", "t_f0_sae_ns", "e0_pre_ns", "e0_wlen_ns",
+    out = {k: [] for k in ("t_high_ns", "t_e0_sae_ns", "e0_pre_ns", "e0_wlen_ns",
                            "f0_wlen_ns", "e0_ar_ns", "e1_pre_ns")}
     for e0 in read_e0s(period_ns, ops, rises):
         f0 = _first(time, clk, half, e0, e0 + period, -1)
         e1 = _first(time, clk, half, f0, e0 + 1.5 * period, +1)
-        s = _first(time, sae, half, f0, e1, +1)
+        s = _first(time, sae, half, e0, e1, +1)
         out["t_high_ns"].append(f0 - e0)
-        out["t_f0_sae_ns"].append(s - f0)
+        out["t_e0_sae_ns"].append(s - e0)
         out["e0_pre_ns"].append(_first(time, _wave(waves, "pre_n"), half, e0, f0, +1) - e0)
         out["e0_wlen_ns"].append(_first(time, _wave(waves, "wl_en"), half, e0, f0, +1) - e0)
         out["f0_wlen_ns"].append(_first(time, _wave(waves, "wl_en"), half, f0, e1, -1) - f0)
