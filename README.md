@@ -33,18 +33,19 @@ one ngspice run of 3.9 GB. CI runs the longer `func` bench instead (README, Resu
    |
  +-v----------------------+ AR, AR_N, WL_EN  +---------------------+  WL[15:0]  +-------------------+
  | lessflip_ctrl          |----------------->| predec2to4 x2       |----------->| 16 x 16 dice_cell |
- | SystemVerilog ->       |     PRE_N ------>| row_driver x16      |            | (one row a word)  |
- | sky130_fd_sc_hd cells  |                  +---------------------+            +---------+---------+
- | (rtl/, flow/, tools/)  |--PRE_N, WDE, WDE_N, SAE, DR[15:0]-------------> +--------------v---------+
- +------------------------+                                                  | column x16: precharge, |--> Q[15:0]
-                                                                             | write_driver, sense_amp|
-                                                                             +------------------------+
+ | SystemVerilog ->       |  PRE_N, RDE ---->| row_driver x16      |            | (one row a word)  |
+ | sky130_fd_sc_hd cells  |                  | sae_timer (replica) |---SAE--+   +---------+---------+
+ | (rtl/, flow/, tools/)  |                  +---------------------+        |             |
+ |                        |--PRE_N, WDE, WDE_N, DR[15:0]---------------> +--v-----------v----------+
+ +------------------------+                                               | column x16: precharge, |--> Q[15:0]
+                                                                          | write_driver, sense_amp|
+                                                                          +------------------------+
 ```
 
 | Where | What |
 |---|---|
-| `xschem/*.sch` | leaf cells: `dice_cell`, `predec2to4`, `row_driver`, `precharge`, `write_driver`, `sense_amp`, each size with its reason beside the device |
-| `spice/` | the levels above: `column`, `array`, `decoder`, top `lessflip_sram` (`macro.spice`), the drawn core's level `core`, the array with the core in place (`array_core`, `lessflip_sram_core`), and the wire loads of the undrawn parts from the drawn pitch (`wire_loads.spice`) |
+| `xschem/*.sch` | leaf cells: `dice_cell`, `predec2to4`, `row_driver`, `precharge`, `write_driver`, `sense_amp`, and `sae_timer` (the sense enable from a replica bitline: `docs/notes/sense-enable-replica.md`), each size with its reason beside the device |
+| `spice/` | the levels above: `column`, `array`, `decoder`, top `lessflip_sram` (`macro.spice`), the drawn core's level `core`, the array with the core in place (`array_core`, `lessflip_sram_core`), and the wire loads of the undrawn parts from the drawn pitch and the drawn column's own control-line wiring (`wire_loads.spice`) |
 | `layout/` | `draw_core.py`, the one script that draws the core with klayout.db (`make layout`; GDS in build/), and `core_png.py`, which draws `docs/core_layout.png` |
 | `rtl/lessflip_ctrl.sv` | the read, write and precharge sequencer |
 | `model/lessflip_sram_model.sv` | the timed model: the sequencer as it ships, the array, decoder and columns as behaviour, five delays |

@@ -31,10 +31,10 @@ SAE is now timed from E0 by the bitline itself (`xschem/sae_timer.sch`, placed i
 - any of the predecoded lines PL0..PL3 raises a replica wordline through a NOR-NAND pair,
   one gate after PL as a row driver raises its wordline; so the replica starts with the real
   wordline, address and WL_EN and PRE_N included, at every corner;
-- the replica wordline opens three replica cells (the DICE cell's own access and pull-down
-  devices, two stacks a cell as a stored 0 pulls its bitline through X1 and X3) on a replica
-  bitline that carries a column's junctions (the other thirteen cells' access devices, off)
-  and its wire (16 cells of bitline wire): it falls three times as fast as a bitline read;
+- the replica wordline opens one replica cell (the DICE cell's own access and pull-down
+  devices, two stacks, as a stored 0 pulls its bitline through X1 and X3) on a replica bitline
+  that carries a column's junctions (the other fifteen cells' access devices, off) and its
+  wire (16 cells of bitline wire): it falls as a bitline read falls;
 - a detector inverter with a high threshold, a NAND with RDE (the sequencer's read enable,
   E0..E1 of a read, from one flop, in place of its SAE clock gate) and a 12 um driver make
   SAE; SAE falls when RDE falls or precharge restores the replica at E1.
@@ -43,19 +43,42 @@ The sequencer lost its clock inverter, SAE clock gate and buf_8, and gained a fl
 buf_2 (`rtl/lessflip_ctrl.sv`; 113 cells in place of 116). Writes fire the replica too, but
 RDE is low, so SAE stays low.
 
+## How many replica cells: a strike on the busy column
+
+The first cut had three replica cells (six stacks: the replica bitline fell three times as
+fast as a bitline read, so SAE fired once the read had swung about 0.27 V). It read in 3.907
+ns at ss, -40 C, but strike_busy failed: a strike on an idle cell of the column being read,
+0.5 to 1.5 ns before the wordline rises, drags that cell's bitline (the read's high one) down
+by up to 0.67 V at sf, and the latch node on that side follows it through the isolation; the
+read then pulls the other bitline down fast, but its latch node lags it through the isolation
+devices, so at SAE the latch nodes still held the wrong sign although the bitlines had the
+right one (at sf, data 1, X1 struck 1.2 ns after E0: BL 1.02 V and BLB 0.49 V at SAE, SAT
+0.87 V and SAC 1.23 V; the latch read 0). The sense amplifier is drawn, so the cure is time:
+SAE must wait until the read has swung its bitline further than a strike can drag the other.
+
+| Replica cells (stacks) | read_access at ss, -40 C / 85 C | strike_busy errors at sf | dv_min_mv at sf | Run |
+|---|---|---|---|---|
+| 3 (6) | 3.907 / 3.717 ns | 8 | 386 | `signoff sim ... read --corner ss`, `... strike_busy --corner sf` |
+| 2 (4) | 3.974 / 3.766 ns | 4 | 436 | the same |
+| 1.5 (3) | (killed: memory) / 3.823 ns | 0 | 515 | the same, in a copy of the tree |
+| **1 (2)** | **4.125 / 3.936 ns** | **0** | **656** | the same |
+
+One cell is kept: it passes at sf with the most room (the bitline read has swung about as
+far as the detector's threshold drop, 0.8 V, more than the 0.67 V drag), at 0.14 ns more
+access than one and a half. At tt, strike_busy gave 4 errors with the first cut and its old
+onsets, and 0 once the onsets were moved to bracket the new SAE (o2 1.2 ns, o3 1.7 ns, o4 2.4
+ns after E0; the wordline rises at about 1.65 ns and SAE at 1.95 ns at tt).
+
 After (`signoff sim signoff/lessflip.toml read --corner ss`, whole macro, drawn core in
-place, every column with its wiring, 0 errors, 0 order violations):
+place, every column with its wiring, one replica cell, 0 errors, 0 order violations):
 
 | | E0 to WL | WL to SAE | SAE to last Q | access |
 |---|---|---|---|---|
-| -40 C | 2.497 ns | 0.448 ns | 0.962 ns | **3.907 ns** |
-| 85 C | 2.371 ns | 0.425 ns | 0.921 ns | **3.717 ns** |
+| -40 C | 2.533 ns | 0.647 ns | 0.946 ns | **4.125 ns** |
+| 85 C | 2.368 ns | 0.643 ns | 0.924 ns | **3.936 ns** |
 
-The access no longer depends on the clock's high time. The bitline differential at SAE
-falls from 1307 mV to about 630 mV at tt, 1.62 V (`signoff sim ... bitline --corner tt
---samples 2`: 632 and 639 mV), still six times the row's 100 mV; the whole run's 30 samples
-are in the README.
-
-What is left of the access is the wordline's own path: 2.5 ns from E0 to WL at ss, -40 C
-(the address flops behind their clock gate, a buf_2, the predecoder's enable and NAND3, the
-row driver). It was not shortened here.
+0.875 ns under the limit and 0.375 ns under the 4.5 ns asked of the read here; 0.125 ns over
+the 4.0 ns aimed at. The access no longer depends on the clock's high time. What is left is
+the wordline's own path: 2.5 ns from E0 to WL at ss, -40 C (the address flops behind their
+clock gate, a buf_2, the predecoder's enable and NAND3, the row driver). It was not
+shortened here.
