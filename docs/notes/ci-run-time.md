@@ -154,6 +154,130 @@ before the routed sequencer; 13,848 Newton iterations and 1382 timepoints as it 
 - gear in place of trapezoidal integration: 15,775 iterations and 1788 timepoints, slower;
 - rshunt 1e9 or 1e10 on block A at sf: 15 % faster, but it loads every node, and it moves the
   supply current by about 2 %; not taken.
-Not tried: a cheaper wiring model that keeps the routed wiring (for example the capacitors
-merged into the driving cell's output only), and splitting pattern's march over two runs. The
-four-at-a-time limit (4.1 GB a whole-macro run) stays.
+Not tried here: splitting pattern's march over two runs. The wiring model, the stimulus's
+breakpoints and the trapezoidal rule's damping were tried next (below). The four-at-a-time limit
+(4.1 GB a whole-macro run) stays.
+
+## The routed sequencer's timepoints: three attempts
+
+How it was measured. `signoff sim signoff/lessflip.toml power --corner tt --out
+build/ci_power_base` (the build of `make all` at commit 4cb6d11: 143 wired nets, 204.2 fF) gave
+the deck; every run below is plain ngspice 45 on a copy of that deck (its `run.sp`, cells and
+start-up file) with `.option acct` and `rusage all` added and one edit, one thread. The read
+runs are the same on the deck of `signoff sim signoff/lessflip.toml read --corner ss --out
+build/ci_read_base` at -40 C. Figures are `tools/accessbench.py check` on each run's waves. CPU
+is user time from `/usr/bin/time` with other work sharing the machine (up to seven other
+ngspice runs), which moves it by about 15 % at the same work: the base deck at reltol 0.99e-3
+and 1.01e-3 took 231 and 236 s for the iterations (14257, 14149) that took the base 268 s. So
+the timepoints and Newton iterations are the measure; the CPU stands beside them.
+
+A change is kept only if errors and order violations stay 0, idd_ma moves by at most 1 %, and
+each timing figure (wl_pulse_ns, en_margin_ns; access_ns on the read bench) by at most 10 ps.
+How far the figures move at all under a change that should not matter is in the third and
+fourth rows: a 1 % change of reltol moves wl_pulse_ns by up to 9 ps, en_margin_ns by up to 10
+ps and idd_ma by up to 0.5 %.
+
+Power bench, tt, 195 ns (accepted + rejected timepoints, Newton iterations):
+
+| Run | CPU | Points, iterations | idd_ma | wl_pulse_ns | en_margin_ns | Errors, violations |
+|---|---|---|---|---|---|---|
+| base (as committed: trap, KLU, reltol 1e-3, bypass) | 268 s | 2403 + 467, 14254 | 0.47542 | 2.1825 | 1.7957 | 0, 0 |
+| reference: reltol 1e-4 | 673 s | 5850 + 2271, 33633 | 0.47433 | 2.2200 | 1.8031 | 0, 0 |
+| reltol 0.99e-3 | 231 s | 2405 + 484, 14257 | 0.47437 | 2.1735 | 1.7856 | 0, 0 |
+| reltol 1.01e-3 | 236 s | 2387 + 481, 14149 | 0.47316 | 2.1896 | 1.7922 | 0, 0 |
+| no wiring capacitors (a diagnosis, not a candidate) | 240 s | 1839 + 318, 11270 | 0.46528 | 2.2213 | 1.8066 | 0, 0 |
+
+The base itself reads the wordline pulse 38 ps short and the current 0.2 % high against the
+reference.
+
+### Where the wiring's timepoints are
+
+With the wiring, a cycle with no access edge in it (E2 and E3 of an access) takes 49 to 53
+accepted points; without it, 39. The extra points lie 0.2 to 1.2 ns after each clock
+edge, where the edge runs down the sequencer's clock tree. The voltages of the 143 wired nets
+were saved in a second base run (the same points to the last digit), and ngspice's truncation
+estimate for a capacitor (the third divided difference of its charge over the last four points,
+held to the larger of abstol plus reltol times its current and reltol times its charge over the
+step, the charge taken as at least chgtol; trtol 7, trapezoidal, second order) was replayed on
+each wiring capacitor. One of them sets the step (its estimate within 10 % of the next step taken) at 771 of the 2399
+points: clknet_1_1_leaf_CLK (5.7 fF) at 225, clknet_0_CLK (3.5 fF) 169, CLK (3.9 fF) 114,
+clknet_0_clk_adr (6.0 fF) 72, clknet_1_1_leaf_clk_adr (4.4 fF) 46, clknet_1_0_leaf_clk_reg (6.5
+fF) 21, and the logic nets cnt_0 32, start 26, n01 15 and fewer. Of the clock nets' 649, 630
+have a voltage more than 50 mV off both rails among their four points (an edge), and 19 have all
+four within 50 mV of a rail (the settling after one). No net under 1 fF sets more than 2 points.
+
+The cause is the floor of that estimate. A charge under chgtol (1e-14 C, 5.6 fF at 1.8 V) is
+held to the same absolute error whatever its size, while its error grows with its capacitance.
+The tree's nets, 3.5 to 6.5 fF each as one capacitor, are the largest charges under the floor
+that switch on every edge. So they set the step through each of the tree's levels (about 100 ps
+an edge, two to four points each), where the kit cells' own extracted capacitors (under 1 fF
+each) and the transistors' charges on the same nodes allow longer steps. With no wire
+resistance a net is one node, so the capacitor already sits at the driver's output.
+
+### Attempt 1: the wiring capacitors written in ten parts
+
+Changed: each net's capacitor written as ten parallel capacitors of a tenth (the same
+capacitance on the same node; the SPEF's own entries, written one a capacitor, would split the
+nets into 2 to 129 parts).
+
+| Run | CPU | Points, iterations | Figures |
+|---|---|---|---|
+| power, tt, base | 268 s | 2403 + 467, 14254 | idd_ma 0.47542, wl_pulse_ns 2.1825, en_margin_ns 1.7957, 0 errors, 0 violations |
+| power, tt, ten parts (side by side with the base) | 204 s | 1809 + 209, 11014 | idd_ma 0.48229 (+1.4 %), wl_pulse_ns 2.1154 (-67 ps), en_margin_ns 1.7736 (-22 ps), 0, 0 |
+| power, tt, ten parts at reltol 1e-4 | 536 s | 4676 + 1607, 27312 | idd_ma 0.47459, wl_pulse_ns 2.2228, en_margin_ns 1.8020, 0, 0 |
+| read, ss, -40 C, base | 220 s | 1773 + 469, 12070 | access_ns 4.5209, wl_pulse_ns 2.2749, en_margin_ns 1.0751, 0, 0 |
+| read, ss, -40 C, ten parts | 167 s | 1232 + 166, 8977 | access_ns 4.6681 (+147 ps), wl_pulse_ns 2.0288 (-246 ps), en_margin_ns 0.9434, 0, 0 |
+
+Not taken. It cuts a quarter to a third of the points, but the same circuit at reltol 1e-4 lands
+within 3 ps and 0.06 % of the reference, so what the ten parts move is integration error: the
+lumped capacitors' points are what holds the clock tree's timing, and without them the read
+access at ss moves by 147 ps. A larger chgtol would loosen the same floor for every capacitor
+and transistor charge at once, the same kind of lever as trtol; it was not run.
+
+### Attempt 2: the stimulus's breakpoints
+
+Each PWL corner is a breakpoint: the run lands on it, drops to first order, and takes a tenth
+of the shorter of the last step and the gap to the next corner. An input edge (0.1 ns) costs
+about seven points (steps of 10, 20, 40 and 30 ps to the ramp's end, then 8, 16 and 32 ps),
+where the points that follow, set by the truncation estimate, are 45 to 65 ps apart.
+
+| Run (power, tt) | CPU | Points, iterations | Figures | Verdict |
+|---|---|---|---|---|
+| base | 268 s | 2403 + 467, 14254 | 0.47542 mA, 2.1825 ns, 1.7957 ns | |
+| every input a behavioural source with the same points, `pwl(time, ...)`, so no breakpoints | 149 s | 714 + 279, 8264 | 0.33843 mA; the read at 45 ns has no SAE pulse | wrong: the steps run over the clock's edges (CLK at 34.95, 35.33 and 35.60 ns: 0.00, 1.57 and 1.90 V) |
+| edges as smooth curves (quintic, the same 0.1 ns, eight points each) in behavioural sources, and one constant PWL source whose corners are the edges' starts, so one breakpoint an edge | 212 s (250 s in a second run on a busier machine) | 1904 + 620, 13675 | 0.47768 mA (+0.5 %), wl_pulse 2.1092 ns (-73 ps), en_margin 1.8513 ns (+56 ps), 0 errors, 0 violations | not taken: 4 % fewer iterations (the rejected points rose by a third), timing moved 73 ps |
+
+`.option minbreak=0.15n`, which would fold each ramp's end into its start, was tried on a test
+deck of a PWL source with four 0.1 ns edges through an RC: the run landed on the first edge's
+start and on no later corner, since ngspice sets a PWL source's next breakpoint only when the
+run lands on its current corner; it was not run on the macro. Not tried: moving the A, D, WE and CS changes onto
+the clock's falling ramp so that their corners fall on the clock's (at most about 4 % of
+pattern's points, and it moves the inputs against SAE).
+
+### Attempt 3: damped trapezoidal integration (xmu)
+
+After each edge the clock nets step about the rail point to point, the trapezoidal rule's
+ringing: clknet_1_1_leaf_CLK at 1.8179, 1.7910, 1.8051, 1.7964 and 1.8026 V from 35.49 to 35.87
+ns, CLK within 0.3 mV. ngspice's xmu (0.5, the plain rule) below 0.5 mixes in the backward
+Euler rule and damps it (on a test RC at xmu 0.3, from +-0.8 mV to +-0.05 mV).
+
+| Run (power, tt; the two xmu runs side by side) | CPU | Points, iterations | Figures | Verdict |
+|---|---|---|---|---|
+| base | 268 s | 2403 + 467, 14254 | 0.47542 mA, 2.1825 ns, 1.7957 ns | |
+| xmu=0.45 | 254 s | 2383 + 492, 14328 | 0.47733 mA (+0.4 %), 2.1904 ns (+8 ps), 1.7974 ns, 0, 0 | not taken: no fewer iterations |
+| xmu=0.4 | 251 s | 2384 + 516, 14787 | 0.48049 mA (+1.1 %), 2.2118 ns (+29 ps), 1.8021 ns, 0, 0 | not taken: no fewer iterations, the figures moved |
+
+The ringing is not what sets the steps (19 of the clock nets' 649 points above); the edges
+are.
+
+### What the three show
+
+The third more timepoints of the routed sequencer are the clock tree's edges, resolved at the
+accuracy the committed tolerance gives, and each way to take fewer of them (looser capacitors,
+fewer breakpoints) moves the figures by tens of picoseconds, the read access at ss by 147 ps.
+None was kept; the decks are unchanged, and `ci_time` stays pending. Not tried: the voltage-based
+truncation estimate (`newtrunc`), which this ngspice ignores (a test deck gave the same points
+with and without it); the SPEF's coupling capacitances written between their nets (other
+physics, and the clock nets' partners are mostly still, so no fewer points are expected);
+splitting pattern's march over two runs (wall time, not CPU); and a shallower clock tree, which
+is the sequencer's flow.
