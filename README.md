@@ -425,3 +425,9 @@ budget of 60 minutes (aim 30); `ci_time` is on the pending list. The routed sequ
 whole-macro runs about 1.4 times slower than the synthesised one: its wiring capacitors add
 about a third more timepoints (`docs/notes/ci-run-time.md`); pattern alone is 180 of the 323
 CPU-minutes. At four runs at a time the run cannot be much shorter than its CPU over four.
+Those timepoints are the sequencer's clock tree, whose wired nets (3.5 to 6.5 fF each) set the
+step on each edge. Three attempts at them, each measured on the power bench at tt (plain ngspice
+on the deck of `signoff sim`), were not kept: the capacitors written in ten parts, one breakpoint
+an input edge, and damped trapezoidal integration (xmu). The first two cut the points by a
+fifth to a third but moved the wordline pulse by 67 and 73 ps, and the read access at ss by
+147 ps; the third cut none (`docs/notes/ci-run-time.md`).

@@ -32,6 +32,6 @@ findings (FC-n) follows the plan's.
 | FC-3 | the offset bench drove the sense amplifier from ideal sources | `benches/sa_offset.sp` drives the drawn sense amplifier through its own column: precharged by the drawn precharge, released, one bitline discharged by a set charge, the differential taken at SAE; the drawn amplifier's wiring made symmetric (`docs/notes/sense-amp-offset-drawn.md`) | sa_offset_sigma on the extracted core | shown: sigma 7.9 mV of 30 samples on the extracted core, mean +2.5 mV (the whole run); 8.3 mV in a `signoff sim` run before it; nominal offset on the extracted core -117 mV on the first drawing, +0.75 mV now; the schematic alone reads +14.6 mV nominal since the NMOS isolation went in, not yet explained (open, in the note) |
 | FC-4 | the review table said the enable window closed long before SAE fell; it closed after | text corrected (DR-2 row); the window's delay stages shortened (`docs/notes/enable-window-closing.md`) and then sized for the drawn wiring (`docs/notes/sense-amp-q-window-wiring.md`); the read bench prints en_margin_ns (SAE's fall less the window's) for the drawn amplifier and columns 0 and 15, pattern for columns 0 and 15 at every corner | en_margin_ns of the read bench at ss, both temperatures | shown: -0.148 and -0.180 ns before (schematic), 0.488 and 0.645 ns after the first fix (schematic, `signoff sim ... read --corner ss`); with the drawn core in place 0.98 and 1.22 ns (the whole run, the drawn amplifier included), and 1.55 to 2.19 ns in pattern at every corner; signoff/core.toml holds the drawn window's close at most 1.6 ns after SAE rises |
 | FC-5 | the schematic's wire loads assumed a 4 to 5 um cell | the undrawn parts take their wire loads from the drawn cell (`spice/wire_loads.spice`: 1.8 and 2.1 fF a cell on BL and BLB, 2.4 fF a cell on a wordline, 36 fF a control line), the drawn core its extraction | the wire-load comments and the reruns of read and bitline | shown: read and bitline rerun with them, read 4.613 ns and bitline 1490 mV worst of 30 (the whole run), func, pattern and power rerun with them too (0 errors, 0 violations, 0.382 mA) |
-| FC-6 | CI time | device bypass in the whole-macro and busy-column decks, shorter maximum steps kept only where a row needs them (strike, offset, spread); every bench's time in the README (`docs/notes/ci-run-time.md`) | the clean-clone time in the closing note | not met: 86 min 48 s in a fresh clone (323 CPU-minutes) with the routed sequencer, the model bench and the flow; 58 min 43 s before them; `ci_time` pending, with what was tried (`docs/notes/ci-run-time.md`) |
+| FC-6 | CI time | device bypass in the whole-macro and busy-column decks, shorter maximum steps kept only where a row needs them (strike, offset, spread); every bench's time in the README (`docs/notes/ci-run-time.md`) | the clean-clone time in the closing note | not met: 86 min 48 s in a fresh clone (323 CPU-minutes) with the routed sequencer, the model bench and the flow; 58 min 43 s before them; `ci_time` pending, with what was tried, and three attempts at the routed sequencer's timepoints, none kept (`docs/notes/ci-run-time.md`) |
 | FC-7 | `tools/spice_compare.py` was used by nothing | removed (signoff's LVS holds the drawn core to its schematic) | the tree | shown: the file is gone |
 | FC-8 | a bench's time-out ran out on a slower machine | every bench's `minutes` at least twice its slowest measured run, the measure beside it (`signoff/lessflip.toml`); the short demo comes with the datasheet | `make demo` on a loaded machine; the README's run-time table | time-outs set; the demo is now short (`benches/demo.seq`: three words written and read back, through `benches/records.toml`): 2 min 46 s in a fresh clone with the build; func stays in CI unchanged |
