@@ -215,16 +215,18 @@ The bench `model`, at each corner, takes the delays from two block runs through 
 header and netlists (the drawn core as its extraction, the kit's cells as their layouts
 extracted), runs the model in Icarus with them, and reads the same sequence on transistors:
 
-- block A, the sequencer with its loads: the kit-cell netlist, the decoder, and on its control
-  lines every column's precharge, write driver and sense amplifier on bitlines of the column's
-  capacitance with the cells of the two words read, and the lines' wire loads; reset and two
-  reads at the read bench's clock (55 % high time) through kit buffers. It gives the clock's
-  delay to the pin (rising and falling, which set the model's clock), its high time there, and
-  T_F0_SAE;
+- block A, the sequencer with its loads: the kit-cell netlist, the decoder with its sense
+  enable timer (the replica bitline that fires SAE), and on the control lines every column's
+  precharge, write driver and sense amplifier on bitlines of the column's capacitance with the
+  cells of the two words read, each column's own control-line wiring (the drawn column's), and
+  the lines' wire loads; reset and two reads at the read bench's clock (55 % high time) through
+  kit buffers. It gives the clock's delay to the pin (rising and falling, which set the model's
+  clock), its high time there, and T_E0_SAE;
 - block B, the drawn column in its array: columns 13 to 15 as the macro has them (the drawn
   core and the schematic cells below it), thirteen cells more on each word read, the other
-  thirteen columns' periphery on the control lines; the decoder's inputs, PRE_N and SAE from
-  kit buffers (`buf_8` as in the sequencer) at the times block A measured; word 15 and word 0
+  thirteen columns' periphery on the control lines; the decoder's inputs, PRE_N and RDE from
+  kit buffers (`buf_8` as in the sequencer for WL_EN and PRE_N) at the times block A measured,
+  the decoder's own timer firing SAE; word 15 and word 0
   hold opposite data and are read in turn. It gives T_SAE_DEC, T_SAE_EN, T_Q_RISE and
   T_Q_FALL of the drawn sense amplifier (the slowest column in the macro: the schematic ones
   move Q about 0.3 ns earlier at ss);
@@ -335,11 +337,10 @@ The logic bench passes on the routed netlist.
 as the RTL's, the 113 kit cells (the fill and tap cells that the final netlist leaves out have
 no devices), and on each of its 139 nets one capacitor to VSS of the net's total extracted
 capacitance (OpenRCX's SPEF, coupling taken to ground, 198.9 fF in all; no wire resistance).
-Every deck that includes the sequencer simulates it. Its last port is now RDE: the SPICE levels
-and decks that still connect it to the sense amplifiers' SAE (`spice/macro.spice`,
-`spice/power_split.spice`, and the bitline, strike_access, strike_busy and model benches) drive
-SAE from RDE until the replica bitline is in them, and no transistor bench, nor the whole run,
-has been run on this sequencer. Runs on the routed sequencer as the flow
+Every deck that includes the sequencer simulates it; its last port, RDE, goes to the sense
+enable timer in the decoder, which drives SAE. OpenSTA reports one unannotated driver, the
+busy counter's half adder's SUM (`_86_/SUM`), which drives no pin: a net with no load has no
+wire to extract, and no path runs through it. Runs on the routed sequencer as the flow
 first gave it, before the SAE gate's clock inverter left the tree, one or two at a time while
 other runs shared the machine (the before column is the earlier whole run's, on the synthesised
 sequencer; the whole run before RDE is in Results):

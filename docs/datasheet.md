@@ -40,7 +40,7 @@ out of the layout, CS taken while busy in the sequencer).
  A, D        (set-up and hold about E0 only)
  WL       ______/‾‾‾‾‾‾‾\____________________________________________________   word line, E0 .. F0
  PRE_N    ‾‾‾‾\_/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________ (low = precharge on)
- SAE      _______________/‾‾‾‾‾‾‾‾‾\__________________________________________  read only, F0 .. E1
+ SAE      ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________________  read only, replica .. E1
  Q        =========== old ================X===== new word, held =====================
                                           |<- t_access from E0 (read) ->|
 ```
@@ -50,12 +50,16 @@ out of the layout, CS taken while busy in the sequencer).
   back-to-back accesses, one every four clocks.
 - A write: D is registered at E0; the word line is up from E0 to F0 with the write drivers on;
   the word holds the new data from F0. Q does not move.
-- A read: the word line is up from E0 to F0; the sense amplifier fires at F0 (SAE); the first
-  Q inverter opens a short window after SAE, and Q takes the word; Q holds until the next read
-  changes it.
+- A read: the word line is up from E0 to F0; the sense amplifier fires (SAE) when a replica
+  bitline beside the decoder, opened with the word line and pulled by one replica cell, has
+  fallen past its detector's threshold, that is once the read has swung a bitline about 0.8 V,
+  before or after F0; SAE falls at E1. The first Q inverter opens a short window after SAE,
+  and Q takes the word; Q holds until the next read changes it. The access does not depend on
+  the clock's high time.
 - RST_N low drops the word line at once and clears the rest at the following edges. A write
-  cut by reset leaves that word unknown (written again before it is read); a read cut before
-  F0 leaves Q as it was; no other word is touched.
+  cut by reset leaves that word unknown (written again before it is read); a read cut by reset
+  after E0 may leave Q unknown (the model makes it unknown: the read enable holds to E1, so
+  SAE may still fire on bitlines with no differential); no other word is touched.
 - Inputs are registered at E0 through the kit's flops; the set-up and hold that the sequencer
   needs at E0 come from the OpenROAD flow's constraints (section 8).
 
@@ -204,10 +208,10 @@ DRC clean in the kit's KLayout deck and in Magic's full rules, LVS clean against
 The sequencer, `rtl/lessflip_ctrl.sv`, is synthesised and placed and routed by the kit's stock
 OpenROAD flow (sky130hd, `make flow`, `flow/`), with a 200 MHz clock at 45 % high time, the slow
 (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, and the constraints its outputs need:
-WL_EN and SAE are forwarded clocks, and the address rails, PRE_N, DR, WDE and WDE_N must reach
-their pins 1.0 ns before WL_EN falls; the inputs CS, WE, A and D must settle within 2.0 ns of
+WL_EN is a forwarded clock, and the address rails, PRE_N, DR, WDE, WDE_N and the read enable
+RDE must reach their pins 1.0 ns before WL_EN falls; the inputs CS, WE, A and D must settle within 2.0 ns of
 the clock's mean arrival at the registers and may change 0.3 ns after it (`flow/constraint.sdc`).
-116 kit cells on 56.3 x 56.3 um.
+113 kit cells on 55.3 x 55.3 um.
 
 ![The routed sequencer](ctrl_layout.png)
 
@@ -219,9 +223,10 @@ the clock's mean arrival at the registers and may change 0.3 ns after it (`flow/
 | logic bench: failed checks | 0 | 0 |
 | reset test: outputs unknown after reset | 0 | 0 |
 
-The SAE gate's clock inverter is taken off the clock tree once the tree is built
-(`flow/post_cts.tcl`), so that the read access does not carry the tree's insertion delay
-(`docs/notes/sae-path-clock-tree.md`).
+The sense enable is no longer the sequencer's: it gives a read enable, RDE, from one flop,
+and the sense enable timer beside the decoder (`xschem/sae_timer.sch`) fires SAE from a
+replica bitline (`docs/notes/sense-enable-replica.md`); the clock gate on the inverted clock
+that made SAE at F0, and its clock inverter, are gone.
 
 Every whole-macro bench simulates the routed netlist as SPICE of the kit's cells (each cell its
 own layout extracted), with its clock tree and each net's extracted capacitance. The logic bench
@@ -372,8 +377,8 @@ noise analysis and its devices make no noise in a transient. The drawn sense amp
 SAC = 0.716 V); its regeneration time constant is 171 ps (the transient and the `.noise` pole
 agree), and its output noise integrated over the noise bandwidth 1/(4 tau) = 1.47 GHz and
 referred to its inputs gives **0.81 mV rms** (`make sa-noise`, `docs/sense-amp-noise.md`, tt).
-Beside the offset's 7.9 mV sigma and the hundreds of millivolts at SAE (bitline_dv at least
-1490 mV), it does not matter to a read. Not included: the bitlines' and the precharge's noise
+Beside the offset's 7.9 mV sigma and the hundreds of millivolts at SAE (bitline_dv, section 4),
+it does not matter to a read. Not included: the bitlines' and the precharge's noise
 sampled before SAE.
 
 ## 13. The timed model
@@ -381,13 +386,15 @@ sampled before SAE.
 `model/lessflip_sram_model.sv` has the macro's ports and runs the sequencer that ships on the
 kit's functional cell models; the array, decoder and columns are behaviour. A read's access is
 
-    t_access = t_high + T_F0_SAE + max(T_SAE_DEC, T_SAE_EN) + T_Q_RISE (or T_Q_FALL)
+    t_access = T_E0_SAE + max(T_SAE_DEC, T_SAE_EN) + T_Q_RISE (or T_Q_FALL)
 
-t_high being the clock's high time at the pin (E0 to F0), T_F0_SAE the clock's fall to SAE
-(clock inverter, clock gate, SAE buffer and line), T_SAE_DEC SAE to the latch decision, T_SAE_EN
-SAE to the opening of the Q window, and T_Q the window to Q at 10 fF. The bench `model`
-(`benches/model.py`) takes them at each corner from two block runs: the sequencer with its
-loads (T_F0_SAE, the pin delays), and the drawn column in its array (the rest); it runs the model
+T_E0_SAE being the clock's rise at the pin (E0) to SAE at the sense amplifiers (the sequencer's
+WL_EN and address path, the predecoder, the replica bitline and the SAE driver), T_SAE_DEC SAE
+to the latch decision, T_SAE_EN SAE to the opening of the Q window, and T_Q the window to Q at
+10 fF. The bench `model` (`benches/model.py`) takes them at each corner from two block runs:
+the sequencer with the decoder, its sense enable timer and every column's periphery and wiring
+as loads (T_E0_SAE, the pin delays), and the drawn column in its array with the decoder's own
+timer (the rest); it runs the model
 in Icarus on the read bench's sequence and compares it with the whole macro's read on
 transistors (the drawn core in place, 55 % high time).
 
