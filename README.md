@@ -16,8 +16,11 @@ taken from block runs at each corner and is held to the transistor read; the log
 self-checking bench and reset test run on it; the sequencer goes through the kit's stock
 OpenROAD flow, and the routed netlist, with its clock tree and extracted wiring, is what every
 whole-macro bench simulates. The whole run ends on SIGNOFF PASS: every row of the
-specification met, the four planted faults caught; the datasheet is `docs/datasheet.md`. What
-is still open is CI's time (87 minutes against a budget of 60), on `signoff/pending`.
+specification met, the four planted faults caught; the datasheet is `docs/datasheet.md`. The sense
+amplifiers fire from a replica bitline timed from E0, not from the clock's falling edge, and
+every column carries the drawn column's own control-line wiring (`docs/notes/sense-enable-replica.md`):
+read access 4.125 ns at ss, -40 C. What is still open is CI's time (99 minutes against a budget
+of 60), on `signoff/pending`.
 
 **Demo.** `make demo` builds everything, then runs the whole macro in transistors at the
 typical corner (tt, 1.8 V, 27 C) through reset, three writes (words 3, 12 and 9) and three
@@ -62,16 +65,16 @@ one ngspice run of 3.9 GB. CI runs the longer `func` bench instead (README, Resu
 ## Results
 
 "The whole run" is `signoff run signoff/lessflip.toml` as CI runs it: `.ci/run` in a fresh clone
-of this repository on this machine, with an empty HOME, on 2026-12-23, at commit b5da875 (the
-circuits, benches, layout and sequencer of this commit; later commits changed documents and
-comments only, until the sequencer's SAE became RDE, on which no whole run has been made: its
-flow and logic figures are in the sections on the flow and on the logic bench). Its verdict is
-**SIGNOFF PASS**: all 18 rows met, the three checks passed, the four planted faults caught (two
-here, two in `signoff/core.toml`, which also ends SIGNOFF PASS). The netlist column says what
-was simulated: "drawn core" means the extracted core inside the schematic periphery; "schematic"
-the xschem leaf cells with wire loads from the drawn pitch; the sequencer is always the routed
-netlist of the OpenROAD flow as the kit's cells, each simulated as its own layout extracted,
-with each net's extracted wiring capacitance.
+of this repository on this machine, with an empty HOME, on 2026-12-23, at commit 1ddf09f (the
+circuits, benches, layout and sequencer of this commit, with the sense enable timed by the
+replica bitline and every column's own wiring; later commits changed documents only). Every row
+of `signoff/lessflip.toml` was met (18 of 18) and `signoff/core.toml` ended SIGNOFF PASS; the
+verdict of the whole is in the closing lines of that run (SIGNOFF OPEN if only `ci_time` is
+open: CI's time is over its budget, below). The netlist column says what was simulated: "drawn
+core" means the extracted core inside the schematic periphery; "schematic" the xschem leaf
+cells with wire loads from the drawn pitch and the drawn column's own control-line wiring on
+every column; the sequencer is always the routed netlist of the OpenROAD flow as the kit's
+cells, each simulated as its own layout extracted, with each net's extracted wiring capacitance.
 
 | Row | Limit | Figure | Where | Run | Netlist |
 |---|---|---|---|---|---|
@@ -79,35 +82,40 @@ with each net's extracted wiring capacitance.
 | func_order (own row): order violations in func | 0 | 0 | tt | the whole run (func) | the same |
 | pattern_errors: bit errors, march at 45 % high time | 0 | 0 in 48 reads at each corner | tt, ss, ff, sf, fs | the whole run (pattern) | whole macro, schematic |
 | pattern_order (own row): order violations in pattern | 0 | 0 at each corner | every corner | the whole run (pattern) | the same |
-| read_access: clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.521 ns (4.358 ns at 85 C) | ss, 1.62 V, -40 C | the whole run (read) | whole macro with the drawn core in place: Q14 from the drawn column and sense amplifier, word 15 of columns 13-15 drawn |
+| read_access: clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.125 ns (3.936 ns at 85 C; 4.949 ns with the wiring and SAE at F0, before the replica) | ss, 1.62 V, -40 C | the whole run (read) | whole macro with the drawn core in place: Q14 from the drawn column and sense amplifier, word 15 of columns 13-15 drawn |
 | strike_upsets: words upset, 500 fC on each node, both states | 0 | 0 (0 at 1 pC too) | every corner | the whole run (strike) | drawn core, centre cell struck; its column and row at full load (schematic cells, drawn-pitch wire) |
 | strike_settle: worst node off its rail 10 ns after the strike | at most 10 % | 2.8e-6 % | fs | the whole run (strike) | the same |
-| bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 1307 mV, worst of 30 samples | tt, 1.62 V | the whole run (bitline) | sequencer, decoder, columns 13-15 with the drawn core in place |
+| bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 845 mV, worst of 30 samples (1307 mV with SAE at F0) | tt, 1.62 V | the whole run (bitline) | sequencer, decoder with the sense enable timer, columns 13-15 with the drawn core in place |
 | write_margin: highest low bitline that still writes, 1.25 ns wordline pulse | at least 200 mV | 533 mV, worst of 30 samples | tt, 1.62 V | the whole run (write_margin) | one cell, schematic |
-| sa_offset_sigma: sense amplifier input offset | at most 15 mV | 7.9 mV sigma of 30 samples (mean +2.5 mV) | tt | the whole run (sa_offset) | the drawn sense amplifier through its own column (drawn core, 13 more cells) |
-| supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.475 mA | tt, 1.8 V | the whole run (power) | whole macro, schematic |
+| sa_offset_sigma: sense amplifier input offset | at most 15 mV | 7.9 mV sigma of 30 samples (7.86 mV; BLB now with its own wire figure) | tt | the whole run (sa_offset) | the drawn sense amplifier through its own column (drawn core, 13 more cells) |
+| supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.489 mA (0.475 mA before the wiring and the replica) | tt, 1.8 V | the whole run (power) | whole macro, schematic |
 | standby_current (stretch): array, 256 x one cell | at most 1 uA | 0.042 uA | ff, 85 C | the whole run (standby) | one cell, schematic |
-| spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 209 positions | tt, ss | `signoff sim signoff/lessflip.toml spread --corner C` at 3d37dab (the whole run's 0 % was made by a judge that saw no upset: `docs/notes/spread-judge-blind.md`; ff, sf and fs not rerun) | drawn core, extracted; its column and row at full load (schematic cells) |
-| model_access_error: the timed model against the transistor read | at most 15 % | 0.73 % (0.11 to 0.73 % over the corners) | ss | the whole run (model) | model; the transistors: whole macro with the drawn core in place |
+| spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 209 positions | every corner | the whole run (spread; the earlier whole run's 0 % was made by a judge that saw no upset: `docs/notes/spread-judge-blind.md`) | drawn core, extracted; its column and row at full load (schematic cells) |
+| model_access_error: the timed model against the transistor read | at most 15 % | 2.08 % (0.13 to 2.08 % over the corners) | sf | the whole run (model) | model; the transistors: whole macro with the drawn core in place |
 | logic_failures: failed checks of the self-checking bench around the model | 0 | 0 in nine runs (3308 accesses each) | once (no corner) | the whole run (logic) | model with the RTL, the synthesised and the routed netlist (kit cells, zero delay) |
 | logic_reset_unknowns: output bits unknown after reset | 0 | 0 in 6 x 25 samples of 29 bits | once (no corner) | the same | RTL, synthesised and routed netlist |
 | flow_violations: routing and DRC violations, stock OpenROAD flow | 0 | 0 (detailed route DRC 0, antenna nets 0) | the flow's | the whole run (flow), on `make flow` of its build | routed sequencer |
-| flow_setup_slack: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.176 ns | ss 1.60 V -40 C | the same | routed sequencer, its extracted SPEF |
-| flow_hold_slack: worst hold slack, the same | at least 0 ns | 0.176 ns | ff 1.95 V -40 C | the same | the same |
-| strike_busy_errors (own row): a strike on an idle cell of the column being read or written | 0 | 0 at every corner | every corner | the whole run (strike_busy) | sequencer, decoder, one column, schematic |
+| flow_setup_slack: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.190 ns | ss 1.60 V -40 C | the same | routed sequencer, its extracted SPEF |
+| flow_hold_slack: worst hold slack, the same | at least 0 ns | 0.187 ns | ff 1.95 V -40 C | the same | the same |
+| strike_busy_errors (own row): a strike on an idle cell of the column being read or written | 0 | 0 at every corner (8 with the first replica of three cells at sf: `docs/notes/sense-enable-replica.md`) | every corner | the whole run (strike_busy) | sequencer, decoder with the sense enable timer, one column, schematic |
 
 Figures the benches print beside their rows, from the same run:
 
-- The shortest addressed-wordline pulse in pattern at 45 % high time (`wl_pulse_ns`): 1.72 ns at
-  ss, 1.84 at sf, 1.91 at tt, 1.92 at fs, 2.00 at ff; the write margin's 1.25 ns pulse stays under it.
+- The shortest addressed-wordline pulse in pattern at 45 % high time (`wl_pulse_ns`): 1.70 ns at
+  ss, 1.89 at sf, 1.94 at tt, 1.93 at fs, 2.03 at ff; the write margin's 1.25 ns pulse stays under it.
 - The sense amplifier's enable window closes before SAE falls (`en_margin_ns`, SAE's fall less
-  the window's): 1.08 ns at ss -40 C and 1.23 ns at 85 C in the read bench, the drawn amplifier
-  included; 1.57 to 2.18 ns in pattern (45 % high time, columns 0 and 15).
+  the window's): 2.55 ns at ss -40 C and 2.65 ns at 85 C in the read bench, the drawn amplifier
+  included; 2.54 to 3.74 ns in pattern (45 % high time, columns 0 and 15). SAE is now held from
+  the replica's trip to about 1.7 ns after E1.
+- The read's path at ss, 1.62 V, -40 C (read bench waves, the row with the last Q): E0 to the
+  wordline 2.53 ns, wordline to SAE 0.65 ns, SAE to the last Q 0.95 ns; before the replica, with
+  the same wiring, 2.50, 1.37 and 1.08 ns (`docs/notes/sense-enable-replica.md`).
 - Strike recovery, onset to every node back within 10 % of its rail (`recovery_ns`, 500 fC):
   1.15 ns at tt, 1.40 at ss, 1.45 at sf, 1.04 at ff, 1.05 at fs (1.17 to 1.59 ns at 1 pC; the
   published 65 nm cell's figure is 2.5 ns).
-- Spread (`signoff sim signoff/lessflip.toml spread --corner tt` and `--corner ss` at 3d37dab,
-  not the whole run; drawn core extracted, its column and row at full load): 176 of the 209
+- Spread (the whole run; drawn core extracted, its column and row at full load; the table's
+  tt and ss figures are the same in the whole run, which adds ff 1131 / 200 / 566 / 168 fC,
+  sf 800 / 141 / 336 / 84 fC and fs 1131 / 238 / 566 / 168 fC in the table's column order): 176 of the 209
   positions reach drains of one storage node of each cell at most and are counted as not upset
   on the strength of the single-node rows; the other 33 are simulated in both states. At 1 um no
   position reaches both members of a critical pair (they are at least 2.76 um apart; the struck
@@ -126,8 +134,8 @@ Figures the benches print beside their rows, from the same run:
   stored 0). At 1.5 um the tool's rule reaches both members of 4 of the 8 pairs (not the
   3.866 um ones); at 2.0 um, and with the bound, all 8. Reported, not gated; the datasheet,
   section 10, has the accounting.
-- Busy column: the worst droop of the read's high bitline at SAE is 607 mV at sf (dv at SAE at
-  least 841 mV, at ss).
+- Busy column: the worst droop of the read's high bitline at SAE is 97 to 654 mV over the
+  corners, and the differential left at SAE at least 656 mV (the whole run, strike_busy).
 - The model bench's delays at every corner are in "The timed model and the logic bench".
 
 The strike benches drive their double-exponential current into the node whatever the node's
@@ -237,23 +245,23 @@ extracted), runs the model in Icarus with them, and reads the same sequence on t
   core in place, 55 % high time), judged by `tools/accessbench.py check --access`.
 
 It prints the five delays, t_high_ns, model_access_ns, access_ns and access_err_pct. The delay
-measures are `tools/model_timing.py`, with unit tests (`tests/test_model_timing.py`). The latch
-nodes are already VDD/2 apart when SAE rises (the bitlines, about 1.4 V apart by then, split them
-through the open NMOS isolation), so T_SAE_DEC is 0 and the Q window sets the access.
+measures are `tools/model_timing.py`, with unit tests (`tests/test_model_timing.py`). With SAE
+from the replica the latch nodes are no longer VDD/2 apart when SAE rises, so T_SAE_DEC is 60 to
+100 ps; the Q window still sets the access.
 
-From the whole run (`.ci/run` in a fresh clone; routed sequencer, schematic periphery, drawn
-core extracted; 4 to 9 minutes a corner, four runs at a time), in ns:
+From the whole run on 1ddf09f (`.ci/run` in a fresh clone; routed sequencer, schematic periphery
+with every column's wiring, drawn core extracted), in ns:
 
-| Corner | t_high | T_F0_SAE | T_SAE_DEC | T_SAE_EN | T_Q_RISE | T_Q_FALL | model | transistors | error |
+| Corner | t_high | T_E0_SAE | T_SAE_DEC | T_SAE_EN | T_Q_RISE | T_Q_FALL | model | transistors | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.771 | 0.438 | 0 | 0.382 | 0.224 | 0.224 | 3.814 | 3.818 | 0.11 % |
-| ss, 1.62 V, -40 C | 2.798 | 0.726 | 0 | 0.594 | 0.370 | 0.372 | 4.488 | 4.521 | 0.73 % |
-| ff, 1.98 V, 85 C | 2.771 | 0.356 | 0 | 0.284 | 0.170 | 0.159 | 3.581 | 3.587 | 0.17 % |
-| sf, 1.62 V, -40 C | 2.808 | 0.669 | 0 | 0.507 | 0.268 | 0.339 | 4.322 | 4.331 | 0.20 % |
-| fs, 1.98 V, 85 C | 2.754 | 0.364 | 0 | 0.328 | 0.221 | 0.189 | 3.668 | 3.661 | 0.20 % |
+| tt, 1.8 V, 27 C | 2.774 | 1.974 | 0.094 | 0.373 | 0.233 | 0.214 | 2.580 | 2.591 | 0.43 % |
+| ss, 1.62 V, -40 C | 2.797 | 3.151 | 0.102 | 0.608 | 0.358 | 0.374 | 4.133 | 4.125 | 0.19 % |
+| ff, 1.98 V, 85 C | 2.774 | 1.519 | 0.063 | 0.292 | 0.179 | 0.158 | 1.991 | 1.977 | 0.69 % |
+| sf, 1.62 V, -40 C | 2.811 | 2.611 | 0.081 | 0.541 | 0.290 | 0.322 | 3.474 | 3.403 | 2.08 % |
+| fs, 1.98 V, 85 C | 2.754 | 1.793 | 0.089 | 0.344 | 0.236 | 0.187 | 2.373 | 2.370 | 0.13 % |
 
-(limit 15 %, aim 5 %.) Where the blocks' sum and the whole macro part by up to 33 ps was not
-traced. The planted fault `tests/faults/sense_amp_q_driver_width.patch` (the Q output PMOS at
+(limit 15 %, aim 5 %.) Where the blocks' sum and the whole macro part by up to 71 ps (sf) was
+not traced. The planted fault `tests/faults/sense_amp_q_driver_width.patch` (the Q output PMOS at
 minimum width, `signoff/core.toml`) moved T_Q_RISE at ss from 0.359 to 0.669 ns, the model's
 access from 4.671 to 4.971 ns and the transistors' from 4.613 to 4.911 ns (measured with the
 synthesised sequencer, `signoff sim ... model --corner ss` in a patched copy), and fails the
@@ -432,31 +440,32 @@ means that all that failed is on the pending list, `signoff/pending`, which `mak
 
 ## Bench run times
 
-From the whole run on this machine (the routed sequencer), four runs at a time, one thread a
-run, nothing else running. Wall time of a run, from its deck to its last output; the
-core-minutes are the sum over the bench's runs (one thread each).
+From the whole run on 1ddf09f on this machine (the routed sequencer, the replica's sense enable),
+four runs at a time, one thread a run, with two record runs (`make strike-access` at tt and ss,
+one thread each) sharing the machine throughout. Wall time of a run, from its deck's writing to
+its last output (file times in the run folders); the core-minutes are the sum over the bench's
+runs (one thread each).
 
-| Bench | Runs in the whole run | Wall time of one run | Core-minutes, all its runs |
+| Bench | Runs in the whole run | Wall time of the longest run | Core-minutes, all its runs |
 |---|---|---|---|
-| func | 1 (475 ns, tt) | 10.6 min | 10.6 |
-| pattern | 1 a corner (1630 ns) | 35.6 min at tt (36.2 ss, 34.8 ff, 40.0 sf, 33.5 fs) | 180 |
-| read | 2 (ss at -40 and 85 C, 150 ns, drawn core in place) | 3.3 and 2.8 min | 6.2 |
-| power | 1 (195 ns, tt) | 4.4 min | 4.4 |
-| model | 1 a corner (block A 70 ns, block B 65 ns, the model in Icarus, the whole-macro read 150 ns) | 5.4 min at tt (5.7 ss, 5.5 ff, 6.6 sf, 5.9 fs) | 29 |
-| bitline | 30 samples (70 ns, tt, 1.62 V) | 1.3 min (at most 1.7) | 40 |
-| strike_busy | 1 a corner (900 ns, 40 struck accesses) | 6.6 to 7.7 min | 36 |
-| sa_offset | 30 samples (one search, 13 transients) | 10 s | 5.0 |
-| spread | 1 a corner (73 transients, then 12 to 16 rounds of the searches: 123 to 132 transients in all) | 174 s at tt, 137 s at ss (169 and 132 s of CPU; `signoff sim` alone, other work on the machine; ff, sf, fs not measured) | about 12 (estimated: five corners at 2.2 to 2.9 min) |
-| strike | 1 a corner (16 transients) | 24 to 30 s | 2.0 |
-| write_margin | 30 samples (2 searches of 12 transients) | 3 s | 1.3 |
-| standby | 1 (ff) | under 1 s | under 0.1 |
-| logic | 1 (18 Icarus simulations, two at a time) | 36 s | 0.6 |
-| flow | OpenSTA at the slow and the fast corner on the routed sequencer, and its reports read | 2 s | under 0.1 |
-| faults (dice_pullup_width, cs_while_busy) | write_margin (30 samples) and logic again, each in a patched copy | 135 s for both | about 2 |
-| signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its two faults | 30 s | under 1 |
-| `make all` (the build) | xschem, the OpenROAD flow (about 1 minute on 2 threads), the layout | about 2 min | about 2 |
+| pattern | 1 a corner (1630 ns) | 43.2 min | 198 |
+| bitline | 30 samples (70 ns, tt, 1.62 V) | 1.8 min | 45 |
+| strike_busy | 1 a corner (900 ns, 40 struck accesses) | 9.4 min | 45 |
+| model | 1 a corner (block A, block B, the model in Icarus, the whole-macro read 150 ns) | 6.3 min | 29 |
+| spread | 1 a corner (the locked grid and the pair searches) | 3.2 min | 14.5 |
+| func | 1 (475 ns, tt) | 11.5 min | 11.5 |
+| read | 2 (ss at -40 and 85 C, 150 ns, drawn core in place) | 4.0 min | 8.0 |
+| sa_offset | 30 samples (one search, 13 transients) | 0.2 min | 5.9 |
+| power | 1 (195 ns, tt) | 5.4 min | 5.4 |
+| strike | 1 a corner (16 transients) | 0.5 min | 2.1 |
+| write_margin | 30 samples (2 searches of 12 transients) | 0.1 min | 1.6 |
+| logic | 1 (18 Icarus simulations, two at a time) | 0.7 min | 0.7 |
+| standby, flow | 1 each | under 0.1 min | under 0.1 |
+| faults (dice_pullup_width, cs_while_busy) | write_margin (30 samples) and logic again, each in a patched copy | 152 s for both | about 2 |
+| signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its two faults | about 30 s | under 1 |
 
-The whole of `.ci/run` took **86 min 48 s** (323 CPU-minutes; signoff's spec 4990 s), over the
+The whole of `.ci/run` took **99 min 21 s** (370 CPU-minutes of the run's own user time; the two record runs
+that shared the machine are not in it), against 86 min 48 s and 323 CPU-minutes on b5da875, over the
 budget of 60 minutes (aim 30); `ci_time` is on the pending list. The routed sequencer made the
 whole-macro runs about 1.4 times slower than the synthesised one: its wiring capacitors add
 about a third more timepoints (`docs/notes/ci-run-time.md`); pattern alone is 180 of the 323

@@ -13,8 +13,9 @@ kit's standard cells simulated as their own layouts extracted) or **model** (the
 SystemVerilog model). "The whole run" is `signoff run signoff/lessflip.toml` as CI runs it
 (README, Results). Limits are the specification's; nothing here eases one.
 
-**Status.** The whole run (`.ci/run` in a fresh clone on 2026-12-23, commit b5da875) ends on
-SIGNOFF PASS: every row below met at every corner it names, and the four planted faults caught
+**Status.** The whole run (`.ci/run` in a fresh clone on 2026-12-23, commit 1ddf09f, the sense
+enable from the replica bitline and every column's own wiring): every row below met at every
+corner it names, and the four planted faults caught
 (a DICE pull-up slip and a sense amplifier sizing slip that moves the model's figure, a via left
 out of the layout, CS taken while busy in the sequencer).
 
@@ -85,31 +86,33 @@ From the whole run unless named. Margin is the figure's distance to its limit.
 
 | Row | Limit | Figure | Margin | Corner | Netlist |
 |---|---|---|---|---|---|
-| Read access, clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.521 ns (4.358 ns at 85 C) | 0.48 ns | ss, 1.62 V, -40 C (and 85 C) | whole macro, drawn core extracted in place |
+| Read access, clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.125 ns (3.936 ns at 85 C) | 0.875 ns | ss, 1.62 V, -40 C (and 85 C) | whole macro, drawn core extracted in place |
 | Checkerboard and inverse across all 16 words (march, 45 % high time): bit errors | 0 | 0 in 48 reads | - | every corner | whole macro, schematic |
 | Words written and read back from reset (func): bit errors | 0 | 0 in 15 reads | - | tt | whole macro, schematic |
 | 500 fC on each storage node, both states: words upset | 0 | 0 (0 at 1 pC too) | - | every corner | drawn core, extracted |
 | 500 fC: worst node off its rail 10 ns after the strike | at most 10 % | 2.8e-6 % | 10 % | worst at fs | drawn core, extracted |
-| Bitline differential at SAE, worst of 30 mismatch samples | at least 100 mV | 1307 mV | 1207 mV | tt, 1.62 V | drawn core extracted in its column |
+| Bitline differential at SAE, worst of 30 mismatch samples | at least 100 mV | 845 mV | 745 mV | tt, 1.62 V | drawn core extracted in its column |
 | Write margin, worst of 30 mismatch samples | at least 200 mV | 533 mV | 333 mV | tt, 1.62 V | one cell, schematic |
-| Sense amplifier input offset sigma, 30 samples | at most 15 mV | 7.9 mV (mean +2.5 mV) | 7.1 mV | tt | drawn sense amplifier, extracted |
-| Supply current, write and read alternating at 50 MHz | at most 1 mA | 0.475 mA | 0.525 mA | tt, 1.8 V | whole macro, schematic |
+| Sense amplifier input offset sigma, 30 samples | at most 15 mV | 7.9 mV | 7.1 mV | tt | drawn sense amplifier, extracted |
+| Supply current, write and read alternating at 50 MHz | at most 1 mA | 0.489 mA | 0.511 mA | tt, 1.8 V | whole macro, schematic |
 | Standby current of the array (stretch) | at most 1 uA | 0.042 uA | 0.958 uA | ff, 85 C | one cell x 256, schematic |
-| 200 fC spread over 1 um across the centre cell (stretch) | at most 10 % | 0 % of 209 positions | 10 % | tt, ss (`signoff sim ... spread`, not the whole run, whose 0 % was never judged: section 10) | drawn core, extracted; its column and row at full load |
-| Timed model against the transistor read | at most 15 % | 0.73 % worst (0.11 to 0.73 %) | 14.3 % | worst at ss | model; transistors as the read |
+| 200 fC spread over 1 um across the centre cell (stretch) | at most 10 % | 0 % of 209 positions | 10 % | every corner (the whole run; an earlier whole run's 0 % was never judged: section 10) | drawn core, extracted; its column and row at full load |
+| Timed model against the transistor read | at most 15 % | 2.08 % worst (0.13 to 2.08 %) | 12.9 % | worst at sf | model; transistors as the read |
 | Sequencer's self-checking bench: failed checks | 0 | 0 | - | no corner (Icarus) | model, sequencer as RTL, synthesised and routed |
 | Reset test: outputs unknown after reset | 0 | 0 | - | no corner (Icarus) | RTL, synthesised and routed |
 | Flow: routing and DRC violations | 0 | 0 | - | the flow's | routed sequencer |
-| Flow: worst setup slack, 5 % derate | at least 0 ns | 0.176 ns | 0.176 ns | slow Liberty | routed sequencer with its SPEF |
-| Flow: worst hold slack, 5 % derate | at least 0 ns | 0.176 ns | 0.176 ns | fast Liberty | the same |
+| Flow: worst setup slack, 5 % derate | at least 0 ns | 0.190 ns | 0.190 ns | slow Liberty | routed sequencer with its SPEF |
+| Flow: worst hold slack, 5 % derate | at least 0 ns | 0.187 ns | 0.187 ns | fast Liberty | the same |
 | Own row: a strike on an idle cell of the column being read or written | 0 | 0 | - | every corner | sequencer, decoder, one column, schematic |
 | Own rows: order violations of wordline, precharge, write enable and Q | 0 | 0 | - | func tt, pattern every corner | whole macro, schematic |
 
-Also printed by the benches (the whole run): shortest wordline pulse 1.72 ns (pattern, ss; the
-write margin's 1.25 ns stays under it); the Q window closes 1.08 ns before SAE falls (read, ss,
--40 C); strike recovery 1.04 to 1.45 ns; at sf and ss, 1.62 V, -40 C, the worst write margin
-of 30 samples is 664 and 520 mV and the worst bitline differential 1532 and 1386 mV
-(`make watched`, `docs/watched-corners.md`, made before the routed sequencer).
+Also printed by the benches (the whole run): shortest wordline pulse 1.70 ns (pattern, ss; the
+write margin's 1.25 ns stays under it); the Q window closes 2.55 ns before SAE falls (read, ss,
+-40 C); strike recovery 1.04 to 1.45 ns; the read at ss, -40 C takes 2.53 ns from E0 to the
+wordline, 0.65 ns to SAE and 0.95 ns to the last Q. At sf and ss, 1.62 V, -40 C, the worst write
+margin of 30 samples is 664 and 520 mV and the worst bitline differential 1532 and 1386 mV
+(`make watched`, `docs/watched-corners.md`, made with SAE at F0 and before the routed
+sequencer: not made again for the replica's SAE).
 
 ## 5. The curves
 
@@ -401,17 +404,17 @@ transistors (the drawn core in place, 55 % high time).
 From the whole run (model against transistors, in ns; the transistors' figure is the whole
 macro with the drawn core extracted):
 
-| Corner | t_high | T_F0_SAE | T_SAE_DEC | T_SAE_EN | T_Q_RISE | T_Q_FALL | model | transistors | error (limit 15 %) |
+| Corner | t_high | T_E0_SAE | T_SAE_DEC | T_SAE_EN | T_Q_RISE | T_Q_FALL | model | transistors | error (limit 15 %) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.771 | 0.438 | 0 | 0.382 | 0.224 | 0.224 | 3.814 | 3.818 | 0.11 % |
-| ss, 1.62 V, -40 C | 2.798 | 0.726 | 0 | 0.594 | 0.370 | 0.372 | 4.488 | 4.521 | 0.73 % |
-| ff, 1.98 V, 85 C | 2.771 | 0.356 | 0 | 0.284 | 0.170 | 0.159 | 3.581 | 3.587 | 0.17 % |
-| sf, 1.62 V, -40 C | 2.808 | 0.669 | 0 | 0.507 | 0.268 | 0.339 | 4.322 | 4.331 | 0.20 % |
-| fs, 1.98 V, 85 C | 2.754 | 0.364 | 0 | 0.328 | 0.221 | 0.189 | 3.668 | 3.661 | 0.20 % |
+| tt, 1.8 V, 27 C | 2.774 | 1.974 | 0.094 | 0.373 | 0.233 | 0.214 | 2.580 | 2.591 | 0.43 % |
+| ss, 1.62 V, -40 C | 2.797 | 3.151 | 0.102 | 0.608 | 0.358 | 0.374 | 4.133 | 4.125 | 0.19 % |
+| ff, 1.98 V, 85 C | 2.774 | 1.519 | 0.063 | 0.292 | 0.179 | 0.158 | 1.991 | 1.977 | 0.69 % |
+| sf, 1.62 V, -40 C | 2.811 | 2.611 | 0.081 | 0.541 | 0.290 | 0.322 | 3.474 | 3.403 | 2.08 % |
+| fs, 1.98 V, 85 C | 2.754 | 1.793 | 0.089 | 0.344 | 0.236 | 0.187 | 2.373 | 2.370 | 0.13 % |
 
-T_SAE_DEC is 0: the bitlines, about 1.4 V apart by SAE, have already split the latch nodes
-through the open NMOS isolation, so the Q window (T_SAE_EN) sets the access. The read budget at
-ss: 2.80 ns of clock high time, 0.73 ns to SAE, 0.59 ns to the window, 0.37 ns to Q.
+With SAE from the replica the latch nodes are no longer VDD/2 apart when SAE rises (T_SAE_DEC
+60 to 100 ps), and the Q window (T_SAE_EN) still sets the access. The read budget at ss: 3.15 ns
+from E0 to SAE, 0.61 ns to the window, 0.36 ns to Q; the clock's high time is no longer in it.
 
 ## 14. Stability and start-up
 

@@ -9,11 +9,13 @@ DR-1, DR-6, DR-9, DR-10, R2-1 and FC-6; in the other rows the earlier whole run 
 the synthesised sequencer (the rows those figures show are met again on b5da875: README). Each figure says its netlist: the drawn core as its
 extraction (read, strike, bitline, sense offset, spread), or the schematic (transistors, the
 sequencer as the kit's cells extracted from their layouts). The first review of the first cut's
-findings (FC-n) follows the plan's.
+findings (FC-n) follows the plan's, and the review of the drawn core, the model and the flow
+(DC-n) closes the table; its rows and DR-1 name the whole run on 1ddf09f (`.ci/run` in a fresh
+clone on this machine, 2026-12-23, with the replica's sense enable: every row met).
 
 | # | Finding, in short | Fix in the design | Shown by | Shown yet |
 |---|---|---|---|---|
-| DR-1 | SAE from a negative-edge flop is too slow for 5 ns at ss | SAE comes from the kit's clock gate `dlclkp` on the inverted clock, then one `buf_8` (`rtl/lessflip_ctrl.sv`) | read_access: the read bench at ss, -40 and 85 C, 55 % high time | shown with the drawn core in place (extracted) and the routed sequencer: 4.521 ns at ss, -40 C and 4.358 ns at 85 C, 0 errors (the whole run on b5da875); 4.613 and 4.507 ns with the synthesised sequencer; the routed one first gave 4.986 ns, until the SAE gate's clock inverter left the clock tree (`docs/notes/sae-path-clock-tree.md`) |
+| DR-1 | SAE from a negative-edge flop is too slow for 5 ns at ss | first SAE from the kit's clock gate on the inverted clock and one `buf_8`; now timed from E0 by a replica bitline beside the decoder (`xschem/sae_timer.sch`), the sequencer giving only the read enable RDE (DC-1, `docs/notes/sense-enable-replica.md`) | read_access: the read bench at ss, -40 and 85 C, 55 % high time | shown with the drawn core in place (extracted), the routed sequencer and every column's own wiring: 4.125 ns at ss, -40 C and 3.936 ns at 85 C, 0 errors (the whole run on 1ddf09f); before the replica 4.521 and 4.358 ns without the columns' wiring (the whole run on b5da875) and 4.949 and 4.697 ns with it |
 | DR-2 | the latch that holds Q kicks the bitlines at the next read | Q is held by a clocked first inverter and a keeper, enabled in a window that opens shortly after SAE and must close while SAE is still high (it did not on the first cut: FC-4); the keeper is itself clocked, off while the window is open (`docs/notes/sense-amp-keeper-fight.md`); a matching dummy on the other latch node (`xschem/sense_amp.sch`) | func and pattern count Q crossing VDD/2 between E0 and SAE (order_violations) | shown: 0 in func at tt and in pattern at every corner (the whole run) |
 | DR-3 | control lines launched on one edge race and pulse an unselected WL | every analog control from a flop or clock gate and then buffers; the address rails return to zero between accesses, so the predecoder never sees the previous address (`docs/notes/old-address-wordline-pulse.md`); the predecoder enable is WL_EN and PRE_N high (`xschem/predec2to4.sch`) | order_violations in func and pattern; the logic bench (`tests/logic_tb.sv`) checks both rails low outside E0..E1, on the RTL and the synthesised netlist | shown on the synthesised netlist: 0 in func at tt and in pattern at every corner (the whole run), 3 in a four-access run before the fix; the logic bench: failures = 0 in six runs, RTL and netlist at 50, 45 and 55 % high time (`signoff sim signoff/lessflip.toml logic`, after the whole run) |
 | DR-4 | a checkerboard written then read once misses decoder aliases | func writes distinct words to 0, 1, 2, 4, 8 and reads each twice (`benches/func.seq`); pattern in march order | func_typical; pattern_errors at every corner | shown: func at tt, 0 errors in 15 reads; pattern, 0 errors in 48 reads at every corner (the whole run) |
@@ -35,3 +37,7 @@ findings (FC-n) follows the plan's.
 | FC-6 | CI time | device bypass in the whole-macro and busy-column decks, shorter maximum steps kept only where a row needs them (strike, offset, spread); every bench's time in the README (`docs/notes/ci-run-time.md`) | the clean-clone time in the closing note | not met: 86 min 48 s in a fresh clone (323 CPU-minutes) with the routed sequencer, the model bench and the flow; 58 min 43 s before them; `ci_time` pending, with what was tried, and three attempts at the routed sequencer's timepoints, none kept (`docs/notes/ci-run-time.md`) |
 | FC-7 | `tools/spice_compare.py` was used by nothing | removed (signoff's LVS holds the drawn core to its schematic) | the tree | shown: the file is gone |
 | FC-8 | a bench's time-out ran out on a slower machine | every bench's `minutes` at least twice its slowest measured run, the measure beside it (`signoff/lessflip.toml`); the short demo comes with the datasheet | `make demo` on a loaded machine; the README's run-time table | time-outs set; the demo is now short (`benches/demo.seq`: three words written and read back, through `benches/records.toml`): 2 min 46 s in a fresh clone with the build; func stays in CI unchanged |
+| DC-1 | the drawn column's own wiring (SAE 12.2 fF, PRE_N 1.9, WDE 1.3, WDE_N 1.8, DR 3.3 fF a column) was on none of the schematic columns, the model's block A, the column slices or the SDC; with it the read at ss stood at 4.949 ns; SAE waited for F0 | every schematic column carries the drawn column's own control-line and output wiring from `signoff extract` (`spice/wire_loads.spice`, `cw_*` in `spice/column.spice`), and so do block A, the bitline, strike_busy and strike_access slices and the supply split; the SDC's SAE load left with SAE (RDE's is its own); SAE is timed from E0 by a replica bitline beside the decoder (`xschem/sae_timer.sch`: one replica cell fired by any predecoded line, gated by the sequencer's new read enable RDE), which leaves the clock's high time out of the access (`docs/notes/sense-enable-replica.md`) | read_access at ss, both temperatures, whole macro with the drawn core in place and every column's wiring; model_access_error at every corner; strike_busy_errors at every corner; the flow bench | shown: with the wiring and SAE at F0, 4.949 and 4.697 ns (`signoff sim ... read --corner ss`, before the replica); with the replica, 4.125 ns at ss, -40 C and 3.936 ns at 85 C, 0 errors, 0 order violations (the whole run on 1ddf09f): E0 to WL 2.53 ns, WL to SAE 0.65 ns, SAE to Q 0.95 ns at -40 C, against 2.50, 1.37 and 1.08 ns before; aim 4.0 ns missed by 0.13 ns; model_access_error 0.13 to 2.08 % over the corners (worst sf); strike_busy_errors 0 at every corner (8 at sf with the first replica of three cells, 4 with two, 0 with one and a half and with one); bitline_dv 845 mV worst of 30 (1307 mV with SAE at F0); supply_current 0.489 mA (0.475 before); flow bench 0 violations, setup 0.190 ns, hold 0.187 ns. The records that hang on SAE's time: the strike-exposed window (DR-5) was run again at tt and ss beside the whole run (make strike-access's runs; its record is in docs/strike-access.md where it finished); make watched (DR-7) was not made again |
+| DC-2 | the spread row cannot fail at its radius; its ladder was one node's charge; the tool drops a square over no drain; the spread deck lacked the strike bench's loads | the spread bench strikes each critical pair's midpoint at 1.5 and 2.0 um and searches the lowest upsetting charge, under the tool's rule and a nearest-drain bound, and prints the median collected share; the deck carries the strike bench's column and row loads; the judge that saw no upset mended (`docs/notes/spread-judge-blind.md`) | the spread bench's figures at every corner; the datasheet's spread section | shown: 0 % at every corner; collected_pct 7.7 %; the lowest upsetting charge at a pair's midpoint 800 to 1131 fC at 1.5 um and 336 to 566 fC at 2.0 um (tool's rule), 141 to 238 and 84 to 168 fC with the nearest-drain bound (the whole run on 1ddf09f); the published 65 nm dual-DICE array's 125 fC over 2 um is not in the reference held here, so it is not set beside them (the datasheet sets them beside the reference's one 1 pC event) |
+| DC-3 | slips: sa_offset's BLB load, the stale 1490 mV, the SAE gate-width sum, the SDC's RST_N comment, the driver with no SPEF wire, the read plot from the synthesised sequencer | BLB takes the BLB figure (`benches/sa_offset.sp`); the datasheet's noise section points at section 4; the SAE gate sum is 5.26 um, 8.9 fF (bitline, strike_busy, strike_access: 116 and 134 fF); the SDC's comments name only the RTL's terms; the unwired driver is the busy counter's half adder's SUM, which drives no pin (README, the flow); the plots: remade by make plots after the whole run | the tree; `make plots` | shown in the tree; the plots as make plots left them after the whole run (docs/img) |
+| DC-4 | CI took 87 to 89 min against 60, without three recorded attempts at its cause | three measured attempts at the routed sequencer's extra timepoints (the wiring capacitors in parts, one breakpoint an edge, damped trapezoidal integration), each on power at tt and the read at ss before and after (`docs/notes/ci-run-time.md`): none kept, each moved the figures or cut nothing | the clean-clone time and CPU-minutes | not met: the whole .ci/run in a fresh clone on 1ddf09f took 99 min 21 s (370 CPU-minutes), with two record runs (strike-access at tt and ss) sharing the machine throughout; 86 min 48 s and 323 CPU-minutes before this change; `ci_time` stays pending |
