@@ -118,9 +118,9 @@ sequencer: not made again for the replica's SAE).
 
 Each plot is made by one script under `tools/plots/` from the outputs of a `signoff sim` run
 that `make plots` starts itself, and names its run in its title and caption (`make plots`, about
-7 minutes). The read was made with the synthesised sequencer, before the routed one: it shows an access of
-4.613 ns at ss, -40 C, where the whole run reads 4.521 ns; the other plots do not involve the
-sequencer.
+7 minutes). They were made again after the whole run on 1ddf09f, from the design as it ships (the routed
+sequencer, the replica's sense enable, every column's wiring): the read shows an access of
+4.125 ns at ss, -40 C, as the whole run reads it, with SAE rising before the clock falls.
 
 ![A read at ss, -40 C, 55 % high time, with the access time marked](img/read_ss.png)
 
