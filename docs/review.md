@@ -19,7 +19,7 @@ clone on this machine, 2026-12-23, with the replica's sense enable: every row me
 | DR-2 | the latch that holds Q kicks the bitlines at the next read | Q is held by a clocked first inverter and a keeper, enabled in a window that opens shortly after SAE and must close while SAE is still high (it did not on the first cut: FC-4); the keeper is itself clocked, off while the window is open (`docs/notes/sense-amp-keeper-fight.md`); a matching dummy on the other latch node (`xschem/sense_amp.sch`) | func and pattern count Q crossing VDD/2 between E0 and SAE (order_violations) | shown: 0 in func at tt and in pattern at every corner (the whole run) |
 | DR-3 | control lines launched on one edge race and pulse an unselected WL | every analog control from a flop or clock gate and then buffers; the address rails return to zero between accesses, so the predecoder never sees the previous address (`docs/notes/old-address-wordline-pulse.md`); the predecoder enable is WL_EN and PRE_N high (`xschem/predec2to4.sch`) | order_violations in func and pattern; the logic bench (`tests/logic_tb.sv`) checks both rails low outside E0..E1, on the RTL and the synthesised netlist | shown on the synthesised netlist: 0 in func at tt and in pattern at every corner (the whole run), 3 in a four-access run before the fix; the logic bench: failures = 0 in six runs, RTL and netlist at 50, 45 and 55 % high time (`signoff sim signoff/lessflip.toml logic`, after the whole run) |
 | DR-4 | a checkerboard written then read once misses decoder aliases | func writes distinct words to 0, 1, 2, 4, 8 and reads each twice (`benches/func.seq`); pattern in march order | func_typical; pattern_errors at every corner | shown: func at tt, 0 errors in 15 reads; pattern, 0 errors in 48 reads at every corner (the whole run) |
-| DR-5 | a strike during the wordline pulse of the accessed word is not survived | the locked strike rows stay on a holding cell; the window is measured (`benches/strike_access.sp`, `make strike-access`, `docs/strike-access.md`) and stated in the README | the strike_access record | shown at tt and ss (`docs/strike-access.md`, schematic, one column): read window 2.25 ns at tt (onsets 0.5 to 3.0 ns after E0) and 2.0 ns at ss (1.5 to 3.5 ns), write window 0 at both, no other word flipped; sf not run |
+| DR-5 | a strike during the wordline pulse of the accessed word is not survived | the locked strike rows stay on a holding cell; the window is measured (`benches/strike_access.sp`, `make strike-access`, `docs/strike-access.md`) and stated in the README | the strike_access record | shown at tt and ss (`docs/strike-access.md`, schematic, one column): read window 2.25 ns at tt (onsets 0.75 to 3.0 ns after E0) and 2.5 ns at ss (1.5 to 4.0 ns), made again with the replica's SAE beside the whole run on 1ddf09f (2.25 and 2.0 ns with SAE at F0), write window 0 at both, no other word flipped; sf not run |
 | DR-6 | RST_N during a write can leave WL high while precharge turns on | RST_N clears WL_EN at once through an AND gate after the clock gate; everything else resets synchronously at the next edges (`rtl/lessflip_ctrl.sv`) | func asserts RST_N inside a write (word 3) and inside a read, then reads every written word again; the Icarus reset test (`tests/reset_tb.sv`) counts every output bit unknown after two reset edges from power-up; the logic bench (`tests/logic_tb.sv`, around the model) cuts writes and reads with RST_N before and after F0 and checks the other words intact, the cut word unknown until written again, Q unchanged by a read cut before F0, WL_EN low at once and the rest at the next edge | shown: func at tt, 0 errors and 0 order violations (the whole run, routed sequencer); reset_unknowns = 0 and failures = 0 on the RTL, the synthesised and the routed netlist, inputs 0 and random, 50, 45 and 55 % high time, with 4 or 5 writes and 2 to 5 reads cut a run (the whole run, logic; the model, the logic only) |
 | DR-7 | write margin and dv are worst at sf and ss, cold | watched targets at sf and ss with 30 samples, as a make target (`make watched`) | `docs/watched-corners.md` | shown: worst write margin 664 mV at sf and 520 mV at ss (target 300 mV), worst bitline differential 1532 and 1386 mV (target 200 mV, bitline with the drawn core extracted); no sample under target |
 | DR-8 | separating homologous pairs alone is not enough in the layout | spacing rule over every critical pair in both states, drawn by `layout/draw_core.py`, which prints the table | the spacing table (README, The drawn core); the spread bench in both data states | shown: every critical pair 2.760 to 3.866 um, homologous 2.738 um (rule 2.7 um); spread_upsets 0 % of 209 positions over the centre cell at tt and ss (`signoff sim signoff/lessflip.toml spread --corner C` at 3d37dab, the column and row at full load; the earlier 0 % at every corner came from a judge that saw no upset, `docs/notes/spread-judge-blind.md`; ff, sf, fs not rerun; stretch row). At 1 um no position reaches both members of a pair; struck at each pair's midpoint, the lowest upsetting charge is 951 to 1131 fC at 1.5 um and 400 to 476 fC at 2.0 um (tool's rule), 84 to 200 fC with the nearest-drain bound (datasheet, section 10; reported, not gated) |

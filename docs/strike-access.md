@@ -14,8 +14,8 @@ column (benches/strike_access.sp). A record: it gates nothing.
 
 | Corner | read window (ns) | worst | read onsets failing | write window (ns) | worst | write onsets failing | other words flipped | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.25 | X1, data 1 | 0.50 to 3.00 ns | 0.00 | - | none | 0 | 65.6 |
-| ss | 2.00 | X1, data 1 | 1.50 to 3.50 ns | 0.00 | - | none | 0 | 63.7 |
+| tt | 2.25 | X1, data 1 | 0.75 to 3.00 ns | 0.00 | - | none | 0 | 117.0 |
+| ss | 2.50 | X1, data 1 | 1.50 to 4.00 ns | 0.00 | - | none | 0 | 113.9 |
 
 ## Failing onsets, by corner
 
@@ -24,25 +24,25 @@ came out wrong; word: the word flipped or the write was lost); a dot, none.
 
 ### tt
 
-Run: `signoff sim benches/records.toml strike_access --corner tt`, 65.6 CPU minutes. Read: WL5 above VDD/2 from E0 + 1.32 to E0 + 3.38 ns, SAE from E0 + 2.93 to E0 + 5.64 ns. Write: WL5 from E0 + 1.34 to E0 + 3.40 ns.
+Run: `signoff sim benches/records.toml strike_access --corner tt`, 117.0 CPU minutes. Read: WL5 above VDD/2 from E0 + 1.64 to E0 + 3.59 ns, SAE from E0 + 2.08 to E0 + 6.18 ns. Write: WL5 from E0 + 1.61 to E0 + 3.60 ns.
 
 | Onset after E0 (ns) | against WL and SAE | read of 1 | read of 0 | write of 0 | write of 1 |
 |---|---|---|---|---|---|
 | 0.00 | before WL / before WL | . | . | . | . |
 | 0.25 | before WL / before WL | . | . | . | . |
-| 0.50 | before WL / before WL | . | X2 (Q+word), X4 (Q+word) | . | . |
-| 0.75 | before WL / before WL | . | X2 (Q+word), X4 (Q+word) | . | . |
-| 1.00 | before WL / before WL | X1 (Q+word) | X1 (Q+word), X2 (Q+word), X4 (Q+word) | . | . |
-| 1.25 | before WL / before WL | X1 (Q+word), X2 (Q+word), X4 (Q+word) | X1 (Q+word), X2 (Q+word), X4 (Q+word) | . | . |
-| 1.50 | WL high / WL high | X1 (Q+word), X2 (Q+word), X4 (Q+word) | X1 (Q+word), X2 (Q+word), X4 (Q+word) | . | . |
-| 1.75 | WL high / WL high | X1 (Q+word), X2 (Q+word), X4 (Q+word) | X2 (Q+word), X4 (Q+word) | . | . |
-| 2.00 | WL high / WL high | X1 (Q+word) | X2 (Q+word), X4 (Q+word) | . | . |
-| 2.25 | WL high / WL high | X1 (Q+word) | X2 (word), X4 (word) | . | . |
-| 2.50 | WL high / WL high | X1 (Q+word) | X2 (word), X4 (word) | . | . |
-| 2.75 | WL high / WL high | X1 (word) | . | . | . |
+| 0.50 | before WL / before WL | . | . | . | . |
+| 0.75 | before WL / before WL | . | X2 (Q), X4 (Q) | . | . |
+| 1.00 | before WL / before WL | X1 (Q) | X2 (Q+word), X4 (Q+word) | . | . |
+| 1.25 | before WL / before WL | X1 (Q+word) | X1 (Q+word), X2 (Q+word), X4 (Q+word) | . | . |
+| 1.50 | before WL / before WL | X1 (Q+word), X2 (Q+word), X4 (Q+word) | X1 (word), X2 (Q+word), X4 (Q+word) | . | . |
+| 1.75 | WL high / WL high | X1 (Q+word), X2 (word), X4 (word) | X1 (word), X2 (word), X4 (word) | . | . |
+| 2.00 | WL high / WL high | X1 (word), X2 (word), X4 (word) | X2 (word), X4 (word) | . | . |
+| 2.25 | WL high, SAE high / WL high | X1 (word) | X2 (word), X4 (word) | . | . |
+| 2.50 | WL high, SAE high / WL high | X1 (word) | X2 (word), X4 (word) | . | . |
+| 2.75 | WL high, SAE high / WL high | X1 (word) | X2 (word), X4 (word) | . | . |
 | 3.00 | WL high, SAE high / WL high | X1 (word) | . | . | . |
 | 3.25 | WL high, SAE high / WL high | . | . | . | . |
-| 3.50 | after WL, SAE high / after WL | . | . | . | . |
+| 3.50 | WL high, SAE high / WL high | . | . | . | . |
 | 3.75 | after WL, SAE high / after WL | . | . | . | . |
 | 4.00 | after WL, SAE high / after WL | . | . | . | . |
 | 4.25 | after WL, SAE high / after WL | . | . | . | . |
@@ -52,7 +52,7 @@ Run: `signoff sim benches/records.toml strike_access --corner tt`, 65.6 CPU minu
 
 ### ss
 
-Run: `signoff sim benches/records.toml strike_access --corner ss`, 63.7 CPU minutes. Read: WL5 above VDD/2 from E0 + 2.14 to E0 + 3.98 ns, SAE from E0 + 3.38 to E0 + 5.98 ns. Write: WL5 from E0 + 2.19 to E0 + 4.02 ns.
+Run: `signoff sim benches/records.toml strike_access --corner ss`, 113.9 CPU minutes. Read: WL5 above VDD/2 from E0 + 2.57 to E0 + 4.43 ns, SAE from E0 + 3.23 to E0 + 6.91 ns. Write: WL5 from E0 + 2.60 to E0 + 4.40 ns.
 
 | Onset after E0 (ns) | against WL and SAE | read of 1 | read of 0 | write of 0 | write of 1 |
 |---|---|---|---|---|---|
@@ -62,18 +62,18 @@ Run: `signoff sim benches/records.toml strike_access --corner ss`, 63.7 CPU minu
 | 0.75 | before WL / before WL | . | . | . | . |
 | 1.00 | before WL / before WL | . | . | . | . |
 | 1.25 | before WL / before WL | . | . | . | . |
-| 1.50 | before WL / before WL | . | X2 (Q+word), X4 (Q+word) | . | . |
-| 1.75 | before WL / before WL | X1 (Q+word) | X2 (Q+word), X4 (Q+word) | . | . |
-| 2.00 | before WL / before WL | X1 (Q+word) | X1 (Q), X2 (Q+word), X4 (Q+word) | . | . |
-| 2.25 | WL high / WL high | X1 (Q+word), X2 (Q), X4 (Q) | X1 (Q), X2 (Q+word), X4 (Q+word) | . | . |
-| 2.50 | WL high / WL high | X1 (Q+word), X2 (Q), X4 (Q) | X2 (Q+word), X4 (Q+word) | . | . |
-| 2.75 | WL high / WL high | X1 (Q+word) | X2 (Q+word), X4 (Q+word) | . | . |
+| 1.50 | before WL / before WL | . | X2 (Q), X4 (Q) | . | . |
+| 1.75 | before WL / before WL | X1 (Q) | X2 (Q), X4 (Q) | . | . |
+| 2.00 | before WL / before WL | X1 (Q) | X2 (Q+word), X4 (Q+word) | . | . |
+| 2.25 | before WL / before WL | X1 (Q+word) | X1 (Q), X2 (Q+word), X4 (Q+word) | . | . |
+| 2.50 | before WL / before WL | X1 (Q+word), X2 (Q), X4 (Q) | X1 (Q), X2 (Q+word), X4 (Q+word) | . | . |
+| 2.75 | WL high / WL high | X1 (Q+word), X2 (Q), X4 (Q) | X2 (Q+word), X4 (Q+word) | . | . |
 | 3.00 | WL high / WL high | X1 (Q+word) | X2 (word), X4 (word) | . | . |
-| 3.25 | WL high / WL high | X1 (word) | X2 (word), X4 (word) | . | . |
-| 3.50 | WL high, SAE high / WL high | X1 (word) | . | . | . |
-| 3.75 | WL high, SAE high / WL high | . | . | . | . |
-| 4.00 | after WL, SAE high / WL high | . | . | . | . |
-| 4.25 | after WL, SAE high / after WL | . | . | . | . |
+| 3.25 | WL high, SAE high / WL high | X1 (word) | X2 (word), X4 (word) | . | . |
+| 3.50 | WL high, SAE high / WL high | X1 (word) | X2 (word), X4 (word) | . | . |
+| 3.75 | WL high, SAE high / WL high | X1 (word) | X4 (word) | . | . |
+| 4.00 | WL high, SAE high / WL high | X1 (word) | . | . | . |
+| 4.25 | WL high, SAE high / WL high | . | . | . | . |
 | 4.50 | after WL, SAE high / after WL | . | . | . | . |
 | 4.75 | after WL, SAE high / after WL | . | . | . | . |
 | 5.00 | after WL, SAE high / after WL | . | . | . | . |
