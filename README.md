@@ -385,8 +385,8 @@ Longer sweeps are make targets whose tables are committed, failures too:
 - `make strike-access` writes `docs/strike-access.md` (design review DR-5): 500 fC on each node
   of the word being read or written, onsets from E0 to E1 on a 0.25 ns grid (benches/records.toml,
   about an hour of CPU a corner; the schematic, one column). The accessed word is exposed
-  while it is read: a strike from 0.5 to 3.0 ns after E0 at tt (2.25 ns of onsets on the
-  0.25 ns grid, the worst node X1 holding 1) and from 1.5 to 3.5 ns at ss (2.0 ns) turns the
+  while it is read: a strike from 0.75 to 3.0 ns after E0 at tt (2.25 ns of onsets on the
+  0.25 ns grid, the worst node X1 holding 1) and from 1.5 to 4.0 ns at ss (2.5 ns; the record made again with the replica's SAE, tt and ss) turns the
   read wrong or flips the word; that is, from shortly before its wordline rises (the node has
   not recovered when the access device opens) until just before it falls. A strike during a
   write failed at no onset, and no other word flipped. Run at tt and ss only; the target's sf

@@ -322,7 +322,7 @@ working it stands at tt and ss, as that: no upset up to 12.8 pC at those positio
 its word line is up, is not one that the DICE survives: the access devices tie the struck node
 to a bitline and its homologue follows. Measured by onset on a 0.25 ns grid from E0 to E1
 (`make strike-access`, `docs/strike-access.md`; schematic, one column): the read is exposed to
-strikes 0.5 to 3.0 ns after E0 at tt (2.25 ns of onsets) and 1.5 to 3.5 ns at ss (2.0 ns),
+strikes 0.75 to 3.0 ns after E0 at tt (2.25 ns of onsets) and 1.5 to 4.0 ns at ss (2.5 ns; made again with the replica's SAE),
 from shortly before the word line rises until just before it falls; a strike during a write
 failed at no onset, and no other word flipped. An accessed word is thus exposed for about
 2.25 ns of each 20 ns read, 11 %, and never while it is held. The sf run of the record was not
