@@ -65,10 +65,7 @@ cgwde wde 0 66f
 cgwden wde_n 0 88f
 cgsae sae 0 116f
 * and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
-cwpre pre_n 0 {13*cpre_col}
-cwwde wde 0 {13*cwde_col}
-cwwden wde_n 0 {13*cwden_col}
-cwsae sae 0 {13*csae_col}
+xcw pre_n wde wde_n sae 0 ctl_wires n=13
 * thirteen cells on each wordline read, as the rest of the word (bitlines at VDD)
 xr0_0 vdd vdd wl0 vdd 0 dice_cell
 xr0_1 vdd vdd wl0 vdd 0 dice_cell

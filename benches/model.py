@@ -81,9 +81,7 @@ def periphery(tag, dr):
             f"xsa_{tag} bl_{tag} blb_{tag} sae q_{tag} vdd 0 sense_amp",
             f"cbl_{tag} bl_{tag} 0 {{16*cbl_cell}}", f"cblb_{tag} blb_{tag} 0 {{16*cblb_cell}}",
             f"cq_{tag} q_{tag} 0 10f",
-            f"cwpre_{tag} pre_n 0 {{cpre_col}}", f"cwwde_{tag} wde 0 {{cwde_col}}",
-            f"cwwden_{tag} wde_n 0 {{cwden_col}}", f"cwsae_{tag} sae 0 {{csae_col}}",
-            f"cwdr_{tag} {dr} 0 {{cdr_col}}", f"cwq_{tag} q_{tag} 0 {{cq_col}}"]
+            f"xcw_{tag} pre_n wde wde_n {dr} sae q_{tag} 0 column_wires"]
 
 
 def block_a_sequence(period, high):

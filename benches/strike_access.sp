@@ -89,10 +89,7 @@ cgwde wde 0 77f
 cgwden wde_n 0 102f
 cgsae sae 0 134f
 * and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
-cwpre pre_n 0 {15*cpre_col}
-cwwde wde 0 {15*cwde_col}
-cwwden wde_n 0 {15*cwden_col}
-cwsae sae 0 {15*csae_col}
+xcw pre_n wde wde_n sae 0 ctl_wires n=15
 * fifteen cells on wordline 5, as the rest of the word; their bitlines held at VDD (a column
 * not simulated, precharged), so they load WL5 and hold through the writes
 xr5_0 vdd vdd wl5 vdd 0 dice_cell

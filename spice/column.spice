@@ -1,7 +1,7 @@
 * column: 16 DICE cells on one bitline pair, with its precharge, write driver and sense
 * amplifier. The bitline wire of each cell, from the drawn cell (spice/wire_loads.spice,
 * included by the deck), is lumped at the cell; the wiring of its control lines and output
-* inside its periphery is the drawn column's (cw_*).
+* inside its periphery is the drawn column's (column_wires, spice/wire_loads.spice).
 .subckt column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N WDE WDE_N DR SAE Q VDD VSS
 xc0 BL BLB WL0 VDD VSS dice_cell
 xc1 BL BLB WL1 VDD VSS dice_cell
@@ -55,12 +55,7 @@ xpre PRE_N BL BLB VDD precharge
 xwd DR WDE WDE_N BL BLB VDD VSS write_driver
 xsa BL BLB SAE Q VDD VSS sense_amp
 * the column's own control-line and output wiring (spice/wire_loads.spice, from the drawn column)
-cw_pre PRE_N VSS {cpre_col}
-cw_wde WDE VSS {cwde_col}
-cw_wden WDE_N VSS {cwden_col}
-cw_dr DR VSS {cdr_col}
-cw_sae SAE VSS {csae_col}
-cw_q Q VSS {cq_col}
+xcw PRE_N WDE WDE_N DR SAE Q VSS column_wires
 .ends column
 
 * column_lower: words 0 to 12 of a column (the drawn core holds words 13 to 15 of columns 13
@@ -91,10 +86,5 @@ xpre PRE_N BL BLB VDD precharge
 xwd DR WDE WDE_N BL BLB VDD VSS write_driver
 xsa BL BLB SAE Q VDD VSS sense_amp
 * the column's own control-line and output wiring (spice/wire_loads.spice, from the drawn column)
-cw_pre PRE_N VSS {cpre_col}
-cw_wde WDE VSS {cwde_col}
-cw_wden WDE_N VSS {cwden_col}
-cw_dr DR VSS {cdr_col}
-cw_sae SAE VSS {csae_col}
-cw_q Q VSS {cq_col}
+xcw PRE_N WDE WDE_N DR SAE Q VSS column_wires
 .ends column_edge

@@ -63,12 +63,7 @@ xpre PRE_N BL BLB VDDP precharge
 xwd DR WDE WDE_N BL BLB VDDP VSS write_driver
 xsa BL BLB SAE Q VDDP VSS sense_amp
 * the column's own control-line and output wiring, as spice/column.spice
-cw_pre PRE_N VSS {cpre_col}
-cw_wde WDE VSS {cwde_col}
-cw_wden WDE_N VSS {cwden_col}
-cw_dr DR VSS {cdr_col}
-cw_sae SAE VSS {csae_col}
-cw_q Q VSS {cq_col}
+xcw PRE_N WDE WDE_N DR SAE Q VSS column_wires
 .ends column_split
 
 * array_split: spice/array.spice's array of column_split

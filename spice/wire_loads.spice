@@ -23,6 +23,22 @@
 .param cwden_col = 1.8f
 .param cdr_col = 3.3f
 .param cq_col = 6.1f
+* column_wires: one column's own wiring, at the column (spice/column.spice and the decks'
+* columns); ctl_wires: that of n columns not simulated, on the lines they share.
+.subckt column_wires PRE_N WDE WDE_N DR SAE Q VSS
+cw_pre PRE_N VSS {cpre_col}
+cw_wde WDE VSS {cwde_col}
+cw_wden WDE_N VSS {cwden_col}
+cw_dr DR VSS {cdr_col}
+cw_sae SAE VSS {csae_col}
+cw_q Q VSS {cq_col}
+.ends column_wires
+.subckt ctl_wires PRE_N WDE WDE_N SAE VSS params: n=1
+cw_pre PRE_N VSS {n*cpre_col}
+cw_wde WDE VSS {n*cwde_col}
+cw_wden WDE_N VSS {n*cwden_col}
+cw_sae SAE VSS {n*csae_col}
+.ends ctl_wires
 * the replica bitline of the sense enable timer (spice/decoder.spice): a column's bitline wire
 .param crbl = {16*cbl_cell}
 
