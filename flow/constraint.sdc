@@ -20,18 +20,21 @@ set_clock_uncertainty -setup 0.10 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # --- Outputs --------------------------------------------------------------------------------
-# Loads: 2 fF per um of gate width (the kit's 1.8 V devices at L = 0.15 um, oxide and overlap,
-# rounded up) of the decoder and column devices each output drives (build/xschem/*.spice),
-# plus wire: the address lines' 8 fF and WL_EN's 10 fF of spice/macro.spice, and 36 fF for a
-# line across the 16 columns (spice/wire_loads.spice, cctl_line); DR takes the far column's, RDE
-# about 20 fF of line to the replica's gate beside the decoder.
-set_load 0.017 [get_ports {AR[*] AR_N[*]}]  ;# one predecoder, 4.2 um: 8.4 fF + 8 fF
-set_load 0.046 [get_ports {DR[*]}]          ;# one write driver, 4.8 um: 9.5 fF + 36 fF
-set_load 0.123 [get_ports PRE_N]            ;# 16 precharges and 2 predecoders, 43.7 um + 36 fF
-set_load 0.132 [get_ports WDE]              ;# 16 write drivers, 48 um + 36 fF
-set_load 0.164 [get_ports WDE_N]            ;# 16 write drivers, 64 um + 36 fF
-set_load 0.028 [get_ports RDE]              ;# the replica's SAE NAND2 beside the decoder, 4 um: 8 fF + 20 fF
-set_load 0.017 [get_ports WL_EN]            ;# 2 predecoders, 3.4 um: 6.7 fF + 10 fF
+# Loads as the netlists have them: 2 fF per um of gate width (the kit's 1.8 V devices at
+# L = 0.15 um, oxide and overlap, rounded up) of the decoder, replica and column devices each
+# output drives (build/xschem/*.spice); the wire of spice/macro.spice (address lines 8 fF, WL_EN
+# 10 fF) and of spice/wire_loads.spice: cctl_line, 36 fF for a line across the 16 columns, and
+# each column's own wiring of the line inside its periphery (cpre_col 1.86, cwde_col 1.29,
+# cwden_col 1.78, cdr_col 3.30 fF, the drawn column's extraction); DR takes the far column's
+# line, RDE about 20 fF of line to the replica's gate beside the decoder.
+set_load 0.017 [get_ports {AR[*] AR_N[*]}]  ;# one predecoder, 4.2 um 8.4 fF + 8 fF = 16.4 fF
+set_load 0.049 [get_ports {DR[*]}]          ;# one write driver, 4.76 um 9.5 fF + 36 fF + 3.3 fF = 48.8 fF
+# PRE_N: 16 precharges 40.32 um, 2 predecoders 3.36 um, the replica's precharge 0.84 um
+set_load 0.155 [get_ports PRE_N]            ;# 44.52 um 89.0 fF + 36 fF + 16 x 1.86 fF = 154.8 fF
+set_load 0.153 [get_ports WDE]              ;# 16 write drivers, 48 um 96 fF + 36 fF + 16 x 1.29 fF = 152.6 fF
+set_load 0.193 [get_ports WDE_N]            ;# 16 write drivers, 64 um 128 fF + 36 fF + 16 x 1.78 fF = 192.5 fF
+set_load 0.028 [get_ports RDE]              ;# the replica's SAE NAND2 beside the decoder, 4 um 8 fF + 20 fF = 28 fF
+set_load 0.017 [get_ports WL_EN]            ;# 2 predecoders, 3.36 um 6.7 fF + 10 fF = 16.7 fF
 
 # --- Inputs ---------------------------------------------------------------------------------
 # Each input is driven as the whole-macro benches drive it (tools/accessbench.py): CLK through a

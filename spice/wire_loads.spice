@@ -8,15 +8,22 @@
 .param cblb_cell = 2.1f
 * wordline wire a cell (extracted, rows of the tile)
 .param cwl_cell = 2.4f
-* PRE_N, WDE, WDE_N, SAE across the 16 columns: 144 um
+* PRE_N, WDE, WDE_N across the 16 columns: 144 um. Each column's own figure of these lines
+* below (1.3 to 1.9 fF) is less than a 9.0 um crossing at 0.25 fF/um (2.25 fF), so it cannot
+* hold the line's crossing of its column: the whole line stays on top of it.
 .param cctl_line = 36f
+* SAE: the drawn column's SAE tracks span its metal3 verticals at the axis +-2.3 um, 4.6 um of
+* the 9.0 um pitch, and are in its 12.2 fF below; the line adds the 16 gaps between one
+* column's tracks and the next, 16 x 4.4 um = 70 um at 0.25 fF/um
+.param csae_line = 18f
 * Each column's own wiring of its control lines and output, inside its precharge, write driver
 * and sense amplifier: the drawn column's, from its extraction (`signoff extract
 * signoff/core.toml core`), each net's total capacitance with its coupling to every other net
 * taken to ground. SAE 12.16 fF (6.9 of it to the sense amplifier's own nodes SDB, SAT and SAC),
 * PRE_N 1.86, WDE 1.29, WDE_N 1.78, DR 3.30, Q 6.06 fF. The schematic columns carry them at the
-* column; the line across the columns (cctl_line) stays on top, on the slow side, since the
-* drawn figure includes the line's crossing of its own column.
+* column; the line across the columns stays on top of them: on PRE_N, WDE and WDE_N whole
+* (cctl_line), on SAE without the part of each crossing that the column's own tracks hold
+* (csae_line).
 .param csae_col = 12.2f
 .param cpre_col = 1.9f
 .param cwde_col = 1.3f
@@ -65,5 +72,5 @@ cwl15 WL15 VSS {16*cwl_cell}
 cpre PRE_N VSS {cctl_line}
 cwde WDE VSS {cctl_line}
 cwden WDE_N VSS {cctl_line}
-csae SAE VSS {cctl_line}
+csae SAE VSS {csae_line}
 .ends array_wires
