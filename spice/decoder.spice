@@ -2,11 +2,14 @@
 * precharge being off (PRE_N high), and 16 row drivers, word r = PL(r mod 4) and PH(r div 4).
 * Estimated wire loads: each predecoded line runs past 4 row drivers, 15 um, 4 fF.
 * Beside the row drivers, the sense enable timer (sae_timer): any of PL0..PL3 raises a replica
-* wordline one gate later, as a row driver raises its wordline, and three replica cells pull a
-* replica bitline RBL (a column's junctions and wire) down three times as fast as a cell pulls
-* its bitline; SAE rises when RBL has fallen past the detector's threshold during a read (RDE),
-* and falls at E1 (RDE falls, precharge restores RBL). So SAE is timed from E0 through the
-* address, the predecoder and a bitline's own discharge, not from the clock's falling edge.
+* wordline one gate later, as a row driver raises its wordline, and one replica cell pulls a
+* replica bitline RBL (a column's junctions and wire) down as a cell pulls its bitline. RBL is
+* lighter than a bitline (no equaliser, one precharge device, no write driver or sense
+* amplifier on it) and the replica wordline drives two gates, not a row's 64 and its wire:
+* a replica set to fire early. SAE rises when RBL has fallen past the detector's threshold
+* (near mid-rail: a swing of 0.74 V at fs to 1.08 V at sf) during a read (RDE), and falls at
+* E1 (RDE falls, precharge restores RBL). So SAE is timed from E0 through the address, the
+* predecoder and a bitline's discharge, not from the clock's falling edge.
 .subckt decoder AR0 AR1 AR2 AR3 AR_N0 AR_N1 AR_N2 AR_N3 WL_EN PRE_N RDE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SAE VDD VSS
 xpl AR1 AR_N1 AR0 AR_N0 WL_EN PRE_N PL0 PL1 PL2 PL3 VDD VSS predec2to4
 xph AR3 AR_N3 AR2 AR_N2 WL_EN PRE_N PH0 PH1 PH2 PH3 VDD VSS predec2to4

@@ -248,7 +248,7 @@ C {lab_pin.sym} 100 760 0 0 {name=l12g sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 140 730 0 1 {name=l12t sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 140 790 0 1 {name=l12b sig_type=std_logic lab=NR1}
 C {lab_pin.sym} 140 760 0 1 {name=l12k sig_type=std_logic lab=VSS}
-T {replica cell, access: the DICE cell's own (0.42 / 0.3); one cell of two stacks (X1 and X3), so RBL falls as a bitline read falls; three and two cells fired SAE before a latch node had followed the read past a strike-dragged bitline at sf} 250 740 0 0 0.2 0.2 {}
+T {replica cell, access: the DICE cell's own (0.42 / 0.3); one cell of two stacks (X1 and X3) pulls RBL as a cell pulls its bitline, but RBL is lighter than a bitline (no equaliser, one precharge device, no write driver or sense amplifier on it) and RWL drives two gates, not a wordline's 64 and 38 fF: a replica set to fire early; three and two cells fired SAE before a latch node had followed the read past a strike-dragged bitline (sf process at 1.62 V, -40 C)} 250 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 760 0 0 {name=MDR1
 L=0.15
 W=0.84
@@ -284,7 +284,7 @@ C {lab_pin.sym} 1500 760 0 0 {name=l14g sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1540 730 0 1 {name=l14t sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1540 790 0 1 {name=l14b sig_type=std_logic lab=NR2}
 C {lab_pin.sym} 1540 760 0 1 {name=l14k sig_type=std_logic lab=VSS}
-T {replica cell, access: the DICE cell's own (0.42 / 0.3); one cell of two stacks (X1 and X3), so RBL falls as a bitline read falls; three and two cells fired SAE before a latch node had followed the read past a strike-dragged bitline at sf} 1650 740 0 0 0.2 0.2 {}
+T {replica cell, access: the DICE cell's own (0.42 / 0.3); one cell of two stacks (X1 and X3) pulls RBL as a cell pulls its bitline, but RBL is lighter than a bitline (no equaliser, one precharge device, no write driver or sense amplifier on it) and RWL drives two gates, not a wordline's 64 and 38 fF: a replica set to fire early; three and two cells fired SAE before a latch node had followed the read past a strike-dragged bitline (sf process at 1.62 V, -40 C)} 1650 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 940 0 0 {name=MDR2
 L=0.15
 W=0.84
@@ -878,7 +878,7 @@ C {lab_pin.sym} 1500 2740 0 0 {name=l47g sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1540 2710 0 1 {name=l47t sig_type=std_logic lab=RBT}
 C {lab_pin.sym} 1540 2770 0 1 {name=l47b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 2740 0 1 {name=l47k sig_type=std_logic lab=VDD}
-T {detector: P 1.0 against N 0.42 puts its threshold high (about 1 V at 1.8 V): SAE fires once the read has swung a bitline about 0.8 V, more than a struck idle cell drags the other bitline (0.67 V at sf, strike_busy)} 1650 2720 0 0 0.2 0.2 {}
+T {detector: P 1.0 against N 0.42, its threshold near mid-rail (DC, benches/sae_detector.sp: 0.893 V at tt 1.8 V; 0.884 V at fs and 0.781 V at ss, 1.62 V; 0.898 V at sf and 0.987 V at ff, 1.98 V): SAE fires once RBL has swung 0.74 V (fs) to 1.08 V (sf)} 1650 2720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 2920 0 0 {name=MNT
 L=0.15
 W=0.42
@@ -986,7 +986,7 @@ C {lab_pin.sym} 1500 3100 0 0 {name=l53g sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 1540 3070 0 1 {name=l53t sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1540 3130 0 1 {name=l53b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 3100 0 1 {name=l53k sig_type=std_logic lab=VDD}
-T {SAE driver: 12 um into the line across 16 columns, 16 x (8.9 fF of gate + 12.2 fF of own wiring) + 36 fF, about 370 fF} 1650 3080 0 0 0.2 0.2 {}
+T {SAE driver: 12 um into the line across 16 columns, 16 x (8.9 fF of gate + 12.2 fF of own wiring) + 18 fF of line between the columns, about 356 fF} 1650 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 3280 0 0 {name=MND
 L=0.15
 W=6.0
