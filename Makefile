@@ -9,7 +9,7 @@
 #   make test   - build everything, run the project's tests and `signoff run` (what CI runs)
 #   make crossings - each block's shortest bench at the crossings of the ranges (docs/crossings.md)
 #   make watched   - write margin and bitline at sf and ss cold, 30 samples (docs/watched-corners.md)
-#   make strike-access - a word struck while read or written, tt ss sf (docs/strike-access.md)
+#   make strike-access - a word struck while read or written, tt ss fs (docs/strike-access.md)
 #   make layout - draw the core (3 x 3 DICE tile and one column's periphery) into
 #                 build/layout/core.gds, with build/layout/drains.json
 #   make layout-png - redraw docs/core_layout.png from it
@@ -97,9 +97,9 @@ crossings: all
 watched: all
 	python3 tools/sweeps.py watched docs/watched-corners.md -j 2
 # The exposed window of a word struck while it is itself read or written (design review DR-5):
-# benches/strike_access.sp at tt, ss and sf, two ngspice at a time, through benches/records.toml
+# benches/strike_access.sp at tt, ss and fs (the weak access at the low supply), two ngspice at a time, through benches/records.toml
 # (kept out of signoff/, so CI does not run it); writes docs/strike-access.md, failures too.
-SA_CORNERS := tt ss sf
+SA_CORNERS := tt ss fs
 .PHONY: strike-access strike-access-runs
 strike-access: all
 	-$(MAKE) -j2 strike-access-runs

@@ -15,6 +15,10 @@ bitline: bitline differential at sense enable, far cell, opposite data in the ot
 *   dv1_mv  column A, v(BL) - v(BLB): a stored 1 must leave BL the higher
 *   dv0_mv  column B, v(BLB) - v(BL): a stored 0 must leave BLB the higher
 *   dv_mv   the lower of the two (a differential of the wrong sign is negative)
+* and, reported beside them (no row): tsae_ns, twl_ns and trwl_ns, SAE's, the wordline's and
+* the replica wordline's rise after E0; trbl_ns, the replica bitline's fall through VDD/2;
+* bl_at_rbl_mv and bl_swing_mv, the lesser fall of the two columns' low bitlines from the
+* supply when the replica bitline crosses VDD/2 and at SAE
 * The other thirteen columns are not simulated; their load stays on the lines they share:
 * thirteen cells on each of the two wordlines read (bitlines held at VDD), and on the
 * control lines their gates as capacitance, 1.7 fF per um of gate width at L = 0.15 um
@@ -177,7 +181,7 @@ xr15_12 vdd vdd wl15 vdd 0 dice_cell
 .tran 0.5n {tstop}
 .control
 set num_threads=1
-save v(vdd) v(clk) v(sae) v(bl_a) v(blb_a) v(bl_b) v(blb_b) v(q_a) v(q_b) v(wl0) v(wl15)
+save v(vdd) v(clk) v(sae) v(bl_a) v(blb_a) v(bl_b) v(blb_b) v(q_a) v(q_b) v(wl0) v(wl15) v(xdec.rbl) v(xdec.xsaet.rwl)
 run
 let half = v(vdd)[0]/2
 * the read of word 15 has its E0 at 45 ns (benches/bitline.seq: edge 9 of 5 ns)
@@ -197,6 +201,27 @@ end
 * the word read: column A must give 1 and column B 0
 let read_errors = (qa lt half) + (qb gt half)
 let tsae_ns = 1e9*tsae - 45
-print dv1_mv dv0_mv dv_mv read_errors tsae_ns
+* the replica against the read (reported, no row): the wordline's and the replica wordline's
+* rise after E0, the replica bitline's fall through VDD/2 (about the detector's threshold)
+* after E0, and the lesser fall from the supply of the read's low bitlines (column A's BLB,
+* column B's BL) at that moment and at SAE
+meas tran twl when v(wl15)=$&half rise=1 td=45n
+meas tran trwl when v(xdec.xsaet.rwl)=$&half rise=1 td=45n
+meas tran trbl when v(xdec.rbl)=$&half fall=1 td=45n
+meas tran a_blb_r find v(blb_a) at=$&trbl
+meas tran b_bl_r find v(bl_b) at=$&trbl
+let twl_ns = 1e9*twl - 45
+let trwl_ns = 1e9*trwl - 45
+let trbl_ns = 1e9*trbl - 45
+let vddc = v(vdd)[0]
+let bl_at_rbl_mv = 1000*(vddc - a_blb_r)
+if b_bl_r gt a_blb_r
+  let bl_at_rbl_mv = 1000*(vddc - b_bl_r)
+end
+let bl_swing_mv = 1000*(vddc - a_blb)
+if b_bl gt a_blb
+  let bl_swing_mv = 1000*(vddc - b_bl)
+end
+print dv1_mv dv0_mv dv_mv read_errors tsae_ns twl_ns trwl_ns trbl_ns bl_at_rbl_mv bl_swing_mv
 .endc
 .end

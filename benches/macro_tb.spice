@@ -32,7 +32,7 @@ cq15 q15 0 10f
 * since its last evaluation keeps its last currents and conductances (ngspice leaves it off).
 * Most of the 6500 devices are still in any clock cycle: transistor evaluation fell from 125 s
 * to 77 s of the read's 158 s at ss, -40 C, with the same access time within 0.3 ps (4.4 ps at
-* reltol 1e-4), and func at tt, pattern at sf and power at tt kept their figures
+* reltol 1e-4), and func at tt, pattern at sf (then 1.62 V, -40 C) and power at tt kept their figures
 * (docs/notes/ci-run-time.md).
 .option method=trap klu reltol=1e-3 bypass=1
 .control

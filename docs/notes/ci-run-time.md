@@ -1,5 +1,10 @@
 # CI run time: where a whole-macro run spends its CPU, and what cuts it
 
+The runs named sf in this note ran the sf process at 1.62 V, -40 C with high R and C, the
+corner as the project had it before its lock was corrected; in this kit's models that is the
+strong NMOS with the weak PMOS. The corner named sf now runs at 1.98 V, 85 C with low R and C,
+and fs (the weak NMOS with the strong PMOS) at 1.62 V, -40 C with high R and C.
+
 Seen: `.ci/run` took 53 to 70 minutes on this 8-core machine and about 100 on a slower one
 (CI stops at 120). Almost all of it is whole-macro ngspice time: about 9,100 ns a whole run,
 pattern 8,150 of them (1630 ns at each of five corners), at 1.2 to 1.5 s of CPU a ns, and at

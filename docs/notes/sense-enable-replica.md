@@ -1,5 +1,10 @@
 # The sense enable from a replica bitline, and every column's own wiring
 
+The runs named sf in this note ran the sf process at 1.62 V, -40 C with high R and C, the
+corner as the project had it before its lock was corrected; in this kit's models that is the
+strong NMOS with the weak PMOS. The corner named sf now runs at 1.98 V, 85 C with low R and C,
+and fs (the weak NMOS with the strong PMOS) at 1.62 V, -40 C with high R and C.
+
 ## What failed
 
 The drawn column carries 12.16 fF of its own wiring on SAE inside its periphery (metal3

@@ -1,5 +1,10 @@
 # Whole-macro runs killed for memory
 
+The runs named sf in this note ran the sf process at 1.62 V, -40 C with high R and C, the
+corner as the project had it before its lock was corrected; in this kit's models that is the
+strong NMOS with the weak PMOS. The corner named sf now runs at 1.98 V, 85 C with low R and C,
+and fs (the weak NMOS with the strong PMOS) at 1.62 V, -40 C with high R and C.
+
 Seen: in a whole `signoff run` on this machine (8 cores, 24 GB), pattern at ss and sf and func
 at tt stopped without a figure; the kernel log showed ngspice processes killed for want of
 memory. Each whole-macro run held 3.9 GB: a 1 ns run of the func deck at tt reached a resident
