@@ -17,11 +17,26 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 * sits low through its p+ drain (from VDD), driven whatever the node's voltage. Each node of
 * word 5 is struck five times: in its four reads at o1 to o4 after E0, and in its write at w1
 * after E0. Onsets are 20 ns apart, so a struck node has come back before the next strike (the
-* strike bench settles within 10 ns). At tt the read's wordline is above VDD/2 from E0 + 1.65
-* to E0 + 3.55 ns and SAE (the replica's) rises at E0 + 1.95 ns: o1 is before the wordline,
-* o2 just before its rise (the struck node still far below ground as it rises), o3 just before
-* SAE, o4 after SAE with the wordline still high; at the slow corners the same onsets fall
-* earlier in the read. Two runs, one a state: 8 node
+* strike bench settles within 10 ns).
+*
+* The onsets are placed at each corner from its own read: a first, short transient (reset and
+* the read of access 0, no strike, 47 ns) measures the read's wordline (WL15) rise through
+* VDD/2, twl, and SAE's (the replica's) rise through VDD/2, tsae, both after that access's E0
+* (25 ns). The wordline rises from E0 + 1.26 ns (ff) to E0 + 2.69 ns (ss), so onsets fixed at
+* one corner miss the interval from the wordline's rise to SAE at another. Then:
+*   o1 = (twl - 0.45 ns)/2   early, halfway from E0 to o2, with precharge still on (PRE_N
+*                             rises at E0 + 0.69 ns at ff to E0 + 1.53 ns at ss)
+*   o2 = twl - 0.45 ns        just before the wordline's rise: the struck node is still far
+*                             below ground as the wordline rises
+*   o3 = (twl + tsae)/2       between the wordline's rise and SAE, the interval for which the
+*                             replica's sense enable is sized
+*   o4 = tsae + 0.45 ns       after SAE, with the wordline still high
+*   w1 = twl - 0.45 ns        in the write, just before its wordline (WL0) rises
+* The offsets are in the strike's own time scale (tf = 200 ps), the same at every corner; the
+* write's wordline rises 0.01 to 0.06 ns before the read's (the run prints both). The run stops, with
+* no figures, if a measure of the reference fails or the onsets are not in that order before
+* the wordline falls (0 < o1 < o2 < twl < o3 < tsae < o4 < its fall); each struck read prints its
+* own wordline and SAE rise beside its onset. Two runs, one a state: 8 node
 * and state cases, 32 struck reads, 8 struck writes.
 *
 * Judged in each run:
@@ -38,6 +53,8 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 *   excursion_v  worst excursion of a node of word 5 beyond its rails (above VDD or below 0)
 *   undershoot_v the same below ground alone: how far a high node was driven under its
 *                access device's gate (at 0 V), which turns the device on
+*   wl_rise_ns, sae_rise_ns   twl and tsae of the reference read
+*   o1_ns ... o4_ns, w1_ns    the onsets used, after E0
 *
 * The other fifteen columns are not simulated; their load stays on the lines they share:
 * fifteen cells on each of the two wordlines used (bitlines held at VDD), and on the control
@@ -54,9 +71,10 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 .param qc = 500f
 .param tr = 10p
 .param tf = 200p
-* onsets after E0: four in a read, one in a write
-.param o1 = 0.3n o2 = 1.2n o3 = 1.7n o4 = 2.4n
-.param w1 = 1.2n
+* onsets after E0: four in a read, one in a write; set by the control block from the reference
+* read at the corner (see above) before the struck runs, which use nothing else
+.param o1 = 0 o2 = 0 o3 = 0 o4 = 0
+.param w1 = 0
 * E0 of access a is e0 + a*ta (benches/strike_busy.seq: reset 2, then an access every 20 ns)
 .param e0 = 25n ta = 20n
 * strike selectors: adnK pulls node XK of word 5 towards VSS, aupK pushes it towards VDD
@@ -235,7 +253,7 @@ rbrk brk 0 1meg
 .ic v(xr0_13.x1)=0 v(xr0_13.x3)=0 v(xr0_13.x2)={vdd} v(xr0_13.x4)={vdd}
 .ic v(xr0_14.x1)={vdd} v(xr0_14.x3)={vdd} v(xr0_14.x2)=0 v(xr0_14.x4)=0
 
-.save v(vdd) v(sae) v(bl) v(blb) v(q) v(wl15) v(wl0) v(pre_n)
+.save v(vdd) v(sae) v(bl) v(blb) v(q) v(wl15) v(wl0) v(pre_n) v(brk)
 .save v(xc.xc0.x1) v(xc.xc0.x2) v(xc.xc0.x3) v(xc.xc0.x4) v(xc.xc1.x1) v(xc.xc1.x2) v(xc.xc1.x3) v(xc.xc1.x4) v(xc.xc2.x1) v(xc.xc2.x2) v(xc.xc2.x3) v(xc.xc2.x4) v(xc.xc3.x1) v(xc.xc3.x2) v(xc.xc3.x3) v(xc.xc3.x4) v(xc.xc4.x1) v(xc.xc4.x2) v(xc.xc4.x3) v(xc.xc4.x4) v(xc.xc5.x1) v(xc.xc5.x2) v(xc.xc5.x3) v(xc.xc5.x4) v(xc.xc6.x1) v(xc.xc6.x2) v(xc.xc6.x3) v(xc.xc6.x4) v(xc.xc7.x1) v(xc.xc7.x2) v(xc.xc7.x3) v(xc.xc7.x4) v(xc.xc8.x1) v(xc.xc8.x2) v(xc.xc8.x3) v(xc.xc8.x4) v(xc.xc9.x1) v(xc.xc9.x2) v(xc.xc9.x3) v(xc.xc9.x4) v(xc.xc10.x1) v(xc.xc10.x2) v(xc.xc10.x3) v(xc.xc10.x4) v(xc.xc11.x1) v(xc.xc11.x2) v(xc.xc11.x3) v(xc.xc11.x4) v(xc.xc12.x1) v(xc.xc12.x2) v(xc.xc12.x3) v(xc.xc12.x4) v(xc.xc13.x1) v(xc.xc13.x2) v(xc.xc13.x3) v(xc.xc13.x4) v(xc.xc14.x1) v(xc.xc14.x2) v(xc.xc14.x3) v(xc.xc14.x4) v(xc.xc15.x1) v(xc.xc15.x2) v(xc.xc15.x3) v(xc.xc15.x4)
 
 * trapezoidal with KLU, as bitline: the differential here is hundreds of mV. The step is
@@ -243,6 +261,56 @@ rbrk brk 0 1meg
 .option method=trap klu bypass=1
 .control
 set num_threads=1
+* The reference: reset and the read of access 0, with no strike (every selector at 0), at this
+* corner. Each measure's name is first set to -1, which a failed measure leaves there.
+tran 0.5n 47n
+let half = v(vdd)[0]/2
+let ref_wl = -1
+let ref_sae = -1
+let ref_wlf = -1
+meas tran ref_wl when v(wl15)=$&half rise=1 from=25n
+meas tran ref_sae when v(sae)=$&half rise=1 from=25n
+meas tran ref_wlf when v(wl15)=$&half fall=1 from=25n
+let twl = ref_wl - 25n
+let tsae = ref_sae - 25n
+let twlf = ref_wlf - 25n
+let on1 = (twl - 0.45n)/2
+let on2 = twl - 0.45n
+let on3 = (twl + tsae)/2
+let on4 = tsae + 0.45n
+let onw = twl - 0.45n
+let wl_rise_ns = 1e9*twl
+let sae_rise_ns = 1e9*tsae
+let wl_fall_ns = 1e9*twlf
+let o1_ns = 1e9*on1
+let o2_ns = 1e9*on2
+let o3_ns = 1e9*on3
+let o4_ns = 1e9*on4
+let w1_ns = 1e9*onw
+echo "strike_busy reference read: wordline (WL15) rises through VDD/2 at E0 + $&wl_rise_ns ns, SAE at E0 + $&sae_rise_ns ns, the wordline falls at E0 + $&wl_fall_ns ns"
+let placed = (ref_wl gt 25n) and (ref_sae gt 25n) and (ref_wlf gt ref_wl) and (on1 gt 0) and (on2 gt on1) and (twl gt on2) and (on3 gt twl) and (tsae gt on3) and (on4 gt tsae) and (twlf gt on4)
+if placed eq 0
+  echo "Error: strike_busy: the reference read gives no onsets in order (a measure failed, or 0 < o1 < o2 < wordline rise < o3 < SAE < o4 < wordline fall does not hold)"
+  quit 1
+end
+echo "strike_busy onset o1: E0 + $&o1_ns ns (early, halfway from E0 to o2)"
+echo "strike_busy onset o2: E0 + $&o2_ns ns (0.45 ns before the wordline rises)"
+echo "strike_busy onset o3: E0 + $&o3_ns ns (halfway from the wordline's rise to SAE)"
+echo "strike_busy onset o4: E0 + $&o4_ns ns (0.45 ns after SAE)"
+echo "strike_busy onset w1: E0 + $&w1_ns ns (0.45 ns before the wordline rises, in the write)"
+alterparam o1 = $&on1
+alterparam o2 = $&on2
+alterparam o3 = $&on3
+alterparam o4 = $&on4
+alterparam w1 = $&onw
+* the figures of the reference, kept in shell variables past the plots of the struck runs
+set fwl = $&wl_rise_ns
+set fsae = $&sae_rise_ns
+set fo1 = $&o1_ns
+set fo2 = $&o2_ns
+set fo3 = $&o3_ns
+set fo4 = $&o4_ns
+set fw1 = $&w1_ns
 * ngspice starts a new plot with each transient, so the tallies live in shell variables
 set errs = 0
 set droop = 0
@@ -273,6 +341,10 @@ foreach dv 0 1
     let rr = $r + 1
     set r = $&rr
     meas tran ts when v(sae)=$&half rise=$r
+    meas tran twr when v(wl15)=$&half rise=$r
+    let e0a = 25e-9 + 20e-9*$a
+    let tw_ns = 1e9*(twr - e0a)
+    let ts_ns = 1e9*(ts - e0a)
     meas tran vbl find v(bl) at=$&ts
     meas tran vblb find v(blb) at=$&ts
     let hi = $dv*vbl + (1 - $dv)*vblb
@@ -289,7 +361,10 @@ foreach dv 0 1
       let nd = floor(($a + 4)/5)
       let on = $a - 5*(nd - 1)
       let dr = 1000*(ref - hi)
-      echo "strike_busy data=$dv node=X$&nd onset o$&on: dv $&dvm mV at SAE, droop $&dr mV, Q wrong $&wrong"
+      * the strike as placed: brk steps at each onset, in order (access a's is its a-th step)
+      meas tran tsr when v(brk)=0.5 cross=$a
+      let tsr_ns = 1e9*(tsr - e0a)
+      echo "strike_busy data=$dv node=X$&nd onset o$&on at E0 + $&tsr_ns ns (wordline at E0 + $&tw_ns ns, SAE at E0 + $&ts_ns ns): dv $&dvm mV at SAE, droop $&dr mV, Q wrong $&wrong"
       if dr gt $droop
         set droop = $&dr
       end
@@ -299,7 +374,15 @@ foreach dv 0 1
     end
   end
   * word 0 after the writes of accesses 5, 10 and 15 (1, 0, 1), 1 ns before the next E0
+  set k = 0
   foreach a 5 10 15
+    let kk = $k + 1
+    set k = $&kk
+    meas tran tww when v(wl0)=$&half rise=$k
+    meas tran tsw when v(brk)=0.5 cross=$a
+    let tww_ns = 1e9*(tww - 25e-9 - 20e-9*$a)
+    let tsw_ns = 1e9*(tsw - 25e-9 - 20e-9*$a)
+    echo "strike_busy data=$dv write of access $a: onset w1 at E0 + $&tsw_ns ns, its wordline (WL0) rises at E0 + $&tww_ns ns"
     let tw = 25e-9 + 20e-9*($a + 1) - 1e-9
     let want = $a ne 10
     meas tran s1 find v(xc.xc0.x1) at=$&tw
@@ -419,6 +502,13 @@ let droop_mv = $droop
 let dv_min_mv = $dvmin
 let excursion_v = $exc
 let undershoot_v = $und
-print errors droop_mv dv_min_mv excursion_v undershoot_v
+let wl_rise_ns = $fwl
+let sae_rise_ns = $fsae
+let o1_ns = $fo1
+let o2_ns = $fo2
+let o3_ns = $fo3
+let o4_ns = $fo4
+let w1_ns = $fw1
+print errors droop_mv dv_min_mv excursion_v undershoot_v wl_rise_ns sae_rise_ns o1_ns o2_ns o3_ns o4_ns w1_ns
 .endc
 .end
