@@ -4,7 +4,9 @@ Seen: the busy-column strike bench (`benches/strike_busy.sp`, row strike_busy_er
 each node of an idle cell (word 5) with 500 fC while word 15 of the same column is read, at four
 onsets after E0 (0.3, 1.0, 2.6 and 3.0 ns), and while word 0 is written. The struck cell holds
 the data of the word read, so its high nodes sit on the read's high bitline. On the first cut
-(`signoff sim signoff/lessflip.toml strike_busy --corner C`, schematic, one column):
+(`signoff sim signoff/lessflip.toml strike_busy --corner C`, schematic, one column; the "sf" of
+this table and the next is the sf process at 1.62 V, -40 C: see "The corners of the runs above"
+at the end):
 
 | Corner | errors | worst droop of the high bitline at SAE | lowest differential at SAE | struck node, lowest | CPU |
 |---|---|---|---|---|---|
@@ -73,3 +75,78 @@ pattern and power, which run the whole macro at length, are not rerun yet on the
 The struck node still goes to -1.2 to -1.3 V, because the bench's source forces the charge out
 whatever the node's voltage; how much of the droop a collecting junction that stops near -0.6 V
 would leave is not known until the strike is modelled at the junction.
+
+## The corners of the runs above
+
+The two tables above, and the reasoning beside them, were made when the project's sf corner ran
+at 1.62 V, -40 C, high R and C. Their "sf" is the kit's sf process at 1.62 V, -40 C, which in
+this kit's models is the strong NMOS with the weak PMOS (the kit's sf is the strong NMOS and weak
+PMOS; its fs the opposite), not a weak-access corner. The corners are now sf at 1.98 V, 85 C, low
+R and C, and fs at 1.62 V, -40 C, high R and C (the weak NMOS with the strong PMOS).
+
+## Onsets placed from each corner's own wordline and SAE (design review RM-4)
+
+Seen: the deck struck at onsets fixed at tt (0.3, 1.2, 1.7 and 2.4 ns after E0 in the read, 1.2
+ns in the write). The read's wordline rises 1.26 ns after E0 at ff and 2.69 ns at ss (the table
+below), so those onsets land differently at each corner: at ss all four fell before the wordline,
+and none after SAE; at ff none fell between the wordline's rise and SAE (the interval for which
+the replica's sense enable is sized), 1.2 ns being before the rise and 1.7 ns after SAE; at fs
+only 2.4 ns fell in that interval, and none after SAE.
+
+Fix: the deck measures the corner's own read first. A short transient (reset and the read of
+access 0, no strike, 47 ns) gives the rise through VDD/2 of the read's wordline (WL15), twl, and
+of SAE, tsae, after that access's E0 (25 ns); the struck runs then strike at
+
+- o1 = (twl - 0.45 ns)/2: early, halfway from E0 to o2, with precharge still on;
+- o2 = twl - 0.45 ns: just before the wordline rises, the struck node still far below ground;
+- o3 = (twl + tsae)/2: between the wordline's rise and SAE;
+- o4 = tsae + 0.45 ns: after SAE, the wordline still high;
+- w1 = twl - 0.45 ns: in the write, just before its wordline rises (WL0 rises 0.01 to 0.06 ns
+  before the read's WL15 at every corner).
+
+The offsets are in the strike's own time (tf = 200 ps), the same at each corner. A failed measure
+of the reference, or onsets out of that order before the wordline falls, stops the run with an
+ngspice error and no figures (tried at tt with the SAE measure pointed at 5 V: the run failed with
+the deck's message, and signoff gave no value). The log has a line a onset, and each struck read
+prints where its strike began (the breakpoint source's step) beside its own wordline and SAE rise;
+the onsets and twl, tsae are printed as figures beside errors (o1_ns ... o4_ns, w1_ns,
+wl_rise_ns, sae_rise_ns).
+
+Each row is `signoff sim signoff/lessflip.toml strike_busy --corner C` (its own `--out` folder),
+schematic netlist: the routed sequencer as kit cells, the decoder with the sense enable timer,
+one column. Times in ns after E0; wall clock and CPU (user and system) with two of these runs at a
+time, on an 8-core machine shared with other runs.
+
+| Corner | WL15 rise | SAE rise | WL15 fall | o1 | o2 | o3 | o4 | w1 | errors | droop_mv | dv_min_mv | excursion_v | undershoot_v | wall | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V 27 C | 1.653 | 2.115 | 3.597 | 0.602 | 1.203 | 1.884 | 2.565 | 1.203 | 0 | 269.4 | 905.5 | 3.060 | 1.255 | 10 min 15 s | 614 s |
+| ss 1.62 V -40 C | 2.687 | 3.344 | 4.441 | 1.118 | 2.237 | 3.015 | 3.794 | 2.237 | 0 | 412.3 | 791.5 | 3.244 | 1.326 | 9 min 51 s | 590 s |
+| ff 1.98 V 85 C | 1.264 | 1.619 | 3.289 | 0.407 | 0.814 | 1.441 | 2.069 | 0.814 | 0 | 238.5 | 982.2 | 2.834 | 1.192 | 11 min 32 s | 692 s |
+| sf 1.98 V 85 C | 1.450 | 1.856 | 3.453 | 0.500 | 1.000 | 1.653 | 2.306 | 1.000 | 0 | 244.1 | 1006.4 | 2.906 | 1.192 | 11 min 22 s | 682 s |
+| fs 1.62 V -40 C | 2.054 | 2.621 | 3.869 | 0.802 | 1.604 | 2.337 | 3.071 | 1.604 | 0 | 327.8 | 744.3 | 3.225 | 1.324 | 10 min 27 s | 627 s |
+
+The worst droop of the high bitline at SAE and the lowest differential at SAE, by onset (mV,
+over the four nodes and both states):
+
+| Corner | o1 | o2 | o3 | o4 |
+|---|---|---|---|---|
+| tt | 204 / 1041 | 269 / 905 | 138 / 991 | 6 / 1172 |
+| ss | 277 / 934 | 412 / 792 | 243 / 949 | 3 / 1195 |
+| ff | 151 / 1063 | 239 / 982 | 93 / 1076 | 5 / 1191 |
+| sf | 186 / 1143 | 244 / 1006 | 101 / 1164 | 5 / 1285 |
+| fs | 251 / 847 | 328 / 744 | 215 / 912 | 3 / 1122 |
+
+No read came out wrong, no write was lost and no word flipped at any corner. The strike just
+before the wordline rises (o2) is the worst at every corner: the struck node is below ground for
+the whole of the wordline's rise and drains the floating high bitline before the read has built
+its differential. A strike between the wordline's rise and SAE (o3) drains less by SAE, and one
+after SAE (o4) leaves the decision alone (at most 6 mV). The lowest differential is now at fs
+(744 mV, the weak NMOS at 1.62 V, -40 C), the largest droop at ss (412 mV). In the struck runs
+each read's wordline rises within 0.09 ns of the reference's (the first read after a write, or
+after reset, rises up to 0.09 ns earlier at ss), so each onset keeps its place against its own
+read's edges (the log has each).
+
+The excursion figure is that of a low node pushed above VDD (to 4.86 V at ss) by the bench's
+ideal source, which forces the charge in whatever the node's voltage, as the undershoot is
+(-1.19 to -1.33 V); see above.
+
