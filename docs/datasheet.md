@@ -75,10 +75,15 @@ out of the layout, CS taken while busy in the sequencer).
 | Load on each Q | | 10 fF | |
 
 The rows are held at five corners: tt (1.8 V, 27 C); ss at 1.62 V, -40 C (speed and
-headroom; the read also at 85 C); ff at 1.98 V, 85 C (leakage, hold); sf at 1.62 V, -40 C
-(weak access against strong pull-ups: writing, and recovery of a struck low node); fs at
-1.98 V, 85 C (strong access against weak pull-ups: read disturb). Mismatch rows run 30
-fixed-seed samples at tt.
+headroom; the read also at 85 C); ff at 1.98 V, 85 C (leakage, hold); fs at 1.62 V, -40 C
+(weak access against strong pull-ups: writing, and recovery of a struck low node); sf at
+1.98 V, 85 C (strong access against weak pull-ups: read disturb). In the kit's models sf is
+the strong NMOS with the weak PMOS and fs the opposite (single devices, W/L 1/0.15 um, 1.8 V,
+27 C: nfet 514, 476, 438 uA and pfet 159, 183, 207 uA at sf, tt, fs); ss and fs run with the
+high resistance and capacitance, ff and sf with the low. Before the locked corners were
+corrected, the project ran sf at 1.62 V, -40 C and fs at 1.98 V, 85 C, the other way round;
+figures from those runs say so where they are kept. Mismatch rows run 30 fixed-seed samples
+at every corner.
 
 ## 4. Figures
 

@@ -39,8 +39,9 @@ SAE is now timed from E0 by the bitline itself (`xschem/sae_timer.sch`, placed i
 - the replica wordline opens one replica cell (the DICE cell's own access and pull-down
   devices, two stacks, as a stored 0 pulls its bitline through X1 and X3) on a replica bitline
   that carries a column's junctions (the other fifteen cells' access devices, off) and its
-  wire (16 cells of bitline wire): it falls as a bitline read falls;
-- a detector inverter with a high threshold, a NAND with RDE (the sequencer's read enable,
+  wire (16 cells of bitline wire); it is lighter than a bitline and its wordline is faster
+  than a row's, so it falls well before a bitline read does (below, "What the replica is");
+- a detector inverter with its threshold near mid-rail, a NAND with RDE (the sequencer's read enable,
   E0..E1 of a read, from one flop, in place of its SAE clock gate) and a 12 um driver make
   SAE; SAE falls when RDE falls or precharge restores the replica at E1.
 
@@ -87,3 +88,39 @@ the 4.0 ns aimed at. The access no longer depends on the clock's high time. What
 the wordline's own path: 2.5 ns from E0 to WL at ss, -40 C (the address flops behind their
 clock gate, a buf_2, the predecoder's enable and NAND3, the row driver). It was not
 shortened here.
+
+## What the replica is
+
+The replica bitline is a replica set to fire early, not a copy of a bitline. Against a
+column's bitline it lacks the equaliser and the second precharge device, the write driver's
+two output devices and the sense amplifier's two isolation devices; its wordline drives the
+replica cell's two access gates, where a row's wordline drives 64 gates and 38 fF of wire.
+The detector (`xschem/sae_timer.sch`, P 1.0 / N 0.42 um) switches near mid-rail, not high:
+its DC threshold is 0.893 V at tt, 1.8 V; 0.884 V at fs and 0.781 V at ss, 1.62 V, -40 C;
+0.898 V at sf and 0.987 V at ff, 1.98 V, 85 C (`signoff sim benches/records.toml sae_detector
+--corner tt,ss,ff,sf,fs`, a DC sweep of the schematic timer), so SAE waits for the replica
+bitline to swing 0.74 V (fs) to 1.08 V (sf).
+
+Timed in the bitline bench (the read of word 15 in columns 13 to 15 with the drawn core in
+place; `signoff sim signoff/lessflip.toml bitline --corner fs --samples 2`, fs, 1.62 V, -40 C,
+two mismatch samples, times after E0, each at VDD/2):
+
+| | replica wordline | replica bitline | wordline | SAE |
+|---|---|---|---|---|
+| time after E0 | 1.838 to 1.872 ns | 2.089 to 2.112 ns | 2.061 to 2.063 ns | 2.556 to 2.584 ns |
+| the read's low bitline, fall from the supply then | | -15 to -12 mV (the wordline's kick) | | 719 to 799 mV |
+
+The replica wordline rises about 0.2 ns before the row's, and the replica bitline is through
+VDD/2 within 0.05 ns of the row's wordline crossing VDD/2, before the read's bitline has
+moved at all. What times SAE is then the detector, the NAND and the 12 um driver into SAE's
+356 fF: 0.47 ns from the replica bitline to SAE, in which the read's low bitline falls
+0.72 to 0.80 V. The replica tracks the wordline's path (address, predecoder, the row
+driver's gate, at each corner) and the cell's own access and pull-down devices; it does not
+track the bitline's load. So the differential at SAE, and the room left for a struck idle
+cell's drag on the busy column, rest on that chain's delay after the wordline: a faster SAE
+driver or a lighter SAE line would leave less. At fs the bitline row's differential is 770
+and 848 mV in those two samples, and strike_busy's least differential at SAE with a strike
+between the wordline's rise and SAE 744 mV (`signoff sim signoff/lessflip.toml strike_busy
+--corner fs`, `docs/notes/busy-column-strike.md`). The bitline bench prints these times and
+falls (`twl_ns`, `trwl_ns`, `trbl_ns`, `tsae_ns`, `bl_at_rbl_mv`, `bl_swing_mv`) at every
+corner and sample of the whole run.
