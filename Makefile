@@ -8,7 +8,8 @@
 #                 print what it wrote and read (benches/demo.seq, about 3 minutes)
 #   make test   - build everything, run the project's tests and `signoff run` (what CI runs)
 #   make crossings - each block's shortest bench at the crossings of the ranges (docs/crossings.md)
-#   make watched   - write margin and bitline at sf and ss cold, 30 samples (docs/watched-corners.md)
+#   make watched   - write margin and bitline at fs and ss, 1.62 V, -40 C, and read disturb at sf,
+#                    1.98 V, 85 C, 30 samples each (docs/watched-corners.md)
 #   make strike-access - a word struck while read or written, tt ss sf (docs/strike-access.md)
 #   make layout - draw the core (3 x 3 DICE tile and one column's periphery) into
 #                 build/layout/core.gds, with build/layout/drains.json
@@ -94,8 +95,27 @@ test:
 # exits 1 if a run failed.
 crossings: all
 	python3 tools/sweeps.py crossings docs/crossings.md -j 4
+# The watched corners (design review RM-1, RM-5, DR-7), 30 samples a run: write_margin and
+# bitline one core a run, three runs at a time (a bitline sample holds about 2 GB), then
+# read_disturb alone on three cores; each run's wall and CPU time in build/sweeps/NAME.json.
+# Last made (docs/watched-corners.md):
+#   write_margin at fs and ss (one cell, schematic; signoff sim signoff/lessflip.toml
+#     write_margin --corner fs|ss --samples 30): worst WM_FS and WM_SS mV, target 300 mV
+#   bitline at fs and ss (sequencer, decoder with the sense enable timer, columns 13-15 with
+#     the drawn core in place as its extraction; signoff sim signoff/lessflip.toml bitline
+#     --corner fs|ss --samples 30): worst BL_FS and BL_SS mV, target 200 mV
+#   read_disturb at sf (one column's read path, schematic; signoff sim benches/records.toml
+#     read_disturb --corner sf --samples 30): RD_SF
+WATCHED_RUNS := watched_write_margin_fs watched_write_margin_ss watched_bitline_fs watched_bitline_ss
+.PHONY: watched-runs $(WATCHED_RUNS:%=run-%) run-watched_read_disturb_sf
 watched: all
-	python3 tools/sweeps.py watched docs/watched-corners.md -j 2
+	-$(MAKE) -j3 watched-runs
+	-$(MAKE) run-watched_read_disturb_sf
+	python3 tools/sweeps.py watched docs/watched-corners.md
+watched-runs: $(WATCHED_RUNS:%=run-%)
+$(WATCHED_RUNS:%=run-%) run-watched_read_disturb_sf: run-%:
+	python3 tools/sweeps.py watched-run $*
+
 # The exposed window of a word struck while it is itself read or written (design review DR-5):
 # benches/strike_access.sp at tt, ss and sf, two ngspice at a time, through benches/records.toml
 # (kept out of signoff/, so CI does not run it); writes docs/strike-access.md, failures too.
