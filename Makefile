@@ -99,13 +99,17 @@ crossings: all
 # bitline one core a run, three runs at a time (a bitline sample holds about 2 GB), then
 # read_disturb alone on three cores; each run's wall and CPU time in build/sweeps/NAME.json.
 # Last made (docs/watched-corners.md):
-#   write_margin at fs and ss (one cell, schematic; signoff sim signoff/lessflip.toml
-#     write_margin --corner fs|ss --samples 30): worst WM_FS and WM_SS mV, target 300 mV
-#   bitline at fs and ss (sequencer, decoder with the sense enable timer, columns 13-15 with
-#     the drawn core in place as its extraction; signoff sim signoff/lessflip.toml bitline
-#     --corner fs|ss --samples 30): worst BL_FS and BL_SS mV, target 200 mV
-#   read_disturb at sf (one column's read path, schematic; signoff sim benches/records.toml
-#     read_disturb --corner sf --samples 30): RD_SF
+#   write_margin at fs and ss, 1.62 V, -40 C (one cell, schematic; signoff sim
+#     signoff/lessflip.toml write_margin --corner fs|ss --samples 30): worst 427.9 and
+#     519.7 mV, target 300 mV, no sample under it
+#   bitline at fs and ss, 1.62 V, -40 C (sequencer, decoder with the sense enable timer,
+#     columns 13-15 with the drawn core in place as its extraction; signoff sim
+#     signoff/lessflip.toml bitline --corner fs|ss --samples 30): worst 770.0 and 885.3 mV,
+#     target 200 mV, no sample under it
+#   read_disturb at sf, 1.98 V, 85 C (one read of word 0 through the routed sequencer, the
+#     decoder and one column with its precharge, write driver and sense amplifier, schematic;
+#     signoff sim benches/records.toml read_disturb --corner sf --samples 30): highest
+#     low-node excursion 0.158 V, lowest flip voltage 0.652 V, worst margin 503.9 mV, no flip
 WATCHED_RUNS := watched_write_margin_fs watched_write_margin_ss watched_bitline_fs watched_bitline_ss
 .PHONY: watched-runs $(WATCHED_RUNS:%=run-%) run-watched_read_disturb_sf
 watched: all

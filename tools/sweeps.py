@@ -357,14 +357,14 @@ def watched(out):
             w = worst["worst"]
             disturb += [f"At {corner}, {SAMPLES} samples ({command}, {times}): worst margin "
                         f"{w['margin_mv']:.1f} mV at sample {worst['worst_sample']} (excursion "
-                        f"{w['excursion_v']:.3f} V, flip voltage {w['vflip_v']:.3f} V); highest "
-                        f"excursion {worst['max_excursion_v']:.3f} V, lowest flip voltage "
-                        f"{worst['min_vflip_v']:.3f} V; {worst['flipped']} of {SAMPLES} samples "
+                        f"{w['excursion_v']:.4f} V, flip voltage {w['vflip_v']:.4f} V); highest "
+                        f"excursion {worst['max_excursion_v']:.4f} V, lowest flip voltage "
+                        f"{worst['min_vflip_v']:.4f} V; {worst['flipped']} of {SAMPLES} samples "
                         f"flipped their cell, {worst['read_errors']} read it wrong.",
                         "",
                         "| Sample | Excursion of X2, X4 | Flip voltage | Margin | Flipped | Read wrong |",
                         "|---|---|---|---|---|---|"]
-            disturb += [f"| {n} | {f['excursion_v']:.3f} V | {f['vflip_v']:.3f} V | {f['margin_mv']:.1f} mV | "
+            disturb += [f"| {n} | {f['excursion_v']:.4f} V | {f['vflip_v']:.4f} V | {f['margin_mv']:.1f} mV | "
                         f"{'yes' if f['flipped'] == 1.0 else 'no'} | {'yes' if f['read_errors'] == 1.0 else 'no'} |"
                         for n, f in samples]
         except SweepError as error:

@@ -377,11 +377,25 @@ Longer sweeps are make targets whose tables are committed, failures too:
   the ranges allow (ss 1.62 V -40 C; ff 1.62 V 85 C; ff 1.98 V -40 C; sf 1.62 V at -40 and 85 C;
   fs 1.98 V at -40 and 85 C). Every figure held: write margin at least 405 mV (fs, 85 C, worst
   of 30 samples), no strike upset, nominal sense offset within 3.7 mV, bitline differential at
-  least 1424 mV, no busy-column error (20 minutes on this machine, 59 CPU-minutes).
-- `make watched` writes `docs/watched-corners.md` (design review DR-7): at sf and ss, 1.62 V,
-  -40 C, 30 samples, the worst write margin is 664 and 520 mV (target 300 mV) and the worst
-  bitline differential 1532 and 1386 mV (target 200 mV); no sample under its target (43 minutes,
-  106 CPU-minutes).
+  least 1424 mV, no busy-column error (20 minutes on this machine, 59 CPU-minutes). Those runs
+  were made when the project's sf ran at 1.62 V, -40 C and fs at 1.98 V, 85 C, and the record
+  names them so; the list now sets supply and temperature at every point and names each by
+  them (fs and sf each at the three pairs beyond its own corner), and has not been run again.
+- `make watched` writes `docs/watched-corners.md` (design review RM-1, RM-5, DR-7), 30 samples
+  a run, failures kept. Write margin, one cell, schematic (`signoff sim signoff/lessflip.toml
+  write_margin --corner fs --samples 30`, and `--corner ss`): worst 428 mV at fs and 520 mV at
+  ss, both 1.62 V, -40 C (target 300 mV). Bitline differential at the replica's sense enable,
+  the sequencer, the decoder with the sense enable timer and columns 13-15 with the drawn core
+  in place as its extraction (`signoff sim signoff/lessflip.toml bitline --corner fs
+  --samples 30`, and `--corner ss`): worst 770 mV at fs and 885 mV at ss (target 200 mV). No
+  sample under its target. Read disturb at sf, 1.98 V, 85 C (`signoff sim benches/records.toml
+  read_disturb --corner sf --samples 30`; `benches/read_disturb.sp`, one read of word 0 through
+  the routed sequencer, the decoder and one column of 16 cells with its precharge, write driver
+  and sense amplifier, schematic): the read cell's two low nodes on BLB rise to 0.158 V at
+  most, and the voltage that flips the cell when forced on both is at least 0.652 V; worst
+  margin 504 mV (sample 7), no sample flipped its cell or read wrong. 17.7 minutes wall for
+  read_disturb on three cores (52 CPU-minutes), 54 and 56 minutes for the two bitline runs and
+  2 minutes for each write margin run, one core each.
 - `make strike-access` writes `docs/strike-access.md` (design review DR-5): 500 fC on each node
   of the word being read or written, onsets from E0 to E1 on a 0.25 ns grid (benches/records.toml,
   about an hour of CPU a corner; the schematic, one column). The accessed word is exposed

@@ -109,10 +109,12 @@ From the whole run unless named. Margin is the figure's distance to its limit.
 Also printed by the benches (the whole run): shortest wordline pulse 1.70 ns (pattern, ss; the
 write margin's 1.25 ns stays under it); the Q window closes 2.55 ns before SAE falls (read, ss,
 -40 C); strike recovery 1.04 to 1.45 ns; the read at ss, -40 C takes 2.53 ns from E0 to the
-wordline, 0.65 ns to SAE and 0.95 ns to the last Q. At sf and ss, 1.62 V, -40 C, the worst write
-margin of 30 samples is 664 and 520 mV and the worst bitline differential 1532 and 1386 mV
-(`make watched`, `docs/watched-corners.md`, made with SAE at F0 and before the routed
-sequencer: not made again for the replica's SAE).
+wordline, 0.65 ns to SAE and 0.95 ns to the last Q. At fs and ss, 1.62 V, -40 C, the worst write
+margin of 30 samples is 428 and 520 mV (schematic) and the worst bitline differential 770 and
+885 mV (drawn core extracted, the replica's SAE); at sf, 1.98 V, 85 C, a read lifts the cell's
+two low nodes on one bitline to 0.158 V at most against a flip voltage of 0.652 V at least,
+worst margin 504 mV of 30 samples, none flipped (schematic, one column; `make watched`,
+`docs/watched-corners.md`).
 
 ## 5. The curves
 
@@ -164,7 +166,7 @@ through access devices on the word line. Stored 1 is X1 = X3 = VDD.
 | | Published cell (65 nm) | lessflip_sram (SKY130) | Why |
 |---|---|---|---|
 | Supply | 1.0 V | 1.62 to 1.98 V | the kit's 1.8 V devices |
-| Devices | all W = 200 nm, L = 60 nm | pull-up PMOS 0.42 / 0.15 um, hvt (`pfet_01v8_hvt`); pull-down NMOS 0.84 / 0.15 um; access NMOS 0.42 / 0.30 um | pull-down over access about 4 in strength (read disturb at fs hot); the pull-ups hvt and minimum width, so an access device overpowers one in a write (sf cold) and standby stays low (design review DR-11); the access devices at L = 0.3 um, so that a struck idle node below ground drains half as much from a floating bitline (the busy-column case, section 10) |
+| Devices | all W = 200 nm, L = 60 nm | pull-up PMOS 0.42 / 0.15 um, hvt (`pfet_01v8_hvt`); pull-down NMOS 0.84 / 0.15 um; access NMOS 0.42 / 0.30 um | pull-down over access about 4 in strength (read disturb at sf hot); the pull-ups hvt and minimum width, so an access device overpowers one in a write (fs cold) and standby stays low (design review DR-11); the access devices at L = 0.3 um, so that a struck idle node below ground drains half as much from a floating bitline (the busy-column case, section 10) |
 | Cell | 2.2 x 3.3 um | 9.000 x 5.425 um | the critical-pair spacing of section 7 (at least 2.7 um edge to edge) and the guard rings |
 | Guard rings | none (named as the cure for latch-up in its section VI) | a p+ ring round the NMOS and an n+ ring round the PMOS of every cell, shared by mirrored rows | latch-up, and a collecting junction's charge kept off the other type |
 | Homologous nodes | adjacent | 2.738 um apart | section 7 |

@@ -21,7 +21,7 @@ clone on this machine, 2026-12-23, with the replica's sense enable: every row me
 | DR-4 | a checkerboard written then read once misses decoder aliases | func writes distinct words to 0, 1, 2, 4, 8 and reads each twice (`benches/func.seq`); pattern in march order | func_typical; pattern_errors at every corner | shown: func at tt, 0 errors in 15 reads; pattern, 0 errors in 48 reads at every corner (the whole run) |
 | DR-5 | a strike during the wordline pulse of the accessed word is not survived | the locked strike rows stay on a holding cell; the window is measured (`benches/strike_access.sp`, `make strike-access`, `docs/strike-access.md`) and stated in the README | the strike_access record | shown at tt and ss (`docs/strike-access.md`, schematic, one column): read window 2.25 ns at tt (onsets 0.75 to 3.0 ns after E0) and 2.5 ns at ss (1.5 to 4.0 ns), made again with the replica's SAE beside the whole run on 1ddf09f (2.25 and 2.0 ns with SAE at F0), write window 0 at both, no other word flipped; sf not run |
 | DR-6 | RST_N during a write can leave WL high while precharge turns on | RST_N clears WL_EN at once through an AND gate after the clock gate; everything else resets synchronously at the next edges (`rtl/lessflip_ctrl.sv`) | func asserts RST_N inside a write (word 3) and inside a read, then reads every written word again; the Icarus reset test (`tests/reset_tb.sv`) counts every output bit unknown after two reset edges from power-up; the logic bench (`tests/logic_tb.sv`, around the model) cuts writes and reads with RST_N before and after F0 and checks the other words intact, the cut word unknown until written again, Q unchanged by a read cut before F0, WL_EN low at once and the rest at the next edge | shown: func at tt, 0 errors and 0 order violations (the whole run, routed sequencer); reset_unknowns = 0 and failures = 0 on the RTL, the synthesised and the routed netlist, inputs 0 and random, 50, 45 and 55 % high time, with 4 or 5 writes and 2 to 5 reads cut a run (the whole run, logic; the model, the logic only) |
-| DR-7 | write margin and dv are worst at sf and ss, cold | watched targets at sf and ss with 30 samples, as a make target (`make watched`) | `docs/watched-corners.md` | shown: worst write margin 664 mV at sf and 520 mV at ss (target 300 mV), worst bitline differential 1532 and 1386 mV (target 200 mV, bitline with the drawn core extracted); no sample under target |
+| DR-7 | write margin and dv are worst at fs and ss, cold (the kit's fs: weak NMOS, strong PMOS); read disturb at sf, hot | watched targets at fs and ss with 30 samples, and a read-disturb figure at sf (`benches/read_disturb.sp`), as a make target (`make watched`; the record first took sf for the weak-access corner, `docs/notes/watched-corners-swapped.md`) | `docs/watched-corners.md` | shown: worst write margin 428 mV at fs and 520 mV at ss (target 300 mV), worst bitline differential 770 and 885 mV (target 200 mV, bitline with the drawn core extracted, the replica's SAE); no sample under target; read disturb at sf, 1.98 V, 85 C, schematic: low-node excursion 0.158 V at most against a flip voltage of 0.652 V at least, worst margin 504 mV, no sample flipped |
 | DR-8 | separating homologous pairs alone is not enough in the layout | spacing rule over every critical pair in both states, drawn by `layout/draw_core.py`, which prints the table | the spacing table (README, The drawn core); the spread bench in both data states | shown: every critical pair 2.760 to 3.866 um, homologous 2.738 um (rule 2.7 um); spread_upsets 0 % of 209 positions over the centre cell at tt and ss (`signoff sim signoff/lessflip.toml spread --corner C` at 3d37dab, the column and row at full load; the earlier 0 % at every corner came from a judge that saw no upset, `docs/notes/spread-judge-blind.md`; ff, sf, fs not rerun; stretch row). At 1 um no position reaches both members of a pair; struck at each pair's midpoint, the lowest upsetting charge is 951 to 1131 fC at 1.5 um and 400 to 476 fC at 2.0 um (tool's rule), 84 to 200 fC with the nearest-drain bound (datasheet, section 10; reported, not gated) |
 | DR-9 | CI time over budget | device bypass in the whole-macro decks, and the cuts of `docs/notes/ci-run-time.md`; every bench's time in the README | README run-time table; the whole CI time | not met: the whole `.ci/run` in a fresh clone took 86 min 48 s on this 8-core machine (323 CPU-minutes), over 60 minutes; the routed sequencer made the whole-macro runs about 1.4 times slower (`docs/notes/ci-run-time.md`); `ci_time` is on the pending list; each bench's time is in the README |
 | DR-10 | supply current underestimated (clock pins, crowbar, overlap) | A, D, WE registers clocked through the clock gate once an access; clocked first Q inverter | supply_current | shown: 0.475 mA at tt with the routed sequencer (limit 1 mA, target 0.5 mA; the whole run), 0.382 mA with the synthesised one; by block (synthesised sequencer): sequencer 48 %, column periphery 47 %, decoder 4.5 %, array 0.7 % (`docs/power-breakdown.md`); 0.532 mA with the stock clkbuf_16 tree (`docs/notes/flow-clock-buffers.md`) |
