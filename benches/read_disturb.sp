@@ -3,7 +3,8 @@ read_disturb: the low storage nodes of a DICE cell during a read of its word, be
 * it: the routed sequencer as the kit's cells (their layouts extracted), the decoder with its
 * predecoders, row drivers and sense enable timer, and one column of 16 DICE cells with its
 * precharge, write driver and sense amplifier (spice/column.spice), wire loads from the drawn
-* pitch (spice/wire_loads.spice); all of it the schematic. The clock and inputs come from
+* pitch (spice/wire_loads.spice); the project's blocks as their schematics, the kit's cells as
+* their layouts extracted (signoff/lessflip.toml). The clock and inputs come from
 * benches/read_disturb.seq through kit buffers (45 % high time): reset for two cycles, then
 * one read of word 0 (E0 at 25 ns), judged to the end of the stimulus (50 ns).
 *
@@ -35,11 +36,11 @@ read_disturb: the low storage nodes of a DICE cell during a read of its word, be
 *    and X3 (MP3 gate X2, MN3 gate X4) are two inverters of VFRC, and the slow ramp is a DC
 *    sweep of them. It lags a dc sweep by 1.5 mV (the cell alone at sf, 1.98 V, 85 C, nominal:
 *    0.7050 V from dc, 0.7065 V from this ramp, 0.7189 V from a 40 ns ramp), on the high
-*    side. A dc sweep of the whole read path needed gmin stepping at many points, 5 minutes
-*    of CPU a sample against about one for this ramp (docs/notes/read-disturb-flip-sweep.md).
-*    vflip1_v and vflip3_v are VFRC where X1 and X3 fall through
-*    VDD/2, and vflip_v is the lower of the two (the first high node lost: the lower, safer
-*    bound of the voltage at which the released cell would settle in the other state).
+*    side. A dc sweep of the whole read path needed gmin stepping at many points: 6 minutes
+*    of CPU for a nominal run, against 2 with this ramp (docs/notes/read-disturb-flip-sweep.md).
+*    vflip1_v and vflip3_v are VFRC where X1 and X3 fall through VDD/2, and vflip_v is the
+*    lower of the two (the first high node lost: the lower, safer bound of the voltage at
+*    which the released cell would settle in the other state).
 *    at_rest is 1 if the column stayed at rest throughout the ramp (wordline below VDD/10,
 *    both bitlines above 0.9 VDD); a figure of another state would not be the flip voltage.
 * margin_mv = 1000 * (vflip_v - excursion_v): a read that flips its own cell shows as an

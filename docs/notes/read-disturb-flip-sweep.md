@@ -13,7 +13,8 @@ faults, at sf, 1.98 V, 85 C, nominal devices (`signoff sim benches/records.toml 
   supply as at rest. The flip voltage came out the same (0.705 V; the wordline was low, so the
   access devices were off), but it was not the state the bench says.
 - Many dc points needed dynamic gmin stepping on that circuit: the sweep took about 5 minutes of
-  CPU against 40 s for the read's transient, too long for 30 samples three at a time.
+  CPU against 40 s for the read's transient (6 minutes for the whole nominal run), too long for
+  30 samples three at a time. With the ramp below the nominal run takes 2 minutes.
 
 ## The fix
 
