@@ -374,13 +374,13 @@ run at 40 minutes, would take about 55, and `.ci/run`, at 58 min 43 s before, wo
 Longer sweeps are make targets whose tables are committed, failures too:
 
 - `make crossings` writes `docs/crossings.md`: each block's shortest bench at the crossings that
-  the ranges allow (ss 1.62 V -40 C; ff 1.62 V 85 C; ff 1.98 V -40 C; sf 1.62 V at -40 and 85 C;
-  fs 1.98 V at -40 and 85 C). Every figure held: write margin at least 405 mV (fs, 85 C, worst
-  of 30 samples), no strike upset, nominal sense offset within 3.7 mV, bitline differential at
-  least 1424 mV, no busy-column error (20 minutes on this machine, 59 CPU-minutes). Those runs
-  were made when the project's sf ran at 1.62 V, -40 C and fs at 1.98 V, 85 C, and the record
-  names them so; the list now sets supply and temperature at every point and names each by
-  them (fs and sf each at the three pairs beyond its own corner), and has not been run again.
+  the ranges allow, each named by the process, supply and temperature it runs at (ss 1.62 V
+  -40 C; ff 1.62 V 85 C; ff 1.98 V -40 C; fs 1.62 V 85 C and 1.98 V at -40 and 85 C; sf 1.98 V
+  -40 C and 1.62 V at -40 and 85 C). Every figure held: write margin at least 405 mV (fs,
+  1.62 V, 85 C, worst of 30 samples), no strike upset, nominal sense offset within 3.9 mV,
+  bitline differential at least 755 mV, no busy-column error (last made with
+  `python3 tools/sweeps.py crossings docs/crossings.md -j 3`, three runs at a time: 42 minutes
+  on this machine, 117 CPU-minutes).
 - `make watched` writes `docs/watched-corners.md` (design review RM-1, RM-5, DR-7), 30 samples
   a run, failures kept. Write margin, one cell, schematic (`signoff sim signoff/lessflip.toml
   write_margin --corner fs --samples 30`, and `--corner ss`): worst 428 mV at fs and 520 mV at

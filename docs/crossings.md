@@ -10,41 +10,52 @@ extracted from their layouts. Nominal devices unless samples are named.
 The macro holds no resistor or capacitor of the kit, only estimated wire loads, so the
 corners' res and cap settings bear on nothing here; where passives would meet
 transistors (none in this design) they would be crossed too.
+Runs made on the corners of signoff/lessflip.limits.toml as they stood then: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.98 V 85 C; fs 1.62 V -40 C.
 
 | Bench (blocks) | Crossing | Samples | Figures | Rows (worst, status) | Run |
 |---|---|---|---|---|---|
-| write_margin (dice_cell (write)) | ss 1.62 V -40 C | 30 | margin_mv = 519.7..594.05(sigma 17.8) | 519.7 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner ss --samples 30` |
-| write_margin (dice_cell (write)) | ff 1.62 V 85 C | 30 | margin_mv = 520.49..586.14(sigma 16.1) | 520.49 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner ff --at vdd=1.62 --samples 30` |
-| write_margin (dice_cell (write)) | ff 1.98 V -40 C | 30 | margin_mv = 560.83..627.27(sigma 15.7) | 560.83 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner ff --at temp=-40 --samples 30` |
-| write_margin (dice_cell (write)) | sf 1.62 V -40 C | 30 | margin_mv = 663.66..729.32(sigma 15.3) | 663.66 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner sf --samples 30` |
-| write_margin (dice_cell (write)) | sf 1.62 V 85 C | 30 | margin_mv = 628.07..692.93(sigma 15.8) | 628.07 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner sf --at temp=85 --samples 30` |
-| write_margin (dice_cell (write)) | fs 1.98 V -40 C | 30 | margin_mv = 427.94..494.38(sigma 15.9) | 427.94 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner fs --at temp=-40 --samples 30` |
-| write_margin (dice_cell (write)) | fs 1.98 V 85 C | 30 | margin_mv = 405..473.03(sigma 16.5) | 405 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner fs --samples 30` |
-| strike (dice_cell (hold, strike)) | ss 1.62 V -40 C | nominal | upsets = 0; settle_pct = 1.4908e-07; recovery_ns = 1.3976 | 0  (met on the schematic); 1.4908e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner ss --samples 0` |
-| strike (dice_cell (hold, strike)) | ff 1.62 V 85 C | nominal | upsets = 0; settle_pct = 1.919e-06; recovery_ns = 1.1567 | 0  (met on the schematic); 1.919e-06 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner ff --at vdd=1.62 --samples 0` |
-| strike (dice_cell (hold, strike)) | ff 1.98 V -40 C | nominal | upsets = 0; settle_pct = 2.5263e-07; recovery_ns = 1.0502 | 0  (met on the schematic); 2.5263e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner ff --at temp=-40 --samples 0` |
-| strike (dice_cell (hold, strike)) | sf 1.62 V -40 C | nominal | upsets = 0; settle_pct = 1.1614e-07; recovery_ns = 1.4476 | 0  (met on the schematic); 1.1614e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner sf --samples 0` |
-| strike (dice_cell (hold, strike)) | sf 1.62 V 85 C | nominal | upsets = 0; settle_pct = 2.0048e-06; recovery_ns = 1.3556 | 0  (met on the schematic); 2.0048e-06 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner sf --at temp=85 --samples 0` |
-| strike (dice_cell (hold, strike)) | fs 1.98 V -40 C | nominal | upsets = 0; settle_pct = 3.4516e-07; recovery_ns = 0.99946 | 0  (met on the schematic); 3.4516e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner fs --at temp=-40 --samples 0` |
-| strike (dice_cell (hold, strike)) | fs 1.98 V 85 C | nominal | upsets = 0; settle_pct = 2.8098e-06; recovery_ns = 1.0462 | 0  (met on the schematic); 2.8098e-06 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner fs --samples 0` |
-| sa_offset (sense_amp (drawn, through its column)) | ss 1.62 V -40 C | nominal | offset_mv = -2.261 | - | `signoff sim signoff/lessflip.toml sa_offset --corner ss --samples 0` |
-| sa_offset (sense_amp (drawn, through its column)) | ff 1.62 V 85 C | nominal | offset_mv = 0.124 | - | `signoff sim signoff/lessflip.toml sa_offset --corner ff --at vdd=1.62 --samples 0` |
-| sa_offset (sense_amp (drawn, through its column)) | ff 1.98 V -40 C | nominal | offset_mv = 1.122 | - | `signoff sim signoff/lessflip.toml sa_offset --corner ff --at temp=-40 --samples 0` |
-| sa_offset (sense_amp (drawn, through its column)) | sf 1.62 V -40 C | nominal | offset_mv = -3.718 | - | `signoff sim signoff/lessflip.toml sa_offset --corner sf --samples 0` |
-| sa_offset (sense_amp (drawn, through its column)) | sf 1.62 V 85 C | nominal | offset_mv = 0.128 | - | `signoff sim signoff/lessflip.toml sa_offset --corner sf --at temp=85 --samples 0` |
-| sa_offset (sense_amp (drawn, through its column)) | fs 1.98 V -40 C | nominal | offset_mv = -0.6 | - | `signoff sim signoff/lessflip.toml sa_offset --corner fs --at temp=-40 --samples 0` |
-| sa_offset (sense_amp (drawn, through its column)) | fs 1.98 V 85 C | nominal | offset_mv = 0.396 | - | `signoff sim signoff/lessflip.toml sa_offset --corner fs --samples 0` |
-| bitline (sequencer, predec2to4, row_driver, precharge, column read) | ss 1.62 V -40 C | nominal | dv_mv = 1423.6; read_errors = 0; tsae_ns = 3.3899 | - | `signoff sim signoff/lessflip.toml bitline --corner ss --samples 0` |
-| bitline (sequencer, predec2to4, row_driver, precharge, column read) | ff 1.62 V 85 C | nominal | dv_mv = 1560; read_errors = 0; tsae_ns = 2.9528 | - | `signoff sim signoff/lessflip.toml bitline --corner ff --at vdd=1.62 --samples 0` |
-| bitline (sequencer, predec2to4, row_driver, precharge, column read) | ff 1.98 V -40 C | nominal | dv_mv = 1985.2; read_errors = 0; tsae_ns = 2.7814 | - | `signoff sim signoff/lessflip.toml bitline --corner ff --at temp=-40 --samples 0` |
-| bitline (sequencer, predec2to4, row_driver, precharge, column read) | sf 1.62 V -40 C | nominal | dv_mv = 1543.3; read_errors = 0; tsae_ns = 3.2902 | - | `signoff sim signoff/lessflip.toml bitline --corner sf --samples 0` |
-| bitline (sequencer, predec2to4, row_driver, precharge, column read) | sf 1.62 V 85 C | nominal | dv_mv = 1504.1; read_errors = 0; tsae_ns = 3.0855 | - | `signoff sim signoff/lessflip.toml bitline --corner sf --at temp=85 --samples 0` |
-| bitline (sequencer, predec2to4, row_driver, precharge, column read) | fs 1.98 V -40 C | nominal | dv_mv = 1966.5; read_errors = 0; tsae_ns = 2.7976 | - | `signoff sim signoff/lessflip.toml bitline --corner fs --at temp=-40 --samples 0` |
-| bitline (sequencer, predec2to4, row_driver, precharge, column read) | fs 1.98 V 85 C | nominal | dv_mv = 1919.7; read_errors = 0; tsae_ns = 2.8093 | - | `signoff sim signoff/lessflip.toml bitline --corner fs --samples 0` |
-| strike_busy (write_driver, column write and read under a strike) | ss 1.62 V -40 C | nominal | errors = 0; droop_mv = 284.67; excursion_v = 3.2444 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner ss --samples 0` |
-| strike_busy (write_driver, column write and read under a strike) | ff 1.62 V 85 C | nominal | errors = 0; droop_mv = 157.37; excursion_v = 3.1165 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner ff --at vdd=1.62 --samples 0` |
-| strike_busy (write_driver, column write and read under a strike) | ff 1.98 V -40 C | nominal | errors = 0; droop_mv = 253.18; excursion_v = 2.713 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner ff --at temp=-40 --samples 0` |
-| strike_busy (write_driver, column write and read under a strike) | sf 1.62 V -40 C | nominal | errors = 0; droop_mv = 580.94; excursion_v = 3.1145 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner sf --samples 0` |
-| strike_busy (write_driver, column write and read under a strike) | sf 1.62 V 85 C | nominal | errors = 0; droop_mv = 199.54; excursion_v = 3.1842 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner sf --at temp=85 --samples 0` |
-| strike_busy (write_driver, column write and read under a strike) | fs 1.98 V -40 C | nominal | errors = 0; droop_mv = 155.39; excursion_v = 2.8912 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner fs --at temp=-40 --samples 0` |
-| strike_busy (write_driver, column write and read under a strike) | fs 1.98 V 85 C | nominal | errors = 0; droop_mv = 48.437; excursion_v = 3.0139 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner fs --samples 0` |
+| write_margin (dice_cell (write)) | ss 1.62 V -40 C | 30 | margin_mv = 519.7..594.05(sigma 17.8) | 519.7 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner ss --at vdd=1.62 --at temp=-40 --samples 30` |
+| write_margin (dice_cell (write)) | ff 1.62 V 85 C | 30 | margin_mv = 520.49..586.14(sigma 16.1) | 520.49 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner ff --at vdd=1.62 --at temp=85 --samples 30` |
+| write_margin (dice_cell (write)) | ff 1.98 V -40 C | 30 | margin_mv = 735.73..802.44(sigma 16.3) | 735.73 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner ff --at vdd=1.98 --at temp=-40 --samples 30` |
+| write_margin (dice_cell (write)) | fs 1.62 V 85 C | 30 | margin_mv = 405..473.03(sigma 16.5) | 405 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner fs --at vdd=1.62 --at temp=85 --samples 30` |
+| write_margin (dice_cell (write)) | fs 1.98 V -40 C | 30 | margin_mv = 602.32..670.96(sigma 16.9) | 602.32 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner fs --at vdd=1.98 --at temp=-40 --samples 30` |
+| write_margin (dice_cell (write)) | fs 1.98 V 85 C | 30 | margin_mv = 533.67..606.18(sigma 17.6) | 533.67 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner fs --at vdd=1.98 --at temp=85 --samples 30` |
+| write_margin (dice_cell (write)) | sf 1.98 V -40 C | 30 | margin_mv = 847.88..912.66(sigma 15.8) | 847.88 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner sf --at vdd=1.98 --at temp=-40 --samples 30` |
+| write_margin (dice_cell (write)) | sf 1.62 V 85 C | 30 | margin_mv = 628.07..692.93(sigma 15.8) | 628.07 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner sf --at vdd=1.62 --at temp=85 --samples 30` |
+| write_margin (dice_cell (write)) | sf 1.62 V -40 C | 30 | margin_mv = 663.66..729.32(sigma 15.3) | 663.66 mV (met on the schematic) | `signoff sim signoff/lessflip.toml write_margin --corner sf --at vdd=1.62 --at temp=-40 --samples 30` |
+| strike (dice_cell (hold, strike)) | ss 1.62 V -40 C | nominal | upsets = 0; settle_pct = 1.4908e-07; recovery_ns = 1.3976 | 0  (met on the schematic); 1.4908e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner ss --at vdd=1.62 --at temp=-40 --samples 0` |
+| strike (dice_cell (hold, strike)) | ff 1.62 V 85 C | nominal | upsets = 0; settle_pct = 1.919e-06; recovery_ns = 1.1567 | 0  (met on the schematic); 1.919e-06 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner ff --at vdd=1.62 --at temp=85 --samples 0` |
+| strike (dice_cell (hold, strike)) | ff 1.98 V -40 C | nominal | upsets = 0; settle_pct = 2.5263e-07; recovery_ns = 1.0502 | 0  (met on the schematic); 2.5263e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner ff --at vdd=1.98 --at temp=-40 --samples 0` |
+| strike (dice_cell (hold, strike)) | fs 1.62 V 85 C | nominal | upsets = 0; settle_pct = 3.0285e-06; recovery_ns = 1.1543 | 0  (met on the schematic); 3.0285e-06 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner fs --at vdd=1.62 --at temp=85 --samples 0` |
+| strike (dice_cell (hold, strike)) | fs 1.98 V -40 C | nominal | upsets = 0; settle_pct = 3.4516e-07; recovery_ns = 0.99946 | 0  (met on the schematic); 3.4516e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner fs --at vdd=1.98 --at temp=-40 --samples 0` |
+| strike (dice_cell (hold, strike)) | fs 1.98 V 85 C | nominal | upsets = 0; settle_pct = 2.8098e-06; recovery_ns = 1.0462 | 0  (met on the schematic); 2.8098e-06 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner fs --at vdd=1.98 --at temp=85 --samples 0` |
+| strike (dice_cell (hold, strike)) | sf 1.98 V -40 C | nominal | upsets = 0; settle_pct = 3.1128e-07; recovery_ns = 1.1982 | 0  (met on the schematic); 3.1128e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner sf --at vdd=1.98 --at temp=-40 --samples 0` |
+| strike (dice_cell (hold, strike)) | sf 1.62 V 85 C | nominal | upsets = 0; settle_pct = 2.0048e-06; recovery_ns = 1.3556 | 0  (met on the schematic); 2.0048e-06 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner sf --at vdd=1.62 --at temp=85 --samples 0` |
+| strike (dice_cell (hold, strike)) | sf 1.62 V -40 C | nominal | upsets = 0; settle_pct = 1.1614e-07; recovery_ns = 1.4476 | 0  (met on the schematic); 1.1614e-07 % (met on the schematic) | `signoff sim signoff/lessflip.toml strike --corner sf --at vdd=1.62 --at temp=-40 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | ss 1.62 V -40 C | nominal | offset_mv = -2.468 | - | `signoff sim signoff/lessflip.toml sa_offset --corner ss --at vdd=1.62 --at temp=-40 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | ff 1.62 V 85 C | nominal | offset_mv = -0.295 | - | `signoff sim signoff/lessflip.toml sa_offset --corner ff --at vdd=1.62 --at temp=85 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | ff 1.98 V -40 C | nominal | offset_mv = 0.432 | - | `signoff sim signoff/lessflip.toml sa_offset --corner ff --at vdd=1.98 --at temp=-40 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | fs 1.62 V 85 C | nominal | offset_mv = -1.161 | - | `signoff sim signoff/lessflip.toml sa_offset --corner fs --at vdd=1.62 --at temp=85 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | fs 1.98 V -40 C | nominal | offset_mv = -1.263 | - | `signoff sim signoff/lessflip.toml sa_offset --corner fs --at vdd=1.98 --at temp=-40 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | fs 1.98 V 85 C | nominal | offset_mv = -0.17 | - | `signoff sim signoff/lessflip.toml sa_offset --corner fs --at vdd=1.98 --at temp=85 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | sf 1.98 V -40 C | nominal | offset_mv = 0.604 | - | `signoff sim signoff/lessflip.toml sa_offset --corner sf --at vdd=1.98 --at temp=-40 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | sf 1.62 V 85 C | nominal | offset_mv = -0.373 | - | `signoff sim signoff/lessflip.toml sa_offset --corner sf --at vdd=1.62 --at temp=85 --samples 0` |
+| sa_offset (sense_amp (drawn, through its column)) | sf 1.62 V -40 C | nominal | offset_mv = -3.936 | - | `signoff sim signoff/lessflip.toml sa_offset --corner sf --at vdd=1.62 --at temp=-40 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | ss 1.62 V -40 C | nominal | dv_mv = 1009.7; read_errors = 0; tsae_ns = 3.3384 | - | `signoff sim signoff/lessflip.toml bitline --corner ss --at vdd=1.62 --at temp=-40 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | ff 1.62 V 85 C | nominal | dv_mv = 859.7; read_errors = 0; tsae_ns = 2.1401 | - | `signoff sim signoff/lessflip.toml bitline --corner ff --at vdd=1.62 --at temp=85 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | ff 1.98 V -40 C | nominal | dv_mv = 1135.8; read_errors = 0; tsae_ns = 1.5039 | - | `signoff sim signoff/lessflip.toml bitline --corner ff --at vdd=1.98 --at temp=-40 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | fs 1.62 V 85 C | nominal | dv_mv = 754.66; read_errors = 0; tsae_ns = 2.6194 | - | `signoff sim signoff/lessflip.toml bitline --corner fs --at vdd=1.62 --at temp=85 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | fs 1.98 V -40 C | nominal | dv_mv = 1111.6; read_errors = 0; tsae_ns = 1.7664 | - | `signoff sim signoff/lessflip.toml bitline --corner fs --at vdd=1.98 --at temp=-40 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | fs 1.98 V 85 C | nominal | dv_mv = 966.16; read_errors = 0; tsae_ns = 1.918 | - | `signoff sim signoff/lessflip.toml bitline --corner fs --at vdd=1.98 --at temp=85 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | sf 1.98 V -40 C | nominal | dv_mv = 1297.1; read_errors = 0; tsae_ns = 1.8248 | - | `signoff sim signoff/lessflip.toml bitline --corner sf --at vdd=1.98 --at temp=-40 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | sf 1.62 V 85 C | nominal | dv_mv = 905.07; read_errors = 0; tsae_ns = 2.5407 | - | `signoff sim signoff/lessflip.toml bitline --corner sf --at vdd=1.62 --at temp=85 --samples 0` |
+| bitline (sequencer, predec2to4, row_driver, precharge, column read) | sf 1.62 V -40 C | nominal | dv_mv = 1066; read_errors = 0; tsae_ns = 2.7694 | - | `signoff sim signoff/lessflip.toml bitline --corner sf --at vdd=1.62 --at temp=-40 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | ss 1.62 V -40 C | nominal | errors = 0; droop_mv = 416.29; excursion_v = 3.2444 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner ss --at vdd=1.62 --at temp=-40 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | ff 1.62 V 85 C | nominal | errors = 0; droop_mv = 253.71; excursion_v = 3.1165 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner ff --at vdd=1.62 --at temp=85 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | ff 1.98 V -40 C | nominal | errors = 0; droop_mv = 376.73; excursion_v = 2.7134 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner ff --at vdd=1.98 --at temp=-40 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | fs 1.62 V 85 C | nominal | errors = 0; droop_mv = 110.63; excursion_v = 3.293 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner fs --at vdd=1.62 --at temp=85 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | fs 1.98 V -40 C | nominal | errors = 0; droop_mv = 290.32; excursion_v = 2.8908 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner fs --at vdd=1.98 --at temp=-40 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | fs 1.98 V 85 C | nominal | errors = 0; droop_mv = 96.064; excursion_v = 3.0139 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner fs --at vdd=1.98 --at temp=85 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | sf 1.98 V -40 C | nominal | errors = 0; droop_mv = 557.6; excursion_v = 2.7794 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner sf --at vdd=1.98 --at temp=-40 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | sf 1.62 V 85 C | nominal | errors = 0; droop_mv = 287.43; excursion_v = 3.1842 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner sf --at vdd=1.62 --at temp=85 --samples 0` |
+| strike_busy (write_driver, column write and read under a strike) | sf 1.62 V -40 C | nominal | errors = 0; droop_mv = 653.58; excursion_v = 3.1145 | 0  (met on the schematic) | `signoff sim signoff/lessflip.toml strike_busy --corner sf --at vdd=1.62 --at temp=-40 --samples 0` |
