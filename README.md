@@ -19,8 +19,10 @@ whole-macro bench simulates. The whole run ends on SIGNOFF PASS: every row of th
 specification met, the four planted faults caught; the datasheet is `docs/datasheet.md`. The sense
 amplifiers fire from a replica bitline timed from E0, not from the clock's falling edge, and
 every column carries the drawn column's own control-line wiring (`docs/notes/sense-enable-replica.md`):
-read access 4.125 ns at ss, -40 C. What is still open is CI's time (99 minutes against a budget
-of 60), on `signoff/pending`.
+read access 4.069 ns at ss, -40 C. The rows run at the corners as the kit names them: fs (the
+weak NMOS with the strong PMOS) at 1.62 V, -40 C, and sf (the strong NMOS with the weak PMOS)
+at 1.98 V, 85 C. What is still open is CI's time (94 minutes against a budget of 60), on
+`signoff/pending`.
 
 **Demo.** `make demo` builds everything, then runs the whole macro in transistors at the
 typical corner (tt, 1.8 V, 27 C) through reset, three writes (words 3, 12 and 9) and three
@@ -65,9 +67,11 @@ one ngspice run of 3.9 GB. CI runs the longer `func` bench instead (README, Resu
 ## Results
 
 "The whole run" is `signoff run signoff/lessflip.toml` as CI runs it: `.ci/run` in a fresh clone
-of this repository on this machine, with an empty HOME, on 2026-12-23, at commit 1ddf09f (the
-circuits, benches, layout and sequencer of this commit, with the sense enable timed by the
-replica bitline and every column's own wiring; later commits changed documents only). Every row
+of this repository on this machine, with an empty HOME, on 2026-12-24, at commit bca908a (the
+corrected corners: fs at 1.62 V, -40 C and sf at 1.98 V, 85 C; the sequencer's flow run on the
+SDC's corrected loads; SAE's line without the crossings that each column's own wiring holds;
+strike_busy's onsets placed from each corner's own wordline and SAE; later commits changed
+documents only). Every row
 of `signoff/lessflip.toml` was met (18 of 18) and `signoff/core.toml` ended SIGNOFF PASS; the
 verdict of the whole is in the closing lines of that run (SIGNOFF OPEN if only `ci_time` is
 open: CI's time is over its budget, below). The netlist column says what was simulated: "drawn
@@ -82,40 +86,46 @@ cells, each simulated as its own layout extracted, with each net's extracted wir
 | func_order (own row): order violations in func | 0 | 0 | tt | the whole run (func) | the same |
 | pattern_errors: bit errors, march at 45 % high time | 0 | 0 in 48 reads at each corner | tt, ss, ff, sf, fs | the whole run (pattern) | whole macro, schematic |
 | pattern_order (own row): order violations in pattern | 0 | 0 at each corner | every corner | the whole run (pattern) | the same |
-| read_access: clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.125 ns (3.936 ns at 85 C; 4.949 ns with the wiring and SAE at F0, before the replica) | ss, 1.62 V, -40 C | the whole run (read) | whole macro with the drawn core in place: Q14 from the drawn column and sense amplifier, word 15 of columns 13-15 drawn |
+| read_access: clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.069 ns (3.956 ns at 85 C; 4.125 and 3.936 ns with SAE's line at 36 fF and the flow on the old loads; 4.949 ns with the wiring and SAE at F0, before the replica) | ss, 1.62 V, -40 C | the whole run (read) | whole macro with the drawn core in place: Q14 from the drawn column and sense amplifier, word 15 of columns 13-15 drawn |
 | strike_upsets: words upset, 500 fC on each node, both states | 0 | 0 (0 at 1 pC too) | every corner | the whole run (strike) | drawn core, centre cell struck; its column and row at full load (schematic cells, drawn-pitch wire) |
-| strike_settle: worst node off its rail 10 ns after the strike | at most 10 % | 2.8e-6 % | fs | the whole run (strike) | the same |
-| bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 845 mV, worst of 30 samples (1307 mV with SAE at F0) | tt, 1.62 V | the whole run (bitline) | sequencer, decoder with the sense enable timer, columns 13-15 with the drawn core in place |
-| write_margin: highest low bitline that still writes, 1.25 ns wordline pulse | at least 200 mV | 533 mV, worst of 30 samples | tt, 1.62 V | the whole run (write_margin) | one cell, schematic |
-| sa_offset_sigma: sense amplifier input offset | at most 15 mV | 7.9 mV sigma of 30 samples (7.86 mV; BLB now with its own wire figure) | tt | the whole run (sa_offset) | the drawn sense amplifier through its own column (drawn core, 13 more cells) |
-| supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.489 mA (0.475 mA before the wiring and the replica) | tt, 1.8 V | the whole run (power) | whole macro, schematic |
+| strike_settle: worst node off its rail 10 ns after the strike | at most 10 % | 1.9e-6 % | sf | the whole run (strike) | the same |
+| bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 788 mV, worst of 30 samples (845 mV with SAE's line at 36 fF; 1307 mV with SAE at F0) | tt, 1.62 V | the whole run (bitline) | sequencer, decoder with the sense enable timer, columns 13-15 with the drawn core in place |
+| write_margin: highest low bitline that still writes, 1.25 ns wordline pulse | at least 200 mV | 533 mV, worst of 30 samples (428 mV at fs, 1.62 V, -40 C: `docs/watched-corners.md`) | tt, 1.62 V | the whole run (write_margin) | one cell, schematic |
+| sa_offset_sigma: sense amplifier input offset | at most 15 mV | 7.9 mV sigma of 30 samples (7.86 mV) | tt | the whole run (sa_offset) | the drawn sense amplifier through its own column (drawn core, 13 more cells) |
+| supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.490 mA (0.489 mA before this change; 0.475 mA before the wiring and the replica) | tt, 1.8 V | the whole run (power) | whole macro, schematic |
 | standby_current (stretch): array, 256 x one cell | at most 1 uA | 0.042 uA | ff, 85 C | the whole run (standby) | one cell, schematic |
 | spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 209 positions | every corner | the whole run (spread; the earlier whole run's 0 % was made by a judge that saw no upset: `docs/notes/spread-judge-blind.md`) | drawn core, extracted; its column and row at full load (schematic cells) |
-| model_access_error: the timed model against the transistor read | at most 15 % | 2.08 % (0.13 to 2.08 % over the corners) | sf | the whole run (model) | model; the transistors: whole macro with the drawn core in place |
+| model_access_error: the timed model against the transistor read | at most 15 % | 1.10 % (0.10 to 1.10 % over the corners) | tt | the whole run (model) | model; the transistors: whole macro with the drawn core in place |
 | logic_failures: failed checks of the self-checking bench around the model | 0 | 0 in nine runs (3308 accesses each) | once (no corner) | the whole run (logic) | model with the RTL, the synthesised and the routed netlist (kit cells, zero delay) |
 | logic_reset_unknowns: output bits unknown after reset | 0 | 0 in 6 x 25 samples of 29 bits | once (no corner) | the same | RTL, synthesised and routed netlist |
 | flow_violations: routing and DRC violations, stock OpenROAD flow | 0 | 0 (detailed route DRC 0, antenna nets 0) | the flow's | the whole run (flow), on `make flow` of its build | routed sequencer |
-| flow_setup_slack: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.190 ns | ss 1.60 V -40 C | the same | routed sequencer, its extracted SPEF |
-| flow_hold_slack: worst hold slack, the same | at least 0 ns | 0.187 ns | ff 1.95 V -40 C | the same | the same |
-| strike_busy_errors (own row): a strike on an idle cell of the column being read or written | 0 | 0 at every corner (8 with the first replica of three cells at sf: `docs/notes/sense-enable-replica.md`) | every corner | the whole run (strike_busy) | sequencer, decoder with the sense enable timer, one column, schematic |
+| flow_setup_slack: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.180 ns (0.190 ns on the SDC's old loads) | ss 1.60 V -40 C | the same | routed sequencer, its extracted SPEF |
+| flow_hold_slack: worst hold slack, the same | at least 0 ns | 0.192 ns (0.187 ns on the old loads) | ff 1.95 V -40 C | the same | the same |
+| strike_busy_errors (own row): a strike on an idle cell of the column being read or written | 0 | 0 at every corner, with a strike between the wordline's rise and SAE at each (8 with the first replica of three cells at sf, then 1.62 V, -40 C: `docs/notes/sense-enable-replica.md`) | every corner | the whole run (strike_busy) | sequencer, decoder with the sense enable timer, one column, schematic |
 
 Figures the benches print beside their rows, from the same run:
 
 - The shortest addressed-wordline pulse in pattern at 45 % high time (`wl_pulse_ns`): 1.70 ns at
-  ss, 1.89 at sf, 1.94 at tt, 1.93 at fs, 2.03 at ff; the write margin's 1.25 ns pulse stays under it.
+  ss, 1.77 at fs, 1.92 at tt, 1.98 at sf, 2.01 at ff; the write margin's 1.25 ns pulse stays under it.
 - The sense amplifier's enable window closes before SAE falls (`en_margin_ns`, SAE's fall less
-  the window's): 2.55 ns at ss -40 C and 2.65 ns at 85 C in the read bench, the drawn amplifier
-  included; 2.54 to 3.74 ns in pattern (45 % high time, columns 0 and 15). SAE is now held from
+  the window's): 2.60 ns at ss -40 C and 2.63 ns at 85 C in the read bench, the drawn amplifier
+  included; 2.56 to 3.75 ns in pattern (45 % high time, columns 0 and 15). SAE is now held from
   the replica's trip to about 1.7 ns after E1.
 - The read's path at ss, 1.62 V, -40 C (read bench waves, the row with the last Q): E0 to the
-  wordline 2.53 ns, wordline to SAE 0.65 ns, SAE to the last Q 0.95 ns; before the replica, with
-  the same wiring, 2.50, 1.37 and 1.08 ns (`docs/notes/sense-enable-replica.md`).
+  wordline 2.49 ns, wordline to SAE 0.62 ns, SAE to the last Q 0.96 ns (2.53, 0.65 and 0.95 ns
+  with SAE's line at 36 fF); before the replica, with the same wiring, 2.50, 1.37 and 1.08 ns
+  (`docs/notes/sense-enable-replica.md`).
+- The replica against the read, in the bitline bench at tt, 1.62 V (30 samples, each at VDD/2
+  after E0): the replica wordline rises at 1.80 to 1.90 ns, the row's wordline at 2.02 to 2.10 ns,
+  the replica bitline falls through VDD/2 at 2.04 to 2.15 ns, when the read's low bitlines have
+  fallen -17 to 31 mV, and SAE rises at 2.52 to 2.63 ns, when they have fallen 736 to 942 mV
+  (`docs/notes/sense-enable-replica.md`, "What the replica is").
 - Strike recovery, onset to every node back within 10 % of its rail (`recovery_ns`, 500 fC):
-  1.15 ns at tt, 1.40 at ss, 1.45 at sf, 1.04 at ff, 1.05 at fs (1.17 to 1.59 ns at 1 pC; the
+  1.15 ns at tt, 1.40 at ss, 1.15 at fs, 1.19 at sf, 1.04 at ff (1.18 to 1.54 ns at 1 pC; the
   published 65 nm cell's figure is 2.5 ns).
 - Spread (the whole run; drawn core extracted, its column and row at full load; the table's
   tt and ss figures are the same in the whole run, which adds ff 1131 / 200 / 566 / 168 fC,
-  sf 800 / 141 / 336 / 84 fC and fs 1131 / 238 / 566 / 168 fC in the table's column order): 176 of the 209
+  fs 1131 / 238 / 476 / 119 fC and sf 951 / 200 / 476 / 168 fC in the table's column order): 176 of the 209
   positions reach drains of one storage node of each cell at most and are counted as not upset
   on the strength of the single-node rows; the other 33 are simulated in both states. At 1 um no
   position reaches both members of a critical pair (they are at least 2.76 um apart; the struck
@@ -134,8 +144,11 @@ Figures the benches print beside their rows, from the same run:
   stored 0). At 1.5 um the tool's rule reaches both members of 4 of the 8 pairs (not the
   3.866 um ones); at 2.0 um, and with the bound, all 8. Reported, not gated; the datasheet,
   section 10, has the accounting.
-- Busy column: the worst droop of the read's high bitline at SAE is 97 to 654 mV over the
-  corners, and the differential left at SAE at least 656 mV (the whole run, strike_busy).
+- Busy column (strike_busy, onsets from each corner's own reference read): the read's wordline
+  rises 1.26 (ff) to 2.69 ns (ss) after E0 and SAE 1.62 to 3.34 ns; the strike between them
+  lands 1.44 to 3.02 ns after E0. The worst droop of the read's high bitline at SAE is 238 (ff)
+  to 412 mV (ss) over the corners, and the differential left at SAE at least 744 mV (fs), both
+  from the strike just before the wordline rises (the whole run, strike_busy).
 - The model bench's delays at every corner are in "The timed model and the logic bench".
 
 The strike benches drive their double-exponential current into the node whatever the node's
@@ -249,19 +262,19 @@ measures are `tools/model_timing.py`, with unit tests (`tests/test_model_timing.
 from the replica the latch nodes are no longer VDD/2 apart when SAE rises, so T_SAE_DEC is 60 to
 100 ps; the Q window still sets the access.
 
-From the whole run on 1ddf09f (`.ci/run` in a fresh clone; routed sequencer, schematic periphery
-with every column's wiring, drawn core extracted), in ns:
+From the whole run on bca908a (`.ci/run` in a fresh clone; routed sequencer, schematic periphery
+with every column's wiring, drawn core extracted; the corrected corners), in ns:
 
 | Corner | t_high | T_E0_SAE | T_SAE_DEC | T_SAE_EN | T_Q_RISE | T_Q_FALL | model | transistors | error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.774 | 1.974 | 0.094 | 0.373 | 0.233 | 0.214 | 2.580 | 2.591 | 0.43 % |
-| ss, 1.62 V, -40 C | 2.797 | 3.151 | 0.102 | 0.608 | 0.358 | 0.374 | 4.133 | 4.125 | 0.19 % |
-| ff, 1.98 V, 85 C | 2.774 | 1.519 | 0.063 | 0.292 | 0.179 | 0.158 | 1.991 | 1.977 | 0.69 % |
-| sf, 1.62 V, -40 C | 2.811 | 2.611 | 0.081 | 0.541 | 0.290 | 0.322 | 3.474 | 3.403 | 2.08 % |
-| fs, 1.98 V, 85 C | 2.754 | 1.793 | 0.089 | 0.344 | 0.236 | 0.187 | 2.373 | 2.370 | 0.13 % |
+| tt, 1.8 V, 27 C | 2.775 | 1.977 | 0.098 | 0.371 | 0.247 | 0.233 | 2.595 | 2.567 | 1.10 % |
+| ss, 1.62 V, -40 C | 2.798 | 3.119 | 0.149 | 0.617 | 0.361 | 0.370 | 4.106 | 4.069 | 0.90 % |
+| ff, 1.98 V, 85 C | 2.775 | 1.511 | 0.063 | 0.291 | 0.187 | 0.155 | 1.990 | 1.970 | 1.03 % |
+| sf, 1.98 V, 85 C | 2.771 | 1.736 | 0.060 | 0.322 | 0.197 | 0.191 | 2.255 | 2.277 | 0.95 % |
+| fs, 1.62 V, -40 C | 2.775 | 2.442 | 0.140 | 0.485 | 0.313 | 0.266 | 3.240 | 3.237 | 0.10 % |
 
-(limit 15 %, aim 5 %.) Where the blocks' sum and the whole macro part by up to 71 ps (sf) was
-not traced. The planted fault `tests/faults/sense_amp_q_driver_width.patch` (the Q output PMOS at
+(limit 15 %, aim 5 %.) On the earlier corners (sf then at 1.62 V, -40 C) the worst was 2.08 %
+at that sf, where the blocks' sum and the whole macro parted by 71 ps; that was not traced. The planted fault `tests/faults/sense_amp_q_driver_width.patch` (the Q output PMOS at
 minimum width, `signoff/core.toml`) moved T_Q_RISE at ss from 0.359 to 0.669 ns, the model's
 access from 4.671 to 4.971 ns and the transistors' from 4.613 to 4.911 ns (measured with the
 synthesised sequencer, `signoff sim ... model --corner ss` in a patched copy), and fails the
@@ -320,9 +333,11 @@ in `docs/notes/flow-*.md`):
 - The clock tree is clkbuf_8, without delay buffers, dummy loads or a non-default rule
   (`CTS_ARGS`): the stock tree delayed WL_EN by 1.5 ns, and its clkbuf_16 drew 0.06 mA more.
 - `flow/constraint.sdc`: CLK at 5 ns with 45 % high time; the inputs settle within 2.0 ns of
-  the mean clock arrival at the registers and may change 0.3 ns after it; loads from the
-  decoder's and columns' gate widths at 2 fF/um and their lines (RDE: the replica's SAE gate,
-  4 um, and 20 fF of line); WL_EN is a forwarded clock on its port, and AR, AR_N, PRE_N, DR,
+  the mean clock arrival at the registers and may change 0.3 ns after it; each output's load
+  as the netlists have it, the sum written beside it: the decoder's, replica's and columns'
+  gate widths at 2 fF/um, the line across the columns and each column's own wiring of it
+  (PRE_N 154.8 fF, WDE 152.6, WDE_N 192.5, DR 48.8; RDE: the replica's SAE gate, 4 um, and
+  20 fF of line); WL_EN is a forwarded clock on its port, and AR, AR_N, PRE_N, DR,
   WDE, WDE_N and RDE must be at their pins 1.0 ns before WL_EN falls (the 1.25 ns wordline
   pulse, less the predecoder's two extra gates on WL_EN's path; for RDE, which need only be up
   before the replica fires, more than it needs) and must not change again before it has fallen.
@@ -331,9 +346,10 @@ The result, from the build of this commit: 113 cells (29 registers, 3 clock gate
 in the tree, 29 hand-placed output buffers, no hold buffer) on a die of 55.3 x 55.3 um (50.5 %
 of the core filled), no detailed-route DRC violation and no antenna net. The flow bench
 (`signoff sim signoff/lessflip.toml flow`: OpenSTA on the final netlist with its SPEF, one
-corner a session, 5 % derate, in `flow/flow_bench.sh`) gives a worst setup slack of 0.190 ns at
-the slow corner (DR[7] against its budget; RDE 1.041 ns) and a worst hold slack of 0.187 ns at
-the fast corner (the busy counter into an address flop). The sense enable's gate, its clock
+corner a session, 5 % derate, in `flow/flow_bench.sh`) gives a worst setup slack of 0.180 ns at
+the slow corner (DR[9] against its budget) and a worst hold slack of 0.192 ns at the fast
+corner (the busy counter into an address flop); on the SDC's earlier loads, without each
+column's own wiring and the replica's precharge gate, 0.190 and 0.187 ns. The sense enable's gate, its clock
 inverter and the registered WE that steered it left with SAE: before, with the inverter taken
 off the tree (`docs/notes/sae-path-clock-tree.md`), 116 cells on 56.3 x 56.3 um, 0.176 and
 0.176 ns. The flow's own report reads negative on the outputs: with both corners in one session
@@ -380,7 +396,10 @@ Longer sweeps are make targets whose tables are committed, failures too:
   1.62 V, 85 C, worst of 30 samples), no strike upset, nominal sense offset within 3.9 mV,
   bitline differential at least 755 mV, no busy-column error (last made with
   `python3 tools/sweeps.py crossings docs/crossings.md -j 3`, three runs at a time: 42 minutes
-  on this machine, 117 CPU-minutes).
+  on this machine, 117 CPU-minutes). Its strike_busy runs used the deck as it was before the
+  onsets were placed from each corner's own wordline and SAE: onsets fixed at 0.3, 1.2, 1.7
+  and 2.4 ns after E0 in a read and 1.2 ns in a write, so at the slow crossings no strike fell
+  between the wordline's rise and SAE; they were not run again.
 - `make watched` writes `docs/watched-corners.md` (design review RM-1, RM-5, DR-7), 30 samples
   a run, failures kept. Write margin, one cell, schematic (`signoff sim signoff/lessflip.toml
   write_margin --corner fs --samples 30`, and `--corner ss`): worst 428 mV at fs and 520 mV at
@@ -403,8 +422,10 @@ Longer sweeps are make targets whose tables are committed, failures too:
   0.25 ns grid, the worst node X1 holding 1) and from 1.5 to 4.0 ns at ss (2.5 ns; the record made again with the replica's SAE, tt and ss) turns the
   read wrong or flips the word; that is, from shortly before its wordline rises (the node has
   not recovered when the access device opens) until just before it falls. A strike during a
-  write failed at no onset, and no other word flipped. Run at tt and ss only; the target's sf
-  run was not made (about an hour more of CPU).
+  write failed at no onset, and no other word flipped. Run at tt and ss only; the target's
+  third corner, the weak access devices at the low supply and cold, is now fs at 1.62 V, -40 C
+  (it was named sf while that corner ran at 1.62 V, -40 C), and was not run (about an hour
+  more of CPU).
 - `make critical-charge` writes `docs/critical-charge.md`: what the DICE technique buys. A 6T
   reference cell of the DICE cell's own devices and junctions (`spice/sram6t_ref.spice`, used by
   this record alone) flips at 12.8 to 22.4 fC struck from the n+ drain of its node at 1 and at
@@ -442,7 +463,7 @@ Two commands do all the set-up and work, from a fresh clone on the chip machine:
     make test    # what CI runs: builds from source, runs the tests and `signoff run`, prints signoff/pending
 
 `make demo` took 2 min 46 s in a fresh clone (one whole-macro run of 150 ns at tt, through
-`benches/records.toml`, so CI does not run it); `make test` about 87 minutes on 8 cores (below). To run `signoff run` by hand, give it `-j 4` as `make test` does: a
+`benches/records.toml`, so CI does not run it); `make test` about 94 minutes on 8 cores (below). To run `signoff run` by hand, give it `-j 4` as `make test` does: a
 whole-macro run holds 3.9 GB (4.1 GB with the routed sequencer), and more than four at once overran this machine's 24 GB.
 `.ci/run` checks for (and where it can installs) every tool, Magic, netgen and klayout.db
 included, and the OpenROAD flow's (openroad, sta, klayout, ORFS at `$FLOW_HOME`, by default
@@ -454,36 +475,37 @@ means that all that failed is on the pending list, `signoff/pending`, which `mak
 
 ## Bench run times
 
-From the whole run on 1ddf09f on this machine (the routed sequencer, the replica's sense enable),
-four runs at a time, one thread a run, with two record runs (`make strike-access` at tt and ss,
-one thread each) sharing the machine throughout. Wall time of a run, from its deck's writing to
-its last output (file times in the run folders); the core-minutes are the sum over the bench's
-runs (one thread each).
+From the whole run on bca908a on this machine (the routed sequencer, the replica's sense enable,
+the corrected corners), four runs at a time, one thread a run, nothing else on the machine.
+Wall time of a run, from its deck's writing to its last output (file times in the run
+folders); the core-minutes are the sum over the bench's runs (one thread each).
 
 | Bench | Runs in the whole run | Wall time of the longest run | Core-minutes, all its runs |
 |---|---|---|---|
-| pattern | 1 a corner (1630 ns) | 43.2 min | 198 |
-| bitline | 30 samples (70 ns, tt, 1.62 V) | 1.8 min | 45 |
-| strike_busy | 1 a corner (900 ns, 40 struck accesses) | 9.4 min | 45 |
-| model | 1 a corner (block A, block B, the model in Icarus, the whole-macro read 150 ns) | 6.3 min | 29 |
-| spread | 1 a corner (the locked grid and the pair searches) | 3.2 min | 14.5 |
-| func | 1 (475 ns, tt) | 11.5 min | 11.5 |
-| read | 2 (ss at -40 and 85 C, 150 ns, drawn core in place) | 4.0 min | 8.0 |
-| sa_offset | 30 samples (one search, 13 transients) | 0.2 min | 5.9 |
-| power | 1 (195 ns, tt) | 5.4 min | 5.4 |
-| strike | 1 a corner (16 transients) | 0.5 min | 2.1 |
-| write_margin | 30 samples (2 searches of 12 transients) | 0.1 min | 1.6 |
+| pattern | 1 a corner (1630 ns) | 38.8 min | 187 |
+| bitline | 30 samples (70 ns, tt, 1.62 V) | 1.7 min | 42 |
+| strike_busy | 1 a corner (a 47 ns reference read, then 900 ns, 40 struck accesses) | 8.4 min | 40 |
+| model | 1 a corner (block A, block B, the model in Icarus, the whole-macro read 150 ns) | 5.3 min | 25 |
+| spread | 1 a corner (the locked grid and the pair searches) | 3.4 min | 13.9 |
+| func | 1 (475 ns, tt) | 10.7 min | 10.7 |
+| read | 2 (ss at -40 and 85 C, 150 ns, drawn core in place) | 3.4 min | 6.7 |
+| sa_offset | 30 samples (one search, 13 transients) | 0.2 min | 5.3 |
+| power | 1 (195 ns, tt) | 4.9 min | 4.9 |
+| strike | 1 a corner (16 transients) | 0.4 min | 1.9 |
+| write_margin | 30 samples (2 searches of 12 transients) | 0.1 min | 1.5 |
 | logic | 1 (18 Icarus simulations, two at a time) | 0.7 min | 0.7 |
 | standby, flow | 1 each | under 0.1 min | under 0.1 |
-| faults (dice_pullup_width, cs_while_busy) | write_margin (30 samples) and logic again, each in a patched copy | 152 s for both | about 2 |
-| signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its two faults | about 30 s | under 1 |
+| faults (dice_pullup_width, cs_while_busy) | write_margin (30 samples) and logic again, each in a patched copy | 161 s for both | about 2 |
+| signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its two faults | about 25 s | under 1 |
 
-The whole of `.ci/run` took **99 min 21 s** (370 CPU-minutes of the run's own user time; the two record runs
-that shared the machine are not in it), against 86 min 48 s and 323 CPU-minutes on b5da875, over the
-budget of 60 minutes (aim 30); `ci_time` is on the pending list. The routed sequencer made the
-whole-macro runs about 1.4 times slower than the synthesised one: its wiring capacitors add
-about a third more timepoints (`docs/notes/ci-run-time.md`); pattern alone is 180 of the 323
-CPU-minutes. At four runs at a time the run cannot be much shorter than its CPU over four.
+The whole of `.ci/run` took **93 min 41 s** in a fresh clone with an empty HOME (349 CPU-minutes
+of user and system time), against 99 min 21 s and 370 CPU-minutes on 1ddf09f (two record runs
+shared the machine then) and 86 min 48 s and 323 CPU-minutes on b5da875, over the budget of 60
+minutes (aim 30); `ci_time` is on the pending list. The corrected corners added no run. The
+routed sequencer made the whole-macro runs about 1.4 times slower than the synthesised one: its
+wiring capacitors add about a third more timepoints (`docs/notes/ci-run-time.md`); pattern alone
+is 187 of the 349 CPU-minutes. At four runs at a time the run cannot be much shorter than its
+CPU over four.
 Those timepoints are the sequencer's clock tree, whose wired nets (3.5 to 6.5 fF each) set the
 step on each edge. Three attempts at them, each measured on the power bench at tt (plain ngspice
 on the deck of `signoff sim`), were not kept: the capacitors written in ten parts, one breakpoint

@@ -13,9 +13,9 @@ kit's standard cells simulated as their own layouts extracted) or **model** (the
 SystemVerilog model). "The whole run" is `signoff run signoff/lessflip.toml` as CI runs it
 (README, Results). Limits are the specification's; nothing here eases one.
 
-**Status.** The whole run (`.ci/run` in a fresh clone on 2026-12-23, commit 1ddf09f, the sense
-enable from the replica bitline and every column's own wiring): every row below met at every
-corner it names, and the four planted faults caught
+**Status.** The whole run (`.ci/run` in a fresh clone on 2026-12-24, commit bca908a, the sense
+enable from the replica bitline and every column's own wiring, the corners as the kit names
+them: fs at 1.62 V, -40 C and sf at 1.98 V, 85 C): every row below met at every corner it names, and the four planted faults caught
 (a DICE pull-up slip and a sense amplifier sizing slip that moves the model's figure, a via left
 out of the layout, CS taken while busy in the sequencer).
 
@@ -83,7 +83,7 @@ the strong NMOS with the weak PMOS and fs the opposite (single devices, W/L 1/0.
 high resistance and capacitance, ff and sf with the low. Before the locked corners were
 corrected, the project ran sf at 1.62 V, -40 C and fs at 1.98 V, 85 C, the other way round;
 figures from those runs say so where they are kept. Mismatch rows run 30 fixed-seed samples
-at every corner.
+at tt; the watched record runs them at fs and ss too (section 4).
 
 ## 4. Figures
 
@@ -91,30 +91,30 @@ From the whole run unless named. Margin is the figure's distance to its limit.
 
 | Row | Limit | Figure | Margin | Corner | Netlist |
 |---|---|---|---|---|---|
-| Read access, clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.125 ns (3.936 ns at 85 C) | 0.875 ns | ss, 1.62 V, -40 C (and 85 C) | whole macro, drawn core extracted in place |
+| Read access, clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.069 ns (3.956 ns at 85 C) | 0.931 ns | ss, 1.62 V, -40 C (and 85 C) | whole macro, drawn core extracted in place |
 | Checkerboard and inverse across all 16 words (march, 45 % high time): bit errors | 0 | 0 in 48 reads | - | every corner | whole macro, schematic |
 | Words written and read back from reset (func): bit errors | 0 | 0 in 15 reads | - | tt | whole macro, schematic |
 | 500 fC on each storage node, both states: words upset | 0 | 0 (0 at 1 pC too) | - | every corner | drawn core, extracted |
-| 500 fC: worst node off its rail 10 ns after the strike | at most 10 % | 2.8e-6 % | 10 % | worst at fs | drawn core, extracted |
-| Bitline differential at SAE, worst of 30 mismatch samples | at least 100 mV | 845 mV | 745 mV | tt, 1.62 V | drawn core extracted in its column |
+| 500 fC: worst node off its rail 10 ns after the strike | at most 10 % | 1.9e-6 % | 10 % | worst at sf | drawn core, extracted |
+| Bitline differential at SAE, worst of 30 mismatch samples | at least 100 mV | 788 mV | 688 mV | tt, 1.62 V | drawn core extracted in its column |
 | Write margin, worst of 30 mismatch samples | at least 200 mV | 533 mV | 333 mV | tt, 1.62 V | one cell, schematic |
 | Sense amplifier input offset sigma, 30 samples | at most 15 mV | 7.9 mV | 7.1 mV | tt | drawn sense amplifier, extracted |
-| Supply current, write and read alternating at 50 MHz | at most 1 mA | 0.489 mA | 0.511 mA | tt, 1.8 V | whole macro, schematic |
+| Supply current, write and read alternating at 50 MHz | at most 1 mA | 0.490 mA | 0.510 mA | tt, 1.8 V | whole macro, schematic |
 | Standby current of the array (stretch) | at most 1 uA | 0.042 uA | 0.958 uA | ff, 85 C | one cell x 256, schematic |
 | 200 fC spread over 1 um across the centre cell (stretch) | at most 10 % | 0 % of 209 positions | 10 % | every corner (the whole run; an earlier whole run's 0 % was never judged: section 10) | drawn core, extracted; its column and row at full load |
-| Timed model against the transistor read | at most 15 % | 2.08 % worst (0.13 to 2.08 %) | 12.9 % | worst at sf | model; transistors as the read |
+| Timed model against the transistor read | at most 15 % | 1.10 % worst (0.10 to 1.10 %) | 13.9 % | worst at tt | model; transistors as the read |
 | Sequencer's self-checking bench: failed checks | 0 | 0 | - | no corner (Icarus) | model, sequencer as RTL, synthesised and routed |
 | Reset test: outputs unknown after reset | 0 | 0 | - | no corner (Icarus) | RTL, synthesised and routed |
 | Flow: routing and DRC violations | 0 | 0 | - | the flow's | routed sequencer |
-| Flow: worst setup slack, 5 % derate | at least 0 ns | 0.190 ns | 0.190 ns | slow Liberty | routed sequencer with its SPEF |
-| Flow: worst hold slack, 5 % derate | at least 0 ns | 0.187 ns | 0.187 ns | fast Liberty | the same |
+| Flow: worst setup slack, 5 % derate | at least 0 ns | 0.180 ns | 0.180 ns | slow Liberty | routed sequencer with its SPEF |
+| Flow: worst hold slack, 5 % derate | at least 0 ns | 0.192 ns | 0.192 ns | fast Liberty | the same |
 | Own row: a strike on an idle cell of the column being read or written | 0 | 0 | - | every corner | sequencer, decoder, one column, schematic |
 | Own rows: order violations of wordline, precharge, write enable and Q | 0 | 0 | - | func tt, pattern every corner | whole macro, schematic |
 
 Also printed by the benches (the whole run): shortest wordline pulse 1.70 ns (pattern, ss; the
-write margin's 1.25 ns stays under it); the Q window closes 2.55 ns before SAE falls (read, ss,
--40 C); strike recovery 1.04 to 1.45 ns; the read at ss, -40 C takes 2.53 ns from E0 to the
-wordline, 0.65 ns to SAE and 0.95 ns to the last Q. At fs and ss, 1.62 V, -40 C, the worst write
+write margin's 1.25 ns stays under it); the Q window closes 2.60 ns before SAE falls (read, ss,
+-40 C); strike recovery 1.04 to 1.40 ns; the read at ss, -40 C takes 2.49 ns from E0 to the
+wordline, 0.62 ns to SAE and 0.96 ns to the last Q. At fs and ss, 1.62 V, -40 C, the worst write
 margin of 30 samples is 428 and 520 mV (schematic) and the worst bitline differential 770 and
 885 mV (drawn core extracted, the replica's SAE); at sf, 1.98 V, 85 C, a read lifts the cell's
 two low nodes on one bitline to 0.158 V at most against a flip voltage of 0.652 V at least,
@@ -125,9 +125,10 @@ worst margin 504 mV of 30 samples, none flipped (schematic, one column; `make wa
 
 Each plot is made by one script under `tools/plots/` from the outputs of a `signoff sim` run
 that `make plots` starts itself, and names its run in its title and caption (`make plots`, about
-7 minutes). They were made again after the whole run on 1ddf09f, from the design as it ships (the routed
-sequencer, the replica's sense enable, every column's wiring): the read shows an access of
-4.125 ns at ss, -40 C, as the whole run reads it, with SAE rising before the clock falls.
+7 minutes). They were made again on this design before the whole run on bca908a (the routed
+sequencer on the SDC's corrected loads, the replica's sense enable, every column's wiring, SAE's
+line at 18 fF): the read shows an access of 4.069 ns at ss, -40 C, as the whole run reads it,
+with SAE rising before the clock falls; the other four plots came out as before.
 
 ![A read at ss, -40 C, 55 % high time, with the access time marked](img/read_ss.png)
 
@@ -308,7 +309,10 @@ and 24.5 % by the bound, while the pure pair, charge on its two members alone, u
 20 and 30 fC a node (tt). The midpoint falls on the n+ drain of the node between them (X2n for
 X1n/X3n, X1n for X2n/X4n), which collects most and, being low, is only pushed further down,
 keeping X3's pull-up on and X1's pull-down off (for X1n/X3n). These figures are
-at the midpoints only, not the worst strike point near a pair, and ff, sf and fs were not run.
+at the midpoints only, not the worst strike point near a pair. The whole run on bca908a gives
+the same tt and ss figures, and at the other corners (in the table's order) ff 1131, 200, 566
+and 168 fC; fs (1.62 V, -40 C) 1131, 238, 476 and 119 fC; sf (1.98 V, 85 C) 951, 200, 476 and
+168 fC.
 
 Set beside the published 65 nm DICE (the same paper, sections V.B and V.C): there a single
 event of 1 pC, shared over a 5 x 5 array of 0.55 um squares (a radius of about 1.35 um) at
@@ -332,17 +336,18 @@ to a bitline and its homologue follows. Measured by onset on a 0.25 ns grid from
 strikes 0.75 to 3.0 ns after E0 at tt (2.25 ns of onsets) and 1.5 to 4.0 ns at ss (2.5 ns; made again with the replica's SAE),
 from shortly before the word line rises until just before it falls; a strike during a write
 failed at no onset, and no other word flipped. An accessed word is thus exposed for about
-2.25 ns of each 20 ns read, 11 %, and never while it is held. The sf run of the record was not
-made.
+2.25 ns of each 20 ns read, 11 %, and never while it is held. The record's third corner, fs at
+1.62 V, -40 C (the weak access devices), was not run.
 
 **The busy column (FC-1).** A strike on an idle cell of the column being read, whose bitlines
 float: the struck high node is driven below ground, turns its access device on and drains a
 bitline. The project's own row strike_busy_errors strikes each node of an idle cell with 500
 fC at onsets from E0 to SAE while another word of its column is read, and while another is
 written, both states: 0 bits read wrong and 0 stored bits flipped at every corner (the whole
-run; schematic, one column): the worst droop of the read's high bitline at SAE is 607 mV (sf),
-and at least 841 mV of the right sign are left at SAE (ss). On the first cut this case
-gave 4 wrong reads at ss and 30 at sf; NMOS isolation in the sense amplifier and access
+run; schematic, one column; the onsets placed from each corner's own wordline rise and SAE,
+one between them): the worst droop of the read's high bitline at SAE is 412 mV (ss), and at
+least 744 mV of the right sign are left at SAE (fs). On the first cut this case gave 4 wrong
+reads at ss and 30 at sf (then 1.62 V, -40 C); NMOS isolation in the sense amplifier and access
 devices at L = 0.3 um removed them (`docs/notes/busy-column-strike.md`).
 
 **The strike source's node excursion.** Every strike bench drives its double-exponential
@@ -413,15 +418,15 @@ macro with the drawn core extracted):
 
 | Corner | t_high | T_E0_SAE | T_SAE_DEC | T_SAE_EN | T_Q_RISE | T_Q_FALL | model | transistors | error (limit 15 %) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 2.774 | 1.974 | 0.094 | 0.373 | 0.233 | 0.214 | 2.580 | 2.591 | 0.43 % |
-| ss, 1.62 V, -40 C | 2.797 | 3.151 | 0.102 | 0.608 | 0.358 | 0.374 | 4.133 | 4.125 | 0.19 % |
-| ff, 1.98 V, 85 C | 2.774 | 1.519 | 0.063 | 0.292 | 0.179 | 0.158 | 1.991 | 1.977 | 0.69 % |
-| sf, 1.62 V, -40 C | 2.811 | 2.611 | 0.081 | 0.541 | 0.290 | 0.322 | 3.474 | 3.403 | 2.08 % |
-| fs, 1.98 V, 85 C | 2.754 | 1.793 | 0.089 | 0.344 | 0.236 | 0.187 | 2.373 | 2.370 | 0.13 % |
+| tt, 1.8 V, 27 C | 2.775 | 1.977 | 0.098 | 0.371 | 0.247 | 0.233 | 2.595 | 2.567 | 1.10 % |
+| ss, 1.62 V, -40 C | 2.798 | 3.119 | 0.149 | 0.617 | 0.361 | 0.370 | 4.106 | 4.069 | 0.90 % |
+| ff, 1.98 V, 85 C | 2.775 | 1.511 | 0.063 | 0.291 | 0.187 | 0.155 | 1.990 | 1.970 | 1.03 % |
+| sf, 1.98 V, 85 C | 2.771 | 1.736 | 0.060 | 0.322 | 0.197 | 0.191 | 2.255 | 2.277 | 0.95 % |
+| fs, 1.62 V, -40 C | 2.775 | 2.442 | 0.140 | 0.485 | 0.313 | 0.266 | 3.240 | 3.237 | 0.10 % |
 
 With SAE from the replica the latch nodes are no longer VDD/2 apart when SAE rises (T_SAE_DEC
-60 to 100 ps), and the Q window (T_SAE_EN) still sets the access. The read budget at ss: 3.15 ns
-from E0 to SAE, 0.61 ns to the window, 0.36 ns to Q; the clock's high time is no longer in it.
+60 to 150 ps), and the Q window (T_SAE_EN) still sets the access. The read budget at ss: 3.12 ns
+from E0 to SAE, 0.62 ns to the window, 0.36 ns to Q; the clock's high time is no longer in it.
 
 ## 14. Stability and start-up
 

@@ -15,7 +15,7 @@ clone on this machine, 2026-12-23, with the replica's sense enable: every row me
 
 | # | Finding, in short | Fix in the design | Shown by | Shown yet |
 |---|---|---|---|---|
-| DR-1 | SAE from a negative-edge flop is too slow for 5 ns at ss | first SAE from the kit's clock gate on the inverted clock and one `buf_8`; now timed from E0 by a replica bitline beside the decoder (`xschem/sae_timer.sch`), the sequencer giving only the read enable RDE (DC-1, `docs/notes/sense-enable-replica.md`) | read_access: the read bench at ss, -40 and 85 C, 55 % high time | shown with the drawn core in place (extracted), the routed sequencer and every column's own wiring: 4.125 ns at ss, -40 C and 3.936 ns at 85 C, 0 errors (the whole run on 1ddf09f); before the replica 4.521 and 4.358 ns without the columns' wiring (the whole run on b5da875) and 4.949 and 4.697 ns with it |
+| DR-1 | SAE from a negative-edge flop is too slow for 5 ns at ss | first SAE from the kit's clock gate on the inverted clock and one `buf_8`; now timed from E0 by a replica bitline beside the decoder (`xschem/sae_timer.sch`), the sequencer giving only the read enable RDE (DC-1, `docs/notes/sense-enable-replica.md`) | read_access: the read bench at ss, -40 and 85 C, 55 % high time | shown with the drawn core in place (extracted), the routed sequencer and every column's own wiring: 4.125 ns at ss, -40 C and 3.936 ns at 85 C, 0 errors (the whole run on 1ddf09f), and 4.069 and 3.956 ns with SAE's line at 18 fF and the flow on the corrected loads (the whole run on bca908a); before the replica 4.521 and 4.358 ns without the columns' wiring (the whole run on b5da875) and 4.949 and 4.697 ns with it |
 | DR-2 | the latch that holds Q kicks the bitlines at the next read | Q is held by a clocked first inverter and a keeper, enabled in a window that opens shortly after SAE and must close while SAE is still high (it did not on the first cut: FC-4); the keeper is itself clocked, off while the window is open (`docs/notes/sense-amp-keeper-fight.md`); a matching dummy on the other latch node (`xschem/sense_amp.sch`) | func and pattern count Q crossing VDD/2 between E0 and SAE (order_violations) | shown: 0 in func at tt and in pattern at every corner (the whole run) |
 | DR-3 | control lines launched on one edge race and pulse an unselected WL | every analog control from a flop or clock gate and then buffers; the address rails return to zero between accesses, so the predecoder never sees the previous address (`docs/notes/old-address-wordline-pulse.md`); the predecoder enable is WL_EN and PRE_N high (`xschem/predec2to4.sch`) | order_violations in func and pattern; the logic bench (`tests/logic_tb.sv`) checks both rails low outside E0..E1, on the RTL and the synthesised netlist | shown on the synthesised netlist: 0 in func at tt and in pattern at every corner (the whole run), 3 in a four-access run before the fix; the logic bench: failures = 0 in six runs, RTL and netlist at 50, 45 and 55 % high time (`signoff sim signoff/lessflip.toml logic`, after the whole run) |
 | DR-4 | a checkerboard written then read once misses decoder aliases | func writes distinct words to 0, 1, 2, 4, 8 and reads each twice (`benches/func.seq`); pattern in march order | func_typical; pattern_errors at every corner | shown: func at tt, 0 errors in 15 reads; pattern, 0 errors in 48 reads at every corner (the whole run) |
@@ -41,3 +41,18 @@ clone on this machine, 2026-12-23, with the replica's sense enable: every row me
 | DC-2 | the spread row cannot fail at its radius; its ladder was one node's charge; the tool drops a square over no drain; the spread deck lacked the strike bench's loads | the spread bench strikes each critical pair's midpoint at 1.5 and 2.0 um and searches the lowest upsetting charge, under the tool's rule and a nearest-drain bound, and prints the median collected share; the deck carries the strike bench's column and row loads; the judge that saw no upset mended (`docs/notes/spread-judge-blind.md`) | the spread bench's figures at every corner; the datasheet's spread section | shown: 0 % at every corner; collected_pct 7.7 %; the lowest upsetting charge at a pair's midpoint 800 to 1131 fC at 1.5 um and 336 to 566 fC at 2.0 um (tool's rule), 141 to 238 and 84 to 168 fC with the nearest-drain bound (the whole run on 1ddf09f); the published 65 nm dual-DICE array's 125 fC over 2 um is not in the reference held here, so it is not set beside them (the datasheet sets them beside the reference's one 1 pC event) |
 | DC-3 | slips: sa_offset's BLB load, the stale 1490 mV, the SAE gate-width sum, the SDC's RST_N comment, the driver with no SPEF wire, the read plot from the synthesised sequencer | BLB takes the BLB figure (`benches/sa_offset.sp`); the datasheet's noise section points at section 4; the SAE gate sum is 5.26 um, 8.9 fF (bitline, strike_busy, strike_access: 116 and 134 fF); the SDC's comments name only the RTL's terms; the unwired driver is the busy counter's half adder's SUM, which drives no pin (README, the flow); the plots: remade by make plots after the whole run | the tree; `make plots` | shown in the tree; the plots as make plots left them after the whole run (docs/img) |
 | DC-4 | CI took 87 to 89 min against 60, without three recorded attempts at its cause | three measured attempts at the routed sequencer's extra timepoints (the wiring capacitors in parts, one breakpoint an edge, damped trapezoidal integration), each on power at tt and the read at ss before and after (`docs/notes/ci-run-time.md`): none kept, each moved the figures or cut nothing | the clean-clone time and CPU-minutes | not met: the whole .ci/run in a fresh clone on 1ddf09f took 99 min 21 s (370 CPU-minutes), with two record runs (strike-access at tt and ss) sharing the machine throughout; 86 min 48 s and 323 CPU-minutes before this change; `ci_time` stays pending |
+
+The review of the replica's sense enable and the column wiring (RM-n) found no failing row but a
+corner that no row ran: in this kit's models sf is the strong NMOS with the weak PMOS, and fs the
+opposite, so the lock's sf at 1.62 V, -40 C was the easiest write corner. Its rows name the runs on
+the corrected corners: `signoff sim` of single benches while the work was done (named in each row),
+and the whole run of this change (README, Results) where it says so.
+
+| # | Finding, in short | Fix in the design | Shown by | Shown yet |
+|---|---|---|---|---|
+| RM-1 | the lock's sf and fs were each other's: the weak-access, strong-pull-up corner at the low supply and cold ran in no row; the watched record's "write margin at sf" was the easiest write | the corrected lock copied (`signoff/lessflip.limits.toml`: fs at 1.62 V, -40 C, high R and C; sf at 1.98 V, 85 C, low R and C); the comments, notes, README and datasheet say the corners as the kit names them, and what the earlier runs' sf was; the watched record made again (`make watched`, `docs/watched-corners.md`) with write margin and differential at fs and ss, 1.62 V, -40 C, and a read-disturb figure at sf, 1.98 V, 85 C; the strike-access record's third corner is fs | every row at fs and sf; the watched record | shown at the moved corners by single runs on this change (`signoff sim signoff/lessflip.toml BENCH --corner fs,sf`): pattern 0 errors and 0 order violations in 48 reads at both (shortest wordline pulse 1.77 ns at fs, 1.98 ns at sf); strike 0 upsets at 500 fC and 1 pC, settle at most 1.9e-6 %, recovery 1.15 ns (fs) and 1.19 ns (sf); spread 0 %; sa_offset sigma 7.9 mV (fs) and 8.8 mV (sf); model_access_error 0.10 % (fs) and 0.95 % (sf); write_margin at sf, 1.62 V 628 mV worst of 30; strike_busy 0 errors at every corner; the watched record: write margin 428 mV at fs and 520 mV at ss (worst of 30, target 300 mV), bitline differential 770 and 885 mV (target 200 mV), read disturb at sf 504 mV worst margin, none flipped (`make watched`, `docs/watched-corners.md`); and the whole run on bca908a (`.ci/run` in a fresh clone): SIGNOFF PASS, 18 of 18 rows met on the corrected corners, pattern 0 errors at every corner, model_access_error 0.10 to 1.10 %, the two faults caught |
+| RM-2 | the SDC's output loads missed each column's own wiring and the replica's precharge gate | every output's `set_load` as the netlists have it, with its sum beside it (`flow/constraint.sdc`: PRE_N 154.8 fF, WDE 152.6, WDE_N 192.5, DR 48.8, RDE 28, AR 16.4, WL_EN 16.7 fF); the flow run again | flow_setup_slack, flow_hold_slack | shown: setup slack 0.180 ns (slow Liberty), hold slack 0.192 ns (fast), 0 violations, 113 cells (`signoff sim signoff/lessflip.toml flow` on the flow's new run; 0.190 and 0.187 ns on the old loads) |
+| RM-3 | the words beside the replica were stale or wrong: three replica cells, a "high" detector threshold, a replica bitline that "falls as a bitline read falls" | `spice/decoder.spice` and `xschem/sae_timer.sch` say one cell, the detector's threshold near mid-rail with its DC figures at the five corners (`benches/sae_detector.sp`), and a replica set to fire early, with what it lacks against a bitline; `docs/notes/sense-enable-replica.md`, "What the replica is", gives its times against the read and what rests on them; the bitline bench prints those times at every corner | the tree; `signoff sim benches/records.toml sae_detector --corner tt,ss,ff,sf,fs`; the bitline bench's reported figures | shown: thresholds 0.893 V (tt, 1.8 V), 0.884 V (fs) and 0.781 V (ss) at 1.62 V, 0.898 V (sf) and 0.987 V (ff) at 1.98 V; at fs the replica bitline crosses VDD/2 within 0.05 ns of the wordline, before the read's bitline moves, and SAE follows 0.47 ns later (`signoff sim signoff/lessflip.toml bitline --corner fs --samples 2`) |
+| RM-4 | strike_busy's onsets were fixed at tt: at ss and fs no strike fell between the wordline's rise and SAE | the deck measures the read's wordline rise and SAE in an unstruck reference read at its corner, then places o1 early, o2 0.45 ns before the wordline, o3 midway to SAE, o4 0.45 ns after SAE, and the write's onset 0.45 ns before its wordline; a failed measure or onsets out of order stop the run; the onsets are printed (`benches/strike_busy.sp`, `docs/notes/busy-column-strike.md`) | strike_busy_errors at every corner, with its printed onsets | shown: 0 errors at every corner; the wordline at 1.26 (ff) to 2.69 ns (ss) and SAE at 1.62 to 3.34 ns after E0, o3 at 1.44 to 3.02 ns; worst droop 412 mV (ss), least differential at SAE 744 mV (fs), both at o2 (`signoff sim signoff/lessflip.toml strike_busy --corner C` at each corner) |
+| RM-5 | the watched record was older than the replica; SAE's line counted its crossings of the columns twice | the record made again (RM-1); SAE's line is `csae_line`, 18 fF, the gaps between the columns' own SAE tracks, in place of the whole 36 fF (`spice/wire_loads.spice`, with the reason that PRE_N, WDE and WDE_N keep theirs) | the watched record; bitline and read after the change | read at ss 4.069 ns at -40 C and 3.956 ns at 85 C (4.125 and 3.936 ns before; `signoff sim signoff/lessflip.toml read --corner ss`, with the flow's new run too); bitline at fs and ss with 30 samples 770 and 885 mV worst (the watched record); bitline at tt, 1.62 V, 30 samples: 788 mV worst (845 mV with the 36 fF line), read 4.069 and 3.956 ns, both in the whole run on bca908a |
+| RM-6 | CI at 99 min, over its budget of 60, before the whole macro adds its checks | the corrected corners add no runs; the budget itself is the room-in-CI work, still open (`ci_time` on the pending list) | the clean-clone time and CPU-minutes | not met: the whole `.ci/run` in a fresh clone on bca908a took 93 min 41 s (349 CPU-minutes), against 99 min 21 s (370) before; no run added; `ci_time` stays pending |

@@ -286,3 +286,12 @@ with and without it); the SPEF's coupling capacitances written between their net
 physics, and the clock nets' partners are mostly still, so no fewer points are expected);
 splitting pattern's march over two runs (wall time, not CPU); and a shallower clock tree, which
 is the sequencer's flow.
+
+## The corrected corners (bca908a)
+
+The whole `.ci/run` in a fresh clone with an empty HOME, nothing else on the machine: 93 min
+41 s, 349 CPU-minutes of user and system time (`/usr/bin/time -v`), SIGNOFF PASS on both
+configurations. Moving fs to 1.62 V, -40 C and sf to 1.98 V, 85 C added no run; pattern's
+five corners took 187 core-minutes (38.8 min for the longest, four whole-macro runs at a time),
+strike_busy 40 with its reference reads, bitline 42. Each bench's share is in the README's
+run-time table. No new attempt at the run time was made with this change.
