@@ -381,7 +381,7 @@ bench's deck as signoff writes it with the routed sequencer, and 206 s with the 
 without the wiring capacitors, which add a third more timepoints (2535 accepted against 1869);
 `signoff sim ... power --corner tt` with the synthesised sequencer took 192 s of CPU.
 pattern at ss took 31.9 minutes alone against 23.2 in the whole run (four at a time). The
-whole run has not been made on the routed sequencer: at that rate pattern at sf, its longest
+whole run has not been made on the routed sequencer: at that rate pattern at sf (then 1.62 V, -40 C), its longest
 run at 40 minutes, would take about 55, and `.ci/run`, at 58 min 43 s before, would run past its
 60 minutes.
 
