@@ -9,8 +9,8 @@ schematic; bitline is the sequencer (the kit's cells, their layouts extracted), 
 with the sense enable timer, and columns 13 to 15 with the drawn core in place as its
 extraction (signoff's status words read "on the schematic" while any block in the run is
 one). The targets are the plan's watched figures, not rows: a sample under its target is
-counted and kept here, never dropped. The rows' own limits (200 mV and 100 mV) stand at
-every corner.
+counted and kept here, never dropped. The rows' own limits (200 mV and 100 mV) and their
+30 samples run at tt in the whole run.
 
 | Figure | Corner | Target | Worst sample | Samples under target | Row status there | Run | Time |
 |---|---|---|---|---|---|---|---|
