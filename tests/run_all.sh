@@ -5,20 +5,46 @@
 set -u
 cd "$(dirname "$0")/.."
 passed=0; failed=0
+count() {  # count NAME STATUS: one step's verdict
+  if [ "$2" -eq 0 ]; then passed=$((passed + 1)); echo "PASS: $1"; else failed=$((failed + 1)); echo "FAIL: $1"; fi
+}
 step() {
   local name=$1; shift
   echo "=== $name"
-  if "$@"; then passed=$((passed + 1)); echo "PASS: $name"; else failed=$((failed + 1)); echo "FAIL: $name"; fi
+  "$@"
+  count "$name" $?
 }
 step "build from source" make all
 step "unit tests (tools)" python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# signoff/lessflip.toml holds the whole-macro and slice benches: four runs at a time, since a
+# whole-macro run holds 4.1 GB (the kit's transistor models are copied for each of its 6500
+# devices) and five of them with the rest overran 24 GB. Its runs leave four of the eight cores
+# idle, so the drawn blocks' configurations run beside it, one after another, two runs at a time
+# (signoff/core.toml: 0.4 GB at its largest process, Magic's and KLayout's checks). Each
+# configuration's output goes to its own log, printed whole when it ends; its verdict is
+# signoff's exit status (SIGNOFF OPEN exits 0 while every miss is on the pending list).
+logs=build/ci
+mkdir -p "$logs"
+heavy=signoff/lessflip.toml
+echo "=== signoff run $heavy (in the background, -j 4)"
+signoff run "$heavy" -j 4 > "$logs/lessflip.log" 2>&1 &
+heavy_pid=$!
 for config in signoff/*.toml; do
-  case "$config" in *.limits.toml) continue ;; esac
-  # The verdict is the last line: SIGNOFF OPEN exits 0 while every miss is on the pending list.
-  # Four runs at a time: a whole-macro run holds 3.9 GB (the kit's transistor models are
-  # copied for each of its 6500 devices), and five of them with the rest overran 24 GB.
-  step "signoff run $config" signoff run "$config" -j 4
+  case "$config" in *.limits.toml|"$heavy") continue ;; esac
+  name=$(basename "$config" .toml)
+  echo "=== signoff run $config (beside $heavy, -j 2)"
+  signoff run "$config" -j 2 > "$logs/$name.log" 2>&1
+  status=$?
+  cat "$logs/$name.log"
+  count "signoff run $config" $status
 done
+wait "$heavy_pid"
+status=$?
+echo "=== signoff run $heavy (its output)"
+cat "$logs/lessflip.log"
+count "signoff run $heavy" $status
+
 echo "=== signoff/pending (open rows, parts not yet built)"
 cat signoff/pending
 echo "$passed passed, $failed failed"
