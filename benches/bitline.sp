@@ -32,147 +32,103 @@ bitline: bitline differential at sense enable, far cell, opposite data in the ot
 .include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
 .include "../spice/column.spice"
-.include "../build/benches/bitline.stim.spice"
+.include "../spice/read_path.spice"
 
 vdd vdd 0 {vdd}
 * the input drivers have a supply of their own
 vdrv vdrv 0 {vdd}
 
+* The read path first, then what drives it: the kit's devices take their mismatch draws in
+* the order of the netlist, so the read path's draws do not hang on what drives it.
+xrp ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wde wde_n dr13 dr14 dr15
++ sae q_a q_b q_c bl_a blb_a bl_b blb_b bl_c blb_c
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 read_path_three
+* the drawn core, words 13 to 15 of the three columns and column 14's periphery (its
+* extraction), at the top level so that its inner nodes keep the names the .ic lines give
+xcore bl_c blb_c bl_a blb_a bl_b blb_b wl13 wl14 wl15 pre_n wde wde_n dr14 sae q_a vdd 0 core
+* thirteen cells on each wordline read, as the rest of the word (bitlines at VDD)
+xr0 wl0 vdd 0 word_rest13
+xr15 wl15 vdd 0 word_rest13
+.include "../build/benches/bitline.stim.spice"
 xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
 + wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl
-xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae vdd 0 decoder
-* column 13 (C, load only), 14 (A) and 15 (B), as in spice/array_core.spice
-xcc bl_c blb_c wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 pre_n wde wde_n dr13 sae q_c vdd 0 column_edge
-xca bl_a blb_a wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 vdd 0 column_lower
-xcb bl_b blb_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 pre_n wde wde_n dr15 sae q_b vdd 0 column_edge
-xcore bl_c blb_c bl_a blb_a bl_b blb_b wl13 wl14 wl15 pre_n wde wde_n dr14 sae q_a vdd 0 core
-* each output loaded with 10 fF
-cqa q_a 0 10f
-cqb q_b 0 10f
-cqc q_c 0 10f
-* wire loads as in lessflip_sram.spice (address lines, WL_EN) and wire_loads.spice (WL, controls)
-car0 ar0 0 8f
-carn0 arn0 0 8f
-car1 ar1 0 8f
-carn1 arn1 0 8f
-car2 ar2 0 8f
-carn2 arn2 0 8f
-car3 ar3 0 8f
-carn3 arn3 0 8f
-cwlen wl_en 0 10f
-crde rde 0 20f
-xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
-* the gates of the thirteen columns not simulated (see above)
-cgpre pre_n 0 56f
-cgwde wde 0 66f
-cgwden wde_n 0 88f
-cgsae sae 0 116f
-* and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
-xcw pre_n wde wde_n sae 0 ctl_wires n=13
-* thirteen cells on each wordline read, as the rest of the word (bitlines at VDD)
-xr0_0 vdd vdd wl0 vdd 0 dice_cell
-xr0_1 vdd vdd wl0 vdd 0 dice_cell
-xr0_2 vdd vdd wl0 vdd 0 dice_cell
-xr0_3 vdd vdd wl0 vdd 0 dice_cell
-xr0_4 vdd vdd wl0 vdd 0 dice_cell
-xr0_5 vdd vdd wl0 vdd 0 dice_cell
-xr0_6 vdd vdd wl0 vdd 0 dice_cell
-xr0_7 vdd vdd wl0 vdd 0 dice_cell
-xr0_8 vdd vdd wl0 vdd 0 dice_cell
-xr0_9 vdd vdd wl0 vdd 0 dice_cell
-xr0_10 vdd vdd wl0 vdd 0 dice_cell
-xr0_11 vdd vdd wl0 vdd 0 dice_cell
-xr0_12 vdd vdd wl0 vdd 0 dice_cell
-xr15_0 vdd vdd wl15 vdd 0 dice_cell
-xr15_1 vdd vdd wl15 vdd 0 dice_cell
-xr15_2 vdd vdd wl15 vdd 0 dice_cell
-xr15_3 vdd vdd wl15 vdd 0 dice_cell
-xr15_4 vdd vdd wl15 vdd 0 dice_cell
-xr15_5 vdd vdd wl15 vdd 0 dice_cell
-xr15_6 vdd vdd wl15 vdd 0 dice_cell
-xr15_7 vdd vdd wl15 vdd 0 dice_cell
-xr15_8 vdd vdd wl15 vdd 0 dice_cell
-xr15_9 vdd vdd wl15 vdd 0 dice_cell
-xr15_10 vdd vdd wl15 vdd 0 dice_cell
-xr15_11 vdd vdd wl15 vdd 0 dice_cell
-xr15_12 vdd vdd wl15 vdd 0 dice_cell
 * stored data: column A word 15 = 1, words 0-14 = 0; column B the inverse (X1 = X3 high is 1)
-.ic v(xca.xc0.x1)=0 v(xca.xc0.x3)=0 v(xca.xc0.x2)={vdd} v(xca.xc0.x4)={vdd}
-.ic v(xca.xc1.x1)=0 v(xca.xc1.x3)=0 v(xca.xc1.x2)={vdd} v(xca.xc1.x4)={vdd}
-.ic v(xca.xc2.x1)=0 v(xca.xc2.x3)=0 v(xca.xc2.x2)={vdd} v(xca.xc2.x4)={vdd}
-.ic v(xca.xc3.x1)=0 v(xca.xc3.x3)=0 v(xca.xc3.x2)={vdd} v(xca.xc3.x4)={vdd}
-.ic v(xca.xc4.x1)=0 v(xca.xc4.x3)=0 v(xca.xc4.x2)={vdd} v(xca.xc4.x4)={vdd}
-.ic v(xca.xc5.x1)=0 v(xca.xc5.x3)=0 v(xca.xc5.x2)={vdd} v(xca.xc5.x4)={vdd}
-.ic v(xca.xc6.x1)=0 v(xca.xc6.x3)=0 v(xca.xc6.x2)={vdd} v(xca.xc6.x4)={vdd}
-.ic v(xca.xc7.x1)=0 v(xca.xc7.x3)=0 v(xca.xc7.x2)={vdd} v(xca.xc7.x4)={vdd}
-.ic v(xca.xc8.x1)=0 v(xca.xc8.x3)=0 v(xca.xc8.x2)={vdd} v(xca.xc8.x4)={vdd}
-.ic v(xca.xc9.x1)=0 v(xca.xc9.x3)=0 v(xca.xc9.x2)={vdd} v(xca.xc9.x4)={vdd}
-.ic v(xca.xc10.x1)=0 v(xca.xc10.x3)=0 v(xca.xc10.x2)={vdd} v(xca.xc10.x4)={vdd}
-.ic v(xca.xc11.x1)=0 v(xca.xc11.x3)=0 v(xca.xc11.x2)={vdd} v(xca.xc11.x4)={vdd}
-.ic v(xca.xc12.x1)=0 v(xca.xc12.x3)=0 v(xca.xc12.x2)={vdd} v(xca.xc12.x4)={vdd}
+.ic v(xrp.xca.xc0.x1)=0 v(xrp.xca.xc0.x3)=0 v(xrp.xca.xc0.x2)={vdd} v(xrp.xca.xc0.x4)={vdd}
+.ic v(xrp.xca.xc1.x1)=0 v(xrp.xca.xc1.x3)=0 v(xrp.xca.xc1.x2)={vdd} v(xrp.xca.xc1.x4)={vdd}
+.ic v(xrp.xca.xc2.x1)=0 v(xrp.xca.xc2.x3)=0 v(xrp.xca.xc2.x2)={vdd} v(xrp.xca.xc2.x4)={vdd}
+.ic v(xrp.xca.xc3.x1)=0 v(xrp.xca.xc3.x3)=0 v(xrp.xca.xc3.x2)={vdd} v(xrp.xca.xc3.x4)={vdd}
+.ic v(xrp.xca.xc4.x1)=0 v(xrp.xca.xc4.x3)=0 v(xrp.xca.xc4.x2)={vdd} v(xrp.xca.xc4.x4)={vdd}
+.ic v(xrp.xca.xc5.x1)=0 v(xrp.xca.xc5.x3)=0 v(xrp.xca.xc5.x2)={vdd} v(xrp.xca.xc5.x4)={vdd}
+.ic v(xrp.xca.xc6.x1)=0 v(xrp.xca.xc6.x3)=0 v(xrp.xca.xc6.x2)={vdd} v(xrp.xca.xc6.x4)={vdd}
+.ic v(xrp.xca.xc7.x1)=0 v(xrp.xca.xc7.x3)=0 v(xrp.xca.xc7.x2)={vdd} v(xrp.xca.xc7.x4)={vdd}
+.ic v(xrp.xca.xc8.x1)=0 v(xrp.xca.xc8.x3)=0 v(xrp.xca.xc8.x2)={vdd} v(xrp.xca.xc8.x4)={vdd}
+.ic v(xrp.xca.xc9.x1)=0 v(xrp.xca.xc9.x3)=0 v(xrp.xca.xc9.x2)={vdd} v(xrp.xca.xc9.x4)={vdd}
+.ic v(xrp.xca.xc10.x1)=0 v(xrp.xca.xc10.x3)=0 v(xrp.xca.xc10.x2)={vdd} v(xrp.xca.xc10.x4)={vdd}
+.ic v(xrp.xca.xc11.x1)=0 v(xrp.xca.xc11.x3)=0 v(xrp.xca.xc11.x2)={vdd} v(xrp.xca.xc11.x4)={vdd}
+.ic v(xrp.xca.xc12.x1)=0 v(xrp.xca.xc12.x3)=0 v(xrp.xca.xc12.x2)={vdd} v(xrp.xca.xc12.x4)={vdd}
 .ic v(xcore.xc01.x1)=0 v(xcore.xc01.x3)=0 v(xcore.xc01.x2)={vdd} v(xcore.xc01.x4)={vdd}
 .ic v(xcore.xc11.x1)=0 v(xcore.xc11.x3)=0 v(xcore.xc11.x2)={vdd} v(xcore.xc11.x4)={vdd}
 .ic v(xcore.xc21.x1)={vdd} v(xcore.xc21.x3)={vdd} v(xcore.xc21.x2)=0 v(xcore.xc21.x4)=0
-.ic v(xcb.xlow.xc0.x1)={vdd} v(xcb.xlow.xc0.x3)={vdd} v(xcb.xlow.xc0.x2)=0 v(xcb.xlow.xc0.x4)=0
-.ic v(xcb.xlow.xc1.x1)={vdd} v(xcb.xlow.xc1.x3)={vdd} v(xcb.xlow.xc1.x2)=0 v(xcb.xlow.xc1.x4)=0
-.ic v(xcb.xlow.xc2.x1)={vdd} v(xcb.xlow.xc2.x3)={vdd} v(xcb.xlow.xc2.x2)=0 v(xcb.xlow.xc2.x4)=0
-.ic v(xcb.xlow.xc3.x1)={vdd} v(xcb.xlow.xc3.x3)={vdd} v(xcb.xlow.xc3.x2)=0 v(xcb.xlow.xc3.x4)=0
-.ic v(xcb.xlow.xc4.x1)={vdd} v(xcb.xlow.xc4.x3)={vdd} v(xcb.xlow.xc4.x2)=0 v(xcb.xlow.xc4.x4)=0
-.ic v(xcb.xlow.xc5.x1)={vdd} v(xcb.xlow.xc5.x3)={vdd} v(xcb.xlow.xc5.x2)=0 v(xcb.xlow.xc5.x4)=0
-.ic v(xcb.xlow.xc6.x1)={vdd} v(xcb.xlow.xc6.x3)={vdd} v(xcb.xlow.xc6.x2)=0 v(xcb.xlow.xc6.x4)=0
-.ic v(xcb.xlow.xc7.x1)={vdd} v(xcb.xlow.xc7.x3)={vdd} v(xcb.xlow.xc7.x2)=0 v(xcb.xlow.xc7.x4)=0
-.ic v(xcb.xlow.xc8.x1)={vdd} v(xcb.xlow.xc8.x3)={vdd} v(xcb.xlow.xc8.x2)=0 v(xcb.xlow.xc8.x4)=0
-.ic v(xcb.xlow.xc9.x1)={vdd} v(xcb.xlow.xc9.x3)={vdd} v(xcb.xlow.xc9.x2)=0 v(xcb.xlow.xc9.x4)=0
-.ic v(xcb.xlow.xc10.x1)={vdd} v(xcb.xlow.xc10.x3)={vdd} v(xcb.xlow.xc10.x2)=0 v(xcb.xlow.xc10.x4)=0
-.ic v(xcb.xlow.xc11.x1)={vdd} v(xcb.xlow.xc11.x3)={vdd} v(xcb.xlow.xc11.x2)=0 v(xcb.xlow.xc11.x4)=0
-.ic v(xcb.xlow.xc12.x1)={vdd} v(xcb.xlow.xc12.x3)={vdd} v(xcb.xlow.xc12.x2)=0 v(xcb.xlow.xc12.x4)=0
+.ic v(xrp.xcb.xlow.xc0.x1)={vdd} v(xrp.xcb.xlow.xc0.x3)={vdd} v(xrp.xcb.xlow.xc0.x2)=0 v(xrp.xcb.xlow.xc0.x4)=0
+.ic v(xrp.xcb.xlow.xc1.x1)={vdd} v(xrp.xcb.xlow.xc1.x3)={vdd} v(xrp.xcb.xlow.xc1.x2)=0 v(xrp.xcb.xlow.xc1.x4)=0
+.ic v(xrp.xcb.xlow.xc2.x1)={vdd} v(xrp.xcb.xlow.xc2.x3)={vdd} v(xrp.xcb.xlow.xc2.x2)=0 v(xrp.xcb.xlow.xc2.x4)=0
+.ic v(xrp.xcb.xlow.xc3.x1)={vdd} v(xrp.xcb.xlow.xc3.x3)={vdd} v(xrp.xcb.xlow.xc3.x2)=0 v(xrp.xcb.xlow.xc3.x4)=0
+.ic v(xrp.xcb.xlow.xc4.x1)={vdd} v(xrp.xcb.xlow.xc4.x3)={vdd} v(xrp.xcb.xlow.xc4.x2)=0 v(xrp.xcb.xlow.xc4.x4)=0
+.ic v(xrp.xcb.xlow.xc5.x1)={vdd} v(xrp.xcb.xlow.xc5.x3)={vdd} v(xrp.xcb.xlow.xc5.x2)=0 v(xrp.xcb.xlow.xc5.x4)=0
+.ic v(xrp.xcb.xlow.xc6.x1)={vdd} v(xrp.xcb.xlow.xc6.x3)={vdd} v(xrp.xcb.xlow.xc6.x2)=0 v(xrp.xcb.xlow.xc6.x4)=0
+.ic v(xrp.xcb.xlow.xc7.x1)={vdd} v(xrp.xcb.xlow.xc7.x3)={vdd} v(xrp.xcb.xlow.xc7.x2)=0 v(xrp.xcb.xlow.xc7.x4)=0
+.ic v(xrp.xcb.xlow.xc8.x1)={vdd} v(xrp.xcb.xlow.xc8.x3)={vdd} v(xrp.xcb.xlow.xc8.x2)=0 v(xrp.xcb.xlow.xc8.x4)=0
+.ic v(xrp.xcb.xlow.xc9.x1)={vdd} v(xrp.xcb.xlow.xc9.x3)={vdd} v(xrp.xcb.xlow.xc9.x2)=0 v(xrp.xcb.xlow.xc9.x4)=0
+.ic v(xrp.xcb.xlow.xc10.x1)={vdd} v(xrp.xcb.xlow.xc10.x3)={vdd} v(xrp.xcb.xlow.xc10.x2)=0 v(xrp.xcb.xlow.xc10.x4)=0
+.ic v(xrp.xcb.xlow.xc11.x1)={vdd} v(xrp.xcb.xlow.xc11.x3)={vdd} v(xrp.xcb.xlow.xc11.x2)=0 v(xrp.xcb.xlow.xc11.x4)=0
+.ic v(xrp.xcb.xlow.xc12.x1)={vdd} v(xrp.xcb.xlow.xc12.x3)={vdd} v(xrp.xcb.xlow.xc12.x2)=0 v(xrp.xcb.xlow.xc12.x4)=0
 .ic v(xcore.xc02.x1)={vdd} v(xcore.xc02.x3)={vdd} v(xcore.xc02.x2)=0 v(xcore.xc02.x4)=0
 .ic v(xcore.xc12.x1)={vdd} v(xcore.xc12.x3)={vdd} v(xcore.xc12.x2)=0 v(xcore.xc12.x4)=0
 .ic v(xcore.xc22.x1)=0 v(xcore.xc22.x3)=0 v(xcore.xc22.x2)={vdd} v(xcore.xc22.x4)={vdd}
 * column C and the rest of the words: alternating data
-.ic v(xcc.xlow.xc0.x1)={vdd} v(xcc.xlow.xc0.x3)={vdd} v(xcc.xlow.xc0.x2)=0 v(xcc.xlow.xc0.x4)=0
-.ic v(xcc.xlow.xc1.x1)=0 v(xcc.xlow.xc1.x3)=0 v(xcc.xlow.xc1.x2)={vdd} v(xcc.xlow.xc1.x4)={vdd}
-.ic v(xcc.xlow.xc2.x1)={vdd} v(xcc.xlow.xc2.x3)={vdd} v(xcc.xlow.xc2.x2)=0 v(xcc.xlow.xc2.x4)=0
-.ic v(xcc.xlow.xc3.x1)=0 v(xcc.xlow.xc3.x3)=0 v(xcc.xlow.xc3.x2)={vdd} v(xcc.xlow.xc3.x4)={vdd}
-.ic v(xcc.xlow.xc4.x1)={vdd} v(xcc.xlow.xc4.x3)={vdd} v(xcc.xlow.xc4.x2)=0 v(xcc.xlow.xc4.x4)=0
-.ic v(xcc.xlow.xc5.x1)=0 v(xcc.xlow.xc5.x3)=0 v(xcc.xlow.xc5.x2)={vdd} v(xcc.xlow.xc5.x4)={vdd}
-.ic v(xcc.xlow.xc6.x1)={vdd} v(xcc.xlow.xc6.x3)={vdd} v(xcc.xlow.xc6.x2)=0 v(xcc.xlow.xc6.x4)=0
-.ic v(xcc.xlow.xc7.x1)=0 v(xcc.xlow.xc7.x3)=0 v(xcc.xlow.xc7.x2)={vdd} v(xcc.xlow.xc7.x4)={vdd}
-.ic v(xcc.xlow.xc8.x1)={vdd} v(xcc.xlow.xc8.x3)={vdd} v(xcc.xlow.xc8.x2)=0 v(xcc.xlow.xc8.x4)=0
-.ic v(xcc.xlow.xc9.x1)=0 v(xcc.xlow.xc9.x3)=0 v(xcc.xlow.xc9.x2)={vdd} v(xcc.xlow.xc9.x4)={vdd}
-.ic v(xcc.xlow.xc10.x1)={vdd} v(xcc.xlow.xc10.x3)={vdd} v(xcc.xlow.xc10.x2)=0 v(xcc.xlow.xc10.x4)=0
-.ic v(xcc.xlow.xc11.x1)=0 v(xcc.xlow.xc11.x3)=0 v(xcc.xlow.xc11.x2)={vdd} v(xcc.xlow.xc11.x4)={vdd}
-.ic v(xcc.xlow.xc12.x1)={vdd} v(xcc.xlow.xc12.x3)={vdd} v(xcc.xlow.xc12.x2)=0 v(xcc.xlow.xc12.x4)=0
+.ic v(xrp.xcc.xlow.xc0.x1)={vdd} v(xrp.xcc.xlow.xc0.x3)={vdd} v(xrp.xcc.xlow.xc0.x2)=0 v(xrp.xcc.xlow.xc0.x4)=0
+.ic v(xrp.xcc.xlow.xc1.x1)=0 v(xrp.xcc.xlow.xc1.x3)=0 v(xrp.xcc.xlow.xc1.x2)={vdd} v(xrp.xcc.xlow.xc1.x4)={vdd}
+.ic v(xrp.xcc.xlow.xc2.x1)={vdd} v(xrp.xcc.xlow.xc2.x3)={vdd} v(xrp.xcc.xlow.xc2.x2)=0 v(xrp.xcc.xlow.xc2.x4)=0
+.ic v(xrp.xcc.xlow.xc3.x1)=0 v(xrp.xcc.xlow.xc3.x3)=0 v(xrp.xcc.xlow.xc3.x2)={vdd} v(xrp.xcc.xlow.xc3.x4)={vdd}
+.ic v(xrp.xcc.xlow.xc4.x1)={vdd} v(xrp.xcc.xlow.xc4.x3)={vdd} v(xrp.xcc.xlow.xc4.x2)=0 v(xrp.xcc.xlow.xc4.x4)=0
+.ic v(xrp.xcc.xlow.xc5.x1)=0 v(xrp.xcc.xlow.xc5.x3)=0 v(xrp.xcc.xlow.xc5.x2)={vdd} v(xrp.xcc.xlow.xc5.x4)={vdd}
+.ic v(xrp.xcc.xlow.xc6.x1)={vdd} v(xrp.xcc.xlow.xc6.x3)={vdd} v(xrp.xcc.xlow.xc6.x2)=0 v(xrp.xcc.xlow.xc6.x4)=0
+.ic v(xrp.xcc.xlow.xc7.x1)=0 v(xrp.xcc.xlow.xc7.x3)=0 v(xrp.xcc.xlow.xc7.x2)={vdd} v(xrp.xcc.xlow.xc7.x4)={vdd}
+.ic v(xrp.xcc.xlow.xc8.x1)={vdd} v(xrp.xcc.xlow.xc8.x3)={vdd} v(xrp.xcc.xlow.xc8.x2)=0 v(xrp.xcc.xlow.xc8.x4)=0
+.ic v(xrp.xcc.xlow.xc9.x1)=0 v(xrp.xcc.xlow.xc9.x3)=0 v(xrp.xcc.xlow.xc9.x2)={vdd} v(xrp.xcc.xlow.xc9.x4)={vdd}
+.ic v(xrp.xcc.xlow.xc10.x1)={vdd} v(xrp.xcc.xlow.xc10.x3)={vdd} v(xrp.xcc.xlow.xc10.x2)=0 v(xrp.xcc.xlow.xc10.x4)=0
+.ic v(xrp.xcc.xlow.xc11.x1)=0 v(xrp.xcc.xlow.xc11.x3)=0 v(xrp.xcc.xlow.xc11.x2)={vdd} v(xrp.xcc.xlow.xc11.x4)={vdd}
+.ic v(xrp.xcc.xlow.xc12.x1)={vdd} v(xrp.xcc.xlow.xc12.x3)={vdd} v(xrp.xcc.xlow.xc12.x2)=0 v(xrp.xcc.xlow.xc12.x4)=0
 .ic v(xcore.xc00.x1)=0 v(xcore.xc00.x3)=0 v(xcore.xc00.x2)={vdd} v(xcore.xc00.x4)={vdd}
 .ic v(xcore.xc10.x1)={vdd} v(xcore.xc10.x3)={vdd} v(xcore.xc10.x2)=0 v(xcore.xc10.x4)=0
 .ic v(xcore.xc20.x1)=0 v(xcore.xc20.x3)=0 v(xcore.xc20.x2)={vdd} v(xcore.xc20.x4)={vdd}
-.ic v(xr0_0.x1)={vdd} v(xr0_0.x3)={vdd} v(xr0_0.x2)=0 v(xr0_0.x4)=0
-.ic v(xr0_1.x1)=0 v(xr0_1.x3)=0 v(xr0_1.x2)={vdd} v(xr0_1.x4)={vdd}
-.ic v(xr0_2.x1)={vdd} v(xr0_2.x3)={vdd} v(xr0_2.x2)=0 v(xr0_2.x4)=0
-.ic v(xr0_3.x1)=0 v(xr0_3.x3)=0 v(xr0_3.x2)={vdd} v(xr0_3.x4)={vdd}
-.ic v(xr0_4.x1)={vdd} v(xr0_4.x3)={vdd} v(xr0_4.x2)=0 v(xr0_4.x4)=0
-.ic v(xr0_5.x1)=0 v(xr0_5.x3)=0 v(xr0_5.x2)={vdd} v(xr0_5.x4)={vdd}
-.ic v(xr0_6.x1)={vdd} v(xr0_6.x3)={vdd} v(xr0_6.x2)=0 v(xr0_6.x4)=0
-.ic v(xr0_7.x1)=0 v(xr0_7.x3)=0 v(xr0_7.x2)={vdd} v(xr0_7.x4)={vdd}
-.ic v(xr0_8.x1)={vdd} v(xr0_8.x3)={vdd} v(xr0_8.x2)=0 v(xr0_8.x4)=0
-.ic v(xr0_9.x1)=0 v(xr0_9.x3)=0 v(xr0_9.x2)={vdd} v(xr0_9.x4)={vdd}
-.ic v(xr0_10.x1)={vdd} v(xr0_10.x3)={vdd} v(xr0_10.x2)=0 v(xr0_10.x4)=0
-.ic v(xr0_11.x1)=0 v(xr0_11.x3)=0 v(xr0_11.x2)={vdd} v(xr0_11.x4)={vdd}
-.ic v(xr0_12.x1)={vdd} v(xr0_12.x3)={vdd} v(xr0_12.x2)=0 v(xr0_12.x4)=0
-.ic v(xr15_0.x1)={vdd} v(xr15_0.x3)={vdd} v(xr15_0.x2)=0 v(xr15_0.x4)=0
-.ic v(xr15_1.x1)=0 v(xr15_1.x3)=0 v(xr15_1.x2)={vdd} v(xr15_1.x4)={vdd}
-.ic v(xr15_2.x1)={vdd} v(xr15_2.x3)={vdd} v(xr15_2.x2)=0 v(xr15_2.x4)=0
-.ic v(xr15_3.x1)=0 v(xr15_3.x3)=0 v(xr15_3.x2)={vdd} v(xr15_3.x4)={vdd}
-.ic v(xr15_4.x1)={vdd} v(xr15_4.x3)={vdd} v(xr15_4.x2)=0 v(xr15_4.x4)=0
-.ic v(xr15_5.x1)=0 v(xr15_5.x3)=0 v(xr15_5.x2)={vdd} v(xr15_5.x4)={vdd}
-.ic v(xr15_6.x1)={vdd} v(xr15_6.x3)={vdd} v(xr15_6.x2)=0 v(xr15_6.x4)=0
-.ic v(xr15_7.x1)=0 v(xr15_7.x3)=0 v(xr15_7.x2)={vdd} v(xr15_7.x4)={vdd}
-.ic v(xr15_8.x1)={vdd} v(xr15_8.x3)={vdd} v(xr15_8.x2)=0 v(xr15_8.x4)=0
-.ic v(xr15_9.x1)=0 v(xr15_9.x3)=0 v(xr15_9.x2)={vdd} v(xr15_9.x4)={vdd}
-.ic v(xr15_10.x1)={vdd} v(xr15_10.x3)={vdd} v(xr15_10.x2)=0 v(xr15_10.x4)=0
-.ic v(xr15_11.x1)=0 v(xr15_11.x3)=0 v(xr15_11.x2)={vdd} v(xr15_11.x4)={vdd}
-.ic v(xr15_12.x1)={vdd} v(xr15_12.x3)={vdd} v(xr15_12.x2)=0 v(xr15_12.x4)=0
+.ic v(xr0.xc0.x1)={vdd} v(xr0.xc0.x3)={vdd} v(xr0.xc0.x2)=0 v(xr0.xc0.x4)=0
+.ic v(xr0.xc1.x1)=0 v(xr0.xc1.x3)=0 v(xr0.xc1.x2)={vdd} v(xr0.xc1.x4)={vdd}
+.ic v(xr0.xc2.x1)={vdd} v(xr0.xc2.x3)={vdd} v(xr0.xc2.x2)=0 v(xr0.xc2.x4)=0
+.ic v(xr0.xc3.x1)=0 v(xr0.xc3.x3)=0 v(xr0.xc3.x2)={vdd} v(xr0.xc3.x4)={vdd}
+.ic v(xr0.xc4.x1)={vdd} v(xr0.xc4.x3)={vdd} v(xr0.xc4.x2)=0 v(xr0.xc4.x4)=0
+.ic v(xr0.xc5.x1)=0 v(xr0.xc5.x3)=0 v(xr0.xc5.x2)={vdd} v(xr0.xc5.x4)={vdd}
+.ic v(xr0.xc6.x1)={vdd} v(xr0.xc6.x3)={vdd} v(xr0.xc6.x2)=0 v(xr0.xc6.x4)=0
+.ic v(xr0.xc7.x1)=0 v(xr0.xc7.x3)=0 v(xr0.xc7.x2)={vdd} v(xr0.xc7.x4)={vdd}
+.ic v(xr0.xc8.x1)={vdd} v(xr0.xc8.x3)={vdd} v(xr0.xc8.x2)=0 v(xr0.xc8.x4)=0
+.ic v(xr0.xc9.x1)=0 v(xr0.xc9.x3)=0 v(xr0.xc9.x2)={vdd} v(xr0.xc9.x4)={vdd}
+.ic v(xr0.xc10.x1)={vdd} v(xr0.xc10.x3)={vdd} v(xr0.xc10.x2)=0 v(xr0.xc10.x4)=0
+.ic v(xr0.xc11.x1)=0 v(xr0.xc11.x3)=0 v(xr0.xc11.x2)={vdd} v(xr0.xc11.x4)={vdd}
+.ic v(xr0.xc12.x1)={vdd} v(xr0.xc12.x3)={vdd} v(xr0.xc12.x2)=0 v(xr0.xc12.x4)=0
+.ic v(xr15.xc0.x1)={vdd} v(xr15.xc0.x3)={vdd} v(xr15.xc0.x2)=0 v(xr15.xc0.x4)=0
+.ic v(xr15.xc1.x1)=0 v(xr15.xc1.x3)=0 v(xr15.xc1.x2)={vdd} v(xr15.xc1.x4)={vdd}
+.ic v(xr15.xc2.x1)={vdd} v(xr15.xc2.x3)={vdd} v(xr15.xc2.x2)=0 v(xr15.xc2.x4)=0
+.ic v(xr15.xc3.x1)=0 v(xr15.xc3.x3)=0 v(xr15.xc3.x2)={vdd} v(xr15.xc3.x4)={vdd}
+.ic v(xr15.xc4.x1)={vdd} v(xr15.xc4.x3)={vdd} v(xr15.xc4.x2)=0 v(xr15.xc4.x4)=0
+.ic v(xr15.xc5.x1)=0 v(xr15.xc5.x3)=0 v(xr15.xc5.x2)={vdd} v(xr15.xc5.x4)={vdd}
+.ic v(xr15.xc6.x1)={vdd} v(xr15.xc6.x3)={vdd} v(xr15.xc6.x2)=0 v(xr15.xc6.x4)=0
+.ic v(xr15.xc7.x1)=0 v(xr15.xc7.x3)=0 v(xr15.xc7.x2)={vdd} v(xr15.xc7.x4)={vdd}
+.ic v(xr15.xc8.x1)={vdd} v(xr15.xc8.x3)={vdd} v(xr15.xc8.x2)=0 v(xr15.xc8.x4)=0
+.ic v(xr15.xc9.x1)=0 v(xr15.xc9.x3)=0 v(xr15.xc9.x2)={vdd} v(xr15.xc9.x4)={vdd}
+.ic v(xr15.xc10.x1)={vdd} v(xr15.xc10.x3)={vdd} v(xr15.xc10.x2)=0 v(xr15.xc10.x4)=0
+.ic v(xr15.xc11.x1)=0 v(xr15.xc11.x3)=0 v(xr15.xc11.x2)={vdd} v(xr15.xc11.x4)={vdd}
+.ic v(xr15.xc12.x1)={vdd} v(xr15.xc12.x3)={vdd} v(xr15.xc12.x2)=0 v(xr15.xc12.x4)=0
 
 * trapezoidal with KLU: the differential here is hundreds of mV, and 30 samples run in CI.
 * No device bypass here (the whole-macro decks have it): it moved dv_mv by 1 mV for a tenth
@@ -181,7 +137,7 @@ xr15_12 vdd vdd wl15 vdd 0 dice_cell
 .tran 0.5n {tstop}
 .control
 set num_threads=1
-save v(vdd) v(clk) v(sae) v(bl_a) v(blb_a) v(bl_b) v(blb_b) v(q_a) v(q_b) v(wl0) v(wl15) v(xdec.rbl) v(xdec.xsaet.rwl)
+save v(vdd) v(clk) v(sae) v(bl_a) v(blb_a) v(bl_b) v(blb_b) v(q_a) v(q_b) v(wl0) v(wl15) v(xrp.xdec.rbl) v(xrp.xdec.xsaet.rwl)
 run
 let half = v(vdd)[0]/2
 * the read of word 15 has its E0 at 45 ns (benches/bitline.seq: edge 9 of 5 ns)
@@ -206,8 +162,8 @@ let tsae_ns = 1e9*tsae - 45
 * after E0, and the lesser fall from the supply of the read's low bitlines (column A's BLB,
 * column B's BL) at that moment and at SAE
 meas tran twl when v(wl15)=$&half rise=1 td=45n
-meas tran trwl when v(xdec.xsaet.rwl)=$&half rise=1 td=45n
-meas tran trbl when v(xdec.rbl)=$&half fall=1 td=45n
+meas tran trwl when v(xrp.xdec.xsaet.rwl)=$&half rise=1 td=45n
+meas tran trbl when v(xrp.xdec.rbl)=$&half fall=1 td=45n
 meas tran a_blb_r find v(blb_a) at=$&trbl
 meas tran b_bl_r find v(bl_b) at=$&trbl
 let twl_ns = 1e9*twl - 45

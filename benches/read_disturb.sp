@@ -56,61 +56,29 @@ read_disturb: the low storage nodes of a DICE cell during a read of its word, be
 .include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
 .include "../spice/column.spice"
-.include "../build/benches/read_disturb.stim.spice"
+.include "../spice/read_path.spice"
 
 vdd vdd 0 {vdd}
 * the input drivers have a supply of their own
 vdrv vdrv 0 {vdd}
 
+* The read path first, then what drives it: the kit's devices take their mismatch draws in
+* the order of the netlist, so the read path's draws do not hang on what drives it.
+xrp ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wde wde_n dr0 sae q bl blb
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 read_path_column
+* fifteen cells on the wordline read, as the rest of the word (bitlines at VDD)
+xr0 wl0 vdd 0 word_rest15
+.include "../build/benches/read_disturb.stim.spice"
 xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
 + wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl
-xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae vdd 0 decoder
-xc bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n dr0 sae q vdd 0 column
-* the output loaded with 10 fF
-cq q 0 10f
-* wire loads as in lessflip_sram.spice (address lines, WL_EN) and wire_loads.spice (WL, controls)
-car0 ar0 0 8f
-carn0 arn0 0 8f
-car1 ar1 0 8f
-carn1 arn1 0 8f
-car2 ar2 0 8f
-carn2 arn2 0 8f
-car3 ar3 0 8f
-carn3 arn3 0 8f
-cwlen wl_en 0 10f
-crde rde 0 20f
-xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
-* the gates of the fifteen columns not simulated (see above)
-cgpre pre_n 0 64f
-cgwde wde 0 77f
-cgwden wde_n 0 102f
-cgsae sae 0 134f
-* and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
-xcw pre_n wde wde_n sae 0 ctl_wires n=15
-* fifteen cells on the wordline read, as the rest of the word (bitlines at VDD)
-xr0_0 vdd vdd wl0 vdd 0 dice_cell
-xr0_1 vdd vdd wl0 vdd 0 dice_cell
-xr0_2 vdd vdd wl0 vdd 0 dice_cell
-xr0_3 vdd vdd wl0 vdd 0 dice_cell
-xr0_4 vdd vdd wl0 vdd 0 dice_cell
-xr0_5 vdd vdd wl0 vdd 0 dice_cell
-xr0_6 vdd vdd wl0 vdd 0 dice_cell
-xr0_7 vdd vdd wl0 vdd 0 dice_cell
-xr0_8 vdd vdd wl0 vdd 0 dice_cell
-xr0_9 vdd vdd wl0 vdd 0 dice_cell
-xr0_10 vdd vdd wl0 vdd 0 dice_cell
-xr0_11 vdd vdd wl0 vdd 0 dice_cell
-xr0_12 vdd vdd wl0 vdd 0 dice_cell
-xr0_13 vdd vdd wl0 vdd 0 dice_cell
-xr0_14 vdd vdd wl0 vdd 0 dice_cell
 
 * the flip-voltage forcing (analysis 2): VFRC drives X2 and X4 of the read cell through 1 kS
 * each while ven is 1 V; ven is 0 V in the read, and the elements then carry no current
 vfrc frc 0 pwl(0 0 4n 0 404n {vdd})
 ven ven 0 0
-bfrc2 xc.xc0.x2 0 i = v(ven) * 1e3 * (v(xc.xc0.x2) - v(frc))
-bfrc4 xc.xc0.x4 0 i = v(ven) * 1e3 * (v(xc.xc0.x4) - v(frc))
+bfrc2 xrp.xc.xc0.x2 0 i = v(ven) * 1e3 * (v(xrp.xc.xc0.x2) - v(frc))
+bfrc4 xrp.xc.xc0.x4 0 i = v(ven) * 1e3 * (v(xrp.xc.xc0.x4) - v(frc))
 * and, in the same analysis alone, hold the cell's column at rest: wordline 0 at 0 V, both
 * bitlines at the supply (whatever the sequencer does after its reset)
 bhwl wl0 0 i = v(ven) * 1e3 * v(wl0)
@@ -118,41 +86,41 @@ bhbl bl 0 i = v(ven) * 1e3 * (v(bl) - v(vdd))
 bhblb blb 0 i = v(ven) * 1e3 * (v(blb) - v(vdd))
 
 * stored data: word 0 (read) holds 1, the other fifteen 0 (X1 = X3 high is 1)
-.ic v(xc.xc0.x1)={vdd} v(xc.xc0.x3)={vdd} v(xc.xc0.x2)=0 v(xc.xc0.x4)=0
-.ic v(xc.xc1.x1)=0 v(xc.xc1.x3)=0 v(xc.xc1.x2)={vdd} v(xc.xc1.x4)={vdd}
-.ic v(xc.xc2.x1)=0 v(xc.xc2.x3)=0 v(xc.xc2.x2)={vdd} v(xc.xc2.x4)={vdd}
-.ic v(xc.xc3.x1)=0 v(xc.xc3.x3)=0 v(xc.xc3.x2)={vdd} v(xc.xc3.x4)={vdd}
-.ic v(xc.xc4.x1)=0 v(xc.xc4.x3)=0 v(xc.xc4.x2)={vdd} v(xc.xc4.x4)={vdd}
-.ic v(xc.xc5.x1)=0 v(xc.xc5.x3)=0 v(xc.xc5.x2)={vdd} v(xc.xc5.x4)={vdd}
-.ic v(xc.xc6.x1)=0 v(xc.xc6.x3)=0 v(xc.xc6.x2)={vdd} v(xc.xc6.x4)={vdd}
-.ic v(xc.xc7.x1)=0 v(xc.xc7.x3)=0 v(xc.xc7.x2)={vdd} v(xc.xc7.x4)={vdd}
-.ic v(xc.xc8.x1)=0 v(xc.xc8.x3)=0 v(xc.xc8.x2)={vdd} v(xc.xc8.x4)={vdd}
-.ic v(xc.xc9.x1)=0 v(xc.xc9.x3)=0 v(xc.xc9.x2)={vdd} v(xc.xc9.x4)={vdd}
-.ic v(xc.xc10.x1)=0 v(xc.xc10.x3)=0 v(xc.xc10.x2)={vdd} v(xc.xc10.x4)={vdd}
-.ic v(xc.xc11.x1)=0 v(xc.xc11.x3)=0 v(xc.xc11.x2)={vdd} v(xc.xc11.x4)={vdd}
-.ic v(xc.xc12.x1)=0 v(xc.xc12.x3)=0 v(xc.xc12.x2)={vdd} v(xc.xc12.x4)={vdd}
-.ic v(xc.xc13.x1)=0 v(xc.xc13.x3)=0 v(xc.xc13.x2)={vdd} v(xc.xc13.x4)={vdd}
-.ic v(xc.xc14.x1)=0 v(xc.xc14.x3)=0 v(xc.xc14.x2)={vdd} v(xc.xc14.x4)={vdd}
-.ic v(xc.xc15.x1)=0 v(xc.xc15.x3)=0 v(xc.xc15.x2)={vdd} v(xc.xc15.x4)={vdd}
+.ic v(xrp.xc.xc0.x1)={vdd} v(xrp.xc.xc0.x3)={vdd} v(xrp.xc.xc0.x2)=0 v(xrp.xc.xc0.x4)=0
+.ic v(xrp.xc.xc1.x1)=0 v(xrp.xc.xc1.x3)=0 v(xrp.xc.xc1.x2)={vdd} v(xrp.xc.xc1.x4)={vdd}
+.ic v(xrp.xc.xc2.x1)=0 v(xrp.xc.xc2.x3)=0 v(xrp.xc.xc2.x2)={vdd} v(xrp.xc.xc2.x4)={vdd}
+.ic v(xrp.xc.xc3.x1)=0 v(xrp.xc.xc3.x3)=0 v(xrp.xc.xc3.x2)={vdd} v(xrp.xc.xc3.x4)={vdd}
+.ic v(xrp.xc.xc4.x1)=0 v(xrp.xc.xc4.x3)=0 v(xrp.xc.xc4.x2)={vdd} v(xrp.xc.xc4.x4)={vdd}
+.ic v(xrp.xc.xc5.x1)=0 v(xrp.xc.xc5.x3)=0 v(xrp.xc.xc5.x2)={vdd} v(xrp.xc.xc5.x4)={vdd}
+.ic v(xrp.xc.xc6.x1)=0 v(xrp.xc.xc6.x3)=0 v(xrp.xc.xc6.x2)={vdd} v(xrp.xc.xc6.x4)={vdd}
+.ic v(xrp.xc.xc7.x1)=0 v(xrp.xc.xc7.x3)=0 v(xrp.xc.xc7.x2)={vdd} v(xrp.xc.xc7.x4)={vdd}
+.ic v(xrp.xc.xc8.x1)=0 v(xrp.xc.xc8.x3)=0 v(xrp.xc.xc8.x2)={vdd} v(xrp.xc.xc8.x4)={vdd}
+.ic v(xrp.xc.xc9.x1)=0 v(xrp.xc.xc9.x3)=0 v(xrp.xc.xc9.x2)={vdd} v(xrp.xc.xc9.x4)={vdd}
+.ic v(xrp.xc.xc10.x1)=0 v(xrp.xc.xc10.x3)=0 v(xrp.xc.xc10.x2)={vdd} v(xrp.xc.xc10.x4)={vdd}
+.ic v(xrp.xc.xc11.x1)=0 v(xrp.xc.xc11.x3)=0 v(xrp.xc.xc11.x2)={vdd} v(xrp.xc.xc11.x4)={vdd}
+.ic v(xrp.xc.xc12.x1)=0 v(xrp.xc.xc12.x3)=0 v(xrp.xc.xc12.x2)={vdd} v(xrp.xc.xc12.x4)={vdd}
+.ic v(xrp.xc.xc13.x1)=0 v(xrp.xc.xc13.x3)=0 v(xrp.xc.xc13.x2)={vdd} v(xrp.xc.xc13.x4)={vdd}
+.ic v(xrp.xc.xc14.x1)=0 v(xrp.xc.xc14.x3)=0 v(xrp.xc.xc14.x2)={vdd} v(xrp.xc.xc14.x4)={vdd}
+.ic v(xrp.xc.xc15.x1)=0 v(xrp.xc.xc15.x3)=0 v(xrp.xc.xc15.x2)={vdd} v(xrp.xc.xc15.x4)={vdd}
 * the cells of the other columns on the wordline read, alternating data
-.ic v(xr0_0.x1)={vdd} v(xr0_0.x3)={vdd} v(xr0_0.x2)=0 v(xr0_0.x4)=0
-.ic v(xr0_1.x1)=0 v(xr0_1.x3)=0 v(xr0_1.x2)={vdd} v(xr0_1.x4)={vdd}
-.ic v(xr0_2.x1)={vdd} v(xr0_2.x3)={vdd} v(xr0_2.x2)=0 v(xr0_2.x4)=0
-.ic v(xr0_3.x1)=0 v(xr0_3.x3)=0 v(xr0_3.x2)={vdd} v(xr0_3.x4)={vdd}
-.ic v(xr0_4.x1)={vdd} v(xr0_4.x3)={vdd} v(xr0_4.x2)=0 v(xr0_4.x4)=0
-.ic v(xr0_5.x1)=0 v(xr0_5.x3)=0 v(xr0_5.x2)={vdd} v(xr0_5.x4)={vdd}
-.ic v(xr0_6.x1)={vdd} v(xr0_6.x3)={vdd} v(xr0_6.x2)=0 v(xr0_6.x4)=0
-.ic v(xr0_7.x1)=0 v(xr0_7.x3)=0 v(xr0_7.x2)={vdd} v(xr0_7.x4)={vdd}
-.ic v(xr0_8.x1)={vdd} v(xr0_8.x3)={vdd} v(xr0_8.x2)=0 v(xr0_8.x4)=0
-.ic v(xr0_9.x1)=0 v(xr0_9.x3)=0 v(xr0_9.x2)={vdd} v(xr0_9.x4)={vdd}
-.ic v(xr0_10.x1)={vdd} v(xr0_10.x3)={vdd} v(xr0_10.x2)=0 v(xr0_10.x4)=0
-.ic v(xr0_11.x1)=0 v(xr0_11.x3)=0 v(xr0_11.x2)={vdd} v(xr0_11.x4)={vdd}
-.ic v(xr0_12.x1)={vdd} v(xr0_12.x3)={vdd} v(xr0_12.x2)=0 v(xr0_12.x4)=0
-.ic v(xr0_13.x1)=0 v(xr0_13.x3)=0 v(xr0_13.x2)={vdd} v(xr0_13.x4)={vdd}
-.ic v(xr0_14.x1)={vdd} v(xr0_14.x3)={vdd} v(xr0_14.x2)=0 v(xr0_14.x4)=0
+.ic v(xr0.xc0.x1)={vdd} v(xr0.xc0.x3)={vdd} v(xr0.xc0.x2)=0 v(xr0.xc0.x4)=0
+.ic v(xr0.xc1.x1)=0 v(xr0.xc1.x3)=0 v(xr0.xc1.x2)={vdd} v(xr0.xc1.x4)={vdd}
+.ic v(xr0.xc2.x1)={vdd} v(xr0.xc2.x3)={vdd} v(xr0.xc2.x2)=0 v(xr0.xc2.x4)=0
+.ic v(xr0.xc3.x1)=0 v(xr0.xc3.x3)=0 v(xr0.xc3.x2)={vdd} v(xr0.xc3.x4)={vdd}
+.ic v(xr0.xc4.x1)={vdd} v(xr0.xc4.x3)={vdd} v(xr0.xc4.x2)=0 v(xr0.xc4.x4)=0
+.ic v(xr0.xc5.x1)=0 v(xr0.xc5.x3)=0 v(xr0.xc5.x2)={vdd} v(xr0.xc5.x4)={vdd}
+.ic v(xr0.xc6.x1)={vdd} v(xr0.xc6.x3)={vdd} v(xr0.xc6.x2)=0 v(xr0.xc6.x4)=0
+.ic v(xr0.xc7.x1)=0 v(xr0.xc7.x3)=0 v(xr0.xc7.x2)={vdd} v(xr0.xc7.x4)={vdd}
+.ic v(xr0.xc8.x1)={vdd} v(xr0.xc8.x3)={vdd} v(xr0.xc8.x2)=0 v(xr0.xc8.x4)=0
+.ic v(xr0.xc9.x1)=0 v(xr0.xc9.x3)=0 v(xr0.xc9.x2)={vdd} v(xr0.xc9.x4)={vdd}
+.ic v(xr0.xc10.x1)={vdd} v(xr0.xc10.x3)={vdd} v(xr0.xc10.x2)=0 v(xr0.xc10.x4)=0
+.ic v(xr0.xc11.x1)=0 v(xr0.xc11.x3)=0 v(xr0.xc11.x2)={vdd} v(xr0.xc11.x4)={vdd}
+.ic v(xr0.xc12.x1)={vdd} v(xr0.xc12.x3)={vdd} v(xr0.xc12.x2)=0 v(xr0.xc12.x4)=0
+.ic v(xr0.xc13.x1)=0 v(xr0.xc13.x3)=0 v(xr0.xc13.x2)={vdd} v(xr0.xc13.x4)={vdd}
+.ic v(xr0.xc14.x1)={vdd} v(xr0.xc14.x3)={vdd} v(xr0.xc14.x2)=0 v(xr0.xc14.x4)=0
 
 .save v(vdd) v(wl0) v(bl) v(blb) v(q) v(sae) v(frc)
-.save v(xc.xc0.x1) v(xc.xc0.x2) v(xc.xc0.x3) v(xc.xc0.x4)
+.save v(xrp.xc.xc0.x1) v(xrp.xc.xc0.x2) v(xrp.xc.xc0.x3) v(xrp.xc.xc0.x4)
 
 * trapezoidal with KLU, as bitline; no device bypass (the excursion is a fine figure)
 .option method=trap klu
@@ -165,12 +133,12 @@ let tend = time[length(time)-1]
 let half = v(vdd)[0]/2
 let vddc = v(vdd)[0]
 set vddv = $&vddc
-meas tran ex2 max v(xc.xc0.x2) from=24n to=$&tend
-meas tran ex4 max v(xc.xc0.x4) from=24n to=$&tend
-meas tran e1 find v(xc.xc0.x1) at=$&tend
-meas tran e2 find v(xc.xc0.x2) at=$&tend
-meas tran e3 find v(xc.xc0.x3) at=$&tend
-meas tran e4 find v(xc.xc0.x4) at=$&tend
+meas tran ex2 max v(xrp.xc.xc0.x2) from=24n to=$&tend
+meas tran ex4 max v(xrp.xc.xc0.x4) from=24n to=$&tend
+meas tran e1 find v(xrp.xc.xc0.x1) at=$&tend
+meas tran e2 find v(xrp.xc.xc0.x2) at=$&tend
+meas tran e3 find v(xrp.xc.xc0.x3) at=$&tend
+meas tran e4 find v(xrp.xc.xc0.x4) at=$&tend
 * Q two cycles after E0 (25 ns)
 meas tran qr find v(q) at=35n
 let excursion_v = ex2
@@ -187,8 +155,8 @@ set rev = $&read_errors
 * 2. the flip voltage of the same cell: X2 and X4 forced together, VFRC ramped
 alter ven dc = 1
 tran 1n 406n 0 1n
-meas tran vflip1_v find v(frc) when v(xc.xc0.x1)=$halfv fall=1
-meas tran vflip3_v find v(frc) when v(xc.xc0.x3)=$halfv fall=1
+meas tran vflip1_v find v(frc) when v(xrp.xc.xc0.x1)=$halfv fall=1
+meas tran vflip3_v find v(frc) when v(xrp.xc.xc0.x3)=$halfv fall=1
 * the column must be at rest: wordline below VDD/10, both bitlines above 0.9 VDD
 meas tran wlmax max v(wl0)
 meas tran blmin min v(bl)

@@ -50,7 +50,7 @@ strike_access: 500 fC on each node of the word being read or written, onsets acr
 .include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
 .include "../spice/column.spice"
-.include "../build/benches/strike_access.stim.spice"
+.include "../spice/read_path.spice"
 
 .param qc = 500f
 .param tr = 10p
@@ -64,49 +64,17 @@ vdd vdd 0 {vdd}
 * the input drivers have a supply of their own
 vdrv vdrv 0 {vdd}
 
+* The read path first, then what drives it: the kit's devices take their mismatch draws in
+* the order of the netlist, so the read path's draws do not hang on what drives it.
+xrp ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wde wde_n dr0 sae q bl blb
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 read_path_column
+* fifteen cells on wordline 5, as the rest of the word; their bitlines held at VDD (a column
+* not simulated, precharged), so they load WL5 and hold through the writes
+xr5 wl5 vdd 0 word_rest15
+.include "../build/benches/strike_access.stim.spice"
 xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
 + wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl
-xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae vdd 0 decoder
-xc bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n dr0 sae q vdd 0 column
-* the output loaded with 10 fF
-cq q 0 10f
-* wire loads as in lessflip_sram.spice (address lines, WL_EN) and wire_loads.spice (WL, controls)
-car0 ar0 0 8f
-carn0 arn0 0 8f
-car1 ar1 0 8f
-carn1 arn1 0 8f
-car2 ar2 0 8f
-carn2 arn2 0 8f
-car3 ar3 0 8f
-carn3 arn3 0 8f
-cwlen wl_en 0 10f
-crde rde 0 20f
-xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
-* the gates of the fifteen columns not simulated (see above)
-cgpre pre_n 0 64f
-cgwde wde 0 77f
-cgwden wde_n 0 102f
-cgsae sae 0 134f
-* and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
-xcw pre_n wde wde_n sae 0 ctl_wires n=15
-* fifteen cells on wordline 5, as the rest of the word; their bitlines held at VDD (a column
-* not simulated, precharged), so they load WL5 and hold through the writes
-xr5_0 vdd vdd wl5 vdd 0 dice_cell
-xr5_1 vdd vdd wl5 vdd 0 dice_cell
-xr5_2 vdd vdd wl5 vdd 0 dice_cell
-xr5_3 vdd vdd wl5 vdd 0 dice_cell
-xr5_4 vdd vdd wl5 vdd 0 dice_cell
-xr5_5 vdd vdd wl5 vdd 0 dice_cell
-xr5_6 vdd vdd wl5 vdd 0 dice_cell
-xr5_7 vdd vdd wl5 vdd 0 dice_cell
-xr5_8 vdd vdd wl5 vdd 0 dice_cell
-xr5_9 vdd vdd wl5 vdd 0 dice_cell
-xr5_10 vdd vdd wl5 vdd 0 dice_cell
-xr5_11 vdd vdd wl5 vdd 0 dice_cell
-xr5_12 vdd vdd wl5 vdd 0 dice_cell
-xr5_13 vdd vdd wl5 vdd 0 dice_cell
-xr5_14 vdd vdd wl5 vdd 0 dice_cell
 
 * the four strike streams: the unit shape exp(-tl/tf) - exp(-tl/tr), tl the time since the
 * onset of group k = floor(u/tg) of stream m (u = time - e0 - m x ta), zero before the first
@@ -127,52 +95,52 @@ rbrk6 brk6 0 1meg
 * the collected current, Q/(tf-tr) times the shape, on node nd only. X1, X3 (high in a 1) are
 * pulled down in the read of 1 (stream 0) and the write of 1 (6), pushed up in the write of 0
 * (2) and the read of 0 (4); X2, X4 the other way.
-bdn1 xc.xc5.x1 0 i = {(nd == 1)*qc/(tf-tr)} * (v(sh0) + v(sh6))
-bup1 vdd xc.xc5.x1 i = {(nd == 1)*qc/(tf-tr)} * (v(sh2) + v(sh4))
-bdn2 xc.xc5.x2 0 i = {(nd == 2)*qc/(tf-tr)} * (v(sh2) + v(sh4))
-bup2 vdd xc.xc5.x2 i = {(nd == 2)*qc/(tf-tr)} * (v(sh0) + v(sh6))
-bdn3 xc.xc5.x3 0 i = {(nd == 3)*qc/(tf-tr)} * (v(sh0) + v(sh6))
-bup3 vdd xc.xc5.x3 i = {(nd == 3)*qc/(tf-tr)} * (v(sh2) + v(sh4))
-bdn4 xc.xc5.x4 0 i = {(nd == 4)*qc/(tf-tr)} * (v(sh2) + v(sh4))
-bup4 vdd xc.xc5.x4 i = {(nd == 4)*qc/(tf-tr)} * (v(sh0) + v(sh6))
+bdn1 xrp.xc.xc5.x1 0 i = {(nd == 1)*qc/(tf-tr)} * (v(sh0) + v(sh6))
+bup1 vdd xrp.xc.xc5.x1 i = {(nd == 1)*qc/(tf-tr)} * (v(sh2) + v(sh4))
+bdn2 xrp.xc.xc5.x2 0 i = {(nd == 2)*qc/(tf-tr)} * (v(sh2) + v(sh4))
+bup2 vdd xrp.xc.xc5.x2 i = {(nd == 2)*qc/(tf-tr)} * (v(sh0) + v(sh6))
+bdn3 xrp.xc.xc5.x3 0 i = {(nd == 3)*qc/(tf-tr)} * (v(sh0) + v(sh6))
+bup3 vdd xrp.xc.xc5.x3 i = {(nd == 3)*qc/(tf-tr)} * (v(sh2) + v(sh4))
+bdn4 xrp.xc.xc5.x4 0 i = {(nd == 4)*qc/(tf-tr)} * (v(sh2) + v(sh4))
+bup4 vdd xrp.xc.xc5.x4 i = {(nd == 4)*qc/(tf-tr)} * (v(sh0) + v(sh6))
 
 * stored data: word 5 holds 1 (ffff, X1 = X3 high), the words below it alternate 0, 1, ...
 * from word 0 and those above it likewise (even words 0, odd words 1); the rest of word 5
 * alternates
-.ic v(xc.xc0.x1)=0 v(xc.xc0.x3)=0 v(xc.xc0.x2)={vdd} v(xc.xc0.x4)={vdd}
-.ic v(xc.xc1.x1)={vdd} v(xc.xc1.x3)={vdd} v(xc.xc1.x2)=0 v(xc.xc1.x4)=0
-.ic v(xc.xc2.x1)=0 v(xc.xc2.x3)=0 v(xc.xc2.x2)={vdd} v(xc.xc2.x4)={vdd}
-.ic v(xc.xc3.x1)={vdd} v(xc.xc3.x3)={vdd} v(xc.xc3.x2)=0 v(xc.xc3.x4)=0
-.ic v(xc.xc4.x1)=0 v(xc.xc4.x3)=0 v(xc.xc4.x2)={vdd} v(xc.xc4.x4)={vdd}
-.ic v(xc.xc5.x1)={vdd} v(xc.xc5.x3)={vdd} v(xc.xc5.x2)=0 v(xc.xc5.x4)=0
-.ic v(xc.xc6.x1)=0 v(xc.xc6.x3)=0 v(xc.xc6.x2)={vdd} v(xc.xc6.x4)={vdd}
-.ic v(xc.xc7.x1)={vdd} v(xc.xc7.x3)={vdd} v(xc.xc7.x2)=0 v(xc.xc7.x4)=0
-.ic v(xc.xc8.x1)=0 v(xc.xc8.x3)=0 v(xc.xc8.x2)={vdd} v(xc.xc8.x4)={vdd}
-.ic v(xc.xc9.x1)={vdd} v(xc.xc9.x3)={vdd} v(xc.xc9.x2)=0 v(xc.xc9.x4)=0
-.ic v(xc.xc10.x1)=0 v(xc.xc10.x3)=0 v(xc.xc10.x2)={vdd} v(xc.xc10.x4)={vdd}
-.ic v(xc.xc11.x1)={vdd} v(xc.xc11.x3)={vdd} v(xc.xc11.x2)=0 v(xc.xc11.x4)=0
-.ic v(xc.xc12.x1)=0 v(xc.xc12.x3)=0 v(xc.xc12.x2)={vdd} v(xc.xc12.x4)={vdd}
-.ic v(xc.xc13.x1)={vdd} v(xc.xc13.x3)={vdd} v(xc.xc13.x2)=0 v(xc.xc13.x4)=0
-.ic v(xc.xc14.x1)=0 v(xc.xc14.x3)=0 v(xc.xc14.x2)={vdd} v(xc.xc14.x4)={vdd}
-.ic v(xc.xc15.x1)={vdd} v(xc.xc15.x3)={vdd} v(xc.xc15.x2)=0 v(xc.xc15.x4)=0
-.ic v(xr5_0.x1)={vdd} v(xr5_0.x3)={vdd} v(xr5_0.x2)=0 v(xr5_0.x4)=0
-.ic v(xr5_1.x1)=0 v(xr5_1.x3)=0 v(xr5_1.x2)={vdd} v(xr5_1.x4)={vdd}
-.ic v(xr5_2.x1)={vdd} v(xr5_2.x3)={vdd} v(xr5_2.x2)=0 v(xr5_2.x4)=0
-.ic v(xr5_3.x1)=0 v(xr5_3.x3)=0 v(xr5_3.x2)={vdd} v(xr5_3.x4)={vdd}
-.ic v(xr5_4.x1)={vdd} v(xr5_4.x3)={vdd} v(xr5_4.x2)=0 v(xr5_4.x4)=0
-.ic v(xr5_5.x1)=0 v(xr5_5.x3)=0 v(xr5_5.x2)={vdd} v(xr5_5.x4)={vdd}
-.ic v(xr5_6.x1)={vdd} v(xr5_6.x3)={vdd} v(xr5_6.x2)=0 v(xr5_6.x4)=0
-.ic v(xr5_7.x1)=0 v(xr5_7.x3)=0 v(xr5_7.x2)={vdd} v(xr5_7.x4)={vdd}
-.ic v(xr5_8.x1)={vdd} v(xr5_8.x3)={vdd} v(xr5_8.x2)=0 v(xr5_8.x4)=0
-.ic v(xr5_9.x1)=0 v(xr5_9.x3)=0 v(xr5_9.x2)={vdd} v(xr5_9.x4)={vdd}
-.ic v(xr5_10.x1)={vdd} v(xr5_10.x3)={vdd} v(xr5_10.x2)=0 v(xr5_10.x4)=0
-.ic v(xr5_11.x1)=0 v(xr5_11.x3)=0 v(xr5_11.x2)={vdd} v(xr5_11.x4)={vdd}
-.ic v(xr5_12.x1)={vdd} v(xr5_12.x3)={vdd} v(xr5_12.x2)=0 v(xr5_12.x4)=0
-.ic v(xr5_13.x1)=0 v(xr5_13.x3)=0 v(xr5_13.x2)={vdd} v(xr5_13.x4)={vdd}
-.ic v(xr5_14.x1)={vdd} v(xr5_14.x3)={vdd} v(xr5_14.x2)=0 v(xr5_14.x4)=0
+.ic v(xrp.xc.xc0.x1)=0 v(xrp.xc.xc0.x3)=0 v(xrp.xc.xc0.x2)={vdd} v(xrp.xc.xc0.x4)={vdd}
+.ic v(xrp.xc.xc1.x1)={vdd} v(xrp.xc.xc1.x3)={vdd} v(xrp.xc.xc1.x2)=0 v(xrp.xc.xc1.x4)=0
+.ic v(xrp.xc.xc2.x1)=0 v(xrp.xc.xc2.x3)=0 v(xrp.xc.xc2.x2)={vdd} v(xrp.xc.xc2.x4)={vdd}
+.ic v(xrp.xc.xc3.x1)={vdd} v(xrp.xc.xc3.x3)={vdd} v(xrp.xc.xc3.x2)=0 v(xrp.xc.xc3.x4)=0
+.ic v(xrp.xc.xc4.x1)=0 v(xrp.xc.xc4.x3)=0 v(xrp.xc.xc4.x2)={vdd} v(xrp.xc.xc4.x4)={vdd}
+.ic v(xrp.xc.xc5.x1)={vdd} v(xrp.xc.xc5.x3)={vdd} v(xrp.xc.xc5.x2)=0 v(xrp.xc.xc5.x4)=0
+.ic v(xrp.xc.xc6.x1)=0 v(xrp.xc.xc6.x3)=0 v(xrp.xc.xc6.x2)={vdd} v(xrp.xc.xc6.x4)={vdd}
+.ic v(xrp.xc.xc7.x1)={vdd} v(xrp.xc.xc7.x3)={vdd} v(xrp.xc.xc7.x2)=0 v(xrp.xc.xc7.x4)=0
+.ic v(xrp.xc.xc8.x1)=0 v(xrp.xc.xc8.x3)=0 v(xrp.xc.xc8.x2)={vdd} v(xrp.xc.xc8.x4)={vdd}
+.ic v(xrp.xc.xc9.x1)={vdd} v(xrp.xc.xc9.x3)={vdd} v(xrp.xc.xc9.x2)=0 v(xrp.xc.xc9.x4)=0
+.ic v(xrp.xc.xc10.x1)=0 v(xrp.xc.xc10.x3)=0 v(xrp.xc.xc10.x2)={vdd} v(xrp.xc.xc10.x4)={vdd}
+.ic v(xrp.xc.xc11.x1)={vdd} v(xrp.xc.xc11.x3)={vdd} v(xrp.xc.xc11.x2)=0 v(xrp.xc.xc11.x4)=0
+.ic v(xrp.xc.xc12.x1)=0 v(xrp.xc.xc12.x3)=0 v(xrp.xc.xc12.x2)={vdd} v(xrp.xc.xc12.x4)={vdd}
+.ic v(xrp.xc.xc13.x1)={vdd} v(xrp.xc.xc13.x3)={vdd} v(xrp.xc.xc13.x2)=0 v(xrp.xc.xc13.x4)=0
+.ic v(xrp.xc.xc14.x1)=0 v(xrp.xc.xc14.x3)=0 v(xrp.xc.xc14.x2)={vdd} v(xrp.xc.xc14.x4)={vdd}
+.ic v(xrp.xc.xc15.x1)={vdd} v(xrp.xc.xc15.x3)={vdd} v(xrp.xc.xc15.x2)=0 v(xrp.xc.xc15.x4)=0
+.ic v(xr5.xc0.x1)={vdd} v(xr5.xc0.x3)={vdd} v(xr5.xc0.x2)=0 v(xr5.xc0.x4)=0
+.ic v(xr5.xc1.x1)=0 v(xr5.xc1.x3)=0 v(xr5.xc1.x2)={vdd} v(xr5.xc1.x4)={vdd}
+.ic v(xr5.xc2.x1)={vdd} v(xr5.xc2.x3)={vdd} v(xr5.xc2.x2)=0 v(xr5.xc2.x4)=0
+.ic v(xr5.xc3.x1)=0 v(xr5.xc3.x3)=0 v(xr5.xc3.x2)={vdd} v(xr5.xc3.x4)={vdd}
+.ic v(xr5.xc4.x1)={vdd} v(xr5.xc4.x3)={vdd} v(xr5.xc4.x2)=0 v(xr5.xc4.x4)=0
+.ic v(xr5.xc5.x1)=0 v(xr5.xc5.x3)=0 v(xr5.xc5.x2)={vdd} v(xr5.xc5.x4)={vdd}
+.ic v(xr5.xc6.x1)={vdd} v(xr5.xc6.x3)={vdd} v(xr5.xc6.x2)=0 v(xr5.xc6.x4)=0
+.ic v(xr5.xc7.x1)=0 v(xr5.xc7.x3)=0 v(xr5.xc7.x2)={vdd} v(xr5.xc7.x4)={vdd}
+.ic v(xr5.xc8.x1)={vdd} v(xr5.xc8.x3)={vdd} v(xr5.xc8.x2)=0 v(xr5.xc8.x4)=0
+.ic v(xr5.xc9.x1)=0 v(xr5.xc9.x3)=0 v(xr5.xc9.x2)={vdd} v(xr5.xc9.x4)={vdd}
+.ic v(xr5.xc10.x1)={vdd} v(xr5.xc10.x3)={vdd} v(xr5.xc10.x2)=0 v(xr5.xc10.x4)=0
+.ic v(xr5.xc11.x1)=0 v(xr5.xc11.x3)=0 v(xr5.xc11.x2)={vdd} v(xr5.xc11.x4)={vdd}
+.ic v(xr5.xc12.x1)={vdd} v(xr5.xc12.x3)={vdd} v(xr5.xc12.x2)=0 v(xr5.xc12.x4)=0
+.ic v(xr5.xc13.x1)=0 v(xr5.xc13.x3)=0 v(xr5.xc13.x2)={vdd} v(xr5.xc13.x4)={vdd}
+.ic v(xr5.xc14.x1)={vdd} v(xr5.xc14.x3)={vdd} v(xr5.xc14.x2)=0 v(xr5.xc14.x4)=0
 
 .save v(vdd) v(sae) v(bl) v(blb) v(q) v(wl5) v(pre_n)
-.save v(xc.xc0.x1) v(xc.xc0.x2) v(xc.xc0.x3) v(xc.xc0.x4) v(xc.xc1.x1) v(xc.xc1.x2) v(xc.xc1.x3) v(xc.xc1.x4) v(xc.xc2.x1) v(xc.xc2.x2) v(xc.xc2.x3) v(xc.xc2.x4) v(xc.xc3.x1) v(xc.xc3.x2) v(xc.xc3.x3) v(xc.xc3.x4) v(xc.xc4.x1) v(xc.xc4.x2) v(xc.xc4.x3) v(xc.xc4.x4) v(xc.xc5.x1) v(xc.xc5.x2) v(xc.xc5.x3) v(xc.xc5.x4) v(xc.xc6.x1) v(xc.xc6.x2) v(xc.xc6.x3) v(xc.xc6.x4) v(xc.xc7.x1) v(xc.xc7.x2) v(xc.xc7.x3) v(xc.xc7.x4) v(xc.xc8.x1) v(xc.xc8.x2) v(xc.xc8.x3) v(xc.xc8.x4) v(xc.xc9.x1) v(xc.xc9.x2) v(xc.xc9.x3) v(xc.xc9.x4) v(xc.xc10.x1) v(xc.xc10.x2) v(xc.xc10.x3) v(xc.xc10.x4) v(xc.xc11.x1) v(xc.xc11.x2) v(xc.xc11.x3) v(xc.xc11.x4) v(xc.xc12.x1) v(xc.xc12.x2) v(xc.xc12.x3) v(xc.xc12.x4) v(xc.xc13.x1) v(xc.xc13.x2) v(xc.xc13.x3) v(xc.xc13.x4) v(xc.xc14.x1) v(xc.xc14.x2) v(xc.xc14.x3) v(xc.xc14.x4) v(xc.xc15.x1) v(xc.xc15.x2) v(xc.xc15.x3) v(xc.xc15.x4)
+.save v(xrp.xc.xc0.x1) v(xrp.xc.xc0.x2) v(xrp.xc.xc0.x3) v(xrp.xc.xc0.x4) v(xrp.xc.xc1.x1) v(xrp.xc.xc1.x2) v(xrp.xc.xc1.x3) v(xrp.xc.xc1.x4) v(xrp.xc.xc2.x1) v(xrp.xc.xc2.x2) v(xrp.xc.xc2.x3) v(xrp.xc.xc2.x4) v(xrp.xc.xc3.x1) v(xrp.xc.xc3.x2) v(xrp.xc.xc3.x3) v(xrp.xc.xc3.x4) v(xrp.xc.xc4.x1) v(xrp.xc.xc4.x2) v(xrp.xc.xc4.x3) v(xrp.xc.xc4.x4) v(xrp.xc.xc5.x1) v(xrp.xc.xc5.x2) v(xrp.xc.xc5.x3) v(xrp.xc.xc5.x4) v(xrp.xc.xc6.x1) v(xrp.xc.xc6.x2) v(xrp.xc.xc6.x3) v(xrp.xc.xc6.x4) v(xrp.xc.xc7.x1) v(xrp.xc.xc7.x2) v(xrp.xc.xc7.x3) v(xrp.xc.xc7.x4) v(xrp.xc.xc8.x1) v(xrp.xc.xc8.x2) v(xrp.xc.xc8.x3) v(xrp.xc.xc8.x4) v(xrp.xc.xc9.x1) v(xrp.xc.xc9.x2) v(xrp.xc.xc9.x3) v(xrp.xc.xc9.x4) v(xrp.xc.xc10.x1) v(xrp.xc.xc10.x2) v(xrp.xc.xc10.x3) v(xrp.xc.xc10.x4) v(xrp.xc.xc11.x1) v(xrp.xc.xc11.x2) v(xrp.xc.xc11.x3) v(xrp.xc.xc11.x4) v(xrp.xc.xc12.x1) v(xrp.xc.xc12.x2) v(xrp.xc.xc12.x3) v(xrp.xc.xc12.x4) v(xrp.xc.xc13.x1) v(xrp.xc.xc13.x2) v(xrp.xc.xc13.x3) v(xrp.xc.xc13.x4) v(xrp.xc.xc14.x1) v(xrp.xc.xc14.x2) v(xrp.xc.xc14.x3) v(xrp.xc.xc14.x4) v(xrp.xc.xc15.x1) v(xrp.xc.xc15.x2) v(xrp.xc.xc15.x3) v(xrp.xc.xc15.x4)
 
 * trapezoidal with KLU and device bypass, as strike_busy. The step is at most 0.5 ns (the tran
 * step), and short at each onset (breakpoints, then the error control).
@@ -221,10 +189,10 @@ foreach n 1 2 3 4
       let d = ($m eq 0) or ($m eq 6)
       let te = 25e-9 + (8*$k + $m)*20e-9
       let tw = te + 19e-9
-      meas tran s1 find v(xc.xc5.x1) at=$&tw
-      meas tran s2 find v(xc.xc5.x2) at=$&tw
-      meas tran s3 find v(xc.xc5.x3) at=$&tw
-      meas tran s4 find v(xc.xc5.x4) at=$&tw
+      meas tran s1 find v(xrp.xc.xc5.x1) at=$&tw
+      meas tran s2 find v(xrp.xc.xc5.x2) at=$&tw
+      meas tran s3 find v(xrp.xc.xc5.x3) at=$&tw
+      meas tran s4 find v(xrp.xc.xc5.x4) at=$&tw
       let ww = ((s1 gt half) ne d) or ((s3 gt half) ne d) or ((s2 gt half) eq d) or ((s4 gt half) eq d)
       let qw = 0
       if ($m eq 0) or ($m eq 4)
@@ -287,91 +255,91 @@ foreach n 1 2 3 4
   end
   * every other word of the column at the end (3385 ns): even words 0, odd words 1
   let e = length(time) - 1
-  let bad = ((v(xc.xc0.x1)[e] gt half) ne 0) or ((v(xc.xc0.x3)[e] gt half) ne 0) or ((v(xc.xc0.x2)[e] gt half) eq 0) or ((v(xc.xc0.x4)[e] gt half) eq 0)
+  let bad = ((v(xrp.xc.xc0.x1)[e] gt half) ne 0) or ((v(xrp.xc.xc0.x3)[e] gt half) ne 0) or ((v(xrp.xc.xc0.x2)[e] gt half) eq 0) or ((v(xrp.xc.xc0.x4)[e] gt half) eq 0)
   if bad
     echo "strike_access node=X$n: word 0 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc1.x1)[e] gt half) ne 1) or ((v(xc.xc1.x3)[e] gt half) ne 1) or ((v(xc.xc1.x2)[e] gt half) eq 1) or ((v(xc.xc1.x4)[e] gt half) eq 1)
+  let bad = ((v(xrp.xc.xc1.x1)[e] gt half) ne 1) or ((v(xrp.xc.xc1.x3)[e] gt half) ne 1) or ((v(xrp.xc.xc1.x2)[e] gt half) eq 1) or ((v(xrp.xc.xc1.x4)[e] gt half) eq 1)
   if bad
     echo "strike_access node=X$n: word 1 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc2.x1)[e] gt half) ne 0) or ((v(xc.xc2.x3)[e] gt half) ne 0) or ((v(xc.xc2.x2)[e] gt half) eq 0) or ((v(xc.xc2.x4)[e] gt half) eq 0)
+  let bad = ((v(xrp.xc.xc2.x1)[e] gt half) ne 0) or ((v(xrp.xc.xc2.x3)[e] gt half) ne 0) or ((v(xrp.xc.xc2.x2)[e] gt half) eq 0) or ((v(xrp.xc.xc2.x4)[e] gt half) eq 0)
   if bad
     echo "strike_access node=X$n: word 2 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc3.x1)[e] gt half) ne 1) or ((v(xc.xc3.x3)[e] gt half) ne 1) or ((v(xc.xc3.x2)[e] gt half) eq 1) or ((v(xc.xc3.x4)[e] gt half) eq 1)
+  let bad = ((v(xrp.xc.xc3.x1)[e] gt half) ne 1) or ((v(xrp.xc.xc3.x3)[e] gt half) ne 1) or ((v(xrp.xc.xc3.x2)[e] gt half) eq 1) or ((v(xrp.xc.xc3.x4)[e] gt half) eq 1)
   if bad
     echo "strike_access node=X$n: word 3 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc4.x1)[e] gt half) ne 0) or ((v(xc.xc4.x3)[e] gt half) ne 0) or ((v(xc.xc4.x2)[e] gt half) eq 0) or ((v(xc.xc4.x4)[e] gt half) eq 0)
+  let bad = ((v(xrp.xc.xc4.x1)[e] gt half) ne 0) or ((v(xrp.xc.xc4.x3)[e] gt half) ne 0) or ((v(xrp.xc.xc4.x2)[e] gt half) eq 0) or ((v(xrp.xc.xc4.x4)[e] gt half) eq 0)
   if bad
     echo "strike_access node=X$n: word 4 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc6.x1)[e] gt half) ne 0) or ((v(xc.xc6.x3)[e] gt half) ne 0) or ((v(xc.xc6.x2)[e] gt half) eq 0) or ((v(xc.xc6.x4)[e] gt half) eq 0)
+  let bad = ((v(xrp.xc.xc6.x1)[e] gt half) ne 0) or ((v(xrp.xc.xc6.x3)[e] gt half) ne 0) or ((v(xrp.xc.xc6.x2)[e] gt half) eq 0) or ((v(xrp.xc.xc6.x4)[e] gt half) eq 0)
   if bad
     echo "strike_access node=X$n: word 6 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc7.x1)[e] gt half) ne 1) or ((v(xc.xc7.x3)[e] gt half) ne 1) or ((v(xc.xc7.x2)[e] gt half) eq 1) or ((v(xc.xc7.x4)[e] gt half) eq 1)
+  let bad = ((v(xrp.xc.xc7.x1)[e] gt half) ne 1) or ((v(xrp.xc.xc7.x3)[e] gt half) ne 1) or ((v(xrp.xc.xc7.x2)[e] gt half) eq 1) or ((v(xrp.xc.xc7.x4)[e] gt half) eq 1)
   if bad
     echo "strike_access node=X$n: word 7 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc8.x1)[e] gt half) ne 0) or ((v(xc.xc8.x3)[e] gt half) ne 0) or ((v(xc.xc8.x2)[e] gt half) eq 0) or ((v(xc.xc8.x4)[e] gt half) eq 0)
+  let bad = ((v(xrp.xc.xc8.x1)[e] gt half) ne 0) or ((v(xrp.xc.xc8.x3)[e] gt half) ne 0) or ((v(xrp.xc.xc8.x2)[e] gt half) eq 0) or ((v(xrp.xc.xc8.x4)[e] gt half) eq 0)
   if bad
     echo "strike_access node=X$n: word 8 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc9.x1)[e] gt half) ne 1) or ((v(xc.xc9.x3)[e] gt half) ne 1) or ((v(xc.xc9.x2)[e] gt half) eq 1) or ((v(xc.xc9.x4)[e] gt half) eq 1)
+  let bad = ((v(xrp.xc.xc9.x1)[e] gt half) ne 1) or ((v(xrp.xc.xc9.x3)[e] gt half) ne 1) or ((v(xrp.xc.xc9.x2)[e] gt half) eq 1) or ((v(xrp.xc.xc9.x4)[e] gt half) eq 1)
   if bad
     echo "strike_access node=X$n: word 9 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc10.x1)[e] gt half) ne 0) or ((v(xc.xc10.x3)[e] gt half) ne 0) or ((v(xc.xc10.x2)[e] gt half) eq 0) or ((v(xc.xc10.x4)[e] gt half) eq 0)
+  let bad = ((v(xrp.xc.xc10.x1)[e] gt half) ne 0) or ((v(xrp.xc.xc10.x3)[e] gt half) ne 0) or ((v(xrp.xc.xc10.x2)[e] gt half) eq 0) or ((v(xrp.xc.xc10.x4)[e] gt half) eq 0)
   if bad
     echo "strike_access node=X$n: word 10 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc11.x1)[e] gt half) ne 1) or ((v(xc.xc11.x3)[e] gt half) ne 1) or ((v(xc.xc11.x2)[e] gt half) eq 1) or ((v(xc.xc11.x4)[e] gt half) eq 1)
+  let bad = ((v(xrp.xc.xc11.x1)[e] gt half) ne 1) or ((v(xrp.xc.xc11.x3)[e] gt half) ne 1) or ((v(xrp.xc.xc11.x2)[e] gt half) eq 1) or ((v(xrp.xc.xc11.x4)[e] gt half) eq 1)
   if bad
     echo "strike_access node=X$n: word 11 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc12.x1)[e] gt half) ne 0) or ((v(xc.xc12.x3)[e] gt half) ne 0) or ((v(xc.xc12.x2)[e] gt half) eq 0) or ((v(xc.xc12.x4)[e] gt half) eq 0)
+  let bad = ((v(xrp.xc.xc12.x1)[e] gt half) ne 0) or ((v(xrp.xc.xc12.x3)[e] gt half) ne 0) or ((v(xrp.xc.xc12.x2)[e] gt half) eq 0) or ((v(xrp.xc.xc12.x4)[e] gt half) eq 0)
   if bad
     echo "strike_access node=X$n: word 12 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc13.x1)[e] gt half) ne 1) or ((v(xc.xc13.x3)[e] gt half) ne 1) or ((v(xc.xc13.x2)[e] gt half) eq 1) or ((v(xc.xc13.x4)[e] gt half) eq 1)
+  let bad = ((v(xrp.xc.xc13.x1)[e] gt half) ne 1) or ((v(xrp.xc.xc13.x3)[e] gt half) ne 1) or ((v(xrp.xc.xc13.x2)[e] gt half) eq 1) or ((v(xrp.xc.xc13.x4)[e] gt half) eq 1)
   if bad
     echo "strike_access node=X$n: word 13 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc14.x1)[e] gt half) ne 0) or ((v(xc.xc14.x3)[e] gt half) ne 0) or ((v(xc.xc14.x2)[e] gt half) eq 0) or ((v(xc.xc14.x4)[e] gt half) eq 0)
+  let bad = ((v(xrp.xc.xc14.x1)[e] gt half) ne 0) or ((v(xrp.xc.xc14.x3)[e] gt half) ne 0) or ((v(xrp.xc.xc14.x2)[e] gt half) eq 0) or ((v(xrp.xc.xc14.x4)[e] gt half) eq 0)
   if bad
     echo "strike_access node=X$n: word 14 holds the wrong data at the end"
     let o = $others + 1
     set others = $&o
   end
-  let bad = ((v(xc.xc15.x1)[e] gt half) ne 1) or ((v(xc.xc15.x3)[e] gt half) ne 1) or ((v(xc.xc15.x2)[e] gt half) eq 1) or ((v(xc.xc15.x4)[e] gt half) eq 1)
+  let bad = ((v(xrp.xc.xc15.x1)[e] gt half) ne 1) or ((v(xrp.xc.xc15.x3)[e] gt half) ne 1) or ((v(xrp.xc.xc15.x2)[e] gt half) eq 1) or ((v(xrp.xc.xc15.x4)[e] gt half) eq 1)
   if bad
     echo "strike_access node=X$n: word 15 holds the wrong data at the end"
     let o = $others + 1

@@ -65,7 +65,7 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 .include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
 .include "../spice/column.spice"
-.include "../build/benches/strike_busy.stim.spice"
+.include "../spice/read_path.spice"
 
 .param dat = 1
 .param qc = 500f
@@ -85,63 +85,17 @@ vdd vdd 0 {vdd}
 * the input drivers have a supply of their own
 vdrv vdrv 0 {vdd}
 
+* The read path first, then what drives it: the kit's devices take their mismatch draws in
+* the order of the netlist, so the read path's draws do not hang on what drives it.
+xrp ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wde wde_n dr0 sae q bl blb
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 read_path_column
+* fifteen cells on each wordline used (15 read, 0 written), as the rest of the word
+xr15 wl15 vdd 0 word_rest15
+xr0 wl0 vdd 0 word_rest15
+.include "../build/benches/strike_busy.stim.spice"
 xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
 + wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl
-xdec ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae vdd 0 decoder
-xc bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n dr0 sae q vdd 0 column
-* the output loaded with 10 fF
-cq q 0 10f
-* wire loads as in lessflip_sram.spice (address lines, WL_EN) and wire_loads.spice (WL, controls)
-car0 ar0 0 8f
-carn0 arn0 0 8f
-car1 ar1 0 8f
-carn1 arn1 0 8f
-car2 ar2 0 8f
-carn2 arn2 0 8f
-car3 ar3 0 8f
-carn3 arn3 0 8f
-cwlen wl_en 0 10f
-crde rde 0 20f
-xwires wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wde wde_n sae 0 array_wires
-* the gates of the fifteen columns not simulated (see above)
-cgpre pre_n 0 64f
-cgwde wde 0 77f
-cgwden wde_n 0 102f
-cgsae sae 0 134f
-* and their own wiring of those lines inside their periphery (spice/wire_loads.spice)
-xcw pre_n wde wde_n sae 0 ctl_wires n=15
-* fifteen cells on each wordline used (15 read, 0 written), as the rest of the word
-xr15_0 vdd vdd wl15 vdd 0 dice_cell
-xr15_1 vdd vdd wl15 vdd 0 dice_cell
-xr15_2 vdd vdd wl15 vdd 0 dice_cell
-xr15_3 vdd vdd wl15 vdd 0 dice_cell
-xr15_4 vdd vdd wl15 vdd 0 dice_cell
-xr15_5 vdd vdd wl15 vdd 0 dice_cell
-xr15_6 vdd vdd wl15 vdd 0 dice_cell
-xr15_7 vdd vdd wl15 vdd 0 dice_cell
-xr15_8 vdd vdd wl15 vdd 0 dice_cell
-xr15_9 vdd vdd wl15 vdd 0 dice_cell
-xr15_10 vdd vdd wl15 vdd 0 dice_cell
-xr15_11 vdd vdd wl15 vdd 0 dice_cell
-xr15_12 vdd vdd wl15 vdd 0 dice_cell
-xr15_13 vdd vdd wl15 vdd 0 dice_cell
-xr15_14 vdd vdd wl15 vdd 0 dice_cell
-xr0_0 vdd vdd wl0 vdd 0 dice_cell
-xr0_1 vdd vdd wl0 vdd 0 dice_cell
-xr0_2 vdd vdd wl0 vdd 0 dice_cell
-xr0_3 vdd vdd wl0 vdd 0 dice_cell
-xr0_4 vdd vdd wl0 vdd 0 dice_cell
-xr0_5 vdd vdd wl0 vdd 0 dice_cell
-xr0_6 vdd vdd wl0 vdd 0 dice_cell
-xr0_7 vdd vdd wl0 vdd 0 dice_cell
-xr0_8 vdd vdd wl0 vdd 0 dice_cell
-xr0_9 vdd vdd wl0 vdd 0 dice_cell
-xr0_10 vdd vdd wl0 vdd 0 dice_cell
-xr0_11 vdd vdd wl0 vdd 0 dice_cell
-xr0_12 vdd vdd wl0 vdd 0 dice_cell
-xr0_13 vdd vdd wl0 vdd 0 dice_cell
-xr0_14 vdd vdd wl0 vdd 0 dice_cell
 
 * the strike times: node XK is struck in accesses 5K-4 to 5K-1 (reads) at o1 to o4 after
 * their E0, and in access 5K (a write) at w1 after its E0
@@ -172,14 +126,14 @@ bsh4 sh4 0 v = (time > {t41} ? exp(-(time-{t41})/{tf}) - exp(-(time-{t41})/{tr})
 + + (time > {t44} ? exp(-(time-{t44})/{tf}) - exp(-(time-{t44})/{tr}) : 0)
 + + (time > {t45} ? exp(-(time-{t45})/{tf}) - exp(-(time-{t45})/{tr}) : 0)
 * the collected current, Q/(tf-tr) times the shape (area Q at each onset)
-bdn1 xc.xc5.x1 0 i = {adn1*qc/(tf-tr)} * v(sh1)
-bdn2 xc.xc5.x2 0 i = {adn2*qc/(tf-tr)} * v(sh2)
-bdn3 xc.xc5.x3 0 i = {adn3*qc/(tf-tr)} * v(sh3)
-bdn4 xc.xc5.x4 0 i = {adn4*qc/(tf-tr)} * v(sh4)
-bup1 vdd xc.xc5.x1 i = {aup1*qc/(tf-tr)} * v(sh1)
-bup2 vdd xc.xc5.x2 i = {aup2*qc/(tf-tr)} * v(sh2)
-bup3 vdd xc.xc5.x3 i = {aup3*qc/(tf-tr)} * v(sh3)
-bup4 vdd xc.xc5.x4 i = {aup4*qc/(tf-tr)} * v(sh4)
+bdn1 xrp.xc.xc5.x1 0 i = {adn1*qc/(tf-tr)} * v(sh1)
+bdn2 xrp.xc.xc5.x2 0 i = {adn2*qc/(tf-tr)} * v(sh2)
+bdn3 xrp.xc.xc5.x3 0 i = {adn3*qc/(tf-tr)} * v(sh3)
+bdn4 xrp.xc.xc5.x4 0 i = {adn4*qc/(tf-tr)} * v(sh4)
+bup1 vdd xrp.xc.xc5.x1 i = {aup1*qc/(tf-tr)} * v(sh1)
+bup2 vdd xrp.xc.xc5.x2 i = {aup2*qc/(tf-tr)} * v(sh2)
+bup3 vdd xrp.xc.xc5.x3 i = {aup3*qc/(tf-tr)} * v(sh3)
+bup4 vdd xrp.xc.xc5.x4 i = {aup4*qc/(tf-tr)} * v(sh4)
 * breakpoints at the onsets, so each step starts small on the pulse's 10 ps rise
 vbrk brk 0 pwl(0 0 {t11} 0 {t11+1p} 1
 + {t12} 1 {t12+1p} 0
@@ -205,56 +159,56 @@ rbrk brk 0 1meg
 
 * stored data: word 15 (read) and word 5 (struck) hold dat, word 0 (written) 0, the others
 * not dat (X1 = X3 high is 1)
-.ic v(xc.xc0.x1)=0 v(xc.xc0.x3)=0 v(xc.xc0.x2)={vdd} v(xc.xc0.x4)={vdd}
-.ic v(xc.xc1.x1)={(1-dat)*vdd} v(xc.xc1.x3)={(1-dat)*vdd} v(xc.xc1.x2)={dat*vdd} v(xc.xc1.x4)={dat*vdd}
-.ic v(xc.xc2.x1)={(1-dat)*vdd} v(xc.xc2.x3)={(1-dat)*vdd} v(xc.xc2.x2)={dat*vdd} v(xc.xc2.x4)={dat*vdd}
-.ic v(xc.xc3.x1)={(1-dat)*vdd} v(xc.xc3.x3)={(1-dat)*vdd} v(xc.xc3.x2)={dat*vdd} v(xc.xc3.x4)={dat*vdd}
-.ic v(xc.xc4.x1)={(1-dat)*vdd} v(xc.xc4.x3)={(1-dat)*vdd} v(xc.xc4.x2)={dat*vdd} v(xc.xc4.x4)={dat*vdd}
-.ic v(xc.xc5.x1)={dat*vdd} v(xc.xc5.x3)={dat*vdd} v(xc.xc5.x2)={(1-dat)*vdd} v(xc.xc5.x4)={(1-dat)*vdd}
-.ic v(xc.xc6.x1)={(1-dat)*vdd} v(xc.xc6.x3)={(1-dat)*vdd} v(xc.xc6.x2)={dat*vdd} v(xc.xc6.x4)={dat*vdd}
-.ic v(xc.xc7.x1)={(1-dat)*vdd} v(xc.xc7.x3)={(1-dat)*vdd} v(xc.xc7.x2)={dat*vdd} v(xc.xc7.x4)={dat*vdd}
-.ic v(xc.xc8.x1)={(1-dat)*vdd} v(xc.xc8.x3)={(1-dat)*vdd} v(xc.xc8.x2)={dat*vdd} v(xc.xc8.x4)={dat*vdd}
-.ic v(xc.xc9.x1)={(1-dat)*vdd} v(xc.xc9.x3)={(1-dat)*vdd} v(xc.xc9.x2)={dat*vdd} v(xc.xc9.x4)={dat*vdd}
-.ic v(xc.xc10.x1)={(1-dat)*vdd} v(xc.xc10.x3)={(1-dat)*vdd} v(xc.xc10.x2)={dat*vdd} v(xc.xc10.x4)={dat*vdd}
-.ic v(xc.xc11.x1)={(1-dat)*vdd} v(xc.xc11.x3)={(1-dat)*vdd} v(xc.xc11.x2)={dat*vdd} v(xc.xc11.x4)={dat*vdd}
-.ic v(xc.xc12.x1)={(1-dat)*vdd} v(xc.xc12.x3)={(1-dat)*vdd} v(xc.xc12.x2)={dat*vdd} v(xc.xc12.x4)={dat*vdd}
-.ic v(xc.xc13.x1)={(1-dat)*vdd} v(xc.xc13.x3)={(1-dat)*vdd} v(xc.xc13.x2)={dat*vdd} v(xc.xc13.x4)={dat*vdd}
-.ic v(xc.xc14.x1)={(1-dat)*vdd} v(xc.xc14.x3)={(1-dat)*vdd} v(xc.xc14.x2)={dat*vdd} v(xc.xc14.x4)={dat*vdd}
-.ic v(xc.xc15.x1)={dat*vdd} v(xc.xc15.x3)={dat*vdd} v(xc.xc15.x2)={(1-dat)*vdd} v(xc.xc15.x4)={(1-dat)*vdd}
+.ic v(xrp.xc.xc0.x1)=0 v(xrp.xc.xc0.x3)=0 v(xrp.xc.xc0.x2)={vdd} v(xrp.xc.xc0.x4)={vdd}
+.ic v(xrp.xc.xc1.x1)={(1-dat)*vdd} v(xrp.xc.xc1.x3)={(1-dat)*vdd} v(xrp.xc.xc1.x2)={dat*vdd} v(xrp.xc.xc1.x4)={dat*vdd}
+.ic v(xrp.xc.xc2.x1)={(1-dat)*vdd} v(xrp.xc.xc2.x3)={(1-dat)*vdd} v(xrp.xc.xc2.x2)={dat*vdd} v(xrp.xc.xc2.x4)={dat*vdd}
+.ic v(xrp.xc.xc3.x1)={(1-dat)*vdd} v(xrp.xc.xc3.x3)={(1-dat)*vdd} v(xrp.xc.xc3.x2)={dat*vdd} v(xrp.xc.xc3.x4)={dat*vdd}
+.ic v(xrp.xc.xc4.x1)={(1-dat)*vdd} v(xrp.xc.xc4.x3)={(1-dat)*vdd} v(xrp.xc.xc4.x2)={dat*vdd} v(xrp.xc.xc4.x4)={dat*vdd}
+.ic v(xrp.xc.xc5.x1)={dat*vdd} v(xrp.xc.xc5.x3)={dat*vdd} v(xrp.xc.xc5.x2)={(1-dat)*vdd} v(xrp.xc.xc5.x4)={(1-dat)*vdd}
+.ic v(xrp.xc.xc6.x1)={(1-dat)*vdd} v(xrp.xc.xc6.x3)={(1-dat)*vdd} v(xrp.xc.xc6.x2)={dat*vdd} v(xrp.xc.xc6.x4)={dat*vdd}
+.ic v(xrp.xc.xc7.x1)={(1-dat)*vdd} v(xrp.xc.xc7.x3)={(1-dat)*vdd} v(xrp.xc.xc7.x2)={dat*vdd} v(xrp.xc.xc7.x4)={dat*vdd}
+.ic v(xrp.xc.xc8.x1)={(1-dat)*vdd} v(xrp.xc.xc8.x3)={(1-dat)*vdd} v(xrp.xc.xc8.x2)={dat*vdd} v(xrp.xc.xc8.x4)={dat*vdd}
+.ic v(xrp.xc.xc9.x1)={(1-dat)*vdd} v(xrp.xc.xc9.x3)={(1-dat)*vdd} v(xrp.xc.xc9.x2)={dat*vdd} v(xrp.xc.xc9.x4)={dat*vdd}
+.ic v(xrp.xc.xc10.x1)={(1-dat)*vdd} v(xrp.xc.xc10.x3)={(1-dat)*vdd} v(xrp.xc.xc10.x2)={dat*vdd} v(xrp.xc.xc10.x4)={dat*vdd}
+.ic v(xrp.xc.xc11.x1)={(1-dat)*vdd} v(xrp.xc.xc11.x3)={(1-dat)*vdd} v(xrp.xc.xc11.x2)={dat*vdd} v(xrp.xc.xc11.x4)={dat*vdd}
+.ic v(xrp.xc.xc12.x1)={(1-dat)*vdd} v(xrp.xc.xc12.x3)={(1-dat)*vdd} v(xrp.xc.xc12.x2)={dat*vdd} v(xrp.xc.xc12.x4)={dat*vdd}
+.ic v(xrp.xc.xc13.x1)={(1-dat)*vdd} v(xrp.xc.xc13.x3)={(1-dat)*vdd} v(xrp.xc.xc13.x2)={dat*vdd} v(xrp.xc.xc13.x4)={dat*vdd}
+.ic v(xrp.xc.xc14.x1)={(1-dat)*vdd} v(xrp.xc.xc14.x3)={(1-dat)*vdd} v(xrp.xc.xc14.x2)={dat*vdd} v(xrp.xc.xc14.x4)={dat*vdd}
+.ic v(xrp.xc.xc15.x1)={dat*vdd} v(xrp.xc.xc15.x3)={dat*vdd} v(xrp.xc.xc15.x2)={(1-dat)*vdd} v(xrp.xc.xc15.x4)={(1-dat)*vdd}
 * the cells of the other columns on the two wordlines used, alternating data
-.ic v(xr15_0.x1)={vdd} v(xr15_0.x3)={vdd} v(xr15_0.x2)=0 v(xr15_0.x4)=0
-.ic v(xr15_1.x1)=0 v(xr15_1.x3)=0 v(xr15_1.x2)={vdd} v(xr15_1.x4)={vdd}
-.ic v(xr15_2.x1)={vdd} v(xr15_2.x3)={vdd} v(xr15_2.x2)=0 v(xr15_2.x4)=0
-.ic v(xr15_3.x1)=0 v(xr15_3.x3)=0 v(xr15_3.x2)={vdd} v(xr15_3.x4)={vdd}
-.ic v(xr15_4.x1)={vdd} v(xr15_4.x3)={vdd} v(xr15_4.x2)=0 v(xr15_4.x4)=0
-.ic v(xr15_5.x1)=0 v(xr15_5.x3)=0 v(xr15_5.x2)={vdd} v(xr15_5.x4)={vdd}
-.ic v(xr15_6.x1)={vdd} v(xr15_6.x3)={vdd} v(xr15_6.x2)=0 v(xr15_6.x4)=0
-.ic v(xr15_7.x1)=0 v(xr15_7.x3)=0 v(xr15_7.x2)={vdd} v(xr15_7.x4)={vdd}
-.ic v(xr15_8.x1)={vdd} v(xr15_8.x3)={vdd} v(xr15_8.x2)=0 v(xr15_8.x4)=0
-.ic v(xr15_9.x1)=0 v(xr15_9.x3)=0 v(xr15_9.x2)={vdd} v(xr15_9.x4)={vdd}
-.ic v(xr15_10.x1)={vdd} v(xr15_10.x3)={vdd} v(xr15_10.x2)=0 v(xr15_10.x4)=0
-.ic v(xr15_11.x1)=0 v(xr15_11.x3)=0 v(xr15_11.x2)={vdd} v(xr15_11.x4)={vdd}
-.ic v(xr15_12.x1)={vdd} v(xr15_12.x3)={vdd} v(xr15_12.x2)=0 v(xr15_12.x4)=0
-.ic v(xr15_13.x1)=0 v(xr15_13.x3)=0 v(xr15_13.x2)={vdd} v(xr15_13.x4)={vdd}
-.ic v(xr15_14.x1)={vdd} v(xr15_14.x3)={vdd} v(xr15_14.x2)=0 v(xr15_14.x4)=0
-.ic v(xr0_0.x1)={vdd} v(xr0_0.x3)={vdd} v(xr0_0.x2)=0 v(xr0_0.x4)=0
-.ic v(xr0_1.x1)=0 v(xr0_1.x3)=0 v(xr0_1.x2)={vdd} v(xr0_1.x4)={vdd}
-.ic v(xr0_2.x1)={vdd} v(xr0_2.x3)={vdd} v(xr0_2.x2)=0 v(xr0_2.x4)=0
-.ic v(xr0_3.x1)=0 v(xr0_3.x3)=0 v(xr0_3.x2)={vdd} v(xr0_3.x4)={vdd}
-.ic v(xr0_4.x1)={vdd} v(xr0_4.x3)={vdd} v(xr0_4.x2)=0 v(xr0_4.x4)=0
-.ic v(xr0_5.x1)=0 v(xr0_5.x3)=0 v(xr0_5.x2)={vdd} v(xr0_5.x4)={vdd}
-.ic v(xr0_6.x1)={vdd} v(xr0_6.x3)={vdd} v(xr0_6.x2)=0 v(xr0_6.x4)=0
-.ic v(xr0_7.x1)=0 v(xr0_7.x3)=0 v(xr0_7.x2)={vdd} v(xr0_7.x4)={vdd}
-.ic v(xr0_8.x1)={vdd} v(xr0_8.x3)={vdd} v(xr0_8.x2)=0 v(xr0_8.x4)=0
-.ic v(xr0_9.x1)=0 v(xr0_9.x3)=0 v(xr0_9.x2)={vdd} v(xr0_9.x4)={vdd}
-.ic v(xr0_10.x1)={vdd} v(xr0_10.x3)={vdd} v(xr0_10.x2)=0 v(xr0_10.x4)=0
-.ic v(xr0_11.x1)=0 v(xr0_11.x3)=0 v(xr0_11.x2)={vdd} v(xr0_11.x4)={vdd}
-.ic v(xr0_12.x1)={vdd} v(xr0_12.x3)={vdd} v(xr0_12.x2)=0 v(xr0_12.x4)=0
-.ic v(xr0_13.x1)=0 v(xr0_13.x3)=0 v(xr0_13.x2)={vdd} v(xr0_13.x4)={vdd}
-.ic v(xr0_14.x1)={vdd} v(xr0_14.x3)={vdd} v(xr0_14.x2)=0 v(xr0_14.x4)=0
+.ic v(xr15.xc0.x1)={vdd} v(xr15.xc0.x3)={vdd} v(xr15.xc0.x2)=0 v(xr15.xc0.x4)=0
+.ic v(xr15.xc1.x1)=0 v(xr15.xc1.x3)=0 v(xr15.xc1.x2)={vdd} v(xr15.xc1.x4)={vdd}
+.ic v(xr15.xc2.x1)={vdd} v(xr15.xc2.x3)={vdd} v(xr15.xc2.x2)=0 v(xr15.xc2.x4)=0
+.ic v(xr15.xc3.x1)=0 v(xr15.xc3.x3)=0 v(xr15.xc3.x2)={vdd} v(xr15.xc3.x4)={vdd}
+.ic v(xr15.xc4.x1)={vdd} v(xr15.xc4.x3)={vdd} v(xr15.xc4.x2)=0 v(xr15.xc4.x4)=0
+.ic v(xr15.xc5.x1)=0 v(xr15.xc5.x3)=0 v(xr15.xc5.x2)={vdd} v(xr15.xc5.x4)={vdd}
+.ic v(xr15.xc6.x1)={vdd} v(xr15.xc6.x3)={vdd} v(xr15.xc6.x2)=0 v(xr15.xc6.x4)=0
+.ic v(xr15.xc7.x1)=0 v(xr15.xc7.x3)=0 v(xr15.xc7.x2)={vdd} v(xr15.xc7.x4)={vdd}
+.ic v(xr15.xc8.x1)={vdd} v(xr15.xc8.x3)={vdd} v(xr15.xc8.x2)=0 v(xr15.xc8.x4)=0
+.ic v(xr15.xc9.x1)=0 v(xr15.xc9.x3)=0 v(xr15.xc9.x2)={vdd} v(xr15.xc9.x4)={vdd}
+.ic v(xr15.xc10.x1)={vdd} v(xr15.xc10.x3)={vdd} v(xr15.xc10.x2)=0 v(xr15.xc10.x4)=0
+.ic v(xr15.xc11.x1)=0 v(xr15.xc11.x3)=0 v(xr15.xc11.x2)={vdd} v(xr15.xc11.x4)={vdd}
+.ic v(xr15.xc12.x1)={vdd} v(xr15.xc12.x3)={vdd} v(xr15.xc12.x2)=0 v(xr15.xc12.x4)=0
+.ic v(xr15.xc13.x1)=0 v(xr15.xc13.x3)=0 v(xr15.xc13.x2)={vdd} v(xr15.xc13.x4)={vdd}
+.ic v(xr15.xc14.x1)={vdd} v(xr15.xc14.x3)={vdd} v(xr15.xc14.x2)=0 v(xr15.xc14.x4)=0
+.ic v(xr0.xc0.x1)={vdd} v(xr0.xc0.x3)={vdd} v(xr0.xc0.x2)=0 v(xr0.xc0.x4)=0
+.ic v(xr0.xc1.x1)=0 v(xr0.xc1.x3)=0 v(xr0.xc1.x2)={vdd} v(xr0.xc1.x4)={vdd}
+.ic v(xr0.xc2.x1)={vdd} v(xr0.xc2.x3)={vdd} v(xr0.xc2.x2)=0 v(xr0.xc2.x4)=0
+.ic v(xr0.xc3.x1)=0 v(xr0.xc3.x3)=0 v(xr0.xc3.x2)={vdd} v(xr0.xc3.x4)={vdd}
+.ic v(xr0.xc4.x1)={vdd} v(xr0.xc4.x3)={vdd} v(xr0.xc4.x2)=0 v(xr0.xc4.x4)=0
+.ic v(xr0.xc5.x1)=0 v(xr0.xc5.x3)=0 v(xr0.xc5.x2)={vdd} v(xr0.xc5.x4)={vdd}
+.ic v(xr0.xc6.x1)={vdd} v(xr0.xc6.x3)={vdd} v(xr0.xc6.x2)=0 v(xr0.xc6.x4)=0
+.ic v(xr0.xc7.x1)=0 v(xr0.xc7.x3)=0 v(xr0.xc7.x2)={vdd} v(xr0.xc7.x4)={vdd}
+.ic v(xr0.xc8.x1)={vdd} v(xr0.xc8.x3)={vdd} v(xr0.xc8.x2)=0 v(xr0.xc8.x4)=0
+.ic v(xr0.xc9.x1)=0 v(xr0.xc9.x3)=0 v(xr0.xc9.x2)={vdd} v(xr0.xc9.x4)={vdd}
+.ic v(xr0.xc10.x1)={vdd} v(xr0.xc10.x3)={vdd} v(xr0.xc10.x2)=0 v(xr0.xc10.x4)=0
+.ic v(xr0.xc11.x1)=0 v(xr0.xc11.x3)=0 v(xr0.xc11.x2)={vdd} v(xr0.xc11.x4)={vdd}
+.ic v(xr0.xc12.x1)={vdd} v(xr0.xc12.x3)={vdd} v(xr0.xc12.x2)=0 v(xr0.xc12.x4)=0
+.ic v(xr0.xc13.x1)=0 v(xr0.xc13.x3)=0 v(xr0.xc13.x2)={vdd} v(xr0.xc13.x4)={vdd}
+.ic v(xr0.xc14.x1)={vdd} v(xr0.xc14.x3)={vdd} v(xr0.xc14.x2)=0 v(xr0.xc14.x4)=0
 
 .save v(vdd) v(sae) v(bl) v(blb) v(q) v(wl15) v(wl0) v(pre_n) v(brk)
-.save v(xc.xc0.x1) v(xc.xc0.x2) v(xc.xc0.x3) v(xc.xc0.x4) v(xc.xc1.x1) v(xc.xc1.x2) v(xc.xc1.x3) v(xc.xc1.x4) v(xc.xc2.x1) v(xc.xc2.x2) v(xc.xc2.x3) v(xc.xc2.x4) v(xc.xc3.x1) v(xc.xc3.x2) v(xc.xc3.x3) v(xc.xc3.x4) v(xc.xc4.x1) v(xc.xc4.x2) v(xc.xc4.x3) v(xc.xc4.x4) v(xc.xc5.x1) v(xc.xc5.x2) v(xc.xc5.x3) v(xc.xc5.x4) v(xc.xc6.x1) v(xc.xc6.x2) v(xc.xc6.x3) v(xc.xc6.x4) v(xc.xc7.x1) v(xc.xc7.x2) v(xc.xc7.x3) v(xc.xc7.x4) v(xc.xc8.x1) v(xc.xc8.x2) v(xc.xc8.x3) v(xc.xc8.x4) v(xc.xc9.x1) v(xc.xc9.x2) v(xc.xc9.x3) v(xc.xc9.x4) v(xc.xc10.x1) v(xc.xc10.x2) v(xc.xc10.x3) v(xc.xc10.x4) v(xc.xc11.x1) v(xc.xc11.x2) v(xc.xc11.x3) v(xc.xc11.x4) v(xc.xc12.x1) v(xc.xc12.x2) v(xc.xc12.x3) v(xc.xc12.x4) v(xc.xc13.x1) v(xc.xc13.x2) v(xc.xc13.x3) v(xc.xc13.x4) v(xc.xc14.x1) v(xc.xc14.x2) v(xc.xc14.x3) v(xc.xc14.x4) v(xc.xc15.x1) v(xc.xc15.x2) v(xc.xc15.x3) v(xc.xc15.x4)
+.save v(xrp.xc.xc0.x1) v(xrp.xc.xc0.x2) v(xrp.xc.xc0.x3) v(xrp.xc.xc0.x4) v(xrp.xc.xc1.x1) v(xrp.xc.xc1.x2) v(xrp.xc.xc1.x3) v(xrp.xc.xc1.x4) v(xrp.xc.xc2.x1) v(xrp.xc.xc2.x2) v(xrp.xc.xc2.x3) v(xrp.xc.xc2.x4) v(xrp.xc.xc3.x1) v(xrp.xc.xc3.x2) v(xrp.xc.xc3.x3) v(xrp.xc.xc3.x4) v(xrp.xc.xc4.x1) v(xrp.xc.xc4.x2) v(xrp.xc.xc4.x3) v(xrp.xc.xc4.x4) v(xrp.xc.xc5.x1) v(xrp.xc.xc5.x2) v(xrp.xc.xc5.x3) v(xrp.xc.xc5.x4) v(xrp.xc.xc6.x1) v(xrp.xc.xc6.x2) v(xrp.xc.xc6.x3) v(xrp.xc.xc6.x4) v(xrp.xc.xc7.x1) v(xrp.xc.xc7.x2) v(xrp.xc.xc7.x3) v(xrp.xc.xc7.x4) v(xrp.xc.xc8.x1) v(xrp.xc.xc8.x2) v(xrp.xc.xc8.x3) v(xrp.xc.xc8.x4) v(xrp.xc.xc9.x1) v(xrp.xc.xc9.x2) v(xrp.xc.xc9.x3) v(xrp.xc.xc9.x4) v(xrp.xc.xc10.x1) v(xrp.xc.xc10.x2) v(xrp.xc.xc10.x3) v(xrp.xc.xc10.x4) v(xrp.xc.xc11.x1) v(xrp.xc.xc11.x2) v(xrp.xc.xc11.x3) v(xrp.xc.xc11.x4) v(xrp.xc.xc12.x1) v(xrp.xc.xc12.x2) v(xrp.xc.xc12.x3) v(xrp.xc.xc12.x4) v(xrp.xc.xc13.x1) v(xrp.xc.xc13.x2) v(xrp.xc.xc13.x3) v(xrp.xc.xc13.x4) v(xrp.xc.xc14.x1) v(xrp.xc.xc14.x2) v(xrp.xc.xc14.x3) v(xrp.xc.xc14.x4) v(xrp.xc.xc15.x1) v(xrp.xc.xc15.x2) v(xrp.xc.xc15.x3) v(xrp.xc.xc15.x4)
 
 * trapezoidal with KLU, as bitline: the differential here is hundreds of mV. The step is
 * at most 0.5 ns (the tran step), and short at each onset (breakpoints, then the error control).
@@ -385,10 +339,10 @@ foreach dv 0 1
     echo "strike_busy data=$dv write of access $a: onset w1 at E0 + $&tsw_ns ns, its wordline (WL0) rises at E0 + $&tww_ns ns"
     let tw = 25e-9 + 20e-9*($a + 1) - 1e-9
     let want = $a ne 10
-    meas tran s1 find v(xc.xc0.x1) at=$&tw
-    meas tran s2 find v(xc.xc0.x2) at=$&tw
-    meas tran s3 find v(xc.xc0.x3) at=$&tw
-    meas tran s4 find v(xc.xc0.x4) at=$&tw
+    meas tran s1 find v(xrp.xc.xc0.x1) at=$&tw
+    meas tran s2 find v(xrp.xc.xc0.x2) at=$&tw
+    meas tran s3 find v(xrp.xc.xc0.x3) at=$&tw
+    meas tran s4 find v(xrp.xc.xc0.x4) at=$&tw
     let lost = ((s1 gt half) ne want) or ((s3 gt half) ne want) or ((s2 gt half) eq want) or ((s4 gt half) eq want)
     let bad = bad + lost
     echo "strike_busy data=$dv write of access $a: lost $&lost"
@@ -396,90 +350,90 @@ foreach dv 0 1
   * every word at the end (the last point, 450 ns): 15 and 5 hold dat, 0 holds 0 (written last),
   * the others not dat; a word is wrong if any node is on the wrong side of VDD/2
   let n = length(time) - 1
-  let flip = ((v(xc.xc0.x1)[n] gt half) ne 0) or ((v(xc.xc0.x3)[n] gt half) ne 0) or ((v(xc.xc0.x2)[n] gt half) eq 0) or ((v(xc.xc0.x4)[n] gt half) eq 0)
+  let flip = ((v(xrp.xc.xc0.x1)[n] gt half) ne 0) or ((v(xrp.xc.xc0.x3)[n] gt half) ne 0) or ((v(xrp.xc.xc0.x2)[n] gt half) eq 0) or ((v(xrp.xc.xc0.x4)[n] gt half) eq 0)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 0 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc1.x1)[n] gt half) ne ndv) or ((v(xc.xc1.x3)[n] gt half) ne ndv) or ((v(xc.xc1.x2)[n] gt half) eq ndv) or ((v(xc.xc1.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc1.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc1.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc1.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc1.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 1 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc2.x1)[n] gt half) ne ndv) or ((v(xc.xc2.x3)[n] gt half) ne ndv) or ((v(xc.xc2.x2)[n] gt half) eq ndv) or ((v(xc.xc2.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc2.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc2.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc2.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc2.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 2 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc3.x1)[n] gt half) ne ndv) or ((v(xc.xc3.x3)[n] gt half) ne ndv) or ((v(xc.xc3.x2)[n] gt half) eq ndv) or ((v(xc.xc3.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc3.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc3.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc3.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc3.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 3 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc4.x1)[n] gt half) ne ndv) or ((v(xc.xc4.x3)[n] gt half) ne ndv) or ((v(xc.xc4.x2)[n] gt half) eq ndv) or ((v(xc.xc4.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc4.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc4.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc4.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc4.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 4 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc5.x1)[n] gt half) ne $dv) or ((v(xc.xc5.x3)[n] gt half) ne $dv) or ((v(xc.xc5.x2)[n] gt half) eq $dv) or ((v(xc.xc5.x4)[n] gt half) eq $dv)
+  let flip = ((v(xrp.xc.xc5.x1)[n] gt half) ne $dv) or ((v(xrp.xc.xc5.x3)[n] gt half) ne $dv) or ((v(xrp.xc.xc5.x2)[n] gt half) eq $dv) or ((v(xrp.xc.xc5.x4)[n] gt half) eq $dv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 5 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc6.x1)[n] gt half) ne ndv) or ((v(xc.xc6.x3)[n] gt half) ne ndv) or ((v(xc.xc6.x2)[n] gt half) eq ndv) or ((v(xc.xc6.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc6.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc6.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc6.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc6.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 6 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc7.x1)[n] gt half) ne ndv) or ((v(xc.xc7.x3)[n] gt half) ne ndv) or ((v(xc.xc7.x2)[n] gt half) eq ndv) or ((v(xc.xc7.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc7.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc7.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc7.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc7.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 7 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc8.x1)[n] gt half) ne ndv) or ((v(xc.xc8.x3)[n] gt half) ne ndv) or ((v(xc.xc8.x2)[n] gt half) eq ndv) or ((v(xc.xc8.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc8.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc8.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc8.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc8.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 8 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc9.x1)[n] gt half) ne ndv) or ((v(xc.xc9.x3)[n] gt half) ne ndv) or ((v(xc.xc9.x2)[n] gt half) eq ndv) or ((v(xc.xc9.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc9.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc9.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc9.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc9.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 9 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc10.x1)[n] gt half) ne ndv) or ((v(xc.xc10.x3)[n] gt half) ne ndv) or ((v(xc.xc10.x2)[n] gt half) eq ndv) or ((v(xc.xc10.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc10.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc10.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc10.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc10.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 10 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc11.x1)[n] gt half) ne ndv) or ((v(xc.xc11.x3)[n] gt half) ne ndv) or ((v(xc.xc11.x2)[n] gt half) eq ndv) or ((v(xc.xc11.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc11.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc11.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc11.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc11.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 11 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc12.x1)[n] gt half) ne ndv) or ((v(xc.xc12.x3)[n] gt half) ne ndv) or ((v(xc.xc12.x2)[n] gt half) eq ndv) or ((v(xc.xc12.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc12.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc12.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc12.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc12.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 12 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc13.x1)[n] gt half) ne ndv) or ((v(xc.xc13.x3)[n] gt half) ne ndv) or ((v(xc.xc13.x2)[n] gt half) eq ndv) or ((v(xc.xc13.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc13.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc13.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc13.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc13.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 13 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc14.x1)[n] gt half) ne ndv) or ((v(xc.xc14.x3)[n] gt half) ne ndv) or ((v(xc.xc14.x2)[n] gt half) eq ndv) or ((v(xc.xc14.x4)[n] gt half) eq ndv)
+  let flip = ((v(xrp.xc.xc14.x1)[n] gt half) ne ndv) or ((v(xrp.xc.xc14.x3)[n] gt half) ne ndv) or ((v(xrp.xc.xc14.x2)[n] gt half) eq ndv) or ((v(xrp.xc.xc14.x4)[n] gt half) eq ndv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 14 holds the wrong data at the end"
   end
-  let flip = ((v(xc.xc15.x1)[n] gt half) ne $dv) or ((v(xc.xc15.x3)[n] gt half) ne $dv) or ((v(xc.xc15.x2)[n] gt half) eq $dv) or ((v(xc.xc15.x4)[n] gt half) eq $dv)
+  let flip = ((v(xrp.xc.xc15.x1)[n] gt half) ne $dv) or ((v(xrp.xc.xc15.x3)[n] gt half) ne $dv) or ((v(xrp.xc.xc15.x2)[n] gt half) eq $dv) or ((v(xrp.xc.xc15.x4)[n] gt half) eq $dv)
   let bad = bad + flip
   if flip
     echo "strike_busy data=$dv: word 15 holds the wrong data at the end"
   end
   * how far each node of word 5 was thrown beyond its rails
   foreach nd 1 2 3 4
-    meas tran pkmax max v(xc.xc5.x$nd)
-    meas tran pkmin min v(xc.xc5.x$nd)
+    meas tran pkmax max v(xrp.xc.xc5.x$nd)
+    meas tran pkmin min v(xrp.xc.xc5.x$nd)
     let ex = pkmax - vddc
     if (-pkmin) gt ex
       let ex = -pkmin
