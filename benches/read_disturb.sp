@@ -47,7 +47,7 @@ read_disturb: the low storage nodes of a DICE cell during a read of its word, be
 * excursion over the flip voltage, a negative margin (and flipped = 1).
 *
 * The other fifteen columns are not simulated; their load stays on the lines they share, as
-* in strike_busy: fifteen cells on the wordline read (bitlines at VDD), their gates on the
+* in strike_busy (spice/read_path.spice, read_path_column and word_rest15): fifteen cells on the wordline read (bitlines at VDD), their gates on the
 * control lines as capacitance (1.7 fF per um of gate width), and their own wiring of those
 * lines (ctl_wires):
 *   PRE_N  4.3 fF a column x 15 = 64 fF    WDE    5.1 fF x 15 = 77 fF

@@ -43,7 +43,7 @@ strike_access: 500 fC on each node of the word being read or written, onsets acr
 * q_wrong=0|1 word_wrong=0|1` for the record (tools/strike_access.py).
 *
 * The other fifteen columns are not simulated; their load stays on the lines they share, as in
-* strike_busy (1.7 fF per um of gate width):
+* strike_busy (spice/read_path.spice, read_path_column and word_rest15) (1.7 fF per um of gate width):
 *   PRE_N  4.3 fF a column x 15 = 64 fF    WDE    5.1 fF x 15 = 77 fF
 *   WDE_N  6.8 fF x 15 = 102 fF            SAE    8.9 fF x 15 = 134 fF
 .include "../build/ctrl/lessflip_ctrl.spice"

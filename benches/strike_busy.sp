@@ -56,7 +56,8 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 *   wl_rise_ns, sae_rise_ns   twl and tsae of the reference read
 *   o1_ns ... o4_ns, w1_ns    the onsets used, after E0
 *
-* The other fifteen columns are not simulated; their load stays on the lines they share:
+* The other fifteen columns are not simulated; their load stays on the lines they share
+* (spice/read_path.spice, read_path_column and word_rest15):
 * fifteen cells on each of the two wordlines used (bitlines held at VDD), and on the control
 * lines their gates as capacitance, as in bitline (1.7 fF per um of gate width):
 *   PRE_N  4.3 fF a column x 15 = 64 fF    WDE    5.1 fF x 15 = 77 fF
