@@ -19,7 +19,8 @@ bitline: bitline differential at sense enable, far cell, opposite data in the ot
 * the replica wordline's rise after E0; trbl_ns, the replica bitline's fall through VDD/2;
 * bl_at_rbl_mv and bl_swing_mv, the lesser fall of the two columns' low bitlines from the
 * supply when the replica bitline crosses VDD/2 and at SAE
-* The other thirteen columns are not simulated; their load stays on the lines they share:
+* The other thirteen columns are not simulated; their load stays on the lines they share
+* (spice/read_path.spice, read_path_three and word_rest13):
 * thirteen cells on each of the two wordlines read (bitlines held at VDD), and on the
 * control lines their gates as capacitance, 1.7 fF per um of gate width at L = 0.15 um
 * (8.4 fF/um2 of oxide times 0.15 um, plus 0.25 fF/um of overlap on each side), and their own
@@ -134,7 +135,10 @@ xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d
 * No device bypass here (the whole-macro decks have it): it moved dv_mv by 1 mV for a tenth
 * of a sample's time (docs/notes/ci-run-time.md).
 .option method=trap klu
-.tran 0.5n {tstop}
+* The run stops at 56 ns, 11 ns after the E0 of the read of word 15: every figure is read by
+* then (SAE and the bitlines about E0 + 2.5 ns, Q at E0 + 10 ns). The stimulus runs to 70 ns
+* (benches/bitline.seq's last access and a cycle); nothing after 56 ns was read.
+.tran 0.5n 56n
 .control
 set num_threads=1
 save v(vdd) v(clk) v(sae) v(bl_a) v(blb_a) v(bl_b) v(blb_b) v(q_a) v(q_b) v(wl0) v(wl15) v(xrp.xdec.rbl) v(xrp.xdec.xsaet.rwl)
@@ -146,8 +150,9 @@ meas tran a_bl find v(bl_a) at=$&tsae
 meas tran a_blb find v(blb_a) at=$&tsae
 meas tran b_bl find v(bl_b) at=$&tsae
 meas tran b_blb find v(blb_b) at=$&tsae
-meas tran qa find v(q_a) at=65n
-meas tran qb find v(q_b) at=65n
+* Q two cycles after E0, where tools/accessbench.py samples a read
+meas tran qa find v(q_a) at=55n
+meas tran qb find v(q_b) at=55n
 let dv1_mv = 1000*(a_bl - a_blb)
 let dv0_mv = 1000*(b_blb - b_bl)
 let dv_mv = dv1_mv

@@ -295,3 +295,51 @@ configurations. Moving fs to 1.62 V, -40 C and sf to 1.98 V, 85 C added no run; 
 five corners took 187 core-minutes (38.8 min for the longest, four whole-macro runs at a time),
 strike_busy 40 with its reference reads, bitline 42. Each bench's share is in the README's
 run-time table. No new attempt at the run time was made with this change.
+
+## Attempt 4: the slices' shared read path, and bitline's unread tail (487e201 and after)
+
+What was done. The read path that the four slice decks (bitline, strike_busy, strike_access,
+read_disturb) each wrote out is now one file, `spice/read_path.spice` (`read_path_three`,
+the bitline bench's columns 13 to 15 less the drawn core, which the deck places itself so
+that signoff maps its inner nodes to the extraction's; `read_path_column`, one schematic
+column; `word_rest13` and `word_rest15`, the rest of a word on a wordline). Each deck now
+instantiates the read path first and its drivers (the stimulus's kit buffers and the routed
+sequencer) after it: the kit's devices take their mismatch draws in netlist order, so the
+read path's draws no longer hang on what drives it. That moved bitline's samples (the same
+seeds now draw other devices' values: 844, 788, 938 mV before, 861, 951, 960 mV after), so the
+comparisons below are against the reordered deck. bitline's run then stops at 56 ns, not
+70 ns: every figure is read by E0 + 2.6 ns of the read of word 15 (45 ns) but Q, which is now
+taken at E0 + 10 ns (55 ns, where `tools/accessbench.py` samples a read) instead of E0 + 20 ns.
+
+Tolerance written before the after-run: each sample's dv_mv within 5 mV, read_errors equal,
+tsae_ns, twl_ns, trwl_ns and trbl_ns within 50 ps.
+
+Commands (tt, 1.62 V, the seeds signoff gives samples 1 to 3, one sample at a time beside
+other workers' runs; CPU is user + system of `/usr/bin/time -v` around the command):
+`signoff sim signoff/lessflip.toml bitline --corner tt --samples 3 -j 1 --out build/cmp/NAME`.
+
+| Run | CPU (3 samples) | dv_mv, samples 1 / 2 / 3 | read_errors | tsae_ns | twl_ns | trwl_ns | trbl_ns |
+|---|---|---|---|---|---|---|---|
+| reordered deck, 70 ns (bitline_tt_routed) | 282.2 + 11.0 = 293.2 s | 860.64 / 950.89 / 959.54 | 0 / 0 / 0 | 2.5332 / 2.5595 / 2.6138 | 2.0356 / 2.0320 / 2.0514 | 1.8178 / 1.8358 / 1.8678 | 2.0562 / 2.0679 / 2.1325 |
+| the same, run stopped at 56 ns (bitline_tt_cut) | 241.2 + 6.6 = 247.7 s | 860.64 / 950.89 / 959.54 | 0 / 0 / 0 | the same to the last digit | the same | the same | the same |
+
+Kept: every figure is unchanged to the printed digit (bl_at_rbl_mv and bl_swing_mv too), and
+the CPU falls by 16 % (83 against 98 CPU-seconds a sample). For reference, the deck as it was
+before this attempt (xctrl first), three samples run at once: 327.7 + 15.3 = 343.0 s,
+dv_mv 844.33 / 787.88 / 937.99 (bitline_tt_before).
+
+strike_busy, the deck as it was before this attempt, for the record of its cost: tt 675.2 +
+5.2 = 680.4 CPU-seconds, errors 0, droop_mv 269.4, dv_min_mv 905.49, wl_rise_ns 1.653,
+sae_rise_ns 2.1155; ss 629.9 + 4.9 = 634.8 CPU-seconds, errors 0, droop_mv 412.29, dv_min_mv
+791.54, wl_rise_ns 2.6868, sae_rise_ns 3.3436 (each one run, two at a time). Its 450 ns runs
+have no unread tail: the end state at 450 ns judges the last write and is read 24 ns after
+the last strike, so they were not cut.
+
+Not done in this attempt: the stand-in for the sequencer in the slices (kit buffers of the
+routed netlist's kinds, buf_2 on AR, AR_N and RDE, buf_8 on WL_EN, PRE_N, WDE and WDE_N,
+buf_4 on DR, driven from a timing table measured on the routed sequencer at tt), its
+generator, table and tests, and its same-deck comparisons at tt and ss; strike_busy's
+reference transient (47 ns, nothing read after the wordline falls at about E0 + 3.6 ns at tt)
+was not shortened. strike_busy, strike_access and read_disturb were not rerun on the
+reordered decks (nominal strike_busy has no mismatch draw, so its figures are expected to be
+the same; not checked by a run). `ci_time` stays pending.
