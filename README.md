@@ -498,6 +498,10 @@ folders); the core-minutes are the sum over the bench's runs (one thread each).
 | faults (dice_pullup_width, cs_while_busy) | write_margin (30 samples) and logic again, each in a patched copy | 161 s for both | about 2 |
 | signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its two faults | about 25 s | under 1 |
 
+Since that run bitline stops at 56 ns (its figures unchanged, 16 % less CPU at tt; the four
+slice decks share their read path, `spice/read_path.spice`): `docs/notes/ci-run-time.md`,
+"Attempt 4". Not yet measured in a whole run.
+
 The whole of `.ci/run` took **93 min 41 s** in a fresh clone with an empty HOME (349 CPU-minutes
 of user and system time), against 99 min 21 s and 370 CPU-minutes on 1ddf09f (two record runs
 shared the machine then) and 86 min 48 s and 323 CPU-minutes on b5da875, over the budget of 60
