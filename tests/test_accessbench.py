@@ -166,6 +166,27 @@ class Check(unittest.TestCase):
             found = self.judge(synth(self.period, self.ops, self.q, short))
             self.assertAlmostEqual(found["wl_pulse_ns"], 1.0, delta=0.06, msg=f"cut at {e0} ns")
 
+    def test_each_access_is_printed_with_its_own_figures(self):
+        # Two words written, then read: Q takes 5 at 3.0 ns after the read at 60 ns and a at
+        # 4.0 ns after the read at 80 ns, whose wordline is cut to 1.0 ns. Each access's line
+        # has its own value, and the figures are the worst of them.
+        period, _, ops = ab.parse_seq("period_ns 5\nhigh_pct 50\nreset 1\nwrite 3 0005\n"
+                                      "write 4 000a\nread 3\nread 4\n")
+        q = lambda tn: 0xa if tn >= 84.0 else 5 if tn >= 63.0 else 0
+        short = lambda name, tn, v: 0.0 if name == "xdut.wl4" and 81.5 <= tn < 85 else v
+        lines = []
+        found = ab.check(period, 50, ops, synth(period, ops, q, short), VDD, True, lines.append)
+        value = lambda head: [float(l.split(": ")[1].split()[0]) for l in lines if l.startswith(head)]
+        self.assertEqual(len(value("wl_pulse ")), 4)
+        for got, want in zip(value("wl_pulse "), (2.0, 2.0, 2.0, 1.0)):
+            self.assertAlmostEqual(got, want, delta=0.06)
+        self.assertEqual(len(value("access read ")), 2)
+        self.assertAlmostEqual(value("access read word  3 at ")[0], 3.0, delta=0.06)
+        self.assertAlmostEqual(value("access read word  4 at ")[0], 4.0, delta=0.06)
+        self.assertEqual(len(value("en_margin read ")), 4)  # two reads, two amplifiers
+        self.assertAlmostEqual(found["access_ns"], max(value("access read ")), places=9)
+        self.assertAlmostEqual(found["wl_pulse_ns"], min(value("wl_pulse ")), places=9)
+
     def test_short_run_fails(self):
         waves = synth(self.period, self.ops, self.q)
         cut = len(waves["time"]) // 2

@@ -36,6 +36,9 @@ names on the first line) and prints, as `name = number`:
                     (EN's) first fall after SAE rose; negative when the window is still open
                     as SAE falls. The window lets the latch drive Q and must close while the
                     latch still holds its decision.
+With --words it also prints each word read, each order violation, and each access's own
+wl_pulse_ns, access_ns (the reads that change Q) and en_margin_ns (each amplifier), the values
+that the figures above take their worst over.
 Any missing, short or garbled input is an error (exit 2), never a zero.
 """
 
@@ -353,6 +356,8 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None, marks=Non
         falls = [t for t, way in edges if way < 0 and rises and t > rises[0]]
         width = 0.0 if not rises else ((falls[0] if falls else stop) - rises[0]) / ns
         shortest = width if shortest is None else min(shortest, width)
+        if show:
+            show(f"wl_pulse {op.kind} word {op.addr:2d} at {start / ns:6.1f} ns: {width:.4f} ns")
 
     memory = [None] * 16
     errors, reads, worst = 0, 0, None
@@ -379,10 +384,12 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None, marks=Non
                 if last is not None:
                     late = (last - edge) / ns
                     worst = late if worst is None else max(worst, late)
+                    if show:
+                        show(f"access read word {op.addr:2d} at {start / ns:6.1f} ns: {late:.4f} ns (Q{bit} last)")
                     if marks is not None:
                         marks.append({"op": op, "e0": edge, "sae": rise, "last": last, "bit": bit})
     margin = None
-    enables = [waves[name] for name in waves if name == "en" or name.endswith("xsa.en")]
+    enables = [(name, waves[name]) for name in waves if name == "en" or name.endswith("xsa.en")]
     if want_access and not enables:
         raise BenchError("the waveforms hold no sense amplifier enable window (...xsa.en)")
     if enables:
@@ -394,12 +401,14 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None, marks=Non
             falls = [t for t, way in edges if way < 0 and rises and t > rises[0]]
             if not rises or not falls:
                 raise BenchError(f"the read at {start / ns:g} ns has no SAE pulse")
-            for en in enables:
+            for name, en in enables:
                 closes = [t for t, way in crossings(time, en, mid, rises[0], stop) if way < 0]
                 if not closes:
                     raise BenchError(f"the enable window of the read at {start / ns:g} ns never closes")
                 late = (falls[0] - closes[0]) / ns
                 margin = late if margin is None else min(margin, late)
+                if show:
+                    show(f"en_margin read word {op.addr:2d} at {start / ns:6.1f} ns: {late:.4f} ns ({name})")
     if reads == 0:
         raise BenchError("the sequence reads no known word")
     figures = {"errors": errors, "order_violations": violations, "reads": reads,
@@ -426,7 +435,9 @@ def main(argv=None):
     two.add_argument("waves")
     two.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     two.add_argument("--access", action="store_true", help="print access_ns too")
-    two.add_argument("--words", action="store_true", help="print each word read and each order violation")
+    two.add_argument("--words", action="store_true",
+                     help="print each word read, each order violation, and each access's wl_pulse_ns,"
+                          " access_ns and en_margin_ns (the figures' worst is over these)")
     args = parser.parse_args(argv)
     try:
         with open(args.seq) as handle:
