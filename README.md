@@ -485,18 +485,25 @@ folders); the core-minutes are the sum over the bench's runs (one thread each).
 | pattern | 1 a corner (1630 ns) | 38.8 min | 187 |
 | bitline | 30 samples (70 ns, tt, 1.62 V) | 1.7 min | 42 |
 | strike_busy | 1 a corner (a 47 ns reference read, then 900 ns, 40 struck accesses) | 8.4 min | 40 |
-| model | 1 a corner (block A, block B, the model in Icarus, the whole-macro read 150 ns) | 5.3 min | 25 |
+| model | 1 a corner (block A, block B, the model in Icarus, the whole-macro read 150 ns; 130 ns since) | 5.3 min | 25 |
 | spread | 1 a corner (the locked grid and the pair searches) | 3.4 min | 13.9 |
-| func | 1 (475 ns, tt) | 10.7 min | 10.7 |
-| read | 2 (ss at -40 and 85 C, 150 ns, drawn core in place) | 3.4 min | 6.7 |
+| func | 1 (475 ns, tt; 375 ns since) | 10.7 min | 10.7 |
+| read | 2 (ss at -40 and 85 C, 150 ns, drawn core in place; 130 ns since) | 3.4 min | 6.7 |
 | sa_offset | 30 samples (one search, 13 transients) | 0.2 min | 5.3 |
-| power | 1 (195 ns, tt) | 4.9 min | 4.9 |
+| power | 1 (195 ns, tt; 190 ns since) | 4.9 min | 4.9 |
 | strike | 1 a corner (16 transients) | 0.4 min | 1.9 |
 | write_margin | 30 samples (2 searches of 12 transients) | 0.1 min | 1.5 |
 | logic | 1 (18 Icarus simulations, two at a time) | 0.7 min | 0.7 |
 | standby, flow | 1 each | under 0.1 min | under 0.1 |
 | faults (dice_pullup_width, cs_while_busy) | write_margin (30 samples) and logic again, each in a patched copy | 161 s for both | about 2 |
 | signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its two faults | about 25 s | under 1 |
+
+Since that run the sequences of func, read (and the model's transistor read) and power simulate
+less: func's second round of reads before the cuts, read's fourth read (word 15 again) and
+power's trailing idle cycle were taken out, each shown by `signoff sim` before and after at one
+corner to leave its rows' figures as they were (`docs/notes/ci-run-time.md`, "Simulated time
+that no row reads"): 245 simulated ns less a whole run, about 4 CPU-minutes. The times in the
+table are the run's, before.
 
 The whole of `.ci/run` took **93 min 41 s** in a fresh clone with an empty HOME (349 CPU-minutes
 of user and system time), against 99 min 21 s and 370 CPU-minutes on 1ddf09f (two record runs

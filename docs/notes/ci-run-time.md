@@ -295,3 +295,75 @@ configurations. Moving fs to 1.62 V, -40 C and sf to 1.98 V, 85 C added no run; 
 five corners took 187 core-minutes (38.8 min for the longest, four whole-macro runs at a time),
 strike_busy 40 with its reference reads, bitline 42. Each bench's share is in the README's
 run-time table. No new attempt at the run time was made with this change.
+
+## Simulated time that no row reads
+
+What each whole-macro deck simulates against what its rows judge (pattern not changed). The
+figures of `tools/accessbench.py check` are read over the accesses: errors and order
+violations over every access, the wordline pulse over every access not cut by reset, the
+access time over the reads that change Q from its value at E0, the enable margin over every
+read. `check --words` now prints each access's own value of each, so a cut can be judged
+against the read that set a figure. Each sequence ran before (the commit before this section)
+and after, `signoff sim signoff/lessflip.toml BENCH --corner C --out DIR` under
+`/usr/bin/time -v`, one thread a run, the build of `make all`; CPU is user plus system of the
+whole `signoff sim`. The runs shared the machine (up to three whole-macro runs of this work at
+once in the before runs of read and func, two at a time after), so CPU moves by 10 to 15 % at
+the same work: the accepted timepoints (samples in waves.txt) stand beside it.
+
+Tolerances, written before the after runs: access_ns within 5 ps; errors and order violations
+equal; wl_pulse_ns and en_margin_ns within 5 ps; idd_ma within 1 %; where the cut changes
+which access sets a figure, the after-figure no better than the before-figure's worst over the
+accesses kept.
+
+| Bench, corner | Cut | Simulated | CPU and accepted points, before; after (points at -40 C for read) | Figures before | Figures after | Verdict |
+|---|---|---|---|---|---|---|
+| func, tt | the second round of five reads before the cuts (reads of 0, 1, 2, 4, 8 at 225 to 305 ns) | 475 to 375 ns | 754 s, 6222 points; 533 s, 4903 points | errors 0 in 15 reads, order 0, wl_pulse 2.17728, en_margin 3.39431 | errors 0 in 10 reads, order 0, wl_pulse 2.17731, en_margin 3.39432 | kept |
+| read, ss, -40 and 85 C | the fourth read (word 15 again, 125 ns) | 150 to 130 ns | 526 s, 1766 points; 470 s, 1521 points (CPU of both temperatures) | -40 C: access 4.06928, errors 0, order 0, wl_pulse 2.22389, en_margin 2.60027; 85 C: 3.95597, 0, 0, 2.12469, 2.63144 | -40 C: 4.06928, 0, 0, 2.20185, 2.60378; 85 C: 3.95597, 0, 0, 2.12469, 2.63144 | kept (wl_pulse at -40 C: below) |
+| model, ss | the same, through read.seq (the model in Icarus and the transistor read) | 150 to 130 ns (the transistor read) | 349 s; 349 s (the blocks and Icarus unchanged) | t_high 2.7975, T_E0_SAE 3.119, T_SAE_DEC 0.1485, T_SAE_EN 0.617, T_Q_RISE 0.3608, T_Q_FALL 0.3699, model 4.106, transistors 4.0693, error 0.902 % | all the same to the printed digit | kept |
+| power, tt | the idle cycle after the last access (185 to 190 ns; the average is 25 to 185 ns) | 195 to 190 ns | 292 s, 2466 points; 336 s, 2419 points (the after run beside the model's) | idd_ma 0.49023, errors 0, order 0, wl_pulse 2.1845, en_margin 3.3921 | the same | kept |
+
+Per access, before (check --words on the before runs' waves):
+- func: wordline pulses 2.1773 ns at the read of word 1 at 145 ns (kept) and at 245 ns (cut),
+  2.1774 at 390 ns (kept), every other access 2.1816 to 2.2237 ns; enable margins 3.3943 ns at
+  the read of word 8 at 450 ns (kept), the cut round's 3.3994 to 3.4505 ns; every read gave its
+  word. The round after the cuts reads the same words in the same order as the cut round, and
+  its per-access values are those of the before run to 0.1 ps in the after run.
+- read, -40 C: access 4.0693 ns (word 0 at 65 ns, Q from its power-up value), 4.0522 (word 15
+  at 85 ns, rising), 4.0687 (word 0 at 105 ns, falling after a read), 4.0648 (word 15 at 125
+  ns, cut); 85 C: 3.9137, 3.9560, 3.9059, 3.9450 (cut). The cut read is the worst at neither.
+  The model's reads (Icarus) at ss: rising 4.097 ns (85 and 125 ns), falling 4.106 ns (105 ns);
+  the read at 65 ns has an unknown Q before it and is not timed. The rising read kept (85 ns)
+  moves Q the same way as the cut one; the falling read after a read (105 ns) is the only one
+  of its kind and stays.
+- Outside these runs: the transistor read of a model run at sf and fs found on this machine
+  (not made here; its access figures, 2.2766 and 3.2368 ns, are the whole run's on bca908a)
+  gave per read, sf: 2.2523, 2.2766, 2.2484, 2.2764 ns; fs: 3.2056, 3.2348, 3.2027, 3.2368 ns.
+  At fs the cut read was the worst, by 2.0 ps: the model bench's access there should move from
+  3.237 to 3.235 ns. tt and ff were not looked at.
+
+The read's wordline pulse at -40 C. The read of word 0 at 105 ns is now the last access: CS
+falls at its F0, where before the address changed to word 15 with CS held. Its wordline pulse
+went from 2.2495 to 2.2019 ns at -40 C (and from 2.1258 to 2.1640 ns at 85 C), its access from
+4.0687 to 4.0573 ns (3.9059 to 3.9090), its enable margin from 2.6003 to 2.6038 ns. So
+wl_pulse_ns at -40 C moved 22 ps, shorter, from the read of word 15 at 85 ns (2.2239) to this
+one. That is more than 5 ps, but the access that sets it changed and the after-figure is below
+(not better than) the before-figure's worst over the accesses kept, so the cut stands under the
+rule for a changed worst; the read bench's row is access_ns alone, which did not move. The
+-40 C enable margin moved 3.5 ps the other way, inside 5 ps. Not traced: why the last read's
+wordline is 48 ps shorter at -40 C and 38 ps longer at 85 C than the same read followed by
+another.
+
+Seen while reading the figures: en_margin_ns covers the enable windows of columns 0 and 15
+only. The drawn amplifier's window is saved (`xdut.xarr.xcore.xsa_en`, as the core's flat
+extraction names it) but check takes the vectors whose names end in `xsa.en`, so it is not
+read; the read bench's comment and the README say it is. Not changed here.
+
+Not run: the read at 85 C alone, tt, ff, sf, fs for read and model (only ss, as above; the
+model's transistor read at sf and fs only from the folder named above); func and power at any
+corner but tt; a whole `.ci/run`. Not tried: the trailing cycle that `end_ns` adds after the
+last operation of every sequence (5 ns a deck; pattern shares it and is not changed, and the
+order check reads that cycle for an unselected wordline); the idle cycle after func's cut read
+(5 ns; it separates reset's release from the next access); one reset cycle fewer (5 ns a deck).
+Simulated time cut: func 100 ns (21 %), read 20 ns at each of its two runs (13 %), the model's
+transistor read 20 ns at each corner, power 5 ns (3 %). At about a CPU-second a simulated
+nanosecond, about 100 + 40 + 100 + 5 = 245 CPU-seconds a whole run, 4 CPU-minutes of 349.
