@@ -306,9 +306,10 @@ read. `check --words` now prints each access's own value of each, so a cut can b
 against the read that set a figure. Each sequence ran before (the commit before this section)
 and after, `signoff sim signoff/lessflip.toml BENCH --corner C --out DIR` under
 `/usr/bin/time -v`, one thread a run, the build of `make all`; CPU is user plus system of the
-whole `signoff sim`. The runs shared the machine (up to three whole-macro runs of this work at
-once in the before runs of read and func, two at a time after), so CPU moves by 10 to 15 % at
-the same work: the accepted timepoints (samples in waves.txt) stand beside it.
+whole `signoff sim`. The runs shared the machine with each other (two to four whole-macro ngspice runs at once:
+`signoff sim ... read` runs its two temperatures side by side) and with other work, so CPU
+moves by 10 to 15 % at the same work: the accepted timepoints (samples in waves.txt) stand
+beside it.
 
 Tolerances, written before the after runs: access_ns within 5 ps; errors and order violations
 equal; wl_pulse_ns and en_margin_ns within 5 ps; idd_ma within 1 %; where the cut changes
