@@ -148,6 +148,15 @@ class Check(unittest.TestCase):
             found = self.judge(synth(self.period, self.ops, self.q, slow), access=True)
             self.assertAlmostEqual(found["en_margin_ns"], -0.4, delta=0.06, msg=late)
 
+    def test_enable_margin_reads_an_extracted_amplifier(self):
+        # The drawn amplifier's window, named as the core's flat extraction names it (xsa_en),
+        # closes 1.4 ns late, 0.4 ns after SAE fell; the schematic ones close in time (1.0 ns).
+        waves = synth(self.period, self.ops, self.q)
+        late = [VDD if 44.0 <= t / NS < 45.4 else v for t, v in zip(waves["time"], waves["xdut.xarr.xcol0.xsa.en"])]
+        waves["xdut.xarr.xcore.xsa_en"] = late
+        found = self.judge(waves, access=True)
+        self.assertAlmostEqual(found["en_margin_ns"], -0.4, delta=0.06)
+
     def test_no_enable_window_fails(self):
         waves = synth(self.period, self.ops, self.q)
         del waves["xdut.xarr.xcol0.xsa.en"], waves["xdut.xarr.xcol15.xsa.en"]
