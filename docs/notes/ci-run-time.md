@@ -416,3 +416,26 @@ order check reads that cycle for an unselected wordline); the idle cycle after f
 Simulated time cut: func 100 ns (21 %), read 20 ns at each of its two runs (13 %), the model's
 transistor read 20 ns at each corner, power 5 ns (3 %). At about a CPU-second a simulated
 nanosecond, about 100 + 40 + 100 + 5 = 245 CPU-seconds a whole run, 4 CPU-minutes of 349.
+
+## Where the room-in-CI work stands
+
+Done since the whole run on bca908a, each shown at one corner by `signoff sim` before and after
+(the two sections above): bitline's unread tail (70 to 56 ns, figures unchanged to the printed
+digit, 16 % less CPU at tt); func's second round of reads before the cuts (475 to 375 ns; every
+word is still read before and after the cuts, and pattern's third march element reads each word
+twice in a row); read's fourth read, also in the model's transistor read (150 to 130 ns); power's
+trailing idle cycle (195 to 190 ns). `tests/run_all.sh` runs signoff/core.toml beside
+signoff/lessflip.toml (core.toml alone: 24 s wall, 33 CPU-seconds, 0.4 GB at its largest
+process, `/usr/bin/time -v signoff run signoff/core.toml -j 2`). The enable-margin reader now
+takes the drawn amplifier's window (`...xsa_en`), which it had left out of the read bench's
+en_margin_ns; that figure is reported, no row reads it, and it was not run again.
+
+Not done: the stand-in for the sequencer in the slice benches (kit buffers of the routed
+netlist's kinds, buf_2 on AR, AR_N and RDE, buf_8 on WL_EN, PRE_N, WDE and WDE_N, buf_4 on DR,
+from a timing table measured on the routed sequencer at tt), with its same-deck comparisons;
+strike_busy's 47 ns reference transient, read only to about E0 + 3.6 ns, not shortened; the
+reordered strike_access and read_disturb decks not run; read and model at corners other than
+ss, func and power at corners other than tt, not run after their cuts. No whole `.ci/run` has
+been made since these changes, so neither the budget of 75 minutes and 280 CPU-minutes nor each
+bench's share in a whole run is measured; the floor (pattern's five corners at four at a time)
+is not measured either. At the old run's figures the cuts made are about 11 CPU-minutes of 349.
