@@ -439,3 +439,11 @@ ss, func and power at corners other than tt, not run after their cuts. No whole 
 been made since these changes, so neither the budget of 75 minutes and 280 CPU-minutes nor each
 bench's share in a whole run is measured; the floor (pattern's five corners at four at a time)
 is not measured either. At the old run's figures the cuts made are about 11 CPU-minutes of 349.
+
+strike_busy on the merged decks (the shared read path, read path placed before its drivers),
+`/usr/bin/time -v signoff sim signoff/lessflip.toml strike_busy --corner tt --out
+build/chk/strike_busy_tt`, schematic, alone on the machine: 477 CPU-seconds, 8.0 min wall;
+errors 0, droop_mv 267.37, dv_min_mv 905.81, wl_rise_ns 1.653, sae_rise_ns 2.116, onsets o1 to
+o4 0.601, 1.203, 1.885, 2.566 ns. Against the deck before (tt, two runs at a time, 680 CPU-seconds):
+errors 0, droop_mv 269.4, dv_min_mv 905.49, the same wordline and SAE rise; the droop moved by
+2 mV.
