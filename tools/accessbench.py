@@ -31,8 +31,8 @@ names on the first line) and prints, as `name = number`:
                     crossing of VDD/2 after SAE less the CLK crossing at E0 (with --access);
                     a run with a bit read wrong has no access time (an error, exit 2)
   en_margin_ns      where the waveforms hold the enable window of a sense amplifier
-                    (vectors named ...xsa.en, or ...xsa_en inside an extracted cell; required with --access): the least, over the
-                    reads and those amplifiers, of SAE's fall through VDD/2 less the window's
+                    (vectors named ...xsa.en, or ...xsa_en inside an extracted cell;
+                    required with --access): the least, over the reads and those amplifiers, of SAE's fall through VDD/2 less the window's
                     (EN's) first fall after SAE rose; negative when the window is still open
                     as SAE falls. The window lets the latch drive Q and must close while the
                     latch still holds its decision.
@@ -392,7 +392,7 @@ def check(period, high, ops, waves, vdd, want_access=False, show=None, marks=Non
     # a schematic amplifier is ...xsa.en; one inside an extracted cell is flattened to ...xsa_en
     enables = [(name, waves[name]) for name in waves if name == "en" or name.endswith(("xsa.en", "xsa_en"))]
     if want_access and not enables:
-        raise BenchError("the waveforms hold no sense amplifier enable window (...xsa.en)")
+        raise BenchError("the waveforms hold no sense amplifier enable window (...xsa.en or ...xsa_en)")
     if enables:
         for start, stop, op in spans:
             if op.kind != "read":
