@@ -32,8 +32,9 @@ names on the first line) and prints, as `name = number`:
                     a run with a bit read wrong has no access time (an error, exit 2)
   en_margin_ns      where the waveforms hold the enable window of a sense amplifier
                     (vectors named ...xsa.en, or ...xsa_en inside an extracted cell;
-                    required with --access): the least, over the reads and those amplifiers, of SAE's fall through VDD/2 less the window's
-                    (EN's) first fall after SAE rose; negative when the window is still open
+                    required with --access): the least, over the reads and those
+                    amplifiers, of SAE's fall through VDD/2 less the window's (EN's) first
+                    fall after SAE rose; negative when the window is still open
                     as SAE falls. The window lets the latch drive Q and must close while the
                     latch still holds its decision.
 With --words it also prints each word read, each order violation, and each access's own
