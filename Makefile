@@ -74,21 +74,11 @@ clean-cells:
 # Whole-macro stimuli: one per access sequence (tools/accessbench.py stim).
 SEQS := $(wildcard benches/*.seq)
 STIMS := $(SEQS:benches/%.seq=build/benches/%.stim.spice)
-# the slice bench that drives its read path from the sequencer's stand-in (below)
-STANDINS := build/benches/strike_busy.standin.spice
 .PHONY: benches demo test crossings watched
-benches: $(STIMS) $(STANDINS)
+benches: $(STIMS)
 build/benches/%.stim.spice: benches/%.seq tools/accessbench.py
 	@mkdir -p build/benches
 	python3 tools/accessbench.py stim $< $@
-
-# The sources of the sequencer's stand-in (tools/standin.py stim), from the routed sequencer's
-# buffer inputs at tt (spice/sequencer_standin_timing.txt, benches/standin.py), with the data
-# bits that the bench's columns take.
-build/benches/strike_busy.standin.spice: STANDIN_BITS = 0
-build/benches/%.standin.spice: benches/%.seq spice/sequencer_standin_timing.txt tools/standin.py tools/accessbench.py
-	@mkdir -p build/benches
-	python3 tools/standin.py stim $< spice/sequencer_standin_timing.txt $@ --bits $(STANDIN_BITS)
 
 # The short demo: benches/demo.seq (reset, three words written and read back) on the whole
 # macro at tt, a bench of benches/records.toml (CI runs func itself, unchanged).

@@ -1,12 +1,10 @@
 strike_busy: 500 fC on each node of an idle cell while another word of its column is read or written
 * The read path of lessflip_sram with one of its sixteen columns (benches/bitline.sp has three): the
-* decoder and the column as transistors, driven by the sequencer's stand-in
-* (spice/sequencer_standin.spice: the routed sequencer's output buffers, kit cells, their inputs
-* placed as the routed sequencer's at tt by tools/standin.py). The accesses are
-* benches/strike_busy.seq's (45 % high time; the sources build/benches/strike_busy.standin.spice):
-* reset, a read of word 15, then for each node of word 5 in turn four reads of word 15 and a
-* write of word 0 (21 accesses, 20 ns each, from E0 = 25 ns). Cells start from .ic; the
-* stand-in from reset's state (precharge on, every wordline low).
+* sequencer as the kit's cells (build/ctrl/lessflip_ctrl.spice), the decoder, and the column as
+* transistors. The clock and inputs come from benches/strike_busy.seq through kit buffers (45 %
+* high time): reset, a read of word 15, then for each node of word 5 in turn four reads of
+* word 15 and a write of word 0 (21 accesses, 20 ns each, from E0 = 25 ns). Cells start from
+* .ic; the sequencer from its reset (which holds precharge on and every wordline low).
 *
 * Data, in a run of state dat: word 15 (read) and word 5 (struck) hold dat, word 0 (written)
 * starts at 0, the other thirteen hold not dat. The struck cell holds the data of the word
@@ -22,7 +20,7 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 * strike bench settles within 10 ns).
 *
 * The onsets are placed at each corner from its own read: a first, short transient (reset and
-* the read of access 0, no strike, 35 ns) measures the read's wordline (WL15) rise through
+* the read of access 0, no strike, 47 ns) measures the read's wordline (WL15) rise through
 * VDD/2, twl, and SAE's (the replica's) rise through VDD/2, tsae, both after that access's E0
 * (25 ns). The wordline rises from E0 + 1.26 ns (ff) to E0 + 2.69 ns (ss), so onsets fixed at
 * one corner miss the interval from the wordline's rise to SAE at another. Then:
@@ -57,7 +55,6 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 *                access device's gate (at 0 V), which turns the device on
 *   wl_rise_ns, sae_rise_ns   twl and tsae of the reference read
 *   o1_ns ... o4_ns, w1_ns    the onsets used, after E0
-*   launch_kl    the factor by which the stand-in's delays were scaled at this corner
 *
 * The other fifteen columns are not simulated; their load stays on the lines they share
 * (spice/read_path.spice, read_path_column and word_rest15):
@@ -65,7 +62,7 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 * lines their gates as capacitance, as in bitline (1.7 fF per um of gate width):
 *   PRE_N  4.3 fF a column x 15 = 64 fF    WDE    5.1 fF x 15 = 77 fF
 *   WDE_N  6.8 fF x 15 = 102 fF            SAE    8.9 fF x 15 = 134 fF
-.include "../spice/sequencer_standin.spice"
+.include "../build/ctrl/lessflip_ctrl.spice"
 .include "../spice/wire_loads.spice"
 .include "../spice/decoder.spice"
 .include "../spice/column.spice"
@@ -86,6 +83,8 @@ strike_busy: 500 fC on each node of an idle cell while another word of its colum
 .param aup1 = 0 aup2 = 0 aup3 = 0 aup4 = 0
 
 vdd vdd 0 {vdd}
+* the input drivers have a supply of their own
+vdrv vdrv 0 {vdd}
 
 * The read path first, then what drives it: the kit's devices take their mismatch draws in
 * the order of the netlist, so the read path's draws do not hang on what drives it.
@@ -94,14 +93,10 @@ xrp ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n rde wde wde_n dr0 sae q bl b
 * fifteen cells on each wordline used (15 read, 0 written), as the rest of the word
 xr15 wl15 vdd 0 word_rest15
 xr0 wl0 vdd 0 word_rest15
-* the stand-in: its sources (q_NET), the control outputs, and the column's data line with the
-* flow's wiring of DR[0]
-.include "../build/benches/strike_busy.standin.spice"
-xsq q_pre_q q_wl_r q_rde_q q_wde_q q_wde_qn q_a_t_0 q_a_t_1 q_a_t_2 q_a_t_3 q_a_f_0 q_a_f_1 q_a_f_2 q_a_f_3
-+ ar0 ar1 ar2 ar3 arn0 arn1 arn2 arn3 wl_en pre_n wde wde_n rde vdd 0 sequencer_standin
-xsq0 q_d_q_0 dr0 vdd 0 sequencer_standin_dr cw=0.72f
-* the probe of the launch's corner (its clock edges at 1 and 4 ns, before any access)
-xprobe q_probe_ck q_probe_d pq vdd 0 sequencer_standin_probe
+.include "../build/benches/strike_busy.stim.spice"
+xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ ar3 ar2 ar1 ar0 arn3 arn2 arn1 arn0 dr15 dr14 dr13 dr12 dr11 dr10 dr9 dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0
++ wl_en pre_n wde wde_n rde vdd 0 lessflip_ctrl
 
 * the strike times: node XK is struck in accesses 5K-4 to 5K-1 (reads) at o1 to o4 after
 * their E0, and in access 5K (a write) at w1 after its E0
@@ -213,7 +208,7 @@ rbrk brk 0 1meg
 .ic v(xr0.xc13.x1)=0 v(xr0.xc13.x3)=0 v(xr0.xc13.x2)={vdd} v(xr0.xc13.x4)={vdd}
 .ic v(xr0.xc14.x1)={vdd} v(xr0.xc14.x3)={vdd} v(xr0.xc14.x2)=0 v(xr0.xc14.x4)=0
 
-.save v(vdd) v(sae) v(bl) v(blb) v(q) v(wl15) v(wl0) v(pre_n) v(brk) v(pq)
+.save v(vdd) v(sae) v(bl) v(blb) v(q) v(wl15) v(wl0) v(pre_n) v(brk)
 .save v(xrp.xc.xc0.x1) v(xrp.xc.xc0.x2) v(xrp.xc.xc0.x3) v(xrp.xc.xc0.x4) v(xrp.xc.xc1.x1) v(xrp.xc.xc1.x2) v(xrp.xc.xc1.x3) v(xrp.xc.xc1.x4) v(xrp.xc.xc2.x1) v(xrp.xc.xc2.x2) v(xrp.xc.xc2.x3) v(xrp.xc.xc2.x4) v(xrp.xc.xc3.x1) v(xrp.xc.xc3.x2) v(xrp.xc.xc3.x3) v(xrp.xc.xc3.x4) v(xrp.xc.xc4.x1) v(xrp.xc.xc4.x2) v(xrp.xc.xc4.x3) v(xrp.xc.xc4.x4) v(xrp.xc.xc5.x1) v(xrp.xc.xc5.x2) v(xrp.xc.xc5.x3) v(xrp.xc.xc5.x4) v(xrp.xc.xc6.x1) v(xrp.xc.xc6.x2) v(xrp.xc.xc6.x3) v(xrp.xc.xc6.x4) v(xrp.xc.xc7.x1) v(xrp.xc.xc7.x2) v(xrp.xc.xc7.x3) v(xrp.xc.xc7.x4) v(xrp.xc.xc8.x1) v(xrp.xc.xc8.x2) v(xrp.xc.xc8.x3) v(xrp.xc.xc8.x4) v(xrp.xc.xc9.x1) v(xrp.xc.xc9.x2) v(xrp.xc.xc9.x3) v(xrp.xc.xc9.x4) v(xrp.xc.xc10.x1) v(xrp.xc.xc10.x2) v(xrp.xc.xc10.x3) v(xrp.xc.xc10.x4) v(xrp.xc.xc11.x1) v(xrp.xc.xc11.x2) v(xrp.xc.xc11.x3) v(xrp.xc.xc11.x4) v(xrp.xc.xc12.x1) v(xrp.xc.xc12.x2) v(xrp.xc.xc12.x3) v(xrp.xc.xc12.x4) v(xrp.xc.xc13.x1) v(xrp.xc.xc13.x2) v(xrp.xc.xc13.x3) v(xrp.xc.xc13.x4) v(xrp.xc.xc14.x1) v(xrp.xc.xc14.x2) v(xrp.xc.xc14.x3) v(xrp.xc.xc14.x4) v(xrp.xc.xc15.x1) v(xrp.xc.xc15.x2) v(xrp.xc.xc15.x3) v(xrp.xc.xc15.x4)
 
 * trapezoidal with KLU, as bitline: the differential here is hundreds of mV. The step is
@@ -221,31 +216,9 @@ rbrk brk 0 1meg
 .option method=trap klu bypass=1
 .control
 set num_threads=1
-* The launch's corner. The stand-in's sources sit at their tt delays times kl; kl is the probe's
-* delay at this corner (a short transient of the probe's two clock edges) over its delay at tt,
-* probe_tt from the table. Outside 0.5 to 2 (the room the sources leave between their steps),
-* or with no probe delay, the run stops.
-tran 0.02n 6n
-let half = v(vdd)[0]/2
-let tpq = -1
-meas tran tpq when v(pq)=$&half rise=1 from=4n
-let klv = -1
-if (tpq gt 4n) and (probe_tt gt 0)
-  let klv = (tpq - 4n)/probe_tt
-end
-if (klv lt 0.5) or (klv gt 2)
-  echo "Error: strike_busy: no launch factor in 0.5 to 2 (kl = $&klv; the probe's rise after 4 ns and the table's probe delay are both needed)"
-  quit 1
-end
-alterparam kl = $&klv
-set fkl = $&klv
-echo "strike_busy launch factor kl = $&klv (the probe's delay at this corner over tt's)"
-reset
 * The reference: reset and the read of access 0, with no strike (every selector at 0), at this
-* corner. Each measure's name is first set to -1, which a failed measure leaves there. It stops
-* at E0 + 10 ns: the wordline falls by E0 + 4 ns at every corner, and nothing later is read
-* (a fall not reached leaves ref_wlf at -1, and the run stops below).
-tran 0.5n 35n
+* corner. Each measure's name is first set to -1, which a failed measure leaves there.
+tran 0.5n 47n
 let half = v(vdd)[0]/2
 let ref_wl = -1
 let ref_sae = -1
@@ -491,7 +464,6 @@ let o2_ns = $fo2
 let o3_ns = $fo3
 let o4_ns = $fo4
 let w1_ns = $fw1
-let launch_kl = $fkl
-print errors droop_mv dv_min_mv excursion_v undershoot_v wl_rise_ns sae_rise_ns o1_ns o2_ns o3_ns o4_ns w1_ns launch_kl
+print errors droop_mv dv_min_mv excursion_v undershoot_v wl_rise_ns sae_rise_ns o1_ns o2_ns o3_ns o4_ns w1_ns
 .endc
 .end

@@ -1,5 +1,5 @@
-* read_path: the macro's read path as the slice benches simulate it, beside the sequencer
-* (routed, or its stand-in; the deck supplies it): the decoder with its predecoders, row
+* read_path: the macro's read path as the slice benches simulate it, beside the routed
+* sequencer (which the deck supplies): the decoder with its predecoders, row
 * drivers and sense enable timer (spice/decoder.spice), one or three of the sixteen columns,
 * the wire loads of the undrawn parts (spice/wire_loads.spice), and the load that the columns
 * not simulated put on the lines they share. The deck includes spice/wire_loads.spice,

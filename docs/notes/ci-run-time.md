@@ -447,3 +447,91 @@ errors 0, droop_mv 267.37, dv_min_mv 905.81, wl_rise_ns 1.653, sae_rise_ns 2.116
 o4 0.601, 1.203, 1.885, 2.566 ns. Against the deck before (tt, two runs at a time, 680 CPU-seconds):
 errors 0, droop_mv 269.4, dv_min_mv 905.49, the same wordline and SAE rise; the droop moved by
 2 mV.
+
+## Attempt 5: the sequencer's stand-in in the slices (282474a, not kept)
+
+What was built, in 282474a. `spice/sequencer_standin.spice` held the routed sequencer's
+output stage alone: the kit buffers that drive its outputs (buf_8 on PRE_N, WL_EN, WDE and
+WDE_N, buf_2 on RDE and the eight address rails, buf_4 on DR), with the flow's wiring
+capacitance on each output. Their inputs (the routed netlist's nets pre_q, wl_r, rde_q, wde_q,
+wde_qn, a_t_i, a_f_i, d_q_i) came from PWL sources that `tools/standin.py stim` placed from a
+table of the routed sequencer's own buffer inputs at tt, 1.8 V: each net's delay from its
+launching clock edge to VDD/2 and its 20-80 % time, the mean over the edges of a sequence that
+steps each of them both ways. A `standin` bench (one column's read path, the routed sequencer
+and the stand-in on the same sequence) wrote that table and checked it in two project rows at
+tt. For the other corners the sources' delays were scaled by kl, the delay of a probe (the
+routed sequencer's clock path to a flop in its kit cells: the pin's clkbuf_4, two clkbuf_8 and a
+dfxtp_1) at the run's corner over its delay at tt, measured in a 6 ns transient before the
+deck's own.
+
+Tolerances. For bitline, those of attempt 4 (written there before its runs): each sample's
+dv_mv within 5 mV, read_errors equal, the reported rises within 50 ps. For strike_busy, written
+before its stand-in runs: errors equal, droop_mv and dv_min_mv within 10 mV, and at tt
+wl_rise_ns and sae_rise_ns within 50 ps. At ss the rises were to be reported beside the routed
+run's with no tolerance.
+
+Runs. `signoff sim signoff/lessflip.toml BENCH --corner C --out build/cmp/NAME`, schematic with
+the drawn core extracted; CPU is user plus system of `/usr/bin/time -v` around it, with up to
+seven other ngspice runs on the machine. The routed runs are the decks of 71084c1.
+
+The stand-in against the routed sequencer on one column at tt (`standin` bench, 1.8 V): the
+table within 6.7 ps of the routed run's buffer-input delays; the outputs, both wordlines, SAE
+and Q within 28 ps of the routed run's from the second access on (SAE 11 ps, Q 28 ps); the
+bench 127 CPU-seconds, of which the routed run about 98.
+
+bitline, tt, 1.62 V, samples 1 to 3 (kl = 1; the table then had no probe):
+
+| Run | CPU | dv_mv | twl_ns | tsae_ns - twl_ns |
+|---|---|---|---|---|
+| routed (attempt 4's bitline_tt_cut) | 247.7 s | 860.64 / 950.89 / 959.54 | 2.0356 / 2.0320 / 2.0514 | 0.4976 / 0.5275 / 0.5624 |
+| stand-in (bitline_tt_standin) | 117.9 s | 934.61 / 933.22 / 912.81 | 1.7798 / 1.7954 / 1.7798 | 0.5374 / 0.5194 / 0.5385 |
+
+Outside the tolerance: dv moved by +74.0, -17.7 and -46.7 mV. Each sample's dv moved with its
+wordline-to-SAE interval, about 2 mV a ps (+39.8, -8.1, -23.9 ps), and that interval varies
+less from sample to sample with the stand-in (0.519 to 0.539 ns) than with the routed
+sequencer (0.498 to 0.562 ns), whose own devices draw mismatch too. The wordline rose 0.26 ns
+earlier: the table is 1.8 V's and the row runs at 1.62 V. Not traced further: which of the
+routed sequencer's edges sets the interval (the replica wordline rises from the low
+predecoder's lines, the selected wordline from both predecoders', so a skew of the upper
+address rails would shorten it). bitline keeps the routed sequencer.
+
+strike_busy (nominal, no mismatch draw):
+
+| Run | CPU | errors | droop_mv | dv_min_mv | wl_rise_ns | sae_rise_ns | kl |
+|---|---|---|---|---|---|---|---|
+| tt, routed (build/chk/strike_busy_tt, attempt 4) | 477 s | 0 | 267.37 | 905.81 | 1.6530 | 2.1160 | |
+| tt, stand-in, kl = 1 | 90.1 s | 0 | 275.70 | 904.52 | 1.6503 | 2.1185 | 1 |
+| tt, stand-in, kl from the probe (tt delay 0.7518 ns) | 117.7 s | 0 | 280.75 | 921.65 | 1.6033 | 2.0517 | 0.953 |
+| ss, routed | 582.6 s | 0 | 412.85 | 777.73 | 2.6937 | 3.3652 | |
+| ss, stand-in, kl = 1 | 91.8 s | 0 | 371.21 | 826.81 | 1.9455 | 2.6014 | 1 |
+| ss, stand-in, kl from the probe (tt delay 0.7518 ns) | 122.8 s | 0 | 360.82 | 836.88 | 2.6123 | 3.3036 | 1.581 |
+| ss, stand-in, kl from the probe (tt delay 0.7168 ns) | 117.1 s | 0 | 373.99 | 817.73 | 2.6949 | 3.3859 | 1.658 |
+
+The probe's tt delay was first taken inside the bench's 0.5 ns transient (0.7518 ns) and read 35
+ps long against the probe alone at 20 ps steps (0.7168 ns, as the decks measure it), which put
+kl at 0.953 at tt; the last row has the corrected table. The row's figure, errors, was 0 in
+every run. The tolerance held at tt with kl = 1 (droop +8.3 mV) and failed at ss in every form:
+with kl from the probe the wordline and SAE rose within 1 and 21 ps of the routed run's, and
+still droop was 38.9 mV lower and dv_min 40.0 mV higher. The worst strike is o2, 0.45 ns before
+the wordline rises. At ss the routed sequencer's wordline rose 2.595 to 2.691 ns after E0 from
+one access to the next (the stand-in's 2.668 to 2.686 ns), and the droop of the o2 read
+followed the strike-to-wordline interval by about 2 mV a ps (412.45 mV at 0.447 ns, 373.99 mV at
+0.426 ns). Droop within 10 mV asks for each access's wordline within about 5 ps of the routed
+sequencer's, which a table of mean delays does not give. strike_busy keeps the routed
+sequencer.
+
+Taken out again in the commit after 282474a: the stand-in, its table, tool, tests, bench and
+rows, and the decks' use of it; no deck used it any more. CPU it would have saved: strike_busy
+about 80 % a corner (90 to 123 against 477 to 583 CPU-seconds), bitline about half.
+
+Also tried and not kept: one reset cycle in bitline's sequence in place of two (its read of
+word 15 at 40 ns, the run 51 ns; bitline_tt_reset1, 217.7 CPU-seconds against 247.7). Samples 1
+and 3 kept their dv (860.64, 959.57 mV) and sample 2 moved from 950.89 to 981.03 mV, with its
+replica wordline 20 ps later; outside 5 mV.
+
+And strike_busy's reference transient stopped at 35 ns (E0 + 10 ns) in place of 47 ns, on the
+routed deck at tt (strike_busy_tt_ref35, 579.9 CPU-seconds beside one other run): the
+reference's rises moved by 0.05 ps (wordline 1.65298 to 1.65303 ns), and through the onsets'
+breakpoints the struck runs' droop_mv by +0.26 mV and dv_min_mv by -1.26 mV (267.37 to 267.63,
+905.81 to 904.55), errors 0 in both. For 12 of the bench's 947 simulated ns a corner, not kept.
+
