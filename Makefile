@@ -46,7 +46,7 @@ endif
 all: $(ALL_TARGETS) kitcells
 
 # Every kit cell that the sequencer or a stimulus instantiates must be listed in
-# signoff/lessflip.toml, where it is simulated as its own layout extracted (junctions and
+# signoff/lessflip.cells.toml (which the models configurations include), where it is simulated as its own layout extracted (junctions and
 # wiring, docs/notes/kit-cell-junctions.md); an unlisted one would fall back to the kit's
 # SPICE, which has no junctions. The model bench, a command bench, lists its cells itself: each
 # must be in its list too (an indented "name", line of its cell = [...]). Fails on the first one
@@ -54,7 +54,7 @@ all: $(ALL_TARGETS) kitcells
 .PHONY: kitcells
 kitcells: $(ALL_TARGETS)
 	@for c in $$(cat build/ctrl/lessflip_ctrl.spice $(STIMS) | grep -v '^\*' | grep -o 'sky130_fd_sc_hd__[a-z0-9_]\+' | sort -u); do \
-	  grep -q "^name = \"$$c\"" signoff/lessflip.toml || { echo "kit cell $$c is not listed in signoff/lessflip.toml (parasitics = \"c\")"; exit 1; }; \
+	  grep -q "^name = \"$$c\"" signoff/lessflip.cells.toml || { echo "kit cell $$c is not listed in signoff/lessflip.cells.toml (parasitics = \"c\")"; exit 1; }; \
 	  grep -q "^ *\"$$c\"[],]" signoff/lessflip.toml || { echo "kit cell $$c is not in the model bench's cell list (signoff/lessflip.toml)"; exit 1; }; \
 	done
 

@@ -20,10 +20,12 @@ step "unit tests (tools)" python3 -m unittest discover -s tests -p 'test_*.py' -
 # signoff/lessflip.toml holds the whole-macro and slice benches: four runs at a time, since a
 # whole-macro run holds 4.1 GB (the kit's transistor models are copied for each of its 6500
 # devices) and five of them with the rest overran 24 GB. Its runs leave four of the eight cores
-# idle, so the drawn blocks' configurations run beside it, one after another, two runs at a time
-# (signoff/core.toml: 0.4 GB at its largest process, Magic's and KLayout's checks). Each
-# configuration's output goes to its own log, printed whole when it ends; its verdict is
-# signoff's exit status (SIGNOFF OPEN exits 0 while every miss is on the pending list).
+# idle, so the other configurations run beside it, one after another: the drawn blocks', two runs
+# at a time (signoff/core.toml: 0.4 GB at its largest process, Magic's and KLayout's checks), and
+# signoff/strike_busy.toml one run at a time (1.6 GB a run; with lessflip's four whole-macro runs
+# 18 GB in all). Each configuration's output goes to its own log, printed whole when it ends; its
+# verdict is signoff's exit status (SIGNOFF OPEN exits 0 while every miss is on the pending list).
+# signoff/lessflip.cells.toml is not a configuration: the models configurations include it.
 logs=build/ci
 mkdir -p "$logs"
 heavy=signoff/lessflip.toml
@@ -31,10 +33,12 @@ echo "=== signoff run $heavy (in the background, -j 4)"
 signoff run "$heavy" -j 4 > "$logs/lessflip.log" 2>&1 &
 heavy_pid=$!
 for config in signoff/*.toml; do
-  case "$config" in *.limits.toml|"$heavy") continue ;; esac
+  case "$config" in *.limits.toml|*.cells.toml|"$heavy") continue ;; esac
   name=$(basename "$config" .toml)
-  echo "=== signoff run $config (beside $heavy, -j 2)"
-  signoff run "$config" -j 2 > "$logs/$name.log" 2>&1
+  jobs=2
+  [ "$name" = strike_busy ] && jobs=1
+  echo "=== signoff run $config (beside $heavy, -j $jobs)"
+  signoff run "$config" -j "$jobs" > "$logs/$name.log" 2>&1
   status=$?
   cat "$logs/$name.log"
   count "signoff run $config" $status

@@ -40,6 +40,8 @@ import tomllib
 import records
 
 CONFIG = "signoff/lessflip.toml"
+# a bench whose row sits in a configuration of its own
+BENCH_CONFIG = {"strike_busy": "signoff/strike_busy.toml"}
 RECORDS = "benches/records.toml"
 LIMITS = "signoff/lessflip.limits.toml"
 OUT_ROOT = "build/sweeps"
@@ -235,7 +237,8 @@ def corner_definitions(path=LIMITS):
 
 def run(bench, corner, at, samples, folder, cores=1):
     """Run one bench; (ok, text printed)."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder, "-j", str(cores)]
+    command = ["signoff", "sim", BENCH_CONFIG.get(bench, CONFIG), bench, "--corner", corner, "--out", folder,
+               "-j", str(cores)]
     for setting in at:
         command += ["--at", setting]
     # nominal devices: --samples 0 (without it, a row with samples would run all of them)
@@ -287,7 +290,7 @@ def crossings(out, cores):
         except SweepError as error:
             failed += 1
             shown.append(f"FAILED: {error}")
-        command = f"signoff sim {CONFIG} {bench} --corner {corner}" + "".join(f" --at {a}" for a in at) + \
+        command = f"signoff sim {BENCH_CONFIG.get(bench, CONFIG)} {bench} --corner {corner}" + "".join(f" --at {a}" for a in at) + \
             f" --samples {0 if samples is None else samples}"
         lines.append(f"| {bench} ({blocks}) | {name} | {samples or 'nominal'} | {'; '.join(shown) or '-'} | "
                      f"{'; '.join(rows) or '-'} | `{command}` |")

@@ -60,7 +60,7 @@ one ngspice run of 3.9 GB. CI runs the longer `func` bench instead (README, Resu
 | `tools/sweeps.py`, `tools/strike_access.py`, `tools/qcrit.py`, `tools/sanoise.py`, `tools/power_split.py`, `tools/records.py` | the records kept outside CI: crossings, watched corners, the strike-exposed window, critical charge, sense amplifier noise, supply breakdown (and their shared runner and readers) |
 | `tools/plots/` | one script a datasheet plot, each reading a `signoff sim` run (`make plots`) |
 | `benches/` | plain ngspice decks; `*.seq` are access sequences, turned into stimuli by `tools/accessbench.py` |
-| `signoff/` | the sign-off configurations (`lessflip.toml`, the whole; `core.toml`, the drawn core alone, kind analog), the locked limits, and `pending` |
+| `signoff/` | the sign-off configurations (`lessflip.toml`, the whole; `strike_busy.toml`, the project's busy-column strike row, run beside it; `core.toml`, the drawn core alone, kind analog), the cells that the two models configurations share (`lessflip.cells.toml`), the locked limits, and `pending` |
 | `tests/` | the tools' unit tests, the logic's Icarus benches (`logic_tb.sv` around the model, `reset_tb.sv`), test inputs (`cases/`) and the planted faults (`faults/`) |
 | `docs/` | the datasheet (`docs/datasheet.md`), the review table (`docs/review.md`), design notes (`docs/notes/`), the records (`crossings.md`, `watched-corners.md`, `strike-access.md`, `critical-charge.md`, `sense-amp-noise.md`, `power-breakdown.md`), the layout picture and the datasheet's plots (`img/`, generated) |
 

@@ -417,37 +417,6 @@ Simulated time cut: func 100 ns (21 %), read 20 ns at each of its two runs (13 %
 transistor read 20 ns at each corner, power 5 ns (3 %). At about a CPU-second a simulated
 nanosecond, about 100 + 40 + 100 + 5 = 245 CPU-seconds a whole run, 4 CPU-minutes of 349.
 
-## Where the room-in-CI work stands
-
-Done since the whole run on bca908a, each shown at one corner by `signoff sim` before and after
-(the two sections above): bitline's unread tail (70 to 56 ns, figures unchanged to the printed
-digit, 16 % less CPU at tt); func's second round of reads before the cuts (475 to 375 ns; every
-word is still read before and after the cuts, and pattern's third march element reads each word
-twice in a row); read's fourth read, also in the model's transistor read (150 to 130 ns); power's
-trailing idle cycle (195 to 190 ns). `tests/run_all.sh` runs signoff/core.toml beside
-signoff/lessflip.toml (core.toml alone: 24 s wall, 33 CPU-seconds, 0.4 GB at its largest
-process, `/usr/bin/time -v signoff run signoff/core.toml -j 2`). The enable-margin reader now
-takes the drawn amplifier's window (`...xsa_en`), which it had left out of the read bench's
-en_margin_ns; that figure is reported, no row reads it, and it was not run again.
-
-Not done: the stand-in for the sequencer in the slice benches (kit buffers of the routed
-netlist's kinds, buf_2 on AR, AR_N and RDE, buf_8 on WL_EN, PRE_N, WDE and WDE_N, buf_4 on DR,
-from a timing table measured on the routed sequencer at tt), with its same-deck comparisons;
-strike_busy's 47 ns reference transient, read only to about E0 + 3.6 ns, not shortened; the
-reordered strike_access and read_disturb decks not run; read and model at corners other than
-ss, func and power at corners other than tt, not run after their cuts. No whole `.ci/run` has
-been made since these changes, so neither the budget of 75 minutes and 280 CPU-minutes nor each
-bench's share in a whole run is measured; the floor (pattern's five corners at four at a time)
-is not measured either. At the old run's figures the cuts made are about 11 CPU-minutes of 349.
-
-strike_busy on the merged decks (the shared read path, read path placed before its drivers),
-`/usr/bin/time -v signoff sim signoff/lessflip.toml strike_busy --corner tt --out
-build/chk/strike_busy_tt`, schematic, alone on the machine: 477 CPU-seconds, 8.0 min wall;
-errors 0, droop_mv 267.37, dv_min_mv 905.81, wl_rise_ns 1.653, sae_rise_ns 2.116, onsets o1 to
-o4 0.601, 1.203, 1.885, 2.566 ns. Against the deck before (tt, two runs at a time, 680 CPU-seconds):
-errors 0, droop_mv 269.4, dv_min_mv 905.49, the same wordline and SAE rise; the droop moved by
-2 mV.
-
 ## Attempt 5: the sequencer's stand-in in the slices (282474a, not kept)
 
 What was built, in 282474a. `spice/sequencer_standin.spice` held the routed sequencer's
@@ -534,4 +503,80 @@ routed deck at tt (strike_busy_tt_ref35, 579.9 CPU-seconds beside one other run)
 reference's rises moved by 0.05 ps (wordline 1.65298 to 1.65303 ns), and through the onsets'
 breakpoints the struck runs' droop_mv by +0.26 mV and dv_min_mv by -1.26 mV (267.37 to 267.63,
 905.81 to 904.55), errors 0 in both. For 12 of the bench's 947 simulated ns a corner, not kept.
+
+## The whole run on 7783c49: where its 96 minutes go
+
+`.ci/run` in a fresh clone (`/usr/bin/time -v env HOME= CI=true bash .ci/run`), nothing else
+on the machine: 4 passed, 0 failed, SIGNOFF PASS on signoff/lessflip.toml (18 of 18 rows) and
+signoff/core.toml; **96 min 04 s, 355.0 CPU-minutes** of user and system time (21052 + 247 s),
+4.16 GB at its largest process. This run has attempt 4 and the cuts of simulated time (bitline,
+func, read, the model's read, power) and core.toml beside lessflip.toml; against bca908a (93 min
+41 s, 349 CPU-minutes) it is no shorter. Its parts: build and unit tests 1.3 min; lessflip's
+benches 92.5 min (5547 s); its faults 2.5 min (150 s); core.toml (beside, 24 s).
+
+Each run's wall time from the first to the last file time of its run folder, minutes from the
+start of lessflip's benches (four runs at a time; one thread a run, so its core-minutes):
+
+| Bench | Runs | Sum of the runs (core-minutes) | Longest run | From, to |
+|---|---|---|---|---|
+| pattern | 5 | 189.7 | 39.2 | 0.0 to 73.6 |
+| strike_busy | 5 | 49.5 | 10.5 | 73.1 to 92.3 |
+| bitline | 30 | 36.0 | 1.6 | 43.2 to 57.5 |
+| model | 5 | 26.9 | 5.7 | 64.6 to 75.4 |
+| spread | 5 | 12.9 | 2.9 | 59.4 to 66.5 |
+| func | 1 | 9.5 | 9.5 | 0.0 to 9.5 |
+| read | 2 | 6.7 | 3.4 | 38.3 to 42.5 |
+| sa_offset | 30 | 6.0 | 0.3 | 57.4 to 59.5 |
+| power | 1 | 4.6 | 4.6 | 59.4 to 64.0 |
+| strike | 5 | 2.4 | 0.6 | 41.7 to 43.4 |
+| write_margin | 30 | 1.4 | 0.1 | 56.6 to 57.4 |
+| logic | 1 | 0.8 | 0.8 | 72.3 to 73.1 |
+| flow, standby | 1 each | under 0.1 | | 73.1; 59.4 |
+
+The order is signoff's: the locked rows' benches in the order of their rows, then the project's
+rows (strike_busy). The pattern runs at ss, tt and ff start with func; sf starts when func ends
+(9.5 min), fs when pattern at ss ends (35.8 min), and fs ends at 73.6 min. **That is the floor
+that this machine sets for the locked rows**: two pattern runs one after the other, since five
+corners of 36 to 39 minutes each (four whole-macro runs at a time, 4.1 GB each) cannot share
+four slots in less; with the build before and the faults after, about 77 minutes of `.ci/run`,
+above the budget of 75 minutes of this room-in-CI work and the project's 60. Beside fs, from
+39 to 73.6 min, the three other slots ran the rest of the locked rows (read, strike, bitline,
+write_margin, sa_offset, power, standby, spread, model, logic, flow), done by 75.4 min. Then
+the project's own row, strike_busy, ran its five corners alone: 73.1 to 92.3 min, four at once
+and then fs alone for 8.8 minutes. Those last 17 minutes are the run's tail.
+
+The same runs alone (one run at a time, nothing else on the machine, `signoff sim
+signoff/lessflip.toml BENCH --corner C -j 1` after this run; CPU is user plus system) are in
+the next section.
+
+## Where the room-in-CI work stands
+
+Done since the whole run on bca908a, each shown at one corner by `signoff sim` before and after
+(the two sections above): bitline's unread tail (70 to 56 ns, figures unchanged to the printed
+digit, 16 % less CPU at tt); func's second round of reads before the cuts (475 to 375 ns; every
+word is still read before and after the cuts, and pattern's third march element reads each word
+twice in a row); read's fourth read, also in the model's transistor read (150 to 130 ns); power's
+trailing idle cycle (195 to 190 ns). `tests/run_all.sh` runs signoff/core.toml beside
+signoff/lessflip.toml (core.toml alone: 24 s wall, 33 CPU-seconds, 0.4 GB at its largest
+process, `/usr/bin/time -v signoff run signoff/core.toml -j 2`). The enable-margin reader now
+takes the drawn amplifier's window (`...xsa_en`), which it had left out of the read bench's
+en_margin_ns; that figure is reported, no row reads it, and it was not run again.
+
+Not done: the stand-in for the sequencer in the slice benches (kit buffers of the routed
+netlist's kinds, buf_2 on AR, AR_N and RDE, buf_8 on WL_EN, PRE_N, WDE and WDE_N, buf_4 on DR,
+from a timing table measured on the routed sequencer at tt), with its same-deck comparisons;
+strike_busy's 47 ns reference transient, read only to about E0 + 3.6 ns, not shortened; the
+reordered strike_access and read_disturb decks not run; read and model at corners other than
+ss, func and power at corners other than tt, not run after their cuts. No whole `.ci/run` has
+been made since these changes, so neither the budget of 75 minutes and 280 CPU-minutes nor each
+bench's share in a whole run is measured; the floor (pattern's five corners at four at a time)
+is not measured either. At the old run's figures the cuts made are about 11 CPU-minutes of 349.
+
+strike_busy on the merged decks (the shared read path, read path placed before its drivers),
+`/usr/bin/time -v signoff sim signoff/lessflip.toml strike_busy --corner tt --out
+build/chk/strike_busy_tt`, schematic, alone on the machine: 477 CPU-seconds, 8.0 min wall;
+errors 0, droop_mv 267.37, dv_min_mv 905.81, wl_rise_ns 1.653, sae_rise_ns 2.116, onsets o1 to
+o4 0.601, 1.203, 1.885, 2.566 ns. Against the deck before (tt, two runs at a time, 680 CPU-seconds):
+errors 0, droop_mv 269.4, dv_min_mv 905.49, the same wordline and SAE rise; the droop moved by
+2 mV.
 
