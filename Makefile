@@ -46,8 +46,9 @@ endif
 all: $(ALL_TARGETS) kitcells
 
 # Every kit cell that the sequencer or a stimulus instantiates must be listed in
-# signoff/lessflip.cells.toml (which the models configurations include), where it is simulated as its own layout extracted (junctions and
-# wiring, docs/notes/kit-cell-junctions.md); an unlisted one would fall back to the kit's
+# signoff/lessflip.cells.toml (which the models configurations include), where it is
+# simulated as its own layout extracted (junctions and wiring,
+# docs/notes/kit-cell-junctions.md); an unlisted one would fall back to the kit's
 # SPICE, which has no junctions. The model bench, a command bench, lists its cells itself: each
 # must be in its list too (an indented "name", line of its cell = [...]). Fails on the first one
 # missing.

@@ -475,51 +475,58 @@ means that all that failed is on the pending list, `signoff/pending`, which `mak
 
 ## Bench run times
 
-From the whole run on bca908a on this machine (the routed sequencer, the replica's sense enable,
-the corrected corners), four runs at a time, one thread a run, nothing else on the machine.
-Wall time of a run, from its deck's writing to its last output (file times in the run
-folders); the core-minutes are the sum over the bench's runs (one thread each).
+From two whole runs of `.ci/run` in a fresh clone with an empty HOME on this machine, nothing
+else on it: 7783c49 (strike_busy's row still in signoff/lessflip.toml) and 1a7872f (strike_busy
+in signoff/strike_busy.toml, run beside it one run at a time). Wall time of a run is from the
+first to the last file time of its run folder; the core-minutes are the sum over the bench's
+runs (one thread each). lessflip.toml runs four at a time: a whole-macro run holds 4.1 GB.
 
-| Bench | Runs in the whole run | Wall time of the longest run | Core-minutes, all its runs |
-|---|---|---|---|
-| pattern | 1 a corner (1630 ns) | 38.8 min | 187 |
-| bitline | 30 samples (70 ns, tt, 1.62 V) | 1.7 min | 42 |
-| strike_busy | 1 a corner (a 47 ns reference read, then 900 ns, 40 struck accesses) | 8.4 min | 40 |
-| model | 1 a corner (block A, block B, the model in Icarus, the whole-macro read 150 ns; 130 ns since) | 5.3 min | 25 |
-| spread | 1 a corner (the locked grid and the pair searches) | 3.4 min | 13.9 |
-| func | 1 (475 ns, tt; 375 ns since) | 10.7 min | 10.7 |
-| read | 2 (ss at -40 and 85 C, 150 ns, drawn core in place; 130 ns since) | 3.4 min | 6.7 |
-| sa_offset | 30 samples (one search, 13 transients) | 0.2 min | 5.3 |
-| power | 1 (195 ns, tt; 190 ns since) | 4.9 min | 4.9 |
-| strike | 1 a corner (16 transients) | 0.4 min | 1.9 |
-| write_margin | 30 samples (2 searches of 12 transients) | 0.1 min | 1.5 |
-| logic | 1 (18 Icarus simulations, two at a time) | 0.7 min | 0.7 |
-| standby, flow | 1 each | under 0.1 min | under 0.1 |
-| faults (dice_pullup_width, cs_while_busy) | write_margin (30 samples) and logic again, each in a patched copy | 161 s for both | about 2 |
-| signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its two faults | about 25 s | under 1 |
+| Bench | Runs in the whole run | Longest run, 7783c49 | Core-minutes, 7783c49 | Longest run, 1a7872f | Core-minutes, 1a7872f |
+|---|---|---|---|---|---|
+| pattern | 1 a corner (1630 ns) | 39.2 min | 189.7 | 41.9 min | 205.2 |
+| strike_busy | 1 a corner (a 47 ns reference read, then 900 ns) | 10.5 min | 49.5 | 10.3 min | 48.5 |
+| bitline | 30 samples (56 ns, tt, 1.62 V) | 1.6 min | 36.0 | 1.7 min | 37.9 |
+| model | 1 a corner | 5.7 min | 26.9 | 5.7 min | 27.7 |
+| spread | 1 a corner | 2.9 min | 12.9 | 3.4 min | 14.7 |
+| func | 1 (375 ns, tt) | 9.5 min | 9.5 | 10.1 min | 10.1 |
+| read | 2 (ss at -40 and 85 C, 130 ns) | 3.4 min | 6.7 | 3.3 min | 6.5 |
+| sa_offset | 30 samples | 0.3 min | 6.0 | 0.3 min | 6.6 |
+| power | 1 (190 ns, tt) | 4.6 min | 4.6 | 4.9 min | 4.9 |
+| strike | 1 a corner | 0.6 min | 2.4 | 0.5 min | 2.1 |
+| write_margin | 30 samples | 0.1 min | 1.4 | 0.1 min | 1.6 |
+| logic | 1 | 0.8 min | 0.8 | 0.9 min | 0.9 |
+| flow, standby | 1 each | under 0.1 min | under 0.1 | under 0.1 min | under 0.1 |
+| faults (dice_pullup_width, cs_while_busy) | write_margin (30 samples) and logic again, in patched copies | 150 s for both | about 2.5 | 185 s for both | about 3 |
+| signoff/core.toml | DRC, LVS, extraction, its rows at three corners, its two faults | about 25 s | under 1 | about 30 s | under 1 |
 
-Since that run bitline stops at 56 ns (its figures unchanged, 16 % less CPU at tt; the four
-slice decks share their read path, `spice/read_path.spice`): `docs/notes/ci-run-time.md`,
-"Attempt 4". Not yet measured in a whole run.
+One run alone on the machine (`signoff sim ... --corner tt -j 1`, after the run on 7783c49):
+pattern at tt 39.0 minutes (2340.6 CPU-seconds), against 38.3 minutes in the whole run, four at
+a time. The other benches were not run alone this time; from earlier runs: strike_busy at tt
+477 CPU-seconds, bitline 83 CPU-seconds a sample (`docs/notes/ci-run-time.md`).
 
-Since that run the sequences of func, read (and the model's transistor read) and power simulate
-less: func's second round of reads before the cuts, read's fourth read (word 15 again) and
-power's trailing idle cycle were taken out, each shown by `signoff sim` before and after at one
-corner to leave its rows' figures as they were (`docs/notes/ci-run-time.md`, "Simulated time
-that no row reads"): 245 simulated ns less a whole run, about 4 CPU-minutes. The times in the
-table are the run's, before.
+The whole of `.ci/run`: **84 min 51 s** and 376.8 CPU-minutes of user and system time on
+1a7872f; 96 min 04 s and 355.0 CPU-minutes on 7783c49; 93 min 41 s and 349 CPU-minutes on
+bca908a. All over the budget of 60 minutes (aim 30); `ci_time` is on the pending list. With strike_busy
+beside lessflip's runs the whole run is 11 minutes shorter and 22 CPU-minutes dearer: five
+heavy runs at once slowed each a little (pattern's longest 41.9 minutes against 39.2), and
+pattern at fs ended at 80.1 minutes of lessflip's benches, the run's new end.
 
-The whole of `.ci/run` took **93 min 41 s** in a fresh clone with an empty HOME (349 CPU-minutes
-of user and system time), against 99 min 21 s and 370 CPU-minutes on 1ddf09f (two record runs
-shared the machine then) and 86 min 48 s and 323 CPU-minutes on b5da875, over the budget of 60
-minutes (aim 30); `ci_time` is on the pending list. The corrected corners added no run. The
-routed sequencer made the whole-macro runs about 1.4 times slower than the synthesised one: its
-wiring capacitors add about a third more timepoints (`docs/notes/ci-run-time.md`); pattern alone
-is 187 of the 349 CPU-minutes. At four runs at a time the run cannot be much shorter than its
-CPU over four.
-Those timepoints are the sequencer's clock tree, whose wired nets (3.5 to 6.5 fF each) set the
-step on each edge. Three attempts at them, each measured on the power bench at tt (plain ngspice
-on the deck of `signoff sim`), were not kept: the capacitors written in ten parts, one breakpoint
-an input edge, and damped trapezoidal integration (xmu). The first two cut the points by a
-fifth to a third but moved the wordline pulse by 67 and 73 ps, and the read access at ss by
-147 ps; the third cut none (`docs/notes/ci-run-time.md`).
+The floor. The pattern's five corners take 36 to 39 minutes each and only four whole-macro runs
+fit at once, so one corner starts when another ends: on 7783c49 pattern at fs ran from 35.8 to
+73.6 minutes of the benches. With the build before and the faults after, about 77 minutes of
+`.ci/run` are set by the locked rows alone, whatever the rest costs. Four runs at a time do not
+slow each other: pattern at tt took 39.0 minutes alone and 38.3 in the whole run. What sets a
+pattern run is the routed sequencer's clock tree, whose wired nets (3.5 to 6.5 fF each) set the
+step on each clock edge; three attempts at those timepoints, each measured on the power bench at
+tt, were not kept (the capacitors written in ten parts, one breakpoint an input edge, damped
+trapezoidal integration: the first two moved the wordline pulse by 67 and 73 ps and the read
+access at ss by 147 ps; the third cut nothing).
+
+What has been cut since bca908a, each shown by `signoff sim` before and after at one corner
+(`docs/notes/ci-run-time.md`): the slice decks share one read path and bitline stops at 56 ns;
+func, read (and the model's transistor read) and power simulate less (245 simulated ns a whole
+run); signoff/core.toml and signoff/strike_busy.toml run beside lessflip.toml. Tried and not
+kept: a stand-in for the sequencer in bitline and strike_busy (the routed sequencer's output
+buffers from a table of its launch times; bitline's samples moved by up to 74 mV, strike_busy's
+droop by 39 mV at ss), one reset cycle less in bitline (a sample moved 30 mV), and a shorter
+reference read in strike_busy (1.3 mV for 1 % of its time).

@@ -344,6 +344,14 @@ was not shortened. strike_busy, strike_access and read_disturb were not rerun on
 reordered decks (nominal strike_busy has no mismatch draw, so its figures are expected to be
 the same; not checked by a run). `ci_time` stays pending.
 
+strike_busy on the merged decks (the shared read path, read path placed before its drivers),
+`/usr/bin/time -v signoff sim signoff/lessflip.toml strike_busy --corner tt --out
+build/chk/strike_busy_tt`, schematic, alone on the machine: 477 CPU-seconds, 8.0 min wall;
+errors 0, droop_mv 267.37, dv_min_mv 905.81, wl_rise_ns 1.653, sae_rise_ns 2.116, onsets o1 to
+o4 0.601, 1.203, 1.885, 2.566 ns. Against the deck before (tt, two runs at a time, 680 CPU-seconds):
+errors 0, droop_mv 269.4, dv_min_mv 905.49, the same wordline and SAE rise; the droop moved by
+2 mV.
+
 ## Simulated time that no row reads
 
 What each whole-macro deck simulates against what its rows judge (pattern not changed). The
@@ -468,7 +476,7 @@ strike_busy (nominal, no mismatch draw):
 
 | Run | CPU | errors | droop_mv | dv_min_mv | wl_rise_ns | sae_rise_ns | kl |
 |---|---|---|---|---|---|---|---|
-| tt, routed (build/chk/strike_busy_tt, attempt 4) | 477 s | 0 | 267.37 | 905.81 | 1.6530 | 2.1160 | |
+| tt, routed (build/chk/strike_busy_tt, end of attempt 4) | 477 s | 0 | 267.37 | 905.81 | 1.6530 | 2.1160 | |
 | tt, stand-in, kl = 1 | 90.1 s | 0 | 275.70 | 904.52 | 1.6503 | 2.1185 | 1 |
 | tt, stand-in, kl from the probe (tt delay 0.7518 ns) | 117.7 s | 0 | 280.75 | 921.65 | 1.6033 | 2.0517 | 0.953 |
 | ss, routed | 582.6 s | 0 | 412.85 | 777.73 | 2.6937 | 3.3652 | |
@@ -545,38 +553,59 @@ write_margin, sa_offset, power, standby, spread, model, logic, flow), done by 75
 the project's own row, strike_busy, ran its five corners alone: 73.1 to 92.3 min, four at once
 and then fs alone for 8.8 minutes. Those last 17 minutes are the run's tail.
 
-The same runs alone (one run at a time, nothing else on the machine, `signoff sim
-signoff/lessflip.toml BENCH --corner C -j 1` after this run; CPU is user plus system) are in
-the next section.
+Alone. Pattern at tt alone on the machine after this run (`/usr/bin/time signoff sim
+signoff/lessflip.toml pattern --corner tt -j 1`, nothing else running): **39.0 min wall, 2340.6
+CPU-seconds (39.0 CPU-minutes)**, against 38.3 minutes in the whole run four at a time. So
+four whole-macro runs at a time do not slow each other now: the earlier reading that they ran
+about twice as slow (19 CPU-minutes alone against 39 in a whole run) set a lone run before the
+routed sequencer (1141 s with bypass, above) against a whole run after it. The pattern's five
+corners are about 190 CPU-minutes of work alone as in the whole run; the floor is that work,
+not the sharing of the machine. The other benches were not run alone this time: the lone runs
+of func and the rest were stopped to leave the time for the whole run below. Lone figures from
+earlier in this note and attempt 5: strike_busy at tt 477 CPU-seconds alone (build/chk, before
+attempt 5), against 10.5 minutes for its longest corner in the whole run; bitline 83
+CPU-seconds a sample, three samples one at a time (attempt 4), against 1.2 minutes a sample in
+the whole run (36.0 core-minutes over 30).
+
+## Attempt 6: strike_busy beside lessflip.toml (1a7872f)
+
+What was done. The project's row strike_busy_errors and its bench moved to a configuration of
+their own, `signoff/strike_busy.toml` (kind models; the leaf and kit cells in
+`signoff/lessflip.cells.toml`, which both include; the five corners written out as the
+specification's, which `tests/test_configs.py` checks), and `tests/run_all.sh` runs it beside
+lessflip.toml one run at a time (1.6 GB a run; with four whole-macro runs 18.4 GB in use, the
+most seen). The deck and its figures are unchanged; only when its runs start moved.
+
+Before, on 7783c49: strike_busy from 73.1 to 92.3 minutes of the benches, after every locked
+row, the last 8.8 minutes fs alone; the whole `.ci/run` 96 min 04 s, 355.0 CPU-minutes.
+After, on 1a7872f (`.ci/run` in a fresh clone, nothing else on the machine): 5 passed, 0
+failed, SIGNOFF PASS on lessflip.toml, strike_busy.toml and core.toml; **84 min 51 s, 376.8
+CPU-minutes** (22350 + 255 s). strike_busy's five corners ran one after another from 0.5 to 49.1
+minutes of lessflip's benches (48.5 minutes, 9.3 to 10.3 a corner); lessflip's benches ended at
+80.5 minutes (pattern at fs 80.1, model 80.5), then its faults (185 s). Five heavy runs at once
+slowed the others a little: pattern's runs 205.2 core-minutes against 189.7, its longest 41.9
+minutes against 39.2, func 10.1 against 9.5. Kept: 11 minutes less wall time for 22 CPU-minutes
+more; the row's figure is the same (errors 0 at every corner).
 
 ## Where the room-in-CI work stands
 
-Done since the whole run on bca908a, each shown at one corner by `signoff sim` before and after
-(the two sections above): bitline's unread tail (70 to 56 ns, figures unchanged to the printed
-digit, 16 % less CPU at tt); func's second round of reads before the cuts (475 to 375 ns; every
-word is still read before and after the cuts, and pattern's third march element reads each word
-twice in a row); read's fourth read, also in the model's transistor read (150 to 130 ns); power's
-trailing idle cycle (195 to 190 ns). `tests/run_all.sh` runs signoff/core.toml beside
-signoff/lessflip.toml (core.toml alone: 24 s wall, 33 CPU-seconds, 0.4 GB at its largest
-process, `/usr/bin/time -v signoff run signoff/core.toml -j 2`). The enable-margin reader now
-takes the drawn amplifier's window (`...xsa_en`), which it had left out of the read bench's
-en_margin_ns; that figure is reported, no row reads it, and it was not run again.
+Measured in whole runs of `.ci/run` in a fresh clone, nothing else on the machine: 96 min 04 s
+and 355.0 CPU-minutes on 7783c49 (the cuts of attempt 4 and of simulated time, core.toml
+beside); 84 min 51 s and 376.8 CPU-minutes on 1a7872f (strike_busy beside too). The budget of this work, 75 minutes
+and 280 CPU-minutes, is not met, and `ci_time` stays pending against the project's 60.
 
-Not done: the stand-in for the sequencer in the slice benches (kit buffers of the routed
-netlist's kinds, buf_2 on AR, AR_N and RDE, buf_8 on WL_EN, PRE_N, WDE and WDE_N, buf_4 on DR,
-from a timing table measured on the routed sequencer at tt), with its same-deck comparisons;
-strike_busy's 47 ns reference transient, read only to about E0 + 3.6 ns, not shortened; the
-reordered strike_access and read_disturb decks not run; read and model at corners other than
-ss, func and power at corners other than tt, not run after their cuts. No whole `.ci/run` has
-been made since these changes, so neither the budget of 75 minutes and 280 CPU-minutes nor each
-bench's share in a whole run is measured; the floor (pattern's five corners at four at a time)
-is not measured either. At the old run's figures the cuts made are about 11 CPU-minutes of 349.
+The floor: pattern's five corners, 36 to 39 minutes each alone or four at a time, on four
+slots: two of them one after the other, about 77 minutes of `.ci/run` with the build and the
+faults. The 280 CPU-minutes are below the work itself: pattern's five corners are about 190
+CPU-minutes alone, the other locked benches 107 in the whole run, strike_busy 50. Neither limit can
+be met on this machine while every locked row runs as it does; what would move them is a
+pattern run of under about 30 minutes (its clock tree's timepoints: three attempts above, none
+kept) or a cheaper slice bench that keeps its figures (attempt 5: the stand-in did not).
 
-strike_busy on the merged decks (the shared read path, read path placed before its drivers),
-`/usr/bin/time -v signoff sim signoff/lessflip.toml strike_busy --corner tt --out
-build/chk/strike_busy_tt`, schematic, alone on the machine: 477 CPU-seconds, 8.0 min wall;
-errors 0, droop_mv 267.37, dv_min_mv 905.81, wl_rise_ns 1.653, sae_rise_ns 2.116, onsets o1 to
-o4 0.601, 1.203, 1.885, 2.566 ns. Against the deck before (tt, two runs at a time, 680 CPU-seconds):
-errors 0, droop_mv 269.4, dv_min_mv 905.49, the same wordline and SAE rise; the droop moved by
-2 mV.
-
+Each cut and its before-and-after run at one corner: attempt 4 (shared read path, bitline's
+tail), "Simulated time that no row reads" (func, read, the model's read, power), attempt 5 and
+the two trials after it (not kept), attempt 6 (strike_busy beside). Not run after their cuts
+at other corners than those named there: none any more; the whole runs ran every row at every
+corner, SIGNOFF PASS (7783c49: bitline_dv worst 773.49 mV, read access 4.0693 ns at ss,
+model_access_error 0.159 to 1.106 %). strike_access and read_disturb (benches/records.toml,
+outside CI) were not run on the shared read path.
