@@ -7,10 +7,10 @@ import sys
 import tomllib
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 import sweeps  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIGNOFF = os.path.join(ROOT, "signoff")
 
 
@@ -57,7 +57,7 @@ class Corners(unittest.TestCase):
 class SweepConfigs(unittest.TestCase):
     def test_each_swept_bench_is_in_its_configuration(self):
         for bench in sweeps.BLOCK_BENCHES:
-            path = os.path.join(ROOT, sweeps.BENCH_CONFIG.get(bench, sweeps.CONFIG))
+            path = os.path.join(ROOT, sweeps.config_of(bench))
             with open(path, "rb") as f:
                 names = [b["name"] for b in tomllib.load(f).get("bench", [])]
             self.assertIn(bench, names, path)

@@ -42,6 +42,11 @@ import records
 CONFIG = "signoff/lessflip.toml"
 # a bench whose row sits in a configuration of its own
 BENCH_CONFIG = {"strike_busy": "signoff/strike_busy.toml"}
+
+
+def config_of(bench):
+    return BENCH_CONFIG.get(bench, CONFIG)
+
 RECORDS = "benches/records.toml"
 LIMITS = "signoff/lessflip.limits.toml"
 OUT_ROOT = "build/sweeps"
@@ -237,8 +242,7 @@ def corner_definitions(path=LIMITS):
 
 def run(bench, corner, at, samples, folder, cores=1):
     """Run one bench; (ok, text printed)."""
-    command = ["signoff", "sim", BENCH_CONFIG.get(bench, CONFIG), bench, "--corner", corner, "--out", folder,
-               "-j", str(cores)]
+    command = ["signoff", "sim", config_of(bench), bench, "--corner", corner, "--out", folder, "-j", str(cores)]
     for setting in at:
         command += ["--at", setting]
     # nominal devices: --samples 0 (without it, a row with samples would run all of them)
@@ -290,7 +294,7 @@ def crossings(out, cores):
         except SweepError as error:
             failed += 1
             shown.append(f"FAILED: {error}")
-        command = f"signoff sim {BENCH_CONFIG.get(bench, CONFIG)} {bench} --corner {corner}" + "".join(f" --at {a}" for a in at) + \
+        command = f"signoff sim {config_of(bench)} {bench} --corner {corner}" + "".join(f" --at {a}" for a in at) + \
             f" --samples {0 if samples is None else samples}"
         lines.append(f"| {bench} ({blocks}) | {name} | {samples or 'nominal'} | {'; '.join(shown) or '-'} | "
                      f"{'; '.join(rows) or '-'} | `{command}` |")
