@@ -28,6 +28,22 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
+# Pin sides for the sequencer's place in the macro's bottom-left corner (flow/io.tcl): the
+# macro's inputs on the south edge, the periphery's controls and data on the east, the
+# decoder's rails and enables on the north, each edge's pins together in a fixed order. The
+# stock place_pins still picks the tracks, on the platform's layers (met2 north and south,
+# met3 east); die size and the rest of the flow are unchanged (docs/notes/flow-pin-sides.md).
+export IO_CONSTRAINTS = $(LESSFLIP_ROOT)/flow/io.tcl
+
+# Power and routing layers for a block inside the macro: met1 rails and met4 stripes only, the
+# stripes the block's power pins (flow/pdn.tcl; the platform's grid adds met5), and signals on
+# met3 at most, so that the macro's met4 VDD and VSS straps cross no signal of the block and the
+# block holds no met5 (a wrapper lays its own there). MIN_CLK_ROUTING_LAYER follows: the
+# platform's met3 would leave the clock tree one layer.
+export PDN_TCL               = $(LESSFLIP_ROOT)/flow/pdn.tcl
+export MAX_ROUTING_LAYER     = met3
+export MIN_CLK_ROUTING_LAYER = met2
+
 # The hand-placed output buffers keep their kind and size through the flow (flow/keep.tcl):
 # they are sized for the macro's loads and every analog control leaves through one. The other
 # hand-placed cells keep their kind; the flow may resize them.

@@ -221,6 +221,27 @@ class Ctrl2Spice(unittest.TestCase):
         self.fails(run(self.write_case(data), self.out, "--top", "two_cells",
                        "--port-order", os.path.join(CASES, "two_cells.json")), "not those of the port-order")
 
+    def test_bus_brackets_for_lvs(self):
+        # --bus-brackets: port bus bits as the layout's pin labels (IN[1]); the cells, the inner
+        # nets and single-bit ports as without it, and no capacitor (the LVS netlist).
+        r = run(os.path.join(CASES, "two_cells.json"), self.out, "--top", "two_cells", "--bus-brackets")
+        self.assertEqual(r.returncode, 0, r.stderr)
+        lines = self.lines()
+        self.assertEqual([l for l in lines if l.startswith(".subckt")],
+                         [".subckt two_cells CK SEL IN[1] IN[0] Q[1] Q[0] VDD VSS"])
+        inst = {l.split()[0]: l.split() for l in lines if l.startswith("X")}
+        self.assertEqual(inst["Xu_mux"][1:-1], ["IN[0]", "IN[1]", "SEL", "VSS", "VSS", "VDD", "VDD", "mux_y"])
+        self.assertEqual(inst["Xdfxbp_1"][1:-1], ["CK", "mux_y", "VSS", "VSS", "VDD", "VDD", "Q[0]", "Q[1]"])
+        self.assertFalse([l for l in lines if l[:1] in "CcRrVvIi"], "no ideal element")
+        with open(os.path.join(CASES, "two_cells.spice")) as f:
+            plain = f.read().splitlines()
+        self.assertEqual(len(lines), len(plain))
+        # with --spef too, each capacitor sits on the bracketed port node
+        r = run(os.path.join(CASES, "two_cells.json"), self.out, "--top", "two_cells", "--bus-brackets",
+                "--spef", os.path.join(CASES, "two_cells.spef"))
+        self.assertEqual(r.returncode, 0, r.stderr)
+        self.assertIn("Cw2 IN[0] VSS 0.4f", self.caps())
+
     def test_digit_names_get_a_letter(self):
         self.assertEqual(ctrl2spice.spice_name("_00_"), "n00")
         self.assertEqual(ctrl2spice.spice_name("\\a_f[3]"), "a_f_3")

@@ -2,7 +2,7 @@
 """Yosys JSON netlist of kit cells -> one SPICE subcircuit.
 
     ctrl2spice.py NETLIST.json OUT.spice [--top lessflip_ctrl] [--kit KIT.spice]
-                  [--port-order REF.json] [--spef WIRES.spef]
+                  [--port-order REF.json] [--spef WIRES.spef] [--bus-brackets]
 
 The subcircuit ports are the module ports in declaration order, each bus most
 significant bit first (bus bit x[i] becomes x_i), then VDD and VSS; with
@@ -18,6 +18,11 @@ that uses the subcircuit supplies the kit cells.
 Exit status 1 with a message on standard error for a missing or garbled netlist,
 an unknown cell, a pin the kit cell does not have, a kit pin left open, or a net
 shape SPICE cannot express; nothing is written then.
+
+--bus-brackets names a port's bus bit x[3] instead of x_3: the name of the
+routed layout's pin label, which LVS pairs with the subcircuit's port (a
+netlist for LVS, with no --spef; ngspice decks keep the default names).
+Inner nets keep their SPICE-safe names.
 
 --spef adds the extracted wiring: for each net of the SPEF file (OpenRCX's, of
 the routed layout that NETLIST.json was read from) one capacitor from that net
@@ -189,9 +194,10 @@ def port_signature(mod, top):
     return sig
 
 
-def convert(data, kit, top=None, port_order=None, wires=None, wires_from=None):
+def convert(data, kit, top=None, port_order=None, wires=None, wires_from=None, bus_brackets=False):
     """SPICE text of the top module. port_order: a Yosys netlist whose module of the same name
-    sets the port order; wires: [(net name, farads)] from read_spef (wires_from names it)."""
+    sets the port order; wires: [(net name, farads)] from read_spef (wires_from names it);
+    bus_brackets: a port's bus bit is named x[i] (the layout's pin label), not x_i."""
     top, mod = pick_top(data, top)
     ports = mod.get("ports", {})
     cells = mod.get("cells", {})
@@ -230,7 +236,10 @@ def convert(data, kit, top=None, port_order=None, wires=None, wires_from=None):
         idx = bit_indices(p, len(bits))
         entries = []
         for b, i in zip(bits, idx):
-            n = spice_name(pname) if len(bits) == 1 and "offset" not in p else f"{spice_name(pname)}_{i}"
+            if len(bits) == 1 and "offset" not in p:
+                n = spice_name(pname)
+            else:
+                n = f"{spice_name(pname)}[{i}]" if bus_brackets else f"{spice_name(pname)}_{i}"
             if n in ("VDD", "VSS"):
                 raise NetlistError(f"port {pname} clashes with the supply names VDD/VSS")
             if n in used:
@@ -402,13 +411,15 @@ def main(argv=None):
                     help="Yosys netlist whose module of the same name sets the subcircuit's port order")
     ap.add_argument("--spef", metavar="WIRES.spef",
                     help="extracted wiring: each net's total capacitance as a capacitor to VSS")
+    ap.add_argument("--bus-brackets", action="store_true",
+                    help="name a port's bus bit x[3], as the layout's pin label (for LVS), not x_3")
     args = ap.parse_args(argv)
     try:
         kit = read_kit(args.kit or default_kit())
         order = read_netlist(args.port_order) if args.port_order else None
         wires = read_spef(args.spef) if args.spef else None
         text = convert(read_netlist(args.netlist), kit, args.top, order, wires,
-                       os.path.basename(args.spef) if args.spef else None)
+                       os.path.basename(args.spef) if args.spef else None, args.bus_brackets)
         out_dir = os.path.dirname(args.output)
         if out_dir:
             os.makedirs(out_dir, exist_ok=True)
