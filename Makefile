@@ -14,6 +14,11 @@
 #   make layout - draw the core (3 x 3 DICE tile and one column's periphery) into
 #                 build/layout/core.gds, with build/layout/drains.json
 #   make layout-png - redraw docs/core_layout.png from it
+#   make macro  - draw the whole macro, build/layout/lessflip_sram_macro.gds, and write its LEF
+#                 abstract, build/layout/lessflip_sram_macro.lef (signoff/macro.toml reads both)
+#   make macro-png - redraw docs/macro_layout.png from it
+#   make wrapper - the macro as a hard macro in a small wrapper design, through the kit's stock
+#                 OpenROAD flow to a routed layout (flow/wrapper.mk; about a minute; not in CI)
 #   make plots  - the datasheet's plots, docs/img/*.png, each from a signoff sim run it starts
 #   make critical-charge - a 6T cell's critical charge beside the DICE cell's (docs/critical-charge.md)
 #   make sa-noise  - the sense amplifier's input noise, an estimate from .noise (docs/sense-amp-noise.md)
@@ -33,12 +38,14 @@ CELL_NETLISTS := $(CELLS:%=$(NETDIR)/%.spice)
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set lvs_netlist 0
 
 # targets added by included fragments (flow/ctrl.mk appends flow and ctrl); layout: signoff/core.toml reads it
-ALL_TARGETS := cells benches layout
+ALL_TARGETS := cells benches layout macro
 
 .PHONY: all cells clean-cells
 all: cells
 
 -include flow/ctrl.mk
+# make wrapper: the macro in a small wrapper design through the stock flow (not in CI)
+-include flow/wrapper.mk
 ifneq ($(wildcard flow/ctrl.mk),)
 ALL_TARGETS += flow ctrl
 endif
@@ -143,6 +150,24 @@ build/layout/core.gds: layout/draw_core.py $(LAYOUT_NETS)
 	$(PYTHON_EXE) layout/draw_core.py build/layout
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds docs/core_layout.png
+
+# The whole macro: the array and its columns (layout/draw_array.py, over draw_core.py's cell and
+# periphery), the decoder (layout/draw_decoder.py) and the routed sequencer's GDS, joined by
+# layout/draw_macro.py; the LEF from the GDS (layout/write_lef.py), pins in the SPICE top's order.
+MACRO := build/layout/lessflip_sram_macro
+MACRO_PORTS := CLK RST_N CS WE A3 A2 A1 A0 $(foreach i,15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0,D$(i)) \
+               $(foreach i,15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0,Q$(i)) VDD VSS
+MACRO_OUTS := $(foreach i,15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0,Q$(i))
+.PHONY: macro macro-png
+macro: $(MACRO).gds $(MACRO).lef
+$(MACRO).gds: layout/draw_macro.py layout/draw_array.py layout/draw_decoder.py layout/draw_core.py \
+              $(LAYOUT_NETS) $(NETDIR)/dice_cell.spice $(NETDIR)/predec2to4.spice $(NETDIR)/row_driver.spice \
+              $(NETDIR)/sae_timer.spice $(FLOW_RES)/6_final.gds
+	$(PYTHON_EXE) layout/draw_macro.py build/layout $(FLOW_RES)/6_final.gds
+$(MACRO).lef: $(MACRO).gds layout/write_lef.py
+	$(PYTHON_EXE) layout/write_lef.py $< lessflip_sram_macro $@ $(MACRO_PORTS) --out "$(MACRO_OUTS)"
+macro-png: $(MACRO).gds
+	$(PYTHON_EXE) layout/core_png.py $(MACRO).gds docs/macro_layout.png 900 840
 
 # The datasheet's plots: each script under tools/plots/ draws one PNG in docs/img/ from the
 # run that this target starts (tools/records.py timed keeps each run's wall and CPU time in

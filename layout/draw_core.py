@@ -4,8 +4,8 @@ column, that column's precharge, write driver and sense amplifier.
 
     $PYTHON_EXE layout/draw_core.py [OUTDIR]      (default build/layout)
 
-Writes OUTDIR/core.gds (cells dice_cell, precharge, write_driver, sense_amp, core) and
-OUTDIR/drains.json, and prints the drain-spacing table of design rule DR-8.
+Writes OUTDIR/core.gds (cells dice_cell, precharge, write_driver, sense_amp,
+column_periphery, core) and OUTDIR/drains.json, and prints the drain-spacing table of design rule DR-8.
 
 Every shape is a rectangle on the kit's GDS layers. Units are um, on the 5 nm grid.
 The periphery devices, their nets and sizes are read from the schematic netlists
@@ -238,11 +238,13 @@ def spacing_table(drains):
 
 
 # ---------------------------------------------------------------- periphery
-# The column's periphery is drawn within the 9.0 um column pitch, under the middle column,
-# as rows of devices with horizontal diffusion and vertical gates, like a standard-cell row:
-# a top row and a bottom row face each other across a routing channel, and each row's
-# supply rail (tap, li and metal1, the full column width) is shared with the next pair's
-# row of the same type. Devices that share a source or drain net abut on one diffusion; a
+# The column's periphery is drawn within the 9.0 um column pitch, in the column's own
+# coordinates (its left edge at x = 0, the tile's bottom edge at y = 0), as the cell
+# column_periphery that the core places once, under its middle column, and the array once
+# under each column. It is drawn as rows of devices with horizontal diffusion and vertical
+# gates, like a standard-cell row: a top row and a bottom row face each other across a
+# routing channel, and each row's supply rail (tap, li and metal1, the full column width)
+# is shared with the next pair's row of the same type. Devices that share a source or drain net abut on one diffusion; a
 # series node used by nothing else gets no contact. Gates and contacted nodes come out on
 # metal1 pins at 0.5 um or more apart, a gate at its own x and a shared node between its
 # two gates; nets in the supply go straight to the rail in li.
@@ -274,7 +276,7 @@ def up5(v):
     return math.ceil(v / 0.005 - 1e-6) * 0.005
 
 
-X_LO, X_HI, X_MID = 9.0, 18.0, 13.5      # the middle column, its centre
+X_LO, X_HI, X_MID = 0.0, 9.0, 4.5       # the column, its centre (the column's own x)
 PIN = 0.65         # gate and node pins: 0.65 from the diffusion into the channel (gate pad 0.485 off it)
 T0, TP = 0.35, 0.52   # first track from the pins, track pitch (0.32 tracks, 0.2 apart)
 TW = 0.32          # metal2 track width: encloses via1 by 0.085 and via2 by 0.06 across, no pads
@@ -310,11 +312,11 @@ BLOCKS = [
 ]
 CORE_PORTS = ["BL0", "BLB0", "BL1", "BLB1", "BL2", "BLB2", "WL0", "WL1", "WL2",
               "PRE_N", "WDE", "WDE_N", "DR", "SAE", "Q", "VDD", "VSS"]
-FIXED_X = {"BL1": 9 + CX[2], "BLB1": 9 + CX[1], "VDD": 9 + GX[1], "VSS": 9.0}   # the middle column's metal2
+FIXED_X = {"BL1": CX[2], "BLB1": CX[1], "VDD": GX[1], "VSS": X_LO}   # the column's metal2 from the tile
 # VSS runs on the column's left edge, shared with the neighbour; where a channel track takes
-# it, its metal3 widens into the column (to 9.4) and the via sits at 9.215, so that the
+# it, its metal3 widens into the column (to 0.4) and the via sits at 0.215, so that the
 # track stays inside the column
-EDGE_VIA = {"VSS": 9.215}
+EDGE_VIA = {"VSS": X_LO + 0.215}
 APART = [{"xsa.EN", "xsa.ENN"}]   # nets that switch against each other: metal3 1.4 apart, not 0.7
 MIRROR = {"xsa.SAT": "xsa.SAC", "xsa.SAC": "xsa.SAT", "BL1": "BLB1", "BLB1": "BL1"}   # images across the axis
 # metal3 set by hand, each the image of another across the axis: the latch nodes, and the
@@ -790,6 +792,60 @@ class Layout_scratch:
 
     def sq(self, *a):
         pass
+
+
+def draw_column_periphery(top_y=-1.31):
+    """One column's periphery as the cell column_periphery, in the column's own coordinates
+    (left edge x = 0, the tile's bottom edge y = 0): the blocks of draw_periphery (their
+    first channel's top track at top_y), the column's metal2 bitlines and supply straps
+    from the tile's edge down to metal3, and each net's metal3 vertical with its vias.
+
+    VSS's metal3 on the column's left edge stops at the write driver's rail: below it,
+    across the sense amplifier, every other metal3 track is taken, and the array routes the
+    column's DR down that stretch; the sense amplifier's VSS rails keep stubs, which the
+    array feeds from below and the core joins to the upper part with a bridge on the same
+    track. Returns the cell and {"m3": {net: (x, first, last)}, "vias": {net: [(x, y,
+    lo)]}, "labels": [(layer, text, x, y)] of the ports and probes, "vss_gap": (x, y_top,
+    y_bottom) of the stretch left open}."""
+    per, vias, m3, chans = draw_periphery(top_y)
+    col = Draw("column_periphery")
+    for net, x in FIXED_X.items():
+        col.box(M2, x - 0.16, -0.8 - 0.185, x + 0.16, 0.0)
+        col.stack(x, -0.8, "m2", "m3")
+        vias.setdefault(net, []).append((x, -0.8, None))
+    for d in per:
+        col.cell.insert(db.CellInstArray(d.cell.cell_index(), db.Trans()))
+    y_wd = min(p.cell.dbbox().bottom for p in per if p.cell.name == "write_driver")
+    labels, gap = [], None
+    for net, pts in vias.items():
+        x = m3[net][0]
+        for xx, y, lo in pts:
+            if lo == "m1":       # a rail
+                col.stack(xx, y, lo, "m3")
+            elif lo == "m2":     # a track: via2 alone, the track and the vertical enclose it
+                col.sq(VIA2, xx, y, 0.2)
+        ys = [y for _, y, _ in pts]
+        parts = [ys]
+        if net == "VSS":
+            upper = [y for y in ys if y >= y_wd]
+            lower = [y for y in ys if y < y_wd]
+            parts = [upper] + [[y, y + 0.3] for y in lower]     # each lower rail's stub 0.67 long
+            gap = (x, min(upper), max(lower)) if lower else None
+        for part in parts:
+            y0 = min(min(part), max(part) - 0.3)   # at least 0.67 long: metal3 area 0.24
+            col.box(M3, x - 0.185, y0 - 0.185, x + 0.185, max(part) + 0.185)
+        edge = [y for xx, y, lo in pts if net in EDGE_VIA and abs(xx - EDGE_VIA[net]) < 1e-6]
+        if edge:
+            col.box(M3, x - 0.185, min(edge) - 0.185, X_LO + 0.4, max(edge) + 0.185)
+        if net in CORE_PORTS and net not in FIXED_X:
+            labels.append((M3, net, x, min(ys)))
+        if net in PROBES:
+            labels.append((M3, PROBES[net], x, min(ys)))
+    labels += [(M2, net, x, y) for net, x, y in M2_LABELS]
+    M2_LABELS.clear()
+    return col.cell, {"m3": m3, "vias": vias, "labels": labels, "vss_gap": gap}
+
+
 def main(out="build/layout"):
     OUT = Path(out)
     OUT.mkdir(parents=True, exist_ok=True)
@@ -807,31 +863,14 @@ def main(out="build/layout"):
             cells_um[f"xc{r}{c}"] = (t, [9 * c, H * r, 9 * c + CELLW, H * (r + 1)])
     tile = [0.0, 0.0, 3 * CELLW, 3 * H]
 
-    # periphery under column 1: its metal2 bitlines and supply straps come down to metal3
-    per, vias, m3, chans = draw_periphery(-1.31)
-    for net, x in FIXED_X.items():
-        core.box(M2, x - 0.16, -0.8 - 0.185, x + 0.16, 0.0)
-        core.stack(x, -0.8, "m2", "m3")
-        vias.setdefault(net, []).append((x, -0.8, None))
-    for d in per:
-        core.cell.insert(db.CellInstArray(d.cell.cell_index(), db.Trans()))
-    for net, pts in vias.items():
-        x = m3[net][0]
-        for xx, y, lo in pts:
-            if lo == "m1":       # a rail
-                core.stack(xx, y, lo, "m3")
-            elif lo == "m2":     # a track: via2 alone, the track and the vertical enclose it
-                core.sq(VIA2, xx, y, 0.2)
-        ys = [y for _, y, _ in pts]
-        y0 = min(min(ys), max(ys) - 0.3)   # at least 0.67 long: metal3 area 0.24
-        core.box(M3, x - 0.185, y0 - 0.185, x + 0.185, max(ys) + 0.185)
-        edge = [y for xx, y, lo in pts if net in EDGE_VIA and abs(xx - EDGE_VIA[net]) < 1e-6]
-        if edge:
-            core.box(M3, x - 0.185, min(edge) - 0.185, 9.4, max(edge) + 0.185)
-        if net in CORE_PORTS and net not in FIXED_X:
-            core.text(M3, net, x, min(ys))
-        if net in PROBES:
-            core.text(M3, PROBES[net], x, min(ys))
+    # periphery under column 1; VSS's metal3 joined across the sense amplifier (the array
+    # leaves that stretch to the column's DR and feeds the lower rails from below)
+    col, pins = draw_column_periphery()
+    core.cell.insert(db.DCellInstArray(col.cell_index(), db.DTrans(db.DVector(9.0, 0.0))))
+    x, y_hi, y_lo = pins["vss_gap"]
+    core.box(M3, 9.0 + x - 0.185, y_lo, 9.0 + x + 0.185, y_hi)
+    for layer, text, x, y in pins["labels"]:
+        core.text(layer, text, 9.0 + x, y)
 
     # ports and storage nodes, labelled in the top cell
     for c in range(3):
@@ -840,8 +879,6 @@ def main(out="build/layout"):
     for r in range(3):
         y = H * r + (H - 0.9 if r % 2 else 0.9)
         core.text(M3, f"WL{r}", 0.5, y)
-    for net, x, y in M2_LABELS:
-        core.text(M2, net, x, y)
     core.text(M1, "VSS", 0.5, 0.0)
     core.text(M1, "VDD", 0.5, H)
     node_at = {"x1": (GX[0], 3.2), "x2": (GX[1], 3.2), "x3": (GX[2], 3.2), "x4": (GX[-1], 3.2)}

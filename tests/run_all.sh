@@ -21,9 +21,11 @@ step "unit tests (tools)" python3 -m unittest discover -s tests -p 'test_*.py' -
 # whole-macro run holds 4.1 GB (the kit's transistor models are copied for each of its 6500
 # devices) and five of them with the rest overran 24 GB. Its runs leave four of the eight cores
 # idle, so the other configurations run beside it, one after another: the drawn blocks', two runs
-# at a time (signoff/core.toml: 0.4 GB at its largest process, Magic's and KLayout's checks), and
-# signoff/strike_busy.toml one run at a time (1.6 GB a run; with lessflip's four whole-macro runs
-# 18 GB in all). Each configuration's output goes to its own log, printed whole when it ends; its
+# at a time (signoff/core.toml: 0.4 GB at its largest process, Magic's and KLayout's checks;
+# signoff/macro.toml: the whole drawn macro's checks, then one run of its extraction, 4.2 GB, with
+# lessflip's four whole-macro runs about 21 GB in all), and signoff/strike_busy.toml one run at a
+# time (1.6 GB a run; with lessflip's four whole-macro runs 18 GB in all), never beside the
+# macro's run, since they run one after another. Each configuration's output goes to its own log, printed whole when it ends; its
 # verdict is signoff's exit status (SIGNOFF OPEN exits 0 while every miss is on the pending list).
 # signoff/lessflip.cells.toml is not a configuration: the models configurations include it.
 logs=build/ci
