@@ -25,7 +25,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 FLOW_RES := build/flow/results/sky130hd/lessflip_ctrl/base
 FLOW_SRC := rtl/lessflip_ctrl.sv flow/config.mk flow/constraint.sdc flow/keep.tcl \
-            flow/post_cts.tcl flow/run_flow.sh flow/io.tcl flow/pdn.tcl
+            flow/post_cts.tcl flow/run_flow.sh flow/orfs.sh flow/io.tcl flow/pdn.tcl
 
 .PHONY: ctrl ctrl-sim ctrl-test flow flow-png
 

@@ -8,18 +8,10 @@
 # final result is missing.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
-: "${FLOW_HOME:?FLOW_HOME is not set (the ORFS flow directory)}"
-: "${PDK_ROOT:=/opt/pdk}"
-export PDK_ROOT LESSFLIP_ROOT="$root"
+export LESSFLIP_ROOT="$root"
+. "$root/flow/orfs.sh"
 work="$root/build/flow"
-# A whole run starts afresh: ORFS's make does not see a change of this directory's settings.
-[ $# -eq 0 ] && rm -rf "$work"
-mkdir -p "$work"
-# Two threads: the flow is small, and other runs share the machine. The flow's make is its own:
-# none of a calling make's flags or job server reach it.
-env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" --no-print-directory \
-  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
-  NUM_CORES="${FLOW_CORES:-2}" "${@:-all}"
+orfs_run "$root/flow/config.mk" "$work" "$@"
 if [ $# -eq 0 ]; then
   res="$work/results/sky130hd/lessflip_ctrl/base"
   for f in 6_final.odb 6_final.v 6_final.spef; do

@@ -62,29 +62,27 @@ class WriteLef(unittest.TestCase):
                 area += (x1 - x0) * (y1 - y0)
         self.assertAlmostEqual(area, 50.0 - 0.15, places=6)
 
-    def test_signal_pin_clipped_to_the_edge(self):
-        # A's met3 runs 3 um in from the left edge: its pin is the 1 um at the edge
+    def a_wire(self, box, label):
+        """A 10 x 5 um cell (met1 at two corners) with one met3 wire, labelled A."""
         ly = db.Layout()
         ly.dbu = 0.001
         c = ly.create_cell("blk")
-        c.shapes(ly.layer(70, 20)).insert(db.Box(0, 1000, 3000, 1300))
-        c.shapes(ly.layer(68, 20)).insert(db.Box(9990, 4990, 10000, 5000))
-        c.shapes(ly.layer(68, 20)).insert(db.Box(0, 0, 10, 10))
-        c.shapes(ly.layer(70, 5)).insert(db.Text("A", db.Trans(2500, 1150)))
+        c.shapes(ly.layer(70, 20)).insert(db.Box(*box))
+        for b in ((0, 0, 10, 10), (9990, 4990, 10000, 5000)):
+            c.shapes(ly.layer(68, 20)).insert(db.Box(*b))
+        c.shapes(ly.layer(70, 5)).insert(db.Text("A", db.Trans(*label)))
         ly.write(str(self.gds))
+
+    def test_signal_pin_clipped_to_the_edge(self):
+        # A's met3 runs 3 um in from the left edge: its pin is the 1 um at the edge
+        self.a_wire((0, 1000, 3000, 1300), (2500, 1150))
         wl.write_lef(str(self.gds), "blk", str(self.lef), ["A"])
         pin_a = self.lef.read_text().split("PIN A")[1].split("END A")[0]
         self.assertIn("RECT 0.000 1.000 1.000 1.300 ;", pin_a)
 
     def test_inner_signal_fails(self):
         # a labelled signal whose metal never reaches the outline is no pin
-        ly = db.Layout()
-        ly.dbu = 0.001
-        c = ly.create_cell("blk")
-        c.shapes(ly.layer(70, 20)).insert(db.Box(3000, 1000, 5000, 1300))
-        c.shapes(ly.layer(68, 20)).insert(db.Box(0, 0, 10000, 5000))
-        c.shapes(ly.layer(70, 5)).insert(db.Text("A", db.Trans(4000, 1150)))
-        ly.write(str(self.gds))
+        self.a_wire((3000, 1000, 5000, 1300), (4000, 1150))
         with self.assertRaisesRegex(ValueError, "no met3 within"):
             wl.write_lef(str(self.gds), "blk", str(self.lef), ["A"])
 

@@ -12,22 +12,15 @@
 # detailed route left a DRC violation or the power check fails.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/../.." && pwd)"
-: "${FLOW_HOME:?FLOW_HOME is not set (the ORFS flow directory)}"
-: "${PDK_ROOT:=/opt/pdk}"
+. "$root/flow/orfs.sh"
 : "${LESSFLIP_MACRO_DIR:=$root/build/layout}"
-export PDK_ROOT LESSFLIP_ROOT="$root" LESSFLIP_MACRO_DIR
+export LESSFLIP_ROOT="$root" LESSFLIP_MACRO_DIR
 for f in lef gds; do
   [ -s "$LESSFLIP_MACRO_DIR/lessflip_sram_macro.$f" ] || {
     echo "run.sh: $LESSFLIP_MACRO_DIR/lessflip_sram_macro.$f is missing (make macro)" >&2; exit 1; }
 done
 work="$root/build/wrapper"
-# A whole run starts afresh: ORFS's make does not see a change of this directory's settings.
-[ $# -eq 0 ] && rm -rf "$work"
-mkdir -p "$work"
-# Two threads (the machine is shared); the flow's make gets none of a calling make's flags.
-env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" --no-print-directory \
-  DESIGN_CONFIG="$root/flow/wrapper/config.mk" WORK_HOME="$work" FLOW_VARIANT=base \
-  NUM_CORES="${FLOW_CORES:-2}" "${@:-all}"
+orfs_run "$root/flow/wrapper/config.mk" "$work" "$@"
 [ $# -eq 0 ] || exit 0
 
 res="$work/results/sky130hd/lessflip_wrapper/base"
@@ -35,8 +28,10 @@ rep="$work/reports/sky130hd/lessflip_wrapper/base"
 for f in 6_final.gds 6_final.odb 6_final.def 6_final.v; do
   [ -s "$res/$f" ] || { echo "run.sh: $res/$f is missing" >&2; exit 1; }
 done
-# The detailed route's DRC report lists one violation a "violation type" line; none is clean.
-drc=$(grep -c "violation type" "$rep/5_route_drc.rpt" 2>/dev/null || true)
+# The detailed route's DRC report lists one violation a "violation type" line; an empty one is
+# clean, a missing one fails.
+[ -f "$rep/5_route_drc.rpt" ] || { echo "run.sh: $rep/5_route_drc.rpt is missing" >&2; exit 1; }
+drc=$(grep -c "violation type" "$rep/5_route_drc.rpt" || true)
 echo "wrapper: detailed route DRC violations: ${drc:-0} ($rep/5_route_drc.rpt)"
 openroad -no_init -no_splash -exit "$root/flow/wrapper/power_check.tcl" \
   > "$rep/power_check.rpt" 2>&1 || { cat "$rep/power_check.rpt" >&2; exit 1; }
