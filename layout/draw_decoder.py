@@ -38,6 +38,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import draw_core  # noqa: E402
 from draw_core import (ly, Draw, nm, NWELL, DIFF, TAP, POLY, LICON, LI, MCON, M1, VIA, M2,  # noqa: E402
                        VIA2, M3, NSDM, PSDM, NPC)
 
@@ -50,20 +51,11 @@ SUPPLY = {"n": "VSS", "p": "VDD"}
 
 
 def read_devices(name):
-    """{device: dict(d, g, s, b, model, W, L, kind)} of build/xschem/NAME.spice."""
-    text = (NETS / f"{name}.spice").read_text().replace("\n+", " ")
-    devs = {}
-    for line in text.splitlines():
-        w = line.split()
-        if w and w[0].upper().startswith("XM"):
-            size = {k: re.search(rf"\b{k}=([\d.]+)", line) for k in ("W", "L")}
-            if not all(size.values()):
-                raise ValueError(f"{name}.spice: {w[0]} has no numeric W and L")
-            devs[w[0][1:]] = dict(d=w[1], g=w[2], s=w[3], b=w[4], model=w[5], name=w[0][1:],
-                                  kind="p" if "pfet" in w[5] else "n",
-                                  **{k: float(m[1]) for k, m in size.items()})
-    if not devs:
-        raise ValueError(f"{name}.spice holds no transistor")
+    """{device: dict(d, g, s, b, model, W, L, name, kind)} of build/xschem/NAME.spice: draw_core's
+    reader, with each device's name and kind."""
+    devs = draw_core.read_devices(name)
+    for n, dv in devs.items():
+        dv.update(name=n, kind="p" if "pfet" in dv["model"] else "n")
     return devs
 
 
@@ -220,17 +212,24 @@ def draw_row_driver():
 # in parallel) as k equal fingers; "|" starts new diffusion in both strips.
 def _pre_cols():
     cols = [("MNE1", "MPE1"), ("MNE2", "MPE2"), "|", ("MNEI", "MPEI")]
-    for k in range(4):
-        cols += ["|"] + [(f"MN{k}{s}", f"MP{k}{s}") for s in "abci"]
+    for k in range(4):      # the output inverter in two fingers: the row's height is its NAND's
+        cols += ["|"] + [(f"MN{k}{s}", f"MP{k}{s}") for s in "abc"] + [(f"MN{k}i/2", f"MP{k}i/2")] * 2
     return cols
 
 
 PRE_COLS = _pre_cols()
-T1_COLS = [("MNA0", "MPA0"), ("MNA1", "MPA1"), "|", ("MNB0", "MPB0"), ("MNB1", "MPB1"), "|",
-           ("MNW0", "MPW0"), ("MNW1", "MPW1"), "|",
+# the NOR's NMOS in two fingers each, the second ones with no PMOS above (NA |MNA0| VSS |MNA1| NA |MNA1|
+# VSS |MNA0| NA), so that its PMOS stack stays one device each
+T1_COLS = [("MNA0/2", "MPA0"), ("MNA1/2", "MPA1"), ("MNA1/2", None), ("MNA0/2", None), "|",
+           ("MNB0/2", "MPB0"), ("MNB1/2", "MPB1"), ("MNB1/2", None), ("MNB0/2", None), "|",
+           ("MNW0/2", "MPW0/2"), ("MNW1/2", "MPW1/2"), ("MNW1/2", "MPW1/2"), ("MNW0/2", "MPW0/2"), "|",
            ("MAR1", None), ("MDR1", None), ("MDR2", None), ("MAR2", None), "|",
-           (None, "MPP"), ("MNT", "MPT")]
-T2_COLS = [("MDL*/10", None)] * 10 + ["|", ("MNS0", "MPS0"), ("MNS1", "MPS1")] + [("MND/6", "MPD/6")] * 6
+           (None, "MPP")] + [("MNT/3", "MPT/3")] * 3
+# the replica wordline's NAND (above) and the SAE gate in fingers, mirrored (SAEB |MNS0| NSM |MNS1| VSS
+# |MNS1| NSM |MNS0| SAEB ..., four a device: NSM faces a VDD node across the channel), then the driver
+# on its own diffusion
+_SG = [("MNS0/4", "MPS0/4"), ("MNS1/4", "MPS1/4"), ("MNS1/4", "MPS1/4"), ("MNS0/4", "MPS0/4")]
+T2_COLS = ([("MDL*/10", None)] * 10 + ["|"] + _SG * 2 + ["|"] + [("MND/12", "MPD/12")] * 12)      # MPD in 3.0 um fingers
 
 # rows from the array's bottom edge down: (name, instance, schematic, columns, widest N, widest P)
 ROW_SPECS = [

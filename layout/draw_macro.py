@@ -64,7 +64,9 @@ X_RISE = {"WDE_N": 145.2, "WDE": 145.9, "PRE_N": 146.6}   # the right side's ris
                                                             # horizontal farthest out
 X_PRE_DEC = -1.5                  # PRE_N's riser to the decoder, right of its pins
 Y_CHAN0, CHAN_PITCH = -42.8, 0.8  # the decoder channel's first track, pitch
-Y_VDD_JOIN = (-31.0, -29.9)       # the channel's metal3 VDD bar
+# the channel's metal3 VDD bar, 2.065 to 0.965 um under the decoder's bottom edge (clear of
+# the via2 pads where its inputs turn up)
+Y_VDD_JOIN = (round(dd.plan()["bottom"] - 2.065, 3), round(dd.plan()["bottom"] - 0.965, 3))
 # met4 straps over the array: (net, x) at a column's middle, landing on its bars
 ARRAY_STRAPS = [("VSS", 9 * c + 4.5) for c in (1, 5, 9, 13)] + [("VDD", 9 * c + 4.5) for c in (3, 7, 11, 15)]
 

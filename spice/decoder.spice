@@ -1,6 +1,9 @@
 * decoder: two 2-to-4 predecoders (address bits 1:0 and 3:2), each enabled by WL_EN and by
 * precharge being off (PRE_N high), and 16 row drivers, word r = PL(r mod 4) and PH(r div 4).
-* Estimated wire loads: each predecoded line runs past 4 row drivers, 15 um, 4 fF.
+* Wire loads of the predecoded lines, as drawn (layout/draw_decoder.py; the whole macro's extraction,
+* each line's wire with its coupling taken to ground): PL0..PL3 run up the array's height past
+* four row drivers, 26.3, 23.7, 23.0, 23.0 fF; PH0..PH3 up to their four rows, 14.3, 15.1, 17.2,
+* 17.9 fF (the first estimate, 15 um and 4 fF a line, left out the metal3 verticals' length).
 * Beside the row drivers, the sense enable timer (sae_timer): any of PL0..PL3 raises a replica
 * wordline one gate later, as a row driver raises its wordline, and one replica cell pulls a
 * replica bitline RBL (a column's junctions and wire) down as a cell pulls its bitline. RBL is
@@ -29,14 +32,14 @@ xrow12 PL0 PH3 WL12 VDD VSS row_driver
 xrow13 PL1 PH3 WL13 VDD VSS row_driver
 xrow14 PL2 PH3 WL14 VDD VSS row_driver
 xrow15 PL3 PH3 WL15 VDD VSS row_driver
-cpl0 PL0 VSS 4f
-cph0 PH0 VSS 4f
-cpl1 PL1 VSS 4f
-cph1 PH1 VSS 4f
-cpl2 PL2 VSS 4f
-cph2 PH2 VSS 4f
-cpl3 PL3 VSS 4f
-cph3 PH3 VSS 4f
+cpl0 PL0 VSS 26.3f
+cph0 PH0 VSS 14.3f
+cpl1 PL1 VSS 23.7f
+cph1 PH1 VSS 15.1f
+cpl2 PL2 VSS 23.0f
+cph2 PH2 VSS 17.2f
+cpl3 PL3 VSS 23.0f
+cph3 PH3 VSS 17.9f
 xsaet PL0 PL1 PL2 PL3 RDE PRE_N RBL SAE VDD VSS sae_timer
 crbl RBL VSS {crbl}
 .ends decoder

@@ -14,8 +14,10 @@
 .param cctl_line = 36f
 * SAE: the drawn column's SAE tracks span its metal3 verticals at the axis +-2.3 um, 4.6 um of
 * the 9.0 um pitch, and are in its 12.2 fF below; the line adds the 16 gaps between one
-* column's tracks and the next, 16 x 4.4 um = 70 um at 0.25 fF/um
-.param csae_line = 18f
+* column's tracks and the next, 16 x 4.4 um = 70 um at 0.25 fF/um (18 fF); brought to the drawn
+* macro: its extraction carries 233 fF on SAE (the line, the decoder's metal3 down to its track,
+* the columns' own 16 x 12.2 fF), 20 fF more than 18 + 16 x 12.2
+.param csae_line = 38f
 * Each column's own wiring of its control lines and output, inside its precharge, write driver
 * and sense amplifier: the drawn column's, from its extraction (`signoff extract
 * signoff/core.toml core`), each net's total capacitance with its coupling to every other net
@@ -47,7 +49,9 @@ cw_wden WDE_N VSS {n*cwden_col}
 cw_sae SAE VSS {n*csae_col}
 .ends ctl_wires
 * the replica bitline of the sense enable timer (spice/decoder.spice): a column's bitline wire
-.param crbl = {16*cbl_cell}
+* (16 x 1.8 fF) at first; brought to the drawn macro, whose RBL (metal3 a bitline's length,
+* between the decoder's supply bars) carries 34.9 fF with its coupling taken to ground
+.param crbl = 34.9f
 
 * array_wires: the wire loads of the wordlines and control lines across the array. With the
 * drawn core in place, wordlines 13 to 15 keep the whole row's estimate on top of the core's

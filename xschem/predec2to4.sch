@@ -235,24 +235,6 @@ C {lab_pin.sym} 1540 580 0 1 {name=l11k sig_type=std_logic lab=VDD}
 T {NAND3 pull-ups in parallel: 0.84 each} 1650 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 760 0 0 {name=MN0i
 L=0.15
-W=0.84
-nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-mult=1
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 100 760 0 0 {name=l12g sig_type=std_logic lab=PB0}
-C {lab_pin.sym} 140 730 0 1 {name=l12t sig_type=std_logic lab=P0}
-C {lab_pin.sym} 140 790 0 1 {name=l12b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 140 760 0 1 {name=l12k sig_type=std_logic lab=VSS}
-T {output inverter: drives four row-driver gates} 250 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 760 0 0 {name=MP0i
-L=0.15
 W=1.68
 nf=1
 ad=0.4872
@@ -262,13 +244,31 @@ ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 760 0 0 {name=l12g sig_type=std_logic lab=PB0}
+C {lab_pin.sym} 140 730 0 1 {name=l12t sig_type=std_logic lab=P0}
+C {lab_pin.sym} 140 790 0 1 {name=l12b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 760 0 1 {name=l12k sig_type=std_logic lab=VSS}
+T {output inverter: N 1.68 (2x), for the drawn line: PL 23 to 26 fF, PH 14 to 18 fF of wire past four row drivers, and their gates (7.4 um)} 250 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 760 0 0 {name=MP0i
+L=0.15
+W=3.36
+nf=1
+ad=0.9744
+as=0.9744
+pd=7.30
+ps=7.30
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 800 760 0 0 {name=l13g sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 840 730 0 1 {name=l13t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 790 0 1 {name=l13b sig_type=std_logic lab=P0}
 C {lab_pin.sym} 840 760 0 1 {name=l13k sig_type=std_logic lab=VDD}
-T {output inverter: P = 2x N for equal rise and fall} 950 740 0 0 0.2 0.2 {}
+T {output inverter: P = 2x N, 3.36; its rise starts the wordline and the replica (PL 0.05 ns sooner than with 1.68 on the drawn macro at ss -40 C)} 950 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 760 0 0 {name=MN1a
 L=0.15
 W=1.26
@@ -379,24 +379,6 @@ C {lab_pin.sym} 840 1120 0 1 {name=l19k sig_type=std_logic lab=VDD}
 T {NAND3 pull-ups in parallel: 0.84 each} 950 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 1120 0 0 {name=MN1i
 L=0.15
-W=0.84
-nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-mult=1
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1500 1120 0 0 {name=l20g sig_type=std_logic lab=PB1}
-C {lab_pin.sym} 1540 1090 0 1 {name=l20t sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1540 1150 0 1 {name=l20b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1540 1120 0 1 {name=l20k sig_type=std_logic lab=VSS}
-T {output inverter: drives four row-driver gates} 1650 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 1300 0 0 {name=MP1i
-L=0.15
 W=1.68
 nf=1
 ad=0.4872
@@ -406,13 +388,31 @@ ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1500 1120 0 0 {name=l20g sig_type=std_logic lab=PB1}
+C {lab_pin.sym} 1540 1090 0 1 {name=l20t sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1540 1150 0 1 {name=l20b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 1120 0 1 {name=l20k sig_type=std_logic lab=VSS}
+T {output inverter: N 1.68 (2x), for the drawn line: PL 23 to 26 fF, PH 14 to 18 fF of wire past four row drivers, and their gates (7.4 um)} 1650 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 1300 0 0 {name=MP1i
+L=0.15
+W=3.36
+nf=1
+ad=0.9744
+as=0.9744
+pd=7.30
+ps=7.30
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 100 1300 0 0 {name=l21g sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 140 1270 0 1 {name=l21t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 140 1330 0 1 {name=l21b sig_type=std_logic lab=P1}
 C {lab_pin.sym} 140 1300 0 1 {name=l21k sig_type=std_logic lab=VDD}
-T {output inverter: P = 2x N for equal rise and fall} 250 1280 0 0 0.2 0.2 {}
+T {output inverter: P = 2x N, 3.36; its rise starts the wordline and the replica (PL 0.05 ns sooner than with 1.68 on the drawn macro at ss -40 C)} 250 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1300 0 0 {name=MN2a
 L=0.15
 W=1.26
@@ -523,24 +523,6 @@ C {lab_pin.sym} 140 1660 0 1 {name=l27k sig_type=std_logic lab=VDD}
 T {NAND3 pull-ups in parallel: 0.84 each} 250 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1660 0 0 {name=MN2i
 L=0.15
-W=0.84
-nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-mult=1
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 800 1660 0 0 {name=l28g sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 840 1630 0 1 {name=l28t sig_type=std_logic lab=P2}
-C {lab_pin.sym} 840 1690 0 1 {name=l28b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 840 1660 0 1 {name=l28k sig_type=std_logic lab=VSS}
-T {output inverter: drives four row-driver gates} 950 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 1660 0 0 {name=MP2i
-L=0.15
 W=1.68
 nf=1
 ad=0.4872
@@ -550,13 +532,31 @@ ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 800 1660 0 0 {name=l28g sig_type=std_logic lab=PB2}
+C {lab_pin.sym} 840 1630 0 1 {name=l28t sig_type=std_logic lab=P2}
+C {lab_pin.sym} 840 1690 0 1 {name=l28b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 1660 0 1 {name=l28k sig_type=std_logic lab=VSS}
+T {output inverter: N 1.68 (2x), for the drawn line: PL 23 to 26 fF, PH 14 to 18 fF of wire past four row drivers, and their gates (7.4 um)} 950 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 1660 0 0 {name=MP2i
+L=0.15
+W=3.36
+nf=1
+ad=0.9744
+as=0.9744
+pd=7.30
+ps=7.30
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1500 1660 0 0 {name=l29g sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 1540 1630 0 1 {name=l29t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 1690 0 1 {name=l29b sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1540 1660 0 1 {name=l29k sig_type=std_logic lab=VDD}
-T {output inverter: P = 2x N for equal rise and fall} 1650 1640 0 0 0.2 0.2 {}
+T {output inverter: P = 2x N, 3.36; its rise starts the wordline and the replica (PL 0.05 ns sooner than with 1.68 on the drawn macro at ss -40 C)} 1650 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1840 0 0 {name=MN3a
 L=0.15
 W=1.26
@@ -667,24 +667,6 @@ C {lab_pin.sym} 1540 2020 0 1 {name=l35k sig_type=std_logic lab=VDD}
 T {NAND3 pull-ups in parallel: 0.84 each} 1650 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 2200 0 0 {name=MN3i
 L=0.15
-W=0.84
-nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
-mult=1
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 100 2200 0 0 {name=l36g sig_type=std_logic lab=PB3}
-C {lab_pin.sym} 140 2170 0 1 {name=l36t sig_type=std_logic lab=P3}
-C {lab_pin.sym} 140 2230 0 1 {name=l36b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 140 2200 0 1 {name=l36k sig_type=std_logic lab=VSS}
-T {output inverter: drives four row-driver gates} 250 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 2200 0 0 {name=MP3i
-L=0.15
 W=1.68
 nf=1
 ad=0.4872
@@ -694,10 +676,28 @@ ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 100 2200 0 0 {name=l36g sig_type=std_logic lab=PB3}
+C {lab_pin.sym} 140 2170 0 1 {name=l36t sig_type=std_logic lab=P3}
+C {lab_pin.sym} 140 2230 0 1 {name=l36b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 2200 0 1 {name=l36k sig_type=std_logic lab=VSS}
+T {output inverter: N 1.68 (2x), for the drawn line: PL 23 to 26 fF, PH 14 to 18 fF of wire past four row drivers, and their gates (7.4 um)} 250 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 2200 0 0 {name=MP3i
+L=0.15
+W=3.36
+nf=1
+ad=0.9744
+as=0.9744
+pd=7.30
+ps=7.30
+mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 800 2200 0 0 {name=l37g sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 840 2170 0 1 {name=l37t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 2230 0 1 {name=l37b sig_type=std_logic lab=P3}
 C {lab_pin.sym} 840 2200 0 1 {name=l37k sig_type=std_logic lab=VDD}
-T {output inverter: P = 2x N for equal rise and fall} 950 2180 0 0 0.2 0.2 {}
+T {output inverter: P = 2x N, 3.36; its rise starts the wordline and the replica (PL 0.05 ns sooner than with 1.68 on the drawn macro at ss -40 C)} 950 2180 0 0 0.2 0.2 {}

@@ -102,12 +102,12 @@ C {lab_pin.sym} 840 220 0 1 {name=l4k sig_type=std_logic lab=VSS}
 T {WL driver: 16 cells x 2 access gates plus wire} 950 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 220 0 0 {name=MPo
 L=0.15
-W=3.0
+W=4.35
 nf=1
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
+ad=1.2615
+as=1.2615
+pd=9.28
+ps=9.28
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -117,4 +117,4 @@ C {lab_pin.sym} 1500 220 0 0 {name=l5g sig_type=std_logic lab=WLB}
 C {lab_pin.sym} 1540 190 0 1 {name=l5t sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 250 0 1 {name=l5b sig_type=std_logic lab=WL}
 C {lab_pin.sym} 1540 220 0 1 {name=l5k sig_type=std_logic lab=VDD}
-T {WL driver: P = 2x N, fast WL rise opens the cells} 1650 200 0 0 0.2 0.2 {}
+T {WL driver: P 4.35 (three fingers of 1.45, the most the row's height holds): the drawn wordline is 44 fF of wire and 64 access gates; its faster rise keeps the bitline's swing at SAE as the timer's faster SAE driver takes time out} 1650 200 0 0 0.2 0.2 {}

@@ -17,12 +17,12 @@ C {iopin.sym} 1200 -100 0 0 {name=p9 lab=VDD}
 C {iopin.sym} 1340 -100 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 120 40 0 0 {name=MNA0
 L=0.15
-W=0.84
+W=1.68
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -32,15 +32,15 @@ C {lab_pin.sym} 100 40 0 0 {name=l0g sig_type=std_logic lab=PL0}
 C {lab_pin.sym} 140 10 0 1 {name=l0t sig_type=std_logic lab=NA}
 C {lab_pin.sym} 140 70 0 1 {name=l0b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 40 0 1 {name=l0k sig_type=std_logic lab=VSS}
-T {replica wordline: NOR of PL0, PL1 pulls NA down when any line of the predecoder rises, as a row driver's NAND pulls WLB} 250 20 0 0 0.2 0.2 {}
+T {replica wordline: NOR of PL0, PL1 pulls NA down when any line of the predecoder rises, as a row driver's NAND pulls WLB; 1.68 (twice 0.84) into NA's 3 fF of drawn wire and the replica wordline NAND's 3 um of gate} 250 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 40 0 0 {name=MNA1
 L=0.15
-W=0.84
+W=1.68
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -50,7 +50,7 @@ C {lab_pin.sym} 800 40 0 0 {name=l1g sig_type=std_logic lab=PL1}
 C {lab_pin.sym} 840 10 0 1 {name=l1t sig_type=std_logic lab=NA}
 C {lab_pin.sym} 840 70 0 1 {name=l1b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 40 0 1 {name=l1k sig_type=std_logic lab=VSS}
-T {same, PL1; each line sees 1.7 um more gate, under one row driver's 1.84} 950 20 0 0 0.2 0.2 {}
+T {same, PL1; each line sees 2.5 um more gate, against one row driver's 1.84} 950 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 40 0 0 {name=MPA0
 L=0.15
 W=0.84
@@ -89,12 +89,12 @@ C {lab_pin.sym} 140 220 0 1 {name=l3k sig_type=std_logic lab=VDD}
 T {NOR pull-up stack, second device} 250 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 220 0 0 {name=MNB0
 L=0.15
-W=0.84
+W=1.68
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -104,15 +104,15 @@ C {lab_pin.sym} 800 220 0 0 {name=l4g sig_type=std_logic lab=PL2}
 C {lab_pin.sym} 840 190 0 1 {name=l4t sig_type=std_logic lab=NB}
 C {lab_pin.sym} 840 250 0 1 {name=l4b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 220 0 1 {name=l4k sig_type=std_logic lab=VSS}
-T {the same NOR for PL2, PL3} 950 200 0 0 0.2 0.2 {}
+T {the same NOR for PL2, PL3, N 1.68 as MNA0} 950 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 220 0 0 {name=MNB1
 L=0.15
-W=0.84
+W=1.68
 nf=1
-ad=0.2436
-as=0.2436
-pd=2.26
-ps=2.26
+ad=0.4872
+as=0.4872
+pd=3.94
+ps=3.94
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1500 220 0 0 {name=l5g sig_type=std_logic lab=PL3}
 C {lab_pin.sym} 1540 190 0 1 {name=l5t sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1540 250 0 1 {name=l5b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 220 0 1 {name=l5k sig_type=std_logic lab=VSS}
-T {the same NOR for PL2, PL3} 1650 200 0 0 0.2 0.2 {}
+T {the same NOR for PL2, PL3, N 1.68 as MNA0} 1650 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 400 0 0 {name=MPB0
 L=0.15
 W=0.84
@@ -161,12 +161,12 @@ C {lab_pin.sym} 840 400 0 1 {name=l7k sig_type=std_logic lab=VDD}
 T {NOR pull-up stack} 950 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 400 0 0 {name=MPW0
 L=0.15
-W=1.0
+W=2.0
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -176,15 +176,15 @@ C {lab_pin.sym} 1500 400 0 0 {name=l8g sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1540 370 0 1 {name=l8t sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 1540 430 0 1 {name=l8b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 400 0 1 {name=l8k sig_type=std_logic lab=VDD}
-T {replica wordline driver, NAND of NA, NB: RWL rises one gate after PL as WL does; 1.0 um into two access gates} 1650 380 0 0 0.2 0.2 {}
+T {replica wordline driver, NAND of NA, NB: RWL rises one gate after PL as WL does; 2.0 um into two access gates and 4.7 fF of drawn wire (the row driver's P is 4.35 into a wordline)} 1650 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 580 0 0 {name=MPW1
 L=0.15
-W=1.0
+W=2.0
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -194,7 +194,7 @@ C {lab_pin.sym} 100 580 0 0 {name=l9g sig_type=std_logic lab=NB}
 C {lab_pin.sym} 140 550 0 1 {name=l9t sig_type=std_logic lab=RWL}
 C {lab_pin.sym} 140 610 0 1 {name=l9b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 140 580 0 1 {name=l9k sig_type=std_logic lab=VDD}
-T {same, NB} 250 560 0 0 0.2 0.2 {}
+T {same, NB, 2.0} 250 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 580 0 0 {name=MNW0
 L=0.15
 W=1.0
@@ -863,12 +863,12 @@ C {lab_pin.sym} 840 2740 0 1 {name=l46k sig_type=std_logic lab=VDD}
 T {replica precharge: the column's (0.84); restores RBL from E1 and ends SAE} 950 2720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 2740 0 0 {name=MPT
 L=0.15
-W=1.0
+W=3.0
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -878,15 +878,15 @@ C {lab_pin.sym} 1500 2740 0 0 {name=l47g sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 1540 2710 0 1 {name=l47t sig_type=std_logic lab=RBT}
 C {lab_pin.sym} 1540 2770 0 1 {name=l47b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 2740 0 1 {name=l47k sig_type=std_logic lab=VDD}
-T {detector: P 1.0 against N 0.42, its threshold near mid-rail (DC, benches/sae_detector.sp: 0.893 V at tt 1.8 V; 0.884 V at fs and 0.781 V at ss, 1.62 V; 0.898 V at sf and 0.987 V at ff, 1.98 V): SAE fires once RBL has swung 0.74 V (fs) to 1.08 V (sf)} 1650 2720 0 0 0.2 0.2 {}
+T {detector: P 3.0 against N 1.26 (the ratio of 1.0 / 0.42 at three times the width, to drive the NAND's 6 um of N and 2 um of P on RBT and its drawn wire, 4 fF), its threshold near mid-rail (DC, benches/sae_detector.sp, measured at 1.0 / 0.42: 0.893 V at tt 1.8 V; 0.884 V at fs and 0.781 V at ss, 1.62 V; 0.898 V at sf and 0.987 V at ff, 1.98 V): SAE fires once RBL has swung 0.74 V (fs) to 1.08 V (sf)} 1650 2720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 2920 0 0 {name=MNT
 L=0.15
-W=0.42
+W=1.26
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
+ad=0.3654
+as=0.3654
+pd=3.10
+ps=3.10
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -896,7 +896,7 @@ C {lab_pin.sym} 100 2920 0 0 {name=l48g sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 140 2890 0 1 {name=l48t sig_type=std_logic lab=RBT}
 C {lab_pin.sym} 140 2950 0 1 {name=l48b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 2920 0 1 {name=l48k sig_type=std_logic lab=VSS}
-T {detector N: minimum} 250 2900 0 0 0.2 0.2 {}
+T {detector N: 1.26, three times the minimum, with the P at 3.0: the same threshold} 250 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 2920 0 0 {name=MPS0
 L=0.15
 W=2.0
@@ -914,7 +914,7 @@ C {lab_pin.sym} 800 2920 0 0 {name=l49g sig_type=std_logic lab=RBT}
 C {lab_pin.sym} 840 2890 0 1 {name=l49t sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 840 2950 0 1 {name=l49b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 2920 0 1 {name=l49k sig_type=std_logic lab=VDD}
-T {SAE gate: NAND of RBT and RDE (a read, E0..E1); 2.0 um pull-ups into the driver's 18 um of gate} 950 2900 0 0 0.2 0.2 {}
+T {SAE gate: NAND of RBT and RDE (a read, E0..E1); 2.0 um pull-ups into the driver's 42 um of gate: SAEB's rise ends SAE, not timed} 950 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 2920 0 0 {name=MPS1
 L=0.15
 W=2.0
@@ -935,12 +935,12 @@ C {lab_pin.sym} 1540 2920 0 1 {name=l50k sig_type=std_logic lab=VDD}
 T {same, RDE: SAE falls as RDE falls at E1} 1650 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 3100 0 0 {name=MNS0
 L=0.15
-W=2.0
+W=6.0
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -950,15 +950,15 @@ C {lab_pin.sym} 100 3100 0 0 {name=l51g sig_type=std_logic lab=RBT}
 C {lab_pin.sym} 140 3070 0 1 {name=l51t sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 140 3130 0 1 {name=l51b sig_type=std_logic lab=NSM}
 C {lab_pin.sym} 140 3100 0 1 {name=l51k sig_type=std_logic lab=VSS}
-T {NAND stack: RBT, the late input, next to the output} 250 3080 0 0 0.2 0.2 {}
+T {NAND stack: RBT, the late input, next to the output; 6.0 (three times 2.0, four fingers): SAEB's fall into the driver's 42 um of gate and 5 fF of drawn wire starts SAE} 250 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 3100 0 0 {name=MNS1
 L=0.15
-W=2.0
+W=6.0
 nf=1
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+ad=1.74
+as=1.74
+pd=12.58
+ps=12.58
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -968,15 +968,15 @@ C {lab_pin.sym} 800 3100 0 0 {name=l52g sig_type=std_logic lab=RDE}
 C {lab_pin.sym} 840 3070 0 1 {name=l52t sig_type=std_logic lab=NSM}
 C {lab_pin.sym} 840 3130 0 1 {name=l52b sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 3100 0 1 {name=l52k sig_type=std_logic lab=VSS}
-T {NAND stack: RDE, settled long before RBT} 950 3080 0 0 0.2 0.2 {}
+T {NAND stack: RDE, settled long before RBT; 6.0 as MNS0} 950 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 3100 0 0 {name=MPD
 L=0.15
-W=12.0
+W=36.0
 nf=1
-ad=3.48
-as=3.48
-pd=24.58
-ps=24.58
+ad=10.44
+as=10.44
+pd=72.58
+ps=72.58
 mult=1
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -986,7 +986,7 @@ C {lab_pin.sym} 1500 3100 0 0 {name=l53g sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 1540 3070 0 1 {name=l53t sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1540 3130 0 1 {name=l53b sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 3100 0 1 {name=l53k sig_type=std_logic lab=VDD}
-T {SAE driver: 12 um into the line across 16 columns, 16 x (8.9 fF of gate + 12.2 fF of own wiring) + 18 fF of line between the columns, about 356 fF} 1650 3080 0 0 0.2 0.2 {}
+T {SAE driver: 36 um (12 gave a 0.33 ns rise at ss -40 C on the drawn macro, and the columns' SAE buffers switched late on its slow edge) into the line across 16 columns, 16 x (8.9 fF of gate + 12.2 fF of own wiring) + 18 fF of line between the columns, about 356 fF (the drawn macro: 233 fF of wire with its coupling, about 375 fF)} 1650 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 3280 0 0 {name=MND
 L=0.15
 W=6.0
