@@ -6,9 +6,10 @@
    for the same reason: an arc with no transition table stops the flow's resizer
    (docs/notes/wrapper-flow.md).
 
-   - Q15..Q0: CLK rising to Q, 4.069 ns, rise and fall alike: read_access, clock edge to the
-     last Q at VDD/2 with 10 fF on each Q, ss at 1.62 V, -40 C (the whole run on bca908a,
-     README Results). The same figure in both views: no run gives the read at the fast
+   - Q15..Q0: CLK rising to Q, 4.437 ns, rise and fall alike: read_access, clock edge to the
+     last Q at VDD/2 with 10 fF on each Q, ss at 1.62 V, -40 C, on the whole drawn macro's
+     extraction (the read bench, README Results and docs/notes/read-on-the-drawn-macro.md,
+     attempt 5). The same figure in both views: no run gives the read at the fast
      corner. Q moves only in a read, after the sense enable (E0 + 2.08 ns at tt, the
      strike-exposed window record), so the figure read as the earliest change (the hold
      check on the wrapper's Q registers) is far from any register's hold time.
@@ -401,8 +402,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -413,8 +414,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -425,8 +426,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -437,8 +438,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -449,8 +450,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -461,8 +462,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -473,8 +474,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -485,8 +486,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -497,8 +498,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -509,8 +510,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -521,8 +522,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -533,8 +534,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -545,8 +546,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -557,8 +558,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -569,8 +570,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }
@@ -581,8 +582,8 @@ library (lessflip_sram_macro_fast) {
         related_pin : "CLK" ;
         timing_type : rising_edge ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("4.069") ; }
-        cell_fall (scalar) { values ("4.069") ; }
+        cell_rise (scalar) { values ("4.437") ; }
+        cell_fall (scalar) { values ("4.437") ; }
         rise_transition (scalar) { values ("0") ; }
         fall_transition (scalar) { values ("0") ; }
       }

@@ -9,9 +9,10 @@ access (50 MHz accesses); 16 buffered outputs, each driving 10 fF.
 Every block is in transistors (xschem leaf cells, hand-written SPICE levels above them, and the
 sequencer placed and routed in the kit's standard cells by the kit's stock OpenROAD flow,
 simulated as those cells' own layouts extracted, with its routed wiring's capacitance).
-The core is drawn: a 3 x 3 tile of DICE cells and one column's precharge, write driver and sense
-amplifier (`layout/draw_core.py`), DRC and LVS clean, and simulated as its extraction wherever a
-row asks for the extracted core. The timed model (`model/`) runs the shipped sequencer with delays
+The whole macro is drawn (`make macro`: GDS and LEF of the hard macro, DRC and LVS clean in
+`signoff/macro.toml`), and the read row simulates its extraction; the drawn core (a 3 x 3 tile
+of DICE cells and one column's precharge, write driver and sense amplifier, `layout/draw_core.py`)
+is simulated as its extraction wherever a row asks for the extracted core. The timed model (`model/`) runs the shipped sequencer with delays
 taken from block runs at each corner and is held to the transistor read; the logic's
 self-checking bench and reset test run on it; the sequencer goes through the kit's stock
 OpenROAD flow, and the routed netlist, with its clock tree and extracted wiring, is what every
@@ -19,7 +20,8 @@ whole-macro bench simulates. The whole run ends on SIGNOFF PASS: every row of th
 specification met, the four planted faults caught; the datasheet is `docs/datasheet.md`. The sense
 amplifiers fire from a replica bitline timed from E0, not from the clock's falling edge, and
 every column carries the drawn column's own control-line wiring (`docs/notes/sense-enable-replica.md`):
-read access 4.069 ns at ss, -40 C. The rows run at the corners as the kit names them: fs (the
+read access 4.437 ns at ss, -40 C on the whole drawn macro's extraction (4.069 ns on the
+schematic top). The rows run at the corners as the kit names them: fs (the
 weak NMOS with the strong PMOS) at 1.62 V, -40 C, and sf (the strong NMOS with the weak PMOS)
 at 1.98 V, 85 C. What is still open is CI's time (94 minutes against a budget of 60), on
 `signoff/pending`.
@@ -86,7 +88,8 @@ cells, each simulated as its own layout extracted, with each net's extracted wir
 | func_order (own row): order violations in func | 0 | 0 | tt | the whole run (func) | the same |
 | pattern_errors: bit errors, march at 45 % high time | 0 | 0 in 48 reads at each corner | tt, ss, ff, sf, fs | the whole run (pattern) | whole macro, schematic |
 | pattern_order (own row): order violations in pattern | 0 | 0 at each corner | every corner | the whole run (pattern) | the same |
-| read_access: clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.069 ns (3.956 ns at 85 C; 4.125 and 3.936 ns with SAE's line at 36 fF and the flow on the old loads; 4.949 ns with the wiring and SAE at F0, before the replica) | ss, 1.62 V, -40 C | the whole run (read) | whole macro with the drawn core in place: Q14 from the drawn column and sense amplifier, word 15 of columns 13-15 drawn |
+| read_access: clock edge to the last Q at VDD/2, 55 % high time | at most 5 ns | 4.437 ns (4.303 ns at 85 C; 4.953 and 4.742 ns before the drivers were sized for the drawn loads; 4.069 ns on the schematic top with the drawn core, bca908a) | ss, 1.62 V, -40 C | the whole run (read) | the whole drawn macro, extracted |
+| read_margin (own row): the same, 0.5 ns of the limit kept | at most 4.5 ns | 4.437 ns (4.303 ns at 85 C) | ss, 1.62 V, -40 and 85 C | the same | the same |
 | strike_upsets: words upset, 500 fC on each node, both states | 0 | 0 (0 at 1 pC too) | every corner | the whole run (strike) | drawn core, centre cell struck; its column and row at full load (schematic cells, drawn-pitch wire) |
 | strike_settle: worst node off its rail 10 ns after the strike | at most 10 % | 1.9e-6 % | sf | the whole run (strike) | the same |
 | bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 788 mV, worst of 30 samples (845 mV with SAE's line at 36 fF; 1307 mV with SAE at F0) | tt, 1.62 V | the whole run (bitline) | sequencer, decoder with the sense enable timer, columns 13-15 with the drawn core in place |
@@ -198,6 +201,123 @@ Pi the p+ drain of pull-up i, on node Xi):
 Extracted wiring a cell, which the undrawn parts take as their wire loads
 (`spice/wire_loads.spice`): 1.8 fF on BL and 2.1 fF on BLB, 2.4 fF on a wordline (the first
 schematic estimates were 1.2 and 1.1 fF).
+
+## The whole macro
+
+![The whole macro: the sequencer bottom left, the decoder and its timer left of the array, the 16 columns' periphery under it, the DR and control straps below, met4 power straps over all](docs/macro_layout.png)
+
+`make macro` draws the hard macro that a user places, `lessflip_sram_macro`, into
+`build/layout/lessflip_sram_macro.gds` and writes its LEF abstract beside it
+(`build/layout/lessflip_sram_macro.lef`); the picture is `make macro-png`. One script a block,
+all rectangles on the kit's layers through klayout.db, no router:
+
+- `layout/draw_array.py`: the 16 x 16 DICE cells as drawn in the core (odd rows mirrored), and
+  under every column its precharge, write driver and sense amplifier
+  (`layout/draw_core.py`'s `column_periphery`, the core's drawn column at the cell's 9.0 um
+  pitch); PRE_N, WDE, WDE_N and SAE cross the 16 columns on metal2 tracks over rows of devices,
+  each column's metal3 of that net dropping onto its track; each column's DR and Q leave at the
+  bottom edge (DR down the column's edge past the sense amplifier:
+  `docs/notes/array-dr-route.md`); metal3 supply bars across the top and the bottom.
+- `layout/draw_decoder.py`: the 16 row drivers pitch-matched to the cell's row (5.425 um),
+  mirrored as the rows, each beside its wordline; the predecoded lines on metal3 past them; the
+  two predecoders and the sense enable timer (its replica bitline and dummies drawn) in rows
+  under them; the block is 28.35 um wide.
+- The routed sequencer: the stock flow's GDS of `lessflip_ctrl`, placed as a block. Its flow
+  puts its pins on the sides the macro needs (`flow/io.tcl`: inputs south, PRE_N, WDE, WDE_N and
+  DR east, the address rails, WL_EN and RDE north; `docs/notes/flow-pin-sides.md`) and builds its
+  power grid of met1 rails and met4 stripes only, with signals on met3 at most
+  (`flow/pdn.tcl`), so that the block holds no met5 and its met4 stripes run on as the macro's
+  straps.
+- `layout/draw_macro.py` joins them: horizontal straps on metal3 and vertical ones on metal2, a
+  via2 at each turn, on fixed tracks; DR under the array and up to each column; PRE_N, WDE and
+  WDE_N under the array and up the macro's right side to their tracks; the decoder's inputs
+  through a channel under it; SAE from the timer down to its track; the macro's inputs and Q
+  straight down to the bottom edge. Power: twelve met4 straps, 1.6 um wide, the whole height
+  (the sequencer's three stripes run on, one over the decoder's VSS bar; one over its VDD bar;
+  four pairs over the array, each landing on the array's bars with via3), and a metal3 bar that
+  joins the sequencer's VDD stripe to the decoder's.
+- `layout/write_lef.py`: the LEF from the GDS, in the kit's units (DATABASE MICRONS 1000):
+  each signal pin the 1 um of its metal at the outline, VDD and VSS the whole met4 straps, and
+  every layer from li1 to met4 under an obstruction except the pins.
+
+**Size.** 216.625 x 192.300 um, 41,657 um2: 162.7 um2 a bit (`make macro`; signoff's area
+figure). The DICE cell alone is 48.8 um2 (9.000 x 5.425 um), the array 144.8 x 86.8 um;
+the sequencer (55.3 um square), the decoder's column and the straps' channels take the rest,
+and the floorplan leaves the region above the sequencer and the channel under the columns
+empty. OpenRAM's published SKY130 macros, built on the kit's 6T cell, come to about 23 um2 a
+bit in their 1 kB macro: a 256-bit macro with its own sequencer pays its periphery over few bits,
+and the DICE cell is twice the 6T cell's devices, spaced for DR-8.
+
+**Pins** (all on the bottom edge, on metal2, x from the macro's lower-left corner; the LEF has
+the exact shapes): CLK, RST_N, CS, WE, A0 to A3, D0 to D15 under the sequencer, in that order,
+centres at x = 24.15 + 0.92 k um (k = 0 for CLK, 4 to 7 for A0 to A3, 8 to 23 for D0 to D15:
+where the sequencer's flow placed them in this build, so the LEF is the reference); Q0 to Q15
+under their columns, Q<i> at x = 71.34 + 9 i um. VDD and VSS:
+the met4 straps over the whole height, VSS at x = 14.95, 42.09, 83.34, 119.34, 155.34, 191.34 and
+VDD at 28.52, 44.39, 101.34, 137.34, 173.34, 209.34 (centres).
+
+**Views**, each built from source:
+
+| View | File | Made by |
+|---|---|---|
+| layout (GDS) | build/layout/lessflip_sram_macro.gds | `make macro` |
+| abstract (LEF) | build/layout/lessflip_sram_macro.lef | `make macro` |
+| netlist (SPICE, the one LVS matches) | spice/lessflip_sram_macro.spice over build/xschem/*.spice and build/ctrl/lessflip_ctrl_lvs.spice | `make cells ctrl` |
+| netlist with wire loads (SPICE, schematic top) | spice/lessflip_sram.spice | `make cells ctrl` |
+| timed model (SystemVerilog) | model/lessflip_sram_model.sv | source |
+| timing stand-in (Liberty, no characterisation) | flow/wrapper/lessflip_sram_macro_{slow,fast}.lib | by hand, each figure naming its run |
+
+**Sign-off of the macro**, `signoff run signoff/macro.toml` (kind analog, run by hand on this
+tree before the closing CI run: SIGNOFF PASS, 5 min 49 s, 358 CPU-s, 4.23 GB at its largest
+process): zero DRC errors in the kit's KLayout deck and in Magic's full rules; LVS against
+`spice/lessflip_sram_macro.spice` with the leaf cells' schematics and the routed sequencer's
+netlist (its kit cells from the kit): 5408 devices and 2218 nets match; the LEF check (every pin
+on its own net's metal, the rest under obstruction); and one row on the macro's extraction
+(5869 devices, 19,950 capacitors): reset, three words written and read back at tt
+(`benches/macro_rw.sp` on `benches/demo.seq`): 0 wrong bits, 0 order violations, wordline
+pulse 2.211 ns. A planted slip in the assembly (the strap from the decoder's SAE to the
+array's track left out, `tests/faults/macro_missing_sae_strap.patch`) fails its LVS.
+
+Drawn loads against the schematic's estimates (`signoff extract` of the blocks; each net's
+wiring with coupling counted to ground, as `spice/wire_loads.spice` counts it):
+
+| Net | Drawn | Estimate |
+|---|---|---|
+| PRE_N, WDE, WDE_N across the 16 columns (the array alone) | 43.1, 46.1, 60.6 fF | 66.4, 56.8, 64.8 fF |
+| SAE across the 16 columns | 224.1 fF (233 with the strap from the timer) | 213.2 fF (now 233) |
+| BL, BLB of a column | 38.0, 40.3 fF | 28.8, 33.6 fF |
+| a wordline in the array | 41.2 fF | 38.4 fF |
+| DR, Q of a column, to the array's edge | 12.0, 9.5 fF | 3.3, 6.1 fF |
+| PL0..PL3, PH0..PH3 (the decoder) | 23 to 26, 14 to 18 fF | 4 fF (now the drawn figures, `spice/decoder.spice`) |
+| RBL, the replica bitline | 29.3 fF of wire, 34.9 fF with its coupling | 28.8 fF (now 34.9) |
+
+**The read on the extracted macro.** The read bench (`benches/read.sp`) simulates the whole
+macro as its extraction: the drawn wiring
+cost 0.8 ns over the schematic top's estimates (4.953 ns at ss, 1.62 V, -40 C against 4.119 ns
+for the same bench on the schematic top with the drawn core, the sequencer from the same flow
+run): the predecoded lines (23 to 26 fF, not 4), the timer's inner wire (3 to 5 fF a net on
+devices sized without it), SAE's edge (about 375 fF under a 12 um driver), and the sequencer's
+address path as drawn (0.24 ns). The predecoder's output inverters, the row driver's PMOS, the
+timer's gates and detector and the SAE driver were sized for the drawn loads in five recorded
+attempts (`docs/notes/read-on-the-drawn-macro.md`): 4.437 ns at -40 C and 4.303 ns at 85 C
+(`signoff sim signoff/lessflip.toml read --corner ss` on the sizes as committed; the whole run's
+figures in Results), under the 4.5 ns that the project's row read_margin keeps, 0.44 ns over the
+4.0 ns aimed at. What is left on the path: the sequencer's clock-to-address (2.15 ns) and the
+sense amplifiers' SAE to Q (0.94 ns). The other whole-macro benches (func, pattern, power, the
+model's transistor read) stay on the schematic top, `spice/lessflip_sram.spice`, as the Results
+table says beside each: CI's time holds at most four whole-macro runs at once, and the model's
+blocks take the schematic's loads (on the drawn macro's extraction the model read 19 % short at
+tt: pending).
+
+**In a user's flow.** `make wrapper` (`flow/wrapper.mk`, not in CI) takes a small wrapper
+design (`flow/wrapper/lessflip_wrapper.sv`: registers on the macro's inputs and outputs) through
+the kit's stock OpenROAD flow with the macro's LEF and GDS: the macro placed by hand, the
+platform's power grid joining its met4 straps to met5 (42 vias a net; OpenROAD's power grid
+check passes on both), detailed route with 0 DRC violations and 0 antenna violations, KLayout's
+deck 0 on the final GDS; 61 s of wall time, 69 CPU-s. The flow needs a timing view: two Liberty
+files written by hand stand in (`flow/wrapper/lessflip_sram_macro_{slow,fast}.lib`), with the
+macro's pins, CLK to Q from the read row and the input window from the sequencer's own timing
+budget, no pin capacitance and no power (no run made those): `docs/notes/wrapper-flow.md`.
 
 ## The timed model and the logic bench
 

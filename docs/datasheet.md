@@ -436,3 +436,25 @@ and no loop in it is ever closed in a linear region for longer than its decision
 self-biased block: no bias network, reference or current source; every node is driven to a
 rail by logic or by the cell. Power-up into a known state is what reset does, and the
 whole-macro benches (func, pattern) start from reset with unknown cells and registers.
+
+## 15. The hard macro
+
+`make macro` draws the macro that a user places, `lessflip_sram_macro` (README, The whole macro,
+has its blocks, its pins and its drawn loads), and writes its GDS and its LEF abstract.
+
+| Figure | Value | Made by |
+|---|---|---|
+| size | 216.625 x 192.300 um, 41,657 um2 | `make macro`; signoff's area figure (`signoff/macro.toml`) |
+| area a bit | 162.7 um2 (the DICE cell alone 48.8 um2) | the same; OpenRAM's published SKY130 1 kB macro on the kit's 6T cell: about 23 um2 a bit |
+| pins | CLK, RST_N, CS, WE, A0 to A3, D0 to D15, Q0 to Q15 on metal2 at the bottom edge; VDD, VSS as twelve met4 straps over the whole height | the LEF (`layout/write_lef.py`) |
+| DRC | 0 in the kit's KLayout deck, 0 in Magic's full rules | `signoff run signoff/macro.toml` |
+| LVS | match, 5408 devices and 2218 nets, against `spice/lessflip_sram_macro.spice` | the same |
+| reset, three writes and reads at tt | 0 wrong bits, 0 order violations | the same, on the macro's extraction (`benches/macro_rw.sp`) |
+| read access, ss, 1.62 V | 4.437 ns at -40 C, 4.303 ns at 85 C (limit 5 ns; the project keeps 4.5) | the read bench on the macro's extraction (README, The whole macro) |
+| in a wrapper through the stock flow | placed, routed, 0 DRC violations, VDD and VSS joined to the grid | `make wrapper` (`docs/notes/wrapper-flow.md`) |
+
+The macro's signal pins are on metal2 and its wiring stays on metal3 and below under a
+whole-area obstruction from li1 to met4; a wrapper's power grid lands its met5 on the met4
+straps. The Liberty views that the wrapper's flow reads are stand-ins written by hand (CLK to
+Q from the read row, the input window from the sequencer's timing budget; no pin capacitance,
+no power): no characterisation of the macro has been run.

@@ -37,7 +37,7 @@ clone on this machine, 2026-12-23, with the replica's sense enable: every row me
 | FC-6 | CI time | device bypass in the whole-macro and busy-column decks, shorter maximum steps kept only where a row needs them (strike, offset, spread); every bench's time in the README (`docs/notes/ci-run-time.md`) | the clean-clone time in the closing note | not met: 86 min 48 s in a fresh clone (323 CPU-minutes) with the routed sequencer, the model bench and the flow; 58 min 43 s before them; `ci_time` pending, with what was tried, and three attempts at the routed sequencer's timepoints, none kept (`docs/notes/ci-run-time.md`) |
 | FC-7 | `tools/spice_compare.py` was used by nothing | removed (signoff's LVS holds the drawn core to its schematic) | the tree | shown: the file is gone |
 | FC-8 | a bench's time-out ran out on a slower machine | every bench's `minutes` at least twice its slowest measured run, the measure beside it (`signoff/lessflip.toml`); the short demo comes with the datasheet | `make demo` on a loaded machine; the README's run-time table | time-outs set; the demo is now short (`benches/demo.seq`: three words written and read back, through `benches/records.toml`): 2 min 46 s in a fresh clone with the build; func stays in CI unchanged |
-| DC-1 | the drawn column's own wiring (SAE 12.2 fF, PRE_N 1.9, WDE 1.3, WDE_N 1.8, DR 3.3 fF a column) was on none of the schematic columns, the model's block A, the column slices or the SDC; with it the read at ss stood at 4.949 ns; SAE waited for F0 | every schematic column carries the drawn column's own control-line and output wiring from `signoff extract` (`spice/wire_loads.spice`, `cw_*` in `spice/column.spice`), and so do block A, the bitline, strike_busy and strike_access slices and the supply split; the SDC's SAE load left with SAE (RDE's is its own); SAE is timed from E0 by a replica bitline beside the decoder (`xschem/sae_timer.sch`: one replica cell fired by any predecoded line, gated by the sequencer's new read enable RDE), which leaves the clock's high time out of the access (`docs/notes/sense-enable-replica.md`) | read_access at ss, both temperatures, whole macro with the drawn core in place and every column's wiring; model_access_error at every corner; strike_busy_errors at every corner; the flow bench | shown: with the wiring and SAE at F0, 4.949 and 4.697 ns (`signoff sim ... read --corner ss`, before the replica); with the replica, 4.125 ns at ss, -40 C and 3.936 ns at 85 C, 0 errors, 0 order violations (the whole run on 1ddf09f): E0 to WL 2.53 ns, WL to SAE 0.65 ns, SAE to Q 0.95 ns at -40 C, against 2.50, 1.37 and 1.08 ns before; aim 4.0 ns missed by 0.13 ns; model_access_error 0.13 to 2.08 % over the corners (worst sf); strike_busy_errors 0 at every corner (8 at sf with the first replica of three cells, 4 with two, 0 with one and a half and with one); bitline_dv 845 mV worst of 30 (1307 mV with SAE at F0); supply_current 0.489 mA (0.475 before); flow bench 0 violations, setup 0.190 ns, hold 0.187 ns. The records that hang on SAE's time: the strike-exposed window (DR-5) was run again at tt and ss beside the whole run (make strike-access's runs; its record is in docs/strike-access.md where it finished); make watched (DR-7) was not made again |
+| DC-1 | the drawn column's own wiring (SAE 12.2 fF, PRE_N 1.9, WDE 1.3, WDE_N 1.8, DR 3.3 fF a column) was on none of the schematic columns, the model's block A, the column slices or the SDC; with it the read at ss stood at 4.949 ns; SAE waited for F0 | every schematic column carries the drawn column's own control-line and output wiring from `signoff extract` (`spice/wire_loads.spice`, `cw_*` in `spice/column.spice`), and so do block A, the bitline, strike_busy and strike_access slices and the supply split; the SDC's SAE load left with SAE (RDE's is its own); SAE is timed from E0 by a replica bitline beside the decoder (`xschem/sae_timer.sch`: one replica cell fired by any predecoded line, gated by the sequencer's new read enable RDE), which leaves the clock's high time out of the access (`docs/notes/sense-enable-replica.md`) | read_access at ss, both temperatures, whole macro with the drawn core in place and every column's wiring; model_access_error at every corner; strike_busy_errors at every corner; the flow bench | shown: with the wiring and SAE at F0, 4.949 and 4.697 ns (`signoff sim ... read --corner ss`, before the replica); with the replica, 4.125 ns at ss, -40 C and 3.936 ns at 85 C, 0 errors, 0 order violations (the whole run on 1ddf09f): E0 to WL 2.53 ns, WL to SAE 0.65 ns, SAE to Q 0.95 ns at -40 C, against 2.50, 1.37 and 1.08 ns before; aim 4.0 ns missed by 0.13 ns; model_access_error 0.13 to 2.08 % over the corners (worst sf); strike_busy_errors 0 at every corner (8 at sf with the first replica of three cells, 4 with two, 0 with one and a half and with one); bitline_dv 845 mV worst of 30 (1307 mV with SAE at F0); supply_current 0.489 mA (0.475 before); flow bench 0 violations, setup 0.190 ns, hold 0.187 ns. The records that hang on SAE's time: the strike-exposed window (DR-5) was run again at tt and ss beside the whole run (make strike-access's runs; its record is in docs/strike-access.md where it finished); make watched (DR-7) was not made again The whole drawn macro's extraction: SAE 224.1 fF across the 16 columns, 233 fF with the strap from the timer, now `csae_line`'s figure (`signoff extract` of the array, README The whole macro). |
 | DC-2 | the spread row cannot fail at its radius; its ladder was one node's charge; the tool drops a square over no drain; the spread deck lacked the strike bench's loads | the spread bench strikes each critical pair's midpoint at 1.5 and 2.0 um and searches the lowest upsetting charge, under the tool's rule and a nearest-drain bound, and prints the median collected share; the deck carries the strike bench's column and row loads; the judge that saw no upset mended (`docs/notes/spread-judge-blind.md`) | the spread bench's figures at every corner; the datasheet's spread section | shown: 0 % at every corner; collected_pct 7.7 %; the lowest upsetting charge at a pair's midpoint 800 to 1131 fC at 1.5 um and 336 to 566 fC at 2.0 um (tool's rule), 141 to 238 and 84 to 168 fC with the nearest-drain bound (the whole run on 1ddf09f); the published 65 nm dual-DICE array's 125 fC over 2 um is not in the reference held here, so it is not set beside them (the datasheet sets them beside the reference's one 1 pC event) |
 | DC-3 | slips: sa_offset's BLB load, the stale 1490 mV, the SAE gate-width sum, the SDC's RST_N comment, the driver with no SPEF wire, the read plot from the synthesised sequencer | BLB takes the BLB figure (`benches/sa_offset.sp`); the datasheet's noise section points at section 4; the SAE gate sum is 5.26 um, 8.9 fF (bitline, strike_busy, strike_access: 116 and 134 fF); the SDC's comments name only the RTL's terms; the unwired driver is the busy counter's half adder's SUM, which drives no pin (README, the flow); the plots: remade by make plots after the whole run | the tree; `make plots` | shown in the tree; the plots as make plots left them after the whole run (docs/img) |
 | DC-4 | CI took 87 to 89 min against 60, without three recorded attempts at its cause | three measured attempts at the routed sequencer's extra timepoints (the wiring capacitors in parts, one breakpoint an edge, damped trapezoidal integration), each on power at tt and the read at ss before and after (`docs/notes/ci-run-time.md`): none kept, each moved the figures or cut nothing | the clean-clone time and CPU-minutes | not met: the whole .ci/run in a fresh clone on 1ddf09f took 99 min 21 s (370 CPU-minutes), with two record runs (strike-access at tt and ss) sharing the machine throughout; 86 min 48 s and 323 CPU-minutes before this change; `ci_time` stays pending |
@@ -51,8 +51,8 @@ and the whole run of this change (README, Results) where it says so.
 | # | Finding, in short | Fix in the design | Shown by | Shown yet |
 |---|---|---|---|---|
 | RM-1 | the lock's sf and fs were each other's: the weak-access, strong-pull-up corner at the low supply and cold ran in no row; the watched record's "write margin at sf" was the easiest write | the corrected lock copied (`signoff/lessflip.limits.toml`: fs at 1.62 V, -40 C, high R and C; sf at 1.98 V, 85 C, low R and C); the comments, notes, README and datasheet say the corners as the kit names them, and what the earlier runs' sf was; the watched record made again (`make watched`, `docs/watched-corners.md`) with write margin and differential at fs and ss, 1.62 V, -40 C, and a read-disturb figure at sf, 1.98 V, 85 C; the strike-access record's third corner is fs | every row at fs and sf; the watched record | shown at the moved corners by single runs on this change (`signoff sim signoff/lessflip.toml BENCH --corner fs,sf`): pattern 0 errors and 0 order violations in 48 reads at both (shortest wordline pulse 1.77 ns at fs, 1.98 ns at sf); strike 0 upsets at 500 fC and 1 pC, settle at most 1.9e-6 %, recovery 1.15 ns (fs) and 1.19 ns (sf); spread 0 %; sa_offset sigma 7.9 mV (fs) and 8.8 mV (sf); model_access_error 0.10 % (fs) and 0.95 % (sf); write_margin at sf, 1.62 V 628 mV worst of 30; strike_busy 0 errors at every corner; the watched record: write margin 428 mV at fs and 520 mV at ss (worst of 30, target 300 mV), bitline differential 770 and 885 mV (target 200 mV), read disturb at sf 504 mV worst margin, none flipped (`make watched`, `docs/watched-corners.md`); and the whole run on bca908a (`.ci/run` in a fresh clone): SIGNOFF PASS, 18 of 18 rows met on the corrected corners, pattern 0 errors at every corner, model_access_error 0.10 to 1.10 %, the two faults caught |
-| RM-2 | the SDC's output loads missed each column's own wiring and the replica's precharge gate | every output's `set_load` as the netlists have it, with its sum beside it (`flow/constraint.sdc`: PRE_N 154.8 fF, WDE 152.6, WDE_N 192.5, DR 48.8, RDE 28, AR 16.4, WL_EN 16.7 fF); the flow run again | flow_setup_slack, flow_hold_slack | shown: setup slack 0.180 ns (slow Liberty), hold slack 0.192 ns (fast), 0 violations, 113 cells (`signoff sim signoff/lessflip.toml flow` on the flow's new run; 0.190 and 0.187 ns on the old loads) |
+| RM-2 | the SDC's output loads missed each column's own wiring and the replica's precharge gate | every output's `set_load` as the netlists have it, with its sum beside it (`flow/constraint.sdc`: PRE_N 154.8 fF, WDE 152.6, WDE_N 192.5, DR 48.8, RDE 28, AR 16.4, WL_EN 16.7 fF); the flow run again | flow_setup_slack, flow_hold_slack | shown: setup slack 0.180 ns (slow Liberty), hold slack 0.192 ns (fast), 0 violations, 113 cells (`signoff sim signoff/lessflip.toml flow` on the flow's new run; 0.190 and 0.187 ns on the old loads) After the sequencer's pins were put on the macro's sides and its grid cut to met4 (`flow/io.tcl`, `flow/pdn.tcl`): setup 0.124 ns, hold 0.170 ns, 0 violations (`signoff sim signoff/lessflip.toml flow`). |
 | RM-3 | the words beside the replica were stale or wrong: three replica cells, a "high" detector threshold, a replica bitline that "falls as a bitline read falls" | `spice/decoder.spice` and `xschem/sae_timer.sch` say one cell, the detector's threshold near mid-rail with its DC figures at the five corners (`benches/sae_detector.sp`), and a replica set to fire early, with what it lacks against a bitline; `docs/notes/sense-enable-replica.md`, "What the replica is", gives its times against the read and what rests on them; the bitline bench prints those times at every corner | the tree; `signoff sim benches/records.toml sae_detector --corner tt,ss,ff,sf,fs`; the bitline bench's reported figures | shown: thresholds 0.893 V (tt, 1.8 V), 0.884 V (fs) and 0.781 V (ss) at 1.62 V, 0.898 V (sf) and 0.987 V (ff) at 1.98 V; at fs the replica bitline crosses VDD/2 within 0.05 ns of the wordline, before the read's bitline moves, and SAE follows 0.47 ns later (`signoff sim signoff/lessflip.toml bitline --corner fs --samples 2`) |
 | RM-4 | strike_busy's onsets were fixed at tt: at ss and fs no strike fell between the wordline's rise and SAE | the deck measures the read's wordline rise and SAE in an unstruck reference read at its corner, then places o1 early, o2 0.45 ns before the wordline, o3 midway to SAE, o4 0.45 ns after SAE, and the write's onset 0.45 ns before its wordline; a failed measure or onsets out of order stop the run; the onsets are printed (`benches/strike_busy.sp`, `docs/notes/busy-column-strike.md`) | strike_busy_errors at every corner, with its printed onsets | shown: 0 errors at every corner; the wordline at 1.26 (ff) to 2.69 ns (ss) and SAE at 1.62 to 3.34 ns after E0, o3 at 1.44 to 3.02 ns; worst droop 412 mV (ss), least differential at SAE 744 mV (fs), both at o2 (`signoff sim signoff/lessflip.toml strike_busy --corner C` at each corner) |
-| RM-5 | the watched record was older than the replica; SAE's line counted its crossings of the columns twice | the record made again (RM-1); SAE's line is `csae_line`, 18 fF, the gaps between the columns' own SAE tracks, in place of the whole 36 fF (`spice/wire_loads.spice`, with the reason that PRE_N, WDE and WDE_N keep theirs) | the watched record; bitline and read after the change | read at ss 4.069 ns at -40 C and 3.956 ns at 85 C (4.125 and 3.936 ns before; `signoff sim signoff/lessflip.toml read --corner ss`, with the flow's new run too); bitline at fs and ss with 30 samples 770 and 885 mV worst (the watched record); bitline at tt, 1.62 V, 30 samples: 788 mV worst (845 mV with the 36 fF line), read 4.069 and 3.956 ns, both in the whole run on bca908a |
+| RM-5 | the watched record was older than the replica; SAE's line counted its crossings of the columns twice | the record made again (RM-1); SAE's line is `csae_line`, 18 fF, the gaps between the columns' own SAE tracks, in place of the whole 36 fF (`spice/wire_loads.spice`, with the reason that PRE_N, WDE and WDE_N keep theirs) | the watched record; bitline and read after the change | read at ss 4.069 ns at -40 C and 3.956 ns at 85 C (4.125 and 3.936 ns before; `signoff sim signoff/lessflip.toml read --corner ss`, with the flow's new run too); bitline at fs and ss with 30 samples 770 and 885 mV worst (the watched record); bitline at tt, 1.62 V, 30 samples: 788 mV worst (845 mV with the 36 fF line), read 4.069 and 3.956 ns, both in the whole run on bca908a The read row now simulates the whole drawn macro's extraction: 4.437 ns at -40 C, 4.303 ns at 85 C after sizing for the drawn loads (`signoff sim signoff/lessflip.toml read --corner ss`; docs/notes/read-on-the-drawn-macro.md). |
 | RM-6 | CI at 99 min, over its budget of 60, before the whole macro adds its checks | the drawn blocks' configuration (`signoff/core.toml`: 24 s, 0.4 GB at its largest process) and the project's busy-column strike row (`signoff/strike_busy.toml`, one run at a time, 1.6 GB) run beside signoff/lessflip.toml in `tests/run_all.sh`; the four slice decks share one read path (`spice/read_path.spice`); simulated time that no row reads cut from bitline (70 to 56 ns), func (475 to 375), read and the model's read (150 to 130) and power (195 to 190), each with `signoff sim` before and after at one corner; a stand-in for the sequencer in the slices built, compared and taken out again (282474a: bitline's samples moved by up to 74 mV, strike_busy's droop by 39 mV at ss); the whole run's parts and the floor measured (`docs/notes/ci-run-time.md`) | the clean-clone time and CPU-minutes | not met: 84 min 51 s and 376.8 CPU-minutes on 1a7872f (96 min 04 s and 355.0 on 7783c49, with strike_busy after lessflip's runs); the floor is pattern's five corners at four at a time, about 77 minutes of `.ci/run` (pattern at tt 39.0 minutes alone, 38.3 in the whole run); `ci_time` stays pending |
