@@ -314,7 +314,10 @@ design (`flow/wrapper/lessflip_wrapper.sv`: registers on the macro's inputs and 
 the kit's stock OpenROAD flow with the macro's LEF and GDS: the macro placed by hand, the
 platform's power grid joining its met4 straps to met5 (42 vias a net; OpenROAD's power grid
 check passes on both), detailed route with 0 DRC violations and 0 antenna violations, KLayout's
-deck 0 on the final GDS; 61 s of wall time, 69 CPU-s. The flow needs a timing view: two Liberty
+deck 0 on the final GDS; 61 s of wall time, 69 CPU-s. With the stand-ins' CLK to Q at the drawn
+macro's 4.437 ns the same flow (68.5 s) routes with 0 DRC violations and joined supplies, but
+leaves hold 0.75 ns short at the slow corner on one input (`docs/notes/wrapper-flow.md`): the
+wrapper's timing is not closed. The flow needs a timing view: two Liberty
 files written by hand stand in (`flow/wrapper/lessflip_sram_macro_{slow,fast}.lib`), with the
 macro's pins, CLK to Q from the read row and the input window from the sequencer's own timing
 budget, no pin capacitance and no power (no run made those): `docs/notes/wrapper-flow.md`.

@@ -451,7 +451,7 @@ has its blocks, its pins and its drawn loads), and writes its GDS and its LEF ab
 | LVS | match, 5408 devices and 2218 nets, against `spice/lessflip_sram_macro.spice` | the same |
 | reset, three writes and reads at tt | 0 wrong bits, 0 order violations | the same, on the macro's extraction (`benches/macro_rw.sp`) |
 | read access, ss, 1.62 V | 4.437 ns at -40 C, 4.303 ns at 85 C (limit 5 ns; the project keeps 4.5) | the read bench on the macro's extraction (README, The whole macro) |
-| in a wrapper through the stock flow | placed, routed, 0 DRC violations, VDD and VSS joined to the grid | `make wrapper` (`docs/notes/wrapper-flow.md`) |
+| in a wrapper through the stock flow | placed, routed, 0 DRC violations, VDD and VSS joined to the grid; its hold timing not closed (0.75 ns short at slow) | `make wrapper` (`docs/notes/wrapper-flow.md`) |
 
 The macro's signal pins are on metal2 and its wiring stays on metal3 and below under a
 whole-area obstruction from li1 to met4; a wrapper's power grid lands its met5 on the met4

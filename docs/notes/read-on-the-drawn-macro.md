@@ -9,7 +9,7 @@ core in place. The limit is 5 ns; the drawn macro was to read in at most 4.5 ns.
 
 ## Where the 0.8 ns went
 
-The lead's extraction was simulated again to 93 ns with the decoder's, the timer's and the
+The macro's first extraction was simulated again to 93 ns with the decoder's, the timer's and the
 sequencer's inner nets saved (the flat extraction keeps the schematic's net names after LVS,
 `xdec_pl3`, `xdec_xsaet_rbt`), and so was the schematic top's deck. The read of word 15 at
 85 ns, ss, 1.62 V, -40 C, every time at VDD/2:
@@ -51,12 +51,12 @@ of its own 0.31 ns back without the bitline's swing at SAE falling below the sch
 
 ## What-if runs on the extraction
 
-Before any drawing, widths were scaled in the lead's extracted netlist (each device's w, ad
+Before any drawing, widths were scaled in the macro's first extracted netlist (each device's w, ad
 and as) and the read simulated again at -40 C to 93 ns (the reads of word 0 at 65 ns, the
 worst read, and word 15 at 85 ns). The access is each read's last Q at VDD/2 less CLK at E0;
 the swing is column 15's bitlines at SAE.
 
-| run | widths, from the lead's extraction | read at 65 ns | read at 85 ns | swing at SAE |
+| run | widths, from the first extraction | read at 65 ns | read at 85 ns | swing at SAE |
 |---|---|---|---|---|
 | e0 | as drawn | 4.953 ns | 4.881 ns | 1187 mV |
 | e1 | predecoder output inverters twice | 4.788 | 4.824 | 1198 |
@@ -74,7 +74,7 @@ columns' SDB 0.13 ns sooner, Q 0.20 ns sooner). The replica wordline's NOR and N
 Each attempt is drawn (`make cells macro`, DRC and LVS clean: `signoff run signoff/macro.toml
 --only drc,lvs`) and read on the whole macro's extraction (`signoff sim signoff/lessflip.toml
 read --corner ss`, ss, 1.62 V, -40 C and 85 C; the worst of the three reads). Before: 4.953 ns
-at -40 C, 4.742 ns at 85 C, en_margin_ns 1.232 and 1.489, the lead's run.
+at -40 C, 4.742 ns at 85 C, en_margin_ns 1.232 and 1.489, the first run on the macro's extraction.
 
 | attempt | what changed (each on top of the one before) | -40 C | 85 C | en_margin_ns (-40 / 85 C) |
 |---|---|---|---|---|

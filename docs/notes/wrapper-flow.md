@@ -27,9 +27,11 @@ No characterisation of the macro exists, so two views are written by hand,
 `flow/wrapper/lessflip_sram_macro_slow.lib` and `_fast.lib`, each carrying only figures that a
 run made, the run named in the file's header:
 
-- CLK to each Q, 4.069 ns: read_access (ss, 1.62 V, -40 C, 10 fF on each Q) of the whole run on
-  bca908a, in both views (no run gives the read at the fast corner; Q moves only after the sense
-  enable, so the figure read as the earliest change is far from any register's hold time).
+- CLK to each Q, 4.437 ns: read_access (ss, 1.62 V, -40 C, 10 fF on each Q) on the whole drawn
+  macro's extraction (README, The whole macro), in both views (no run gives the read at the fast
+  corner; Q moves only after the sense enable, so the figure read as the earliest change is far
+  from any register's hold time). The first views took 4.069 ns, the schematic top's read on
+  bca908a; the results below say which.
 - Setup and hold of every input to CLK's rising edge: the macro's own input budget (its
   sequencer's SDC: settled within 2.0 ns of the mean clock arrival at the sequencer's 29
   registers, changing no earlier than 0.3 ns after it), counted from the CLK pin with that mean
@@ -43,7 +45,7 @@ run made, the run named in the file's header:
 
 | Figure | Value |
 |---|---|
-| run time | 61.3 s wall, 69.2 s CPU (56.5 s user + 12.7 s system), NUM_CORES=2 (58.3 s and 66.3 s in the run before); the steps themselves about 30 s, the largest 595 MB (detailed route) |
+| run time (CLK to Q 4.069 ns) | 61.3 s wall, 69.2 s CPU (56.5 s user + 12.7 s system), NUM_CORES=2 (58.3 s and 66.3 s in the run before); the steps themselves about 30 s, the largest 595 MB (detailed route) |
 | detailed route DRC violations | 0 (`5_route_drc.rpt` empty; `Number of violations = 0`) |
 | antenna violations | 0 |
 | KLayout DRC, the platform's deck, on the final GDS (`flow/wrapper/run.sh drc`, by hand) | 0 (12 s) |
@@ -53,6 +55,14 @@ run made, the run named in the file's header:
 | worst hold slack | +0.01 ns, fast (register to the macro's CS) |
 | Q to the Q registers | +0.66 ns setup at slow |
 | cells | 39 dfxtp_1, 1 and2, 69 clkdlybuf4s50_1 (hold), 39 port buffers (the flow's own choice, clkdlybuf4s25_1), 9 clkbuf_16 in the clock tree and its 3 dummy loads |
+
+Again with CLK to Q at 4.437 ns (`make wrapper` after the drivers were sized for the drawn
+loads, 68.5 s wall, 77.1 s CPU): detailed route DRC 0, the macro's VDD and VSS joined as above
+(`check_power_grid` passes), worst setup slack +0.29 ns at slow; but hold is not closed: the
+clock tree put a delay buffer on the macro's CLK, the resizer reported "Unable to repair all hold
+checks within margin" after 22 hold buffers, and the final report gives -0.75 ns of hold at the
+slow corner (a register to the macro's D4). `make wrapper` checks DRC and the supplies, not
+timing, so it passed. Open.
 
 ## What failed on the way, and the fixes
 
