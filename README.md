@@ -23,8 +23,8 @@ every column carries the drawn column's own control-line wiring (`docs/notes/sen
 read access 4.437 ns at ss, -40 C on the whole drawn macro's extraction (4.069 ns on the
 schematic top). The rows run at the corners as the kit names them: fs (the
 weak NMOS with the strong PMOS) at 1.62 V, -40 C, and sf (the strong NMOS with the weak PMOS)
-at 1.98 V, 85 C. What is still open is CI's time (94 minutes against a budget of 60), on
-`signoff/pending`.
+at 1.98 V, 85 C. What is still open, on `signoff/pending`: CI's time (81 minutes against a budget of 60)
+and the model's transistor read on the drawn macro's extraction.
 
 **Demo.** `make demo` builds everything, then runs the whole macro in transistors at the
 typical corner (tt, 1.8 V, 27 C) through reset, three writes (words 3, 12 and 9) and three
@@ -69,18 +69,17 @@ one ngspice run of 3.9 GB. CI runs the longer `func` bench instead (README, Resu
 ## Results
 
 "The whole run" is `signoff run signoff/lessflip.toml` as CI runs it: `.ci/run` in a fresh clone
-of this repository on this machine, with an empty HOME, on 2026-12-24, at commit bca908a (the
-corrected corners: fs at 1.62 V, -40 C and sf at 1.98 V, 85 C; the sequencer's flow run on the
-SDC's corrected loads; SAE's line without the crossings that each column's own wiring holds;
-strike_busy's onsets placed from each corner's own wordline and SAE; later commits changed
-documents only). Every row
-of `signoff/lessflip.toml` was met (18 of 18) and `signoff/core.toml` ended SIGNOFF PASS; the
-verdict of the whole is in the closing lines of that run (SIGNOFF OPEN if only `ci_time` is
-open: CI's time is over its budget, below). The netlist column says what was simulated: "drawn
-core" means the extracted core inside the schematic periphery; "schematic" the xschem leaf
+of this repository on this machine, with an empty HOME, on 2026-12-25, at commit a58d282 (the
+whole macro drawn, the read row on its extraction, the drivers sized for the drawn loads; later
+commits changed documents only). Every row of `signoff/lessflip.toml` was met (18 of 18, the
+project's read_margin with them), and `signoff/core.toml`, `signoff/macro.toml` and
+`signoff/strike_busy.toml` ended SIGNOFF PASS. The netlist column says what was simulated:
+"drawn core" means the extracted core inside the schematic periphery; "schematic" the xschem leaf
 cells with wire loads from the drawn pitch and the drawn column's own control-line wiring on
-every column; the sequencer is always the routed netlist of the OpenROAD flow as the kit's
-cells, each simulated as its own layout extracted, with each net's extracted wiring capacitance.
+every column; "the whole drawn macro, extracted" the macro's layout as signoff extracts it; the
+sequencer is always the routed netlist of the OpenROAD flow as the kit's cells, each simulated
+as its own layout extracted, with each net's extracted wiring capacitance. Figures in brackets
+from earlier whole runs name their change.
 
 | Row | Limit | Figure | Where | Run | Netlist |
 |---|---|---|---|---|---|
@@ -92,18 +91,18 @@ cells, each simulated as its own layout extracted, with each net's extracted wir
 | read_margin (own row): the same, 0.5 ns of the limit kept | at most 4.5 ns | 4.437 ns (4.303 ns at 85 C) | ss, 1.62 V, -40 and 85 C | the same | the same |
 | strike_upsets: words upset, 500 fC on each node, both states | 0 | 0 (0 at 1 pC too) | every corner | the whole run (strike) | drawn core, centre cell struck; its column and row at full load (schematic cells, drawn-pitch wire) |
 | strike_settle: worst node off its rail 10 ns after the strike | at most 10 % | 1.9e-6 % | sf | the whole run (strike) | the same |
-| bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 788 mV, worst of 30 samples (845 mV with SAE's line at 36 fF; 1307 mV with SAE at F0) | tt, 1.62 V | the whole run (bitline) | sequencer, decoder with the sense enable timer, columns 13-15 with the drawn core in place |
+| bitline_dv: differential at SAE, far cell, opposite data, 45 % high time | at least 100 mV | 663.5 mV, worst of 30 samples (788 mV before the timer was sized for the drawn loads; 1307 mV with SAE at F0) | tt, 1.62 V | the whole run (bitline) | sequencer, decoder with the sense enable timer, columns 13-15 with the drawn core in place |
 | write_margin: highest low bitline that still writes, 1.25 ns wordline pulse | at least 200 mV | 533 mV, worst of 30 samples (428 mV at fs, 1.62 V, -40 C: `docs/watched-corners.md`) | tt, 1.62 V | the whole run (write_margin) | one cell, schematic |
 | sa_offset_sigma: sense amplifier input offset | at most 15 mV | 7.9 mV sigma of 30 samples (7.86 mV) | tt | the whole run (sa_offset) | the drawn sense amplifier through its own column (drawn core, 13 more cells) |
-| supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.490 mA (0.489 mA before this change; 0.475 mA before the wiring and the replica) | tt, 1.8 V | the whole run (power) | whole macro, schematic |
+| supply_current: write and read alternating at 50 MHz | at most 1 mA | 0.503 mA (0.490 mA before the drivers were sized for the drawn loads; 0.475 mA before the wiring and the replica) | tt, 1.8 V | the whole run (power) | whole macro, schematic |
 | standby_current (stretch): array, 256 x one cell | at most 1 uA | 0.042 uA | ff, 85 C | the whole run (standby) | one cell, schematic |
 | spread_upsets (stretch): 200 fC over a 1 um radius | at most 10 % | 0 % of 209 positions | every corner | the whole run (spread; the earlier whole run's 0 % was made by a judge that saw no upset: `docs/notes/spread-judge-blind.md`) | drawn core, extracted; its column and row at full load (schematic cells) |
-| model_access_error: the timed model against the transistor read | at most 15 % | 1.10 % (0.10 to 1.10 % over the corners) | tt | the whole run (model) | model; the transistors: whole macro with the drawn core in place |
+| model_access_error: the timed model against the transistor read | at most 15 % | 0.777 % (0.168 to 0.777 % over the corners) | fs | the whole run (model) | model; the transistors: whole macro with the drawn core in place |
 | logic_failures: failed checks of the self-checking bench around the model | 0 | 0 in nine runs (3308 accesses each) | once (no corner) | the whole run (logic) | model with the RTL, the synthesised and the routed netlist (kit cells, zero delay) |
 | logic_reset_unknowns: output bits unknown after reset | 0 | 0 in 6 x 25 samples of 29 bits | once (no corner) | the same | RTL, synthesised and routed netlist |
 | flow_violations: routing and DRC violations, stock OpenROAD flow | 0 | 0 (detailed route DRC 0, antenna nets 0) | the flow's | the whole run (flow), on `make flow` of its build | routed sequencer |
-| flow_setup_slack: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.180 ns (0.190 ns on the SDC's old loads) | ss 1.60 V -40 C | the same | routed sequencer, its extracted SPEF |
-| flow_hold_slack: worst hold slack, the same | at least 0 ns | 0.192 ns (0.187 ns on the old loads) | ff 1.95 V -40 C | the same | the same |
+| flow_setup_slack: worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.1244 ns (0.180 ns before the pins were put on the macro's sides and the grid cut to met4) | ss 1.60 V -40 C | the same | routed sequencer, its extracted SPEF |
+| flow_hold_slack: worst hold slack, the same | at least 0 ns | 0.1704 ns (0.192 ns before) | ff 1.95 V -40 C | the same | the same |
 | strike_busy_errors (own row): a strike on an idle cell of the column being read or written | 0 | 0 at every corner, with a strike between the wordline's rise and SAE at each (8 with the first replica of three cells at sf, then 1.62 V, -40 C: `docs/notes/sense-enable-replica.md`) | every corner | the whole run (strike_busy) | sequencer, decoder with the sense enable timer, one column, schematic |
 
 Figures the benches print beside their rows, from the same run:
@@ -267,15 +266,15 @@ VDD at 28.52, 44.39, 101.34, 137.34, 173.34, 209.34 (centres).
 | timed model (SystemVerilog) | model/lessflip_sram_model.sv | source |
 | timing stand-in (Liberty, no characterisation) | flow/wrapper/lessflip_sram_macro_{slow,fast}.lib | by hand, each figure naming its run |
 
-**Sign-off of the macro**, `signoff run signoff/macro.toml` (kind analog, run by hand on this
-tree before the closing CI run: SIGNOFF PASS, 5 min 49 s, 358 CPU-s, 4.23 GB at its largest
-process): zero DRC errors in the kit's KLayout deck and in Magic's full rules; LVS against
-`spice/lessflip_sram_macro.spice` with the leaf cells' schematics and the routed sequencer's
-netlist (its kit cells from the kit): 5408 devices and 2218 nets match; the LEF check (every pin
-on its own net's metal, the rest under obstruction); and one row on the macro's extraction
-(5869 devices, 19,950 capacitors): reset, three words written and read back at tt
-(`benches/macro_rw.sp` on `benches/demo.seq`): 0 wrong bits, 0 order violations, wordline
-pulse 2.211 ns. A planted slip in the assembly (the strap from the decoder's SAE to the
+**Sign-off of the macro**, `signoff run signoff/macro.toml` (kind analog; in the whole run on
+a58d282, beside lessflip.toml: SIGNOFF PASS, DRC 19 s, LVS 34 s, its row 322 s, the fault 15 s;
+4.23 GB at its largest process in a run by hand before): zero DRC errors in the kit's KLayout
+deck and in Magic's full rules; LVS against `spice/lessflip_sram_macro.spice` with the leaf
+cells' schematics and the routed sequencer's netlist (its kit cells from the kit): 5408 devices
+and 2218 nets match; the LEF check (every pin on its own net's metal, the rest under
+obstruction); and one row on the macro's extraction (5921 devices, 19,956 capacitors): reset,
+three words written and read back at tt (`benches/macro_rw.sp` on `benches/demo.seq`): 0 wrong
+bits, 0 order violations, wordline pulse 2.256 ns. A planted slip in the assembly (the strap from the decoder's SAE to the
 array's track left out, `tests/faults/macro_missing_sae_strap.patch`) fails its LVS.
 
 Drawn loads against the schematic's estimates (`signoff extract` of the blocks; each net's
@@ -597,6 +596,34 @@ machine). Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `
 means that all that failed is on the pending list, `signoff/pending`, which `make test` prints.
 
 ## Bench run times
+
+The whole run on a58d282 (`.ci/run` in a fresh clone with an empty HOME, nothing else on the
+machine): **81 min 26 s** and 362.9 CPU-minutes of user and system time, 6 passed, 0 failed;
+the largest process 4.27 GB. Per bench (wall of a run from the first to the last file time of
+its run folder; core-minutes the sum over its runs; minutes of the benches from signoff's start):
+
+| Configuration, bench | Runs | Longest run | Core-minutes | When (minutes) |
+|---|---|---|---|---|
+| lessflip, pattern | 5 corners | 41.5 min | 191.4 | 0.2 to 72.4 |
+| strike_busy, strike_busy (beside) | 5 corners | 19.0 min | 83.6 | 6.2 to 52.5 |
+| lessflip, bitline | 30 samples | 1.6 min | 36.8 | 44.4 to 59.5 |
+| lessflip, model | 5 corners | 5.6 min | 26.7 | 66.4 to 77.1 |
+| lessflip, spread | 5 corners | 2.8 min | 12.7 | 61.4 to 68.6 |
+| lessflip, func | 1 | 8.8 min | 8.8 | 0.2 to 9.0 |
+| lessflip, read (the drawn macro's extraction) | 2 | 4.1 min | 8.2 | 39.2 to 43.4 |
+| lessflip, sa_offset | 30 samples | 0.3 min | 6.0 | 59.3 to 61.5 |
+| macro, macro_rw (beside; with DRC, LVS, extraction and its fault about 7 min) | 1 | 4.8 min | 4.8 | 1.0 to 5.8 |
+| lessflip, power | 1 | 4.4 min | 4.4 | 61.4 to 65.7 |
+| lessflip, strike | 5 corners | 0.6 min | 2.6 | 43.3 to 44.8 |
+| lessflip, write_margin | 30 samples | 0.1 min | 1.5 | 58.4 to 59.4 |
+| lessflip, logic, flow, standby | 1 each | 1.0 min | 1.0 | 61.4 to 73.4 |
+| core, core_rw (beside) | 3 corners | 0.2 min | 0.3 | 0.0 to 0.2 |
+
+strike_busy took 83.6 core-minutes against 48.5 on 1a7872f: its five runs fell beside four
+whole-macro runs and macro_rw; not run alone after the sizing. The floor below still holds:
+pattern's five corners, four at a time, end at 72.4 minutes of the benches.
+
+The earlier runs:
 
 From two whole runs of `.ci/run` in a fresh clone with an empty HOME on this machine, nothing
 else on it: 7783c49 (strike_busy's row still in signoff/lessflip.toml) and 1a7872f (strike_busy

@@ -13,11 +13,15 @@ kit's standard cells simulated as their own layouts extracted) or **model** (the
 SystemVerilog model). "The whole run" is `signoff run signoff/lessflip.toml` as CI runs it
 (README, Results). Limits are the specification's; nothing here eases one.
 
-**Status.** The whole run (`.ci/run` in a fresh clone on 2026-12-24, commit bca908a, the sense
-enable from the replica bitline and every column's own wiring, the corners as the kit names
-them: fs at 1.62 V, -40 C and sf at 1.98 V, 85 C): every row below met at every corner it names, and the four planted faults caught
-(a DICE pull-up slip and a sense amplifier sizing slip that moves the model's figure, a via left
-out of the layout, CS taken while busy in the sequencer).
+**Status.** The whole run (`.ci/run` in a fresh clone on 2026-12-25, commit a58d282: the whole
+macro drawn and signed off in `signoff/macro.toml`, the read row on its extraction, the
+decoder's and timer's drivers sized for the drawn loads; the corners as the kit names them: fs at
+1.62 V, -40 C and sf at 1.98 V, 85 C): every row met at every corner it names, and the five
+planted faults caught (a DICE pull-up slip and a sense amplifier sizing slip that moves the
+model's figure, a via left out of the core's layout, a strap left out of the macro's assembly,
+CS taken while busy in the sequencer). Sections that quote an earlier run name it; the model's
+table (section 13) is the run on bca908a, before the sizing (the whole run on a58d282: 0.168 to
+0.777 % over the corners).
 
 ## 1. Pins
 

@@ -55,4 +55,4 @@ and the whole run of this change (README, Results) where it says so.
 | RM-3 | the words beside the replica were stale or wrong: three replica cells, a "high" detector threshold, a replica bitline that "falls as a bitline read falls" | `spice/decoder.spice` and `xschem/sae_timer.sch` say one cell, the detector's threshold near mid-rail with its DC figures at the five corners (`benches/sae_detector.sp`), and a replica set to fire early, with what it lacks against a bitline; `docs/notes/sense-enable-replica.md`, "What the replica is", gives its times against the read and what rests on them; the bitline bench prints those times at every corner | the tree; `signoff sim benches/records.toml sae_detector --corner tt,ss,ff,sf,fs`; the bitline bench's reported figures | shown: thresholds 0.893 V (tt, 1.8 V), 0.884 V (fs) and 0.781 V (ss) at 1.62 V, 0.898 V (sf) and 0.987 V (ff) at 1.98 V; at fs the replica bitline crosses VDD/2 within 0.05 ns of the wordline, before the read's bitline moves, and SAE follows 0.47 ns later (`signoff sim signoff/lessflip.toml bitline --corner fs --samples 2`) |
 | RM-4 | strike_busy's onsets were fixed at tt: at ss and fs no strike fell between the wordline's rise and SAE | the deck measures the read's wordline rise and SAE in an unstruck reference read at its corner, then places o1 early, o2 0.45 ns before the wordline, o3 midway to SAE, o4 0.45 ns after SAE, and the write's onset 0.45 ns before its wordline; a failed measure or onsets out of order stop the run; the onsets are printed (`benches/strike_busy.sp`, `docs/notes/busy-column-strike.md`) | strike_busy_errors at every corner, with its printed onsets | shown: 0 errors at every corner; the wordline at 1.26 (ff) to 2.69 ns (ss) and SAE at 1.62 to 3.34 ns after E0, o3 at 1.44 to 3.02 ns; worst droop 412 mV (ss), least differential at SAE 744 mV (fs), both at o2 (`signoff sim signoff/lessflip.toml strike_busy --corner C` at each corner) |
 | RM-5 | the watched record was older than the replica; SAE's line counted its crossings of the columns twice | the record made again (RM-1); SAE's line is `csae_line`, 18 fF, the gaps between the columns' own SAE tracks, in place of the whole 36 fF (`spice/wire_loads.spice`, with the reason that PRE_N, WDE and WDE_N keep theirs) | the watched record; bitline and read after the change | read at ss 4.069 ns at -40 C and 3.956 ns at 85 C (4.125 and 3.936 ns before; `signoff sim signoff/lessflip.toml read --corner ss`, with the flow's new run too); bitline at fs and ss with 30 samples 770 and 885 mV worst (the watched record); bitline at tt, 1.62 V, 30 samples: 788 mV worst (845 mV with the 36 fF line), read 4.069 and 3.956 ns, both in the whole run on bca908a The read row now simulates the whole drawn macro's extraction: 4.437 ns at -40 C, 4.303 ns at 85 C after sizing for the drawn loads (`signoff sim signoff/lessflip.toml read --corner ss`; docs/notes/read-on-the-drawn-macro.md). |
-| RM-6 | CI at 99 min, over its budget of 60, before the whole macro adds its checks | the drawn blocks' configuration (`signoff/core.toml`: 24 s, 0.4 GB at its largest process) and the project's busy-column strike row (`signoff/strike_busy.toml`, one run at a time, 1.6 GB) run beside signoff/lessflip.toml in `tests/run_all.sh`; the four slice decks share one read path (`spice/read_path.spice`); simulated time that no row reads cut from bitline (70 to 56 ns), func (475 to 375), read and the model's read (150 to 130) and power (195 to 190), each with `signoff sim` before and after at one corner; a stand-in for the sequencer in the slices built, compared and taken out again (282474a: bitline's samples moved by up to 74 mV, strike_busy's droop by 39 mV at ss); the whole run's parts and the floor measured (`docs/notes/ci-run-time.md`) | the clean-clone time and CPU-minutes | not met: 84 min 51 s and 376.8 CPU-minutes on 1a7872f (96 min 04 s and 355.0 on 7783c49, with strike_busy after lessflip's runs); the floor is pattern's five corners at four at a time, about 77 minutes of `.ci/run` (pattern at tt 39.0 minutes alone, 38.3 in the whole run); `ci_time` stays pending |
+| RM-6 | CI at 99 min, over its budget of 60, before the whole macro adds its checks | the drawn blocks' configuration (`signoff/core.toml`: 24 s, 0.4 GB at its largest process) and the project's busy-column strike row (`signoff/strike_busy.toml`, one run at a time, 1.6 GB) run beside signoff/lessflip.toml in `tests/run_all.sh`; the four slice decks share one read path (`spice/read_path.spice`); simulated time that no row reads cut from bitline (70 to 56 ns), func (475 to 375), read and the model's read (150 to 130) and power (195 to 190), each with `signoff sim` before and after at one corner; a stand-in for the sequencer in the slices built, compared and taken out again (282474a: bitline's samples moved by up to 74 mV, strike_busy's droop by 39 mV at ss); the whole run's parts and the floor measured (`docs/notes/ci-run-time.md`) | the clean-clone time and CPU-minutes | not met: 84 min 51 s and 376.8 CPU-minutes on 1a7872f (96 min 04 s and 355.0 on 7783c49, with strike_busy after lessflip's runs); the floor is pattern's five corners at four at a time, about 77 minutes of `.ci/run` (pattern at tt 39.0 minutes alone, 38.3 in the whole run); `ci_time` stays pending The whole run on a58d282, with the drawn macro's sign-off beside and the read on its extraction: 81 min 26 s, 362.9 CPU-minutes; not met. |

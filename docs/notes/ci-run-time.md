@@ -609,3 +609,15 @@ at other corners than those named there: none any more; the whole runs ran every
 corner, SIGNOFF PASS (7783c49: bitline_dv worst 773.49 mV, read access 4.0693 ns at ss,
 model_access_error 0.159 to 1.106 %). strike_access and read_disturb (benches/records.toml,
 outside CI) were not run on the shared read path.
+
+## The whole run with the drawn macro (a58d282)
+
+`.ci/run` in a fresh clone, nothing else on the machine: 6 passed, 0 failed, SIGNOFF PASS on
+lessflip.toml, core.toml, macro.toml and strike_busy.toml; **81 min 26 s, 362.9 CPU-minutes**
+(21502 + 271 s), the largest process 4.27 GB. signoff/macro.toml ran beside lessflip.toml before
+strike_busy (its extraction's run 4.23 GB, about 21 GB in use with lessflip's four whole-macro
+runs, 2.9 GB left, the most seen); the read bench now simulates the drawn macro's extraction
+(4.1 minutes a run, against 3.3). Pattern's five corners: 191.4 core-minutes, the longest 41.5
+minutes, ending at 72.4 minutes of the benches; strike_busy 83.6 core-minutes (48.5 on 1a7872f),
+not run alone since the timer's sizing. The budget of 60 minutes and the room-in-CI budget of 75
+minutes and 280 CPU-minutes are still not met; the floor is unchanged.
