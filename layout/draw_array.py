@@ -128,7 +128,7 @@ def draw_array():
     dice = dc.draw_dice()
     col, per = dc.draw_column_periphery()
     route, outs = draw_column_route(per)
-    _built["per"], _built["outs"] = per, outs     # for the macro's assembly
+    _built["per"], _built["outs"] = per, outs
     top = Draw("macro_array")
     for r in range(ROWS):
         for c in range(COLS):
@@ -161,6 +161,14 @@ def draw_array():
             top.text(M3, f"{net}{c}", PITCH * c + x, sum(PIN_BOT) / 2)
     _built["cell"] = top.cell
     return top.cell
+
+
+def column_pins():
+    """For the macro's assembly: the column periphery's description (draw_core's
+    draw_column_periphery: metal3, vias, labels, the VSS gap) and the x of a column's DR and Q
+    pins in its own coordinates, as draw_array placed them."""
+    draw_array()
+    return _built["per"], _built["outs"]
 
 
 def main(out="build/layout"):

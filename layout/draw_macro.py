@@ -55,7 +55,8 @@ W4 = 1.6                          # met4 straps: the sequencer's stripe width
 
 # the sequencer's place: its right-hand VSS stripe (x 42.09 in its die) over the decoder's VSS
 # bar, and its east pins' highest (DR15, y 52.02) one metal3 space under the array's pins
-DEC_BARS = dd.plan()["bars"]
+DEC_PLAN = dd.plan()
+DEC_BARS = DEC_PLAN["bars"]
 X_SEQ = sum(DEC_BARS["VSS"]) / 2 - 42.09
 Y_SEQ = -99.4
 Y_BOT = Y_SEQ - 1.0               # the macro's bottom edge: the pins' ends
@@ -66,7 +67,7 @@ X_PRE_DEC = -1.5                  # PRE_N's riser to the decoder, right of its p
 Y_CHAN0, CHAN_PITCH = -42.8, 0.8  # the decoder channel's first track, pitch
 # the channel's metal3 VDD bar, 2.065 to 0.965 um under the decoder's bottom edge (clear of
 # the via2 pads where its inputs turn up)
-Y_VDD_JOIN = (round(dd.plan()["bottom"] - 2.065, 3), round(dd.plan()["bottom"] - 0.965, 3))
+Y_VDD_JOIN = (round(DEC_PLAN["bottom"] - 2.065, 3), round(DEC_PLAN["bottom"] - 0.965, 3))
 # met4 straps over the array: (net, x) at a column's middle, landing on its bars
 ARRAY_STRAPS = [("VSS", 9 * c + 4.5) for c in (1, 5, 9, 13)] + [("VDD", 9 * c + 4.5) for c in (3, 7, 11, 15)]
 
@@ -143,7 +144,7 @@ def main(out="build/layout", seq_gds=SEQ_GDS):
     arr = da.draw_array()
     dec = dd.draw_decoder()
     seq, spins = read_sequencer(seq_gds)
-    per = da._built["per"]
+    per, outs = da.column_pins()
     ox, oy = -X_SEQ, -Y_BOT
     top = Top(NAME, ox, oy)
     top.place(arr, 0, 0)
@@ -169,14 +170,14 @@ def main(out="build/layout", seq_gds=SEQ_GDS):
         east[net] = b.center().y
     y_pin_arr = sum(da.PIN_BOT) / 2
     for c in range(16):
-        xd = 9 * c + da._built["outs"]["DR"]
+        xd = 9 * c + outs["DR"]
         y = east[f"DR{c}"]
         top.m3h(y, sp(f"DR{c}")[1].left, xd + 0.185)
         top.turn(xd, y)
         top.m2v(xd, y, y_pin_arr)
         top.turn(xd, y_pin_arr)
     for c in range(16):
-        xq = 9 * c + da._built["outs"]["Q"]
+        xq = 9 * c + outs["Q"]
         top.turn(xq, y_pin_arr)
         top.m2v(xq, Y_BOT, y_pin_arr)
         top.text(M2, f"Q{c}", xq, Y_BOT + 0.2)
@@ -191,7 +192,7 @@ def main(out="build/layout", seq_gds=SEQ_GDS):
     # the decoder's inputs: from the sequencer's north pins (and PRE_N's riser), each on its
     # own channel track
     dpins = {n: (x, y) for n, _, x, y in dd.decoder_pins()}
-    y_dec = dd.plan()["bottom"] - 0.17 - 0.185 + 0.2      # inside the pin's metal3 bottom end
+    y_dec = DEC_PLAN["bottom"] - 0.17 - 0.185 + 0.2      # inside the pin's metal3 bottom end
     nets = [f"{n}{i}" for i in range(4) for n in ("AR", "AR_N")] + ["WL_EN", "RDE", "PRE_N"]
     for k, net in enumerate(nets):
         y_k = Y_CHAN0 + k * CHAN_PITCH
@@ -225,11 +226,10 @@ def main(out="build/layout", seq_gds=SEQ_GDS):
         top.box(M4, x - W4 / 2, Y_BOT, x + W4 / 2, Y_TOP)
         top.text(M4, net, x, Y_TOP - 1.0)
     for net, (a, b) in DEC_BARS.items():
-        top.via3s((a + b) / 2, dd.plan()["bottom"], dd.TOP)
+        top.via3s((a + b) / 2, DEC_PLAN["bottom"], dd.TOP)
     for net, x in ARRAY_STRAPS:
-        for bar in ((da.VDD_BAR, da.VDD_TOP) if net == "VDD" else (da.VSS_BAR, da.VSS_TOP)):
-            for y0, y1 in (bar,):
-                top.via3s(x, y0 + 0.1, y1 - 0.1, cols=3)
+        for y0, y1 in ((da.VDD_BAR, da.VDD_TOP) if net == "VDD" else (da.VSS_BAR, da.VSS_TOP)):
+            top.via3s(x, y0 + 0.1, y1 - 0.1, cols=3)
     # the sequencer's VDD stripe to the decoder's VDD strap: a metal3 bar in the channel
     xv0, xv1 = X_SEQ + 28.52, sum(DEC_BARS["VDD"]) / 2
     top.box(M3, xv0 - W4 / 2, Y_VDD_JOIN[0], xv1 + W4 / 2, Y_VDD_JOIN[1])
