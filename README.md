@@ -455,7 +455,8 @@ in `docs/notes/flow-*.md`):
 - The clock tree is clkbuf_8, without delay buffers, dummy loads or a non-default rule
   (`CTS_ARGS`): the stock tree delayed WL_EN by 1.5 ns, and its clkbuf_16 drew 0.06 mA more.
 - `flow/constraint.sdc`: CLK at 5 ns with 45 % high time; the inputs settle within 2.0 ns of
-  the mean clock arrival at the registers and may change 0.3 ns after it; each output's load
+  the mean clock arrival at the registers and may change 0.3 ns after it (at the CLK pin that
+  window lies later: datasheet, section 2); each output's load
   as the netlists have it, the sum written beside it: the decoder's, replica's and columns'
   gate widths at 2 fF/um, the line across the columns and each column's own wiring of it
   (PRE_N 154.8 fF, WDE 152.6, WDE_N 192.5, DR 48.8; RDE: the replica's SAE gate, 4 um, and
@@ -468,9 +469,10 @@ The result, from the build of this commit: 113 cells (29 registers, 3 clock gate
 in the tree, 29 hand-placed output buffers, no hold buffer) on a die of 55.3 x 55.3 um (50.5 %
 of the core filled), no detailed-route DRC violation and no antenna net. The flow bench
 (`signoff sim signoff/lessflip.toml flow`: OpenSTA on the final netlist with its SPEF, one
-corner a session, 5 % derate, in `flow/flow_bench.sh`) gives a worst setup slack of 0.180 ns at
-the slow corner (DR[9] against its budget) and a worst hold slack of 0.192 ns at the fast
-corner (the busy counter into an address flop); on the SDC's earlier loads, without each
+corner a session, 5 % derate, in `flow/flow_bench.sh`) gives a worst setup slack of 0.1244 ns at
+the slow corner (DR[8] against its budget) and a worst hold slack of 0.1704 ns at the fast
+corner (the busy counter into an address flop); 0.180 and 0.192 ns before the pins were put on
+the macro's sides and the grid cut to met4; on the SDC's earlier loads, without each
 column's own wiring and the replica's precharge gate, 0.190 and 0.187 ns. The sense enable's gate, its clock
 inverter and the registered WE that steered it left with SAE: before, with the inverter taken
 off the tree (`docs/notes/sae-path-clock-tree.md`), 116 cells on 56.3 x 56.3 um, 0.176 and

@@ -42,7 +42,7 @@ table (section 13) is the run on bca908a, before the sizing (the whole run on a5
             E0        F0        E1        E2        E3        E4
  CLK     ___|‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾
  CS, WE,  =X= valid =X================ ignored (busy) ==============X= next =
- A, D        (set-up and hold about E0 only)
+ A, D        (set-up and hold about E0 only; at the pin, below)
  WL       ______/‾‾‾‾‾‾‾\____________________________________________________   word line, E0 .. F0
  PRE_N    ‾‾‾‾\_/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________ (low = precharge on)
  SAE      ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________________  read only, replica .. E1
@@ -65,8 +65,20 @@ table (section 13) is the run on bca908a, before the sizing (the whole run on a5
   cut by reset leaves that word unknown (written again before it is read); a read cut by reset
   after E0 may leave Q unknown (the model makes it unknown: the read enable holds to E1, so
   SAE may still fire on bitlines with no differential); no other word is touched.
-- Inputs are registered at E0 through the kit's flops; the set-up and hold that the sequencer
-  needs at E0 come from the OpenROAD flow's constraints (section 8).
+- Inputs are registered at E0 through the kit's flops, which the sequencer's clock tree reaches
+  well after the CLK pin (section 8). At the CLK pin, CS, WE, A, D and RST_N must be settled
+  1.858 ns before the rising edge and held 1.442 ns after it at the kit's slow corner (ss,
+  1.60 V, -40 C), and settled 2.595 ns before and held 0.705 ns after at the fast (ff, 1.95 V,
+  -40 C): at both, stable from 2.595 ns before the edge to 1.442 ns after it. This is the
+  sequencer's input budget moved to the pin by the registers' mean clock arrival, at the 5 ns
+  period, as the Liberty stand-ins (`flow/wrapper/lessflip_sram_macro_slow.lib`, `_fast.lib`)
+  carry it; the macro's wiring from its pins to the sequencer's is not counted in it. With the
+  inputs timed at the pin in this window, every input path of the routed sequencer is met at
+  both corners (OpenSTA with its SPEF and the flow bench's settings, by hand on `make flow` of
+  1d3475f: worst hold slack 0.305 ns at slow and 0.264 ns at fast, setup 0.578 and 2.171 ns).
+  An input that changes 0.3 ns after the pin's edge is outside the window at both corners: one
+  launched by a flop on the same rising edge holds only where that flop's clock comes late
+  enough, or its path is delayed enough, to meet the hold above.
 
 ## 3. Operating conditions and corners
 
@@ -224,17 +236,21 @@ The sequencer, `rtl/lessflip_ctrl.sv`, is synthesised and placed and routed by t
 OpenROAD flow (sky130hd, `make flow`, `flow/`), with a 200 MHz clock at 45 % high time, the slow
 (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, and the constraints its outputs need:
 WL_EN is a forwarded clock, and the address rails, PRE_N, DR, WDE, WDE_N and the read enable
-RDE must reach their pins 1.0 ns before WL_EN falls; the inputs CS, WE, A and D must settle within 2.0 ns of
-the clock's mean arrival at the registers and may change 0.3 ns after it (`flow/constraint.sdc`).
-113 kit cells on 55.3 x 55.3 um.
+RDE must reach their pins 1.0 ns before WL_EN falls; the inputs CS, WE, A, D and RST_N must
+settle within 2.0 ns of the clock's mean arrival at the registers and may change 0.3 ns after
+it (`flow/constraint.sdc`). That arrival, the mean over the 29 registers, is 1.142 ns after the
+CLK pin at the slow Liberty and 0.405 ns after it at the fast (signoff's `mean_clock_arrival`
+in OpenSTA on the routed netlist with its SPEF, `make flow` of 1d3475f), so the 2.0 ns and
+0.3 ns count from there, not from the pin; section 2 gives the window at the pin. 113 kit cells
+on 55.3 x 55.3 um.
 
 ![The routed sequencer](ctrl_layout.png)
 
 | Figure (the whole run) | Limit | Value |
 |---|---|---|
 | routing and DRC violations | 0 | 0 (detailed-route DRC 0, antenna nets 0) |
-| worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.176 ns (slow: DR against its budget) |
-| worst hold slack, the same | at least 0 ns | 0.176 ns (fast) |
+| worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.1244 ns (slow: DR[8] against its budget) |
+| worst hold slack, the same | at least 0 ns | 0.1704 ns (fast: the busy counter into an address flop) |
 | logic bench: failed checks | 0 | 0 |
 | reset test: outputs unknown after reset | 0 | 0 |
 
