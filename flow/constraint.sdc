@@ -48,9 +48,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $data_in [get_p
 # balances the microcontroller's registers against them; before the tree, from CLK.
 # The microcontroller launches CS, WE, A and D from its registers on the rising edge: they
 # settle within 2.0 ns (40 % of the period) and may change 0.3 ns after it (a kit flop's clock
-# to Q at the fast corner and a short route), the hold bound. The mean arrival is 1.142 ns
-# after the pin at the slow corner and 0.405 ns at the fast one; the datasheet (section 2)
-# gives the window at the pin.
+# to Q at the fast corner and a short route), the hold bound. The datasheet gives the mean
+# arrival after the pin (section 8) and the window it makes at the pin (section 2).
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 $data_in
