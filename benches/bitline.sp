@@ -140,7 +140,8 @@ xctrl clk rst_n cs we a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d
 * (benches/bitline.seq's last access and a cycle); nothing after 56 ns was read.
 .tran 0.5n 56n
 .control
-set num_threads=1
+* four threads, as the whole-macro runs (benches/macro_io.spice)
+set num_threads=4
 save v(vdd) v(clk) v(sae) v(bl_a) v(blb_a) v(bl_b) v(blb_b) v(q_a) v(q_b) v(wl0) v(wl15) v(xrp.xdec.rbl) v(xrp.xdec.xsaet.rwl)
 run
 let half = v(vdd)[0]/2

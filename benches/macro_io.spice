@@ -35,7 +35,12 @@ cq15 q15 0 10f
 * (docs/notes/ci-run-time.md).
 .option method=trap klu reltol=1e-3 bypass=1
 .control
-set num_threads=1
+* Four threads: each whole-macro run takes a core of its own and three more when they are free
+* (CI runs four of them at once on eight cores, each waiting thread asleep: OMP_WAIT_POLICY
+* PASSIVE, set by the Makefile). ngspice shares out only the transistor evaluation: four power
+* runs at tt at once took 5.2 to 5.3 minutes each, against 7.0 to 7.2 with one thread, and
+* wrote the same waveforms to the last digit (docs/notes/ci-run-time.md, attempt 7).
+set num_threads=4
 * the sense amplifiers' enable windows to keep: a deck may name its own in an earlier
 * .control block (set sa_en = ( ... )); else the first and the last column's
 if $?sa_en

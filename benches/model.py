@@ -49,6 +49,8 @@ SEQ = os.path.join(ROOT, "benches", "read.seq")
 KITV = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
                     "sky130_fd_sc_hd", "verilog")
 NGSPICE_OPTIONS = ".option method=trap klu reltol=1e-3 bypass=1"
+# threads of blocks A and B, as the whole-macro runs (benches/macro_io.spice)
+THREADS = 4
 
 
 class BenchError(Exception):
@@ -105,7 +107,7 @@ def block_a(stim):
                   f"xw15_c{col} bl_c{col} blb_c{col} wl15 vdd 0 dice_cell",
                   f".ic v(xw0_c{col}.x1)=0 v(xw0_c{col}.x3)=0 v(xw0_c{col}.x2)={{vdd}} v(xw0_c{col}.x4)={{vdd}}",
                   f".ic v(xw15_c{col}.x1)={{vdd}} v(xw15_c{col}.x3)={{vdd}} v(xw15_c{col}.x2)=0 v(xw15_c{col}.x4)=0"]
-    lines += [NGSPICE_OPTIONS, ".tran 0.5n {tstop}", ".control", "set num_threads=1",
+    lines += [NGSPICE_OPTIONS, ".tran 0.5n {tstop}", ".control", f"set num_threads={THREADS}",
               "save v(clk) v(sae) v(pre_n) v(wl_en) v(ar0) v(arn0)", "run",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata block_a.txt v(clk) v(sae) v(pre_n) v(wl_en) v(ar0) v(arn0)", ".endc", ".end"]
@@ -194,7 +196,7 @@ def block_b(a, period, sep):
     for cell in (f"xcore.xc01{sep}", f"xcore.xc11{sep}") + tuple(f"xca.xc{i}." for i in range(13)):
         lines.append(f".ic v({cell}x1)=0 v({cell}x3)=0 v({cell}x2)={{vdd}} v({cell}x4)={{vdd}}")
     probes = f"v(sae) v(xcore.xsa{sep}sat) v(xcore.xsa{sep}sac) v(xcore.xsa{sep}en) v(q)"
-    lines += [NGSPICE_OPTIONS, f".tran 0.5n {stop:g}n", ".control", "set num_threads=1",
+    lines += [NGSPICE_OPTIONS, f".tran 0.5n {stop:g}n", ".control", f"set num_threads={THREADS}",
               f"save {probes}", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata block_b.txt {probes}", ".endc", ".end"]
     windows = []

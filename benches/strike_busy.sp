@@ -215,7 +215,8 @@ rbrk brk 0 1meg
 * at most 0.5 ns (the tran step), and short at each onset (breakpoints, then the error control).
 .option method=trap klu bypass=1
 .control
-set num_threads=1
+* four threads, as the whole-macro runs (benches/macro_io.spice)
+set num_threads=4
 * The reference: reset and the read of access 0, with no strike (every selector at 0), at this
 * corner. Each measure's name is first set to -1, which a failed measure leaves there.
 tran 0.5n 47n

@@ -19,14 +19,17 @@ step "unit tests (tools)" python3 -m unittest discover -s tests -p 'test_*.py' -
 
 # signoff/lessflip.toml holds the whole-macro and slice benches: four runs at a time, since a
 # whole-macro run holds 4.1 GB (the kit's transistor models are copied for each of its 6500
-# devices) and five of them with the rest overran 24 GB. Its runs leave four of the eight cores
-# idle, so the other configurations run beside it, one after another: the drawn blocks', two runs
-# at a time (signoff/core.toml: 0.4 GB at its largest process, Magic's and KLayout's checks;
+# devices) and five of them with the rest overran 24 GB. Each of its heavy runs takes four
+# ngspice threads, idle ones asleep (the Makefile's OMP_WAIT_POLICY), so they use the cores that
+# four runs alone leave free. The other configurations run beside it, one after another:
+# signoff/strike_busy.toml first, two runs at a time (1.6 GB a run; with lessflip's four
+# whole-macro runs 20 GB in all), since its five corners are the longest after lessflip's own
+# (about 90 minutes one at a time on the slower machine); then the drawn blocks', two runs at a
+# time (signoff/core.toml: 0.4 GB at its largest process, Magic's and KLayout's checks;
 # signoff/macro.toml: the whole drawn macro's checks, then one run of its extraction, 4.2 GB, with
-# lessflip's four whole-macro runs about 21 GB in all), and signoff/strike_busy.toml one run at a
-# time (1.6 GB a run; with lessflip's four whole-macro runs 18 GB in all), never beside the
-# macro's run, since they run one after another. Each configuration's output goes to its own log, printed whole when it ends; its
-# verdict is signoff's exit status (SIGNOFF OPEN exits 0 while every miss is on the pending list).
+# lessflip's four whole-macro runs about 21 GB in all), never beside strike_busy's runs. Each
+# configuration's output goes to its own log, printed whole when it ends; its verdict is
+# signoff's exit status (SIGNOFF OPEN exits 0 while every miss is on the pending list).
 # signoff/lessflip.cells.toml is not a configuration: the models configurations include it.
 logs=build/ci
 mkdir -p "$logs"
@@ -34,11 +37,17 @@ heavy=signoff/lessflip.toml
 echo "=== signoff run $heavy (in the background, -j 4)"
 signoff run "$heavy" -j 4 > "$logs/lessflip.log" 2>&1 &
 heavy_pid=$!
-for config in signoff/*.toml; do
+first=signoff/strike_busy.toml
+first_done=
+for config in "$first" signoff/*.toml; do
   case "$config" in *.limits.toml|*.cells.toml|"$heavy") continue ;; esac
+  # the first runs once (the glob lists it again)
+  if [ "$config" = "$first" ]; then
+    [ -n "$first_done" ] && continue
+    first_done=1
+  fi
   name=$(basename "$config" .toml)
   jobs=2
-  [ "$name" = strike_busy ] && jobs=1
   echo "=== signoff run $config (beside $heavy, -j $jobs)"
   signoff run "$config" -j "$jobs" > "$logs/$name.log" 2>&1
   status=$?
