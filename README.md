@@ -23,7 +23,8 @@ every column carries the drawn column's own control-line wiring (`docs/notes/sen
 read access 4.437 ns at ss, -40 C on the whole drawn macro's extraction (4.069 ns on the
 schematic top). The rows run at the corners as the kit names them: fs (the
 weak NMOS with the strong PMOS) at 1.62 V, -40 C, and sf (the strong NMOS with the weak PMOS)
-at 1.98 V, 85 C. What is still open, on `signoff/pending`: CI's time (81 minutes against a budget of 60)
+at 1.98 V, 85 C. What is still open, on `signoff/pending`: CI's time (1 h 55 min on the slower
+machine, against a budget of 60 minutes)
 and the model's transistor read on the drawn macro's extraction.
 
 **Demo.** `make demo` builds everything, then runs the whole macro in transistors at the
@@ -599,8 +600,40 @@ means that all that failed is on the pending list, `signoff/pending`, which `mak
 
 ## Bench run times
 
-The whole run on a58d282 (`.ci/run` in a fresh clone with an empty HOME, nothing else on the
-machine): **81 min 26 s** and 362.9 CPU-minutes of user and system time, 6 passed, 0 failed;
+The whole run on bc662ce (`.ci/run` in a fresh clone with an empty HOME, nothing else on this
+machine, which runs 1.7 to 1.8 times slower than the one of the runs below): **1 h 55 min 02 s**
+and 671 CPU-minutes of user and system time, 6 passed, 0 failed, SIGNOFF PASS on the four
+configurations, every figure as on 12c268e; the largest process 4.27 GB. The heavy runs take
+four ngspice threads each (whole macro, bitline, the model's blocks, strike_busy), idle threads
+asleep (the Makefile's OMP_WAIT_POLICY), and strike_busy runs first beside lessflip, two runs at
+a time; the same tree with one thread a run took 2 h 27 min 22 s and 665 CPU-minutes here
+(12c268e), and CI stopped it at its limit of 120 minutes. Per bench (the sum of its runs' wall
+time, each from the first to the last file time of its run folder; minutes of lessflip's
+benches):
+
+| Configuration, bench | Runs | Sum of the runs (minutes) | Longest run | When (minutes) |
+|---|---|---|---|---|
+| lessflip, pattern | 5 corners | 267.5 | 59.1 min | 0.0 to 94.2 |
+| strike_busy, strike_busy (beside, two at a time) | 5 corners | 88.8 | 18.6 min | 0.0 to 51.5 |
+| lessflip, bitline | 30 samples | 55.0 | 3.4 min | 66.0 to 88.1 |
+| lessflip, model | 5 corners | 34.1 | 6.9 min | 95.4 to 109.1 |
+| lessflip, spread | 5 corners | 20.6 | 4.9 min | 90.5 to 99.4 |
+| lessflip, func | 1 | 15.2 | 15.2 min | 0.0 to 15.2 |
+| lessflip, read (the drawn macro's extraction) | 2 | 11.1 | 5.6 min | 58.3 to 64.6 |
+| lessflip, sa_offset | 30 samples | 10.2 | 0.4 min | 86.5 to 90.6 |
+| macro, macro_rw (beside) | 1 | 7.0 | 7.0 min | 53.3 to 60.3 |
+| lessflip, power | 1 | 5.0 | 5.0 min | 90.3 to 95.3 |
+| lessflip, strike, write_margin, logic, flow, standby | 5, 30, 1, 1, 1 | 6.9 | 1.2 min | 63.9 to 106.2 |
+| core, core_rw (beside) | 3 corners | 0.5 | 0.2 min | 51.6 to 51.9 |
+
+lessflip's spec took 6561 s and its faults 257 s. This is under CI's 120 minutes by 5 minutes
+on a machine of this speed, and over the budget of 60 (`ci_time` stays pending): the machine's
+eight cores are full (671 CPU-minutes is at least 84 minutes on them), and pattern's five
+corners, four whole-macro runs at a time, end at 94 minutes of the benches
+(`docs/notes/ci-run-time.md`, attempt 7).
+
+On the earlier machine, the whole run on a58d282 (`.ci/run` in a fresh clone with an empty HOME, nothing else on the
+machine, one thread a run): **81 min 26 s** and 362.9 CPU-minutes of user and system time, 6 passed, 0 failed;
 the largest process 4.27 GB. Per bench (wall of a run from the first to the last file time of
 its run folder; core-minutes the sum over its runs; minutes of the benches from signoff's start):
 

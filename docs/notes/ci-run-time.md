@@ -621,3 +621,103 @@ runs, 2.9 GB left, the most seen); the read bench now simulates the drawn macro'
 minutes, ending at 72.4 minutes of the benches; strike_busy 83.6 core-minutes (48.5 on 1a7872f),
 not run alone since the timer's sizing. The budget of 60 minutes and the room-in-CI budget of 75
 minutes and 280 CPU-minutes are still not met; the floor is unchanged.
+
+## The whole run on a slower machine (12c268e)
+
+`.ci/run` in a fresh clone of 12c268e, empty HOME, nothing else on the machine: 6 passed, 0
+failed, SIGNOFF PASS on all four configurations, every figure the same as on a58d282; **2 h 27
+min 22 s and 665 CPU-minutes** (39,582 s user + 320 s system), the largest process 4.27 GB. The
+same tree's CI stopped at its limit of 120 minutes while lessflip's benches still ran (its
+strike_busy's spec took 5451 s there, 5541 s here), so CI's machine runs at about this one's
+speed. This machine is 1.7 to 1.8 times slower than the one of the runs above: pattern took 58
+to 75 minutes a corner against 36 to 42. Each bench (run folders' first to last file time, one
+thread a run):
+
+| Configuration, bench | Runs | Core-minutes | Longest run | When (minutes of lessflip's benches) |
+|---|---|---|---|---|
+| lessflip, pattern | 5 corners | 346.3 | 75.0 min (sf) | 0.2 to 126.8 |
+| strike_busy (beside, one run at a time) | 5 corners | 166.6 | 39.2 min (tt) | 11.3 to 103.4 |
+| lessflip, bitline | 30 samples | 79.8 | 4.6 min | 82.6 to 114.3 |
+| lessflip, model | 5 corners | 39.6 | 8.7 min | 126.1 to 141.3 |
+| lessflip, spread | 5 corners | 23.3 | 5.2 min | 116.8 to 128.7 |
+| lessflip, func | 1 | 16.4 | 16.4 min | 0.2 to 16.7 |
+| lessflip, read | 2 | 15.1 | 8.1 min | 73.0 to 81.1 |
+| lessflip, sa_offset | 30 samples | 10.3 | | |
+| macro, macro_rw (beside) | 1 | 8.6 | 8.6 min | 1.9 to 10.5 |
+| lessflip, power | 1 | 7.4 | 7.4 min | 116.6 to 124.1 |
+| lessflip, strike, write_margin, logic | 5, 30, 1 | 8.7 | | |
+
+lessflip's benches hold 547 core-minutes, and its four slots (four whole-macro runs at a time)
+make that at least 137 minutes; its spec took 8481 s (141 minutes), its faults 244 s. The
+machine's eight cores were half used: 665 CPU-minutes in 147 minutes.
+
+## Attempt 7: four threads a heavy run (bc662ce)
+
+The four slots are set by memory, not by cores, so each heavy run may use the cores that the
+slots leave free. This ngspice is built with OpenMP and shares out the transistor evaluation of
+each Newton iteration; the decks set `num_threads=1` in their control blocks (after signoff's
+start-up file, which sets it too), so every run had one thread.
+
+Measured on the power deck at tt (`signoff sim signoff/lessflip.toml power --corner tt`, its
+run.sp and cells as written, plain ngspice 45, `num_threads` edited), four copies at once as CI
+runs four whole-macro runs, with OMP_WAIT_POLICY=PASSIVE (a waiting thread sleeps):
+
+| Threads a run | Wall, each of four | CPU, each (user) |
+|---|---|---|
+| 1 | 6:59 to 7:11 | 410 to 423 s |
+| 2 | 5:55 to 6:00 | 442 to 449 s |
+| 3 | 5:42 to 5:44 | 448 to 455 s |
+| 4 | 5:13 to 5:18 | 423 to 427 s |
+| 8 | 5:17 to 5:25 | 438 to 445 s |
+
+Three at once, earlier: one thread 6:43 (396 s); two threads with the default wait policy
+(threads spin) 5:41 and 600 s of CPU, with PASSIVE 5:54 and 458 s. The waveforms (waves.txt)
+were the same to the last digit as the one-thread signoff run at every thread count, and two
+bitline samples at tt, 1.62 V with four threads gave the figures of the whole run on 12c268e to
+the last digit (dv_mv 702.5832 and 735.698). ngspice shares out only the device evaluation; the
+rest of each time point (the solver, the capacitors, the truncation estimate, reading the deck)
+stays on one thread, so four threads give a run 1.33 times less wall time, not four.
+
+What was changed: four threads in every whole-macro deck (benches/macro_io.spice: func, pattern,
+power, read, macro_rw and the model's transistor read), bitline, the model's blocks A and B and
+strike_busy; the Makefile exports OMP_WAIT_POLICY=PASSIVE; tests/run_all.sh runs
+signoff/strike_busy.toml first beside lessflip.toml, two runs at a time (its five corners took
+92 minutes one at a time, 20 GB in all with lessflip's four whole-macro runs), then core.toml
+and macro.toml.
+
+The whole run after it: `.ci/run` in a fresh clone of bc662ce (`/usr/bin/time -v env
+HOME=<an empty folder> CI=true bash .ci/run`), nothing else on the machine: 6 passed, 0 failed,
+SIGNOFF PASS on all four configurations, and every figure in the four configurations'
+spec/values.csv the same as on 12c268e (compared file to file). **1 h 55 min 02 s and 671
+CPU-minutes** (39,784 s user + 492 s system, 583 % of a core on average), the largest process
+4.27 GB, against 2 h 27 min 22 s and 665 CPU-minutes before. lessflip's spec 6561 s (8481
+before), its faults 257 s; strike_busy's spec 3104 s (5541).
+
+| Configuration, bench | Runs | Sum of the runs' wall (minutes) | Longest run | When (minutes of lessflip's benches) |
+|---|---|---|---|---|
+| lessflip, pattern | 5 corners | 267.5 | 59.1 min (tt) | 0.0 to 94.2 (fs 56.0 to 94.2) |
+| strike_busy (beside, two runs at a time) | 5 corners | 88.8 | 18.6 min | 0.0 to 51.5 |
+| lessflip, bitline | 30 samples | 55.0 | 3.4 min | 66.0 to 88.1 |
+| lessflip, model | 5 corners | 34.1 | 6.9 min | 95.4 to 109.1 |
+| lessflip, spread (one thread) | 5 corners | 20.6 | 4.9 min | 90.5 to 99.4 |
+| lessflip, func | 1 | 15.2 | 15.2 min | 0.0 to 15.2 |
+| lessflip, read | 2 | 11.1 | 5.6 min | 58.3 to 64.6 |
+| lessflip, sa_offset (one thread) | 30 samples | 10.2 | 0.4 min | 86.5 to 90.6 |
+| macro, macro_rw (beside) | 1 | 7.0 | 7.0 min | 53.3 to 60.3 |
+| lessflip, power | 1 | 5.0 | 5.0 min | 90.3 to 95.3 |
+| lessflip, strike, write_margin, logic (one thread) | 5, 30, 1 | 6.9 | | 63.9 to 106.2 |
+
+The whole-macro runs went 1.1 to 1.2 times faster, not 1.33 (pattern's first three corners
+56 to 59 minutes against 68 to 73, func 15.2 against 16.4): the machine was full (a load of about
+eleven on eight cores while strike_busy ran beside four whole-macro runs, and 583 % of a core
+over the whole run), so the four threads shared the cores that one thread a run had left idle,
+and no more. Pattern at fs took 38 minutes, from when the first three ended. The run is now set by the CPU: 671 CPU-minutes on eight cores is at
+least 84 minutes, and pattern's two corners one after the other end at 94 minutes of the
+benches; after them model's five corners (95 to 109 minutes) and the faults (257 s) are the tail.
+
+Not met: the budget of 60 minutes. **Under CI's limit of 120 minutes by 5 minutes only** on a
+machine of this speed, the speed that CI's machine had on 12c268e (strike_busy's spec 5451 s there, 5541
+s here). What would cut the CPU itself is what the attempts above did not find: pattern's
+346 CPU-minutes on this machine are its clock tree's timepoints at the tolerance the figures
+need. Not tried in this attempt: four threads in spread, sa_offset, write_margin and strike
+(one thread each, 37 core-minutes in all, spread and sa_offset in the tail).
