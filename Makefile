@@ -26,9 +26,10 @@
 #   make records - the three records above
 
 PDK_ROOT ?= /opt/pdk
-# The whole-macro and slice decks run four ngspice threads each (benches/macro_io.spice): a
-# thread with no work sleeps rather than spins, so that four such runs at once share the eight
-# cores with the rest of CI (docs/notes/ci-run-time.md, attempt 7).
+# The heavy decks (the whole macro, bitline, strike_busy, the model's blocks) run four ngspice
+# threads each (benches/macro_io.spice): a thread with no work sleeps rather than spins, so that
+# four such runs at once share the eight cores with the rest of CI (docs/notes/ci-run-time.md,
+# attempt 7).
 export OMP_WAIT_POLICY ?= PASSIVE
 XSCHEM   ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
