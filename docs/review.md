@@ -23,7 +23,7 @@ clone on this machine, 2026-12-23, with the replica's sense enable: every row me
 | DR-6 | RST_N during a write can leave WL high while precharge turns on | RST_N clears WL_EN at once through an AND gate after the clock gate; everything else resets synchronously at the next edges (`rtl/lessflip_ctrl.sv`) | func asserts RST_N inside a write (word 3) and inside a read, then reads every written word again; the Icarus reset test (`tests/reset_tb.sv`) counts every output bit unknown after two reset edges from power-up; the logic bench (`tests/logic_tb.sv`, around the model) cuts writes and reads with RST_N before and after F0 and checks the other words intact, the cut word unknown until written again, Q unchanged by a read cut before F0, WL_EN low at once and the rest at the next edge | shown: func at tt, 0 errors and 0 order violations (the whole run, routed sequencer); reset_unknowns = 0 and failures = 0 on the RTL, the synthesised and the routed netlist, inputs 0 and random, 50, 45 and 55 % high time, with 4 or 5 writes and 2 to 5 reads cut a run (the whole run, logic; the model, the logic only) |
 | DR-7 | write margin and dv are worst at fs and ss, cold (the kit's fs: weak NMOS, strong PMOS); read disturb at sf, hot | watched targets at fs and ss with 30 samples, and a read-disturb figure at sf (`benches/read_disturb.sp`), as a make target (`make watched`; the record first took sf for the weak-access corner, `docs/notes/watched-corners-swapped.md`) | `docs/watched-corners.md` | shown: worst write margin 428 mV at fs and 520 mV at ss (target 300 mV), worst bitline differential 770 and 885 mV (target 200 mV, bitline with the drawn core extracted, the replica's SAE); no sample under target; read disturb at sf, 1.98 V, 85 C, schematic: low-node excursion 0.158 V at most against a flip voltage of 0.652 V at least, worst margin 504 mV, no sample flipped |
 | DR-8 | separating homologous pairs alone is not enough in the layout | spacing rule over every critical pair in both states, drawn by `layout/draw_core.py`, which prints the table | the spacing table (README, The drawn core); the spread bench in both data states | shown: every critical pair 2.760 to 3.866 um, homologous 2.738 um (rule 2.7 um); spread_upsets 0 % of 209 positions over the centre cell at tt and ss (`signoff sim signoff/lessflip.toml spread --corner C` at 3d37dab, the column and row at full load; the earlier 0 % at every corner came from a judge that saw no upset, `docs/notes/spread-judge-blind.md`; ff, sf, fs not rerun; stretch row). At 1 um no position reaches both members of a pair; struck at each pair's midpoint, the lowest upsetting charge is 951 to 1131 fC at 1.5 um and 400 to 476 fC at 2.0 um (tool's rule), 84 to 200 fC with the nearest-drain bound (datasheet, section 10; reported, not gated) |
-| DR-9 | CI time over budget | device bypass in the whole-macro decks, and the cuts of `docs/notes/ci-run-time.md`; every bench's time in the README | README run-time table; the whole CI time | not met: the whole `.ci/run` in a fresh clone of bc662ce took 1 h 55 min 02 s and 671 CPU-minutes on the slower machine (four ngspice threads a heavy run; 2 h 27 min 22 s with one, on 12c268e, which CI stopped at 120 minutes; 81 min 26 s on a58d282 on the faster machine), over 60 minutes and 5 minutes under CI's limit; `ci_time` stays pending (`docs/notes/ci-run-time.md`, attempt 7) |
+| DR-9 | CI time over budget | device bypass in the whole-macro decks, and the cuts of `docs/notes/ci-run-time.md`; every bench's time in the README | README run-time table; the whole CI time | not met: the whole `.ci/run` in a fresh clone of bc662ce took 1 h 55 min 02 s and 671 CPU-minutes on the slower machine, 5 minutes under CI's limit; `ci_time` stays pending (as RM-6) |
 | DR-10 | supply current underestimated (clock pins, crowbar, overlap) | A, D, WE registers clocked through the clock gate once an access; clocked first Q inverter | supply_current | shown: 0.475 mA at tt with the routed sequencer (limit 1 mA, target 0.5 mA; the whole run), 0.382 mA with the synthesised one; by block (synthesised sequencer): sequencer 48 %, column periphery 47 %, decoder 4.5 %, array 0.7 % (`docs/power-breakdown.md`); 0.532 mA with the stock clkbuf_16 tree (`docs/notes/flow-clock-buffers.md`) |
 | DR-11 | standby dominated by off PMOS pull-ups | pull-ups are pfet_01v8_hvt (`xschem/dice_cell.sch`) | standby_current (stretch) and its one-cell breakdown | shown on the schematic: 0.041 uA at ff, 85 C (stretch limit 1 uA), the whole run |
 | R2-1 | the routed sequencer is never simulated with the array; PRE_N may lead the new address after the flow | the race is removed by construction: the address rails return to zero between accesses, so no skew between AR, WL_EN and PRE_N can select the previous word; every deck now simulates the routed sequencer of the kit's stock OpenROAD flow (`make flow`, `make ctrl`: its clock tree and repair buffers, each net's extracted capacitance to VSS), and the flow bench times AR, AR_N, PRE_N, DR, WDE and WDE_N against WL_EN's fall, a forwarded clock (`flow/constraint.sdc`) | order_violations of func and pattern on the routed netlist; the flow bench | shown on the routed netlist (the whole run on b5da875): func at tt, 0 errors and 0 order violations; pattern at every corner, 0 errors in 48 reads and 0 order violations, shortest wordline pulse 1.72 ns (ss); the flow bench: 0 violations, setup 0.176 ns, hold 0.176 ns; the logic bench and reset test also run on the routed netlist |
@@ -34,13 +34,13 @@ clone on this machine, 2026-12-23, with the replica's sense enable: every row me
 | FC-3 | the offset bench drove the sense amplifier from ideal sources | `benches/sa_offset.sp` drives the drawn sense amplifier through its own column: precharged by the drawn precharge, released, one bitline discharged by a set charge, the differential taken at SAE; the drawn amplifier's wiring made symmetric (`docs/notes/sense-amp-offset-drawn.md`) | sa_offset_sigma on the extracted core | shown: sigma 7.9 mV of 30 samples on the extracted core, mean +2.5 mV (the whole run); 8.3 mV in a `signoff sim` run before it; nominal offset on the extracted core -117 mV on the first drawing, +0.75 mV now; the schematic alone reads +14.6 mV nominal since the NMOS isolation went in, not yet explained (open, in the note) |
 | FC-4 | the review table said the enable window closed long before SAE fell; it closed after | text corrected (DR-2 row); the window's delay stages shortened (`docs/notes/enable-window-closing.md`) and then sized for the drawn wiring (`docs/notes/sense-amp-q-window-wiring.md`); the read bench prints en_margin_ns (SAE's fall less the window's) for the drawn amplifier and columns 0 and 15, pattern for columns 0 and 15 at every corner | en_margin_ns of the read bench at ss, both temperatures | shown: -0.148 and -0.180 ns before (schematic), 0.488 and 0.645 ns after the first fix (schematic, `signoff sim ... read --corner ss`); with the drawn core in place 0.98 and 1.22 ns (the whole run, the drawn amplifier included), and 1.55 to 2.19 ns in pattern at every corner; signoff/core.toml holds the drawn window's close at most 1.6 ns after SAE rises |
 | FC-5 | the schematic's wire loads assumed a 4 to 5 um cell | the undrawn parts take their wire loads from the drawn cell (`spice/wire_loads.spice`: 1.8 and 2.1 fF a cell on BL and BLB, 2.4 fF a cell on a wordline, 36 fF a control line), the drawn core its extraction | the wire-load comments and the reruns of read and bitline | shown: read and bitline rerun with them, read 4.613 ns and bitline 1490 mV worst of 30 (the whole run), func, pattern and power rerun with them too (0 errors, 0 violations, 0.382 mA) |
-| FC-6 | CI time | device bypass in the whole-macro and busy-column decks, shorter maximum steps kept only where a row needs them (strike, offset, spread); every bench's time in the README (`docs/notes/ci-run-time.md`) | the clean-clone time in the closing note | not met: the whole `.ci/run` in a fresh clone of bc662ce took 1 h 55 min 02 s and 671 CPU-minutes on the slower machine (four ngspice threads a heavy run; 2 h 27 min 22 s with one, on 12c268e, which CI stopped at 120 minutes; 81 min 26 s on a58d282 on the faster machine), over 60 minutes and 5 minutes under CI's limit; `ci_time` stays pending (`docs/notes/ci-run-time.md`, attempt 7) |
+| FC-6 | CI time | device bypass in the whole-macro and busy-column decks, shorter maximum steps kept only where a row needs them (strike, offset, spread); every bench's time in the README (`docs/notes/ci-run-time.md`) | the clean-clone time in the closing note | not met: the whole `.ci/run` in a fresh clone of bc662ce took 1 h 55 min 02 s and 671 CPU-minutes on the slower machine, 5 minutes under CI's limit; `ci_time` stays pending (as RM-6) |
 | FC-7 | `tools/spice_compare.py` was used by nothing | removed (signoff's LVS holds the drawn core to its schematic) | the tree | shown: the file is gone |
 | FC-8 | a bench's time-out ran out on a slower machine | every bench's `minutes` at least twice its slowest measured run, the measure beside it (`signoff/lessflip.toml`); the short demo comes with the datasheet | `make demo` on a loaded machine; the README's run-time table | time-outs set; the demo is now short (`benches/demo.seq`: three words written and read back, through `benches/records.toml`): 2 min 46 s in a fresh clone with the build; func stays in CI unchanged |
 | DC-1 | the drawn column's own wiring (SAE 12.2 fF, PRE_N 1.9, WDE 1.3, WDE_N 1.8, DR 3.3 fF a column) was on none of the schematic columns, the model's block A, the column slices or the SDC; with it the read at ss stood at 4.949 ns; SAE waited for F0 | every schematic column carries the drawn column's own control-line and output wiring from `signoff extract` (`spice/wire_loads.spice`, `cw_*` in `spice/column.spice`), and so do block A, the bitline, strike_busy and strike_access slices and the supply split; the SDC's SAE load left with SAE (RDE's is its own); SAE is timed from E0 by a replica bitline beside the decoder (`xschem/sae_timer.sch`: one replica cell fired by any predecoded line, gated by the sequencer's new read enable RDE), which leaves the clock's high time out of the access (`docs/notes/sense-enable-replica.md`) | read_access at ss, both temperatures, whole macro with the drawn core in place and every column's wiring; model_access_error at every corner; strike_busy_errors at every corner; the flow bench | shown: with the wiring and SAE at F0, 4.949 and 4.697 ns (`signoff sim ... read --corner ss`, before the replica); with the replica, 4.125 ns at ss, -40 C and 3.936 ns at 85 C, 0 errors, 0 order violations (the whole run on 1ddf09f): E0 to WL 2.53 ns, WL to SAE 0.65 ns, SAE to Q 0.95 ns at -40 C, against 2.50, 1.37 and 1.08 ns before; aim 4.0 ns missed by 0.13 ns; model_access_error 0.13 to 2.08 % over the corners (worst sf); strike_busy_errors 0 at every corner (8 at sf with the first replica of three cells, 4 with two, 0 with one and a half and with one); bitline_dv 845 mV worst of 30 (1307 mV with SAE at F0); supply_current 0.489 mA (0.475 before); flow bench 0 violations, setup 0.190 ns, hold 0.187 ns. The records that hang on SAE's time: the strike-exposed window (DR-5) was run again at tt and ss beside the whole run (make strike-access's runs; its record is in docs/strike-access.md where it finished); make watched (DR-7) was not made again The whole drawn macro's extraction: SAE 224.1 fF across the 16 columns, 233 fF with the strap from the timer, now `csae_line`'s figure (`signoff extract` of the array, README The whole macro). |
 | DC-2 | the spread row cannot fail at its radius; its ladder was one node's charge; the tool drops a square over no drain; the spread deck lacked the strike bench's loads | the spread bench strikes each critical pair's midpoint at 1.5 and 2.0 um and searches the lowest upsetting charge, under the tool's rule and a nearest-drain bound, and prints the median collected share; the deck carries the strike bench's column and row loads; the judge that saw no upset mended (`docs/notes/spread-judge-blind.md`) | the spread bench's figures at every corner; the datasheet's spread section | shown: 0 % at every corner; collected_pct 7.7 %; the lowest upsetting charge at a pair's midpoint 800 to 1131 fC at 1.5 um and 336 to 566 fC at 2.0 um (tool's rule), 141 to 238 and 84 to 168 fC with the nearest-drain bound (the whole run on 1ddf09f); the published 65 nm dual-DICE array's 125 fC over 2 um is not in the reference held here, so it is not set beside them (the datasheet sets them beside the reference's one 1 pC event) |
 | DC-3 | slips: sa_offset's BLB load, the stale 1490 mV, the SAE gate-width sum, the SDC's RST_N comment, the driver with no SPEF wire, the read plot from the synthesised sequencer | BLB takes the BLB figure (`benches/sa_offset.sp`); the datasheet's noise section points at section 4; the SAE gate sum is 5.26 um, 8.9 fF (bitline, strike_busy, strike_access: 116 and 134 fF); the SDC's comments name only the RTL's terms; the unwired driver is the busy counter's half adder's SUM, which drives no pin (README, the flow); the plots: remade by make plots after the whole run | the tree; `make plots` | shown in the tree; the plots as make plots left them after the whole run (docs/img) |
-| DC-4 | CI took 87 to 89 min against 60, without three recorded attempts at its cause | three measured attempts at the routed sequencer's extra timepoints (the wiring capacitors in parts, one breakpoint an edge, damped trapezoidal integration), each on power at tt and the read at ss before and after (`docs/notes/ci-run-time.md`): none kept, each moved the figures or cut nothing | the clean-clone time and CPU-minutes | not met: the whole `.ci/run` in a fresh clone of bc662ce took 1 h 55 min 02 s and 671 CPU-minutes on the slower machine (four ngspice threads a heavy run; 2 h 27 min 22 s with one, on 12c268e, which CI stopped at 120 minutes; 81 min 26 s on a58d282 on the faster machine), over 60 minutes and 5 minutes under CI's limit; `ci_time` stays pending (`docs/notes/ci-run-time.md`, attempt 7) |
+| DC-4 | CI took 87 to 89 min against 60, without three recorded attempts at its cause | three measured attempts at the routed sequencer's extra timepoints (the wiring capacitors in parts, one breakpoint an edge, damped trapezoidal integration), each on power at tt and the read at ss before and after (`docs/notes/ci-run-time.md`): none kept, each moved the figures or cut nothing | the clean-clone time and CPU-minutes | not met: the whole `.ci/run` in a fresh clone of bc662ce took 1 h 55 min 02 s and 671 CPU-minutes on the slower machine, 5 minutes under CI's limit; `ci_time` stays pending (as RM-6) |
 
 The review of the replica's sense enable and the column wiring (RM-n) found no failing row but a
 corner that no row ran: in this kit's models sf is the strong NMOS with the weak PMOS, and fs the

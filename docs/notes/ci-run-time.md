@@ -693,19 +693,10 @@ CPU-minutes** (39,784 s user + 492 s system, 583 % of a core on average), the la
 4.27 GB, against 2 h 27 min 22 s and 665 CPU-minutes before. lessflip's spec 6561 s (8481
 before), its faults 257 s; strike_busy's spec 3104 s (5541).
 
-| Configuration, bench | Runs | Sum of the runs' wall (minutes) | Longest run | When (minutes of lessflip's benches) |
-|---|---|---|---|---|
-| lessflip, pattern | 5 corners | 267.5 | 59.1 min (tt) | 0.0 to 94.2 (fs 56.0 to 94.2) |
-| strike_busy (beside, two runs at a time) | 5 corners | 88.8 | 18.6 min | 0.0 to 51.5 |
-| lessflip, bitline | 30 samples | 55.0 | 3.4 min | 66.0 to 88.1 |
-| lessflip, model | 5 corners | 34.1 | 6.9 min | 95.4 to 109.1 |
-| lessflip, spread (one thread) | 5 corners | 20.6 | 4.9 min | 90.5 to 99.4 |
-| lessflip, func | 1 | 15.2 | 15.2 min | 0.0 to 15.2 |
-| lessflip, read | 2 | 11.1 | 5.6 min | 58.3 to 64.6 |
-| lessflip, sa_offset (one thread) | 30 samples | 10.2 | 0.4 min | 86.5 to 90.6 |
-| macro, macro_rw (beside) | 1 | 7.0 | 7.0 min | 53.3 to 60.3 |
-| lessflip, power | 1 | 5.0 | 5.0 min | 90.3 to 95.3 |
-| lessflip, strike, write_margin, logic (one thread) | 5, 30, 1 | 6.9 | | 63.9 to 106.2 |
+Each bench's runs are in the README's run-time table (pattern's five corners 267.5
+minutes of wall time summed, the longest 59.1, ending at 94.2 minutes of the benches, fs from 56.0;
+strike_busy 0.0 to 51.5; model, the tail, 95.4 to 109.1; spread, sa_offset, strike,
+write_margin and logic still one thread a run).
 
 The whole-macro runs went 1.1 to 1.2 times faster, not 1.33 (pattern's first three corners
 56 to 59 minutes against 68 to 73, func 15.2 against 16.4): the machine was full (a load of about
